@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+VENV := build/venv
+VPY := $(VENV)/bin/python
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SIGNOFF_JOBS ?= 8
+
+.PHONY: all netlists venv channels lane check signoff clean
+
+all: venv netlists
+
+netlists: $(NETLISTS)
+
+# lvs_netlist drops the junction areas, so the plain netlist is written and
+# its commented subckt lines are restored
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem/$* "$$HOME/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' \
+	  -o build/xschem/$* $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  build/xschem/$*/$*.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subckt line for $* in $@"; rm -f $@; exit 1; }
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+channels: venv
+	PYTHONPATH=python $(VPY) -m makeflat.channel --out channel
+
+lane: all
+	signoff sim signoff/makeflat.toml lane --corner tt --samples 0 --out build/signoff/lane_tt
+
+check: all
+	PYTHONPATH=python $(VPY) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/makeflat.toml -j $(SIGNOFF_JOBS)
+
+clean:
+	rm -rf build
