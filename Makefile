@@ -31,7 +31,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 channels: venv
-	PYTHONPATH=python $(VPY) -m makeflat.channel --out channel
+	PYTHONPATH=python $(VPY) -m makeflat.channel --out channel --plot doc/images/channel_loss.png
 
 lane: all
 	signoff sim signoff/makeflat.toml lane --corner tt --samples 0 --out build/signoff/lane_tt

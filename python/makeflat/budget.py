@@ -1,0 +1,225 @@
+import argparse
+import csv
+import math
+import os
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import least_squares
+
+NYQUIST = 800e6
+FIT_LIMIT = 1.6e9
+SMOOTHING_DECADES = 0.1
+POINTS_PER_DECADE = 200
+FREQUENCY_BOUNDS = (10e6, 10e9)
+RATIO_LIMIT = 4.0
+
+# a tenth of a decade in the zero counts as much as 1 dB of boost
+ZERO_SCALE_DECADES = 0.1
+BOOST_SCALE_DB = 1.0
+
+
+class BudgetError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Fit:
+    a0_db: float
+    fz: float
+    fp1: float
+    fp2: float
+    bounds: tuple
+    rms_db: float
+
+    def gain_db(self, freq):
+        jf = 1j * np.asarray(freq, dtype=float)
+        response = (1 + jf / self.fz) / ((1 + jf / self.fp1) * (1 + jf / self.fp2))
+        return self.a0_db + 20 * np.log10(np.abs(response))
+
+    def boost_db(self, freq=NYQUIST):
+        return float(self.gain_db(freq) - self.a0_db)
+
+
+@dataclass(frozen=True)
+class Code:
+    code: int
+    fz: float
+    boost_db: float
+
+
+def read_sdd21(path):
+    import skrf
+
+    if not os.path.isfile(path):
+        raise BudgetError(f"channel file {path} does not exist")
+    try:
+        network = skrf.Network(path)
+    except Exception as error:
+        raise BudgetError(f"channel file {path} is not a readable Touchstone file ({error})") from error
+    if network.nports != 4:
+        raise BudgetError(f"channel file {path} has {network.nports} ports, a differential channel needs 4")
+    freq = network.f
+    if freq.size < 2 or not np.all(np.isfinite(network.s)) or np.any(np.diff(freq) <= 0):
+        raise BudgetError(f"channel file {path} holds no usable frequency data")
+    if freq[-1] < FIT_LIMIT:
+        raise BudgetError(f"channel file {path} ends at {freq[-1] / 1e6:.0f} MHz, below the "
+                          f"{FIT_LIMIT / 1e6:.0f} MHz fit limit")
+    # ports 1 tx_p, 2 tx_n, 3 rx_p, 4 rx_n, which is the pairing that se2gmm expects
+    mixed = network.copy()
+    mixed.se2gmm(p=2)
+    return freq, mixed.s[:, 1, 0]
+
+
+def smooth_loss(freq, sdd21, upper=FIT_LIMIT):
+    """Insertion loss in dB on a log-frequency grid, averaged over a 0.1-decade window."""
+    freq = np.asarray(freq, dtype=float)
+    keep = freq > 0
+    freq, loss = freq[keep], -20 * np.log10(np.maximum(np.abs(np.asarray(sdd21)[keep]), 1e-30))
+    low, high = np.log10(freq[0]), np.log10(freq[-1])
+    grid = np.linspace(low, high, max(2, int(round((high - low) * POINTS_PER_DECADE)) + 1))
+    resampled = np.interp(grid, np.log10(freq), loss)
+    half = SMOOTHING_DECADES / 2
+    smoothed = np.array([resampled[np.abs(grid - point) <= half + 1e-12].mean() for point in grid])
+    inside = 10 ** grid <= upper * (1 + 1e-9)
+    return 10 ** grid[inside], smoothed[inside]
+
+
+def fit_inverse(freq, loss_db, ratio_limit=RATIO_LIMIT):
+    """Fit the inverse of A0 (1 + jf/fz) / ((1 + jf/fp1)(1 + jf/fp2)) to an insertion loss in dB."""
+    freq = np.asarray(freq, dtype=float)
+    loss_db = np.asarray(loss_db, dtype=float)
+    if ratio_limit <= 1:
+        raise BudgetError(f"the largest fp1/fz ratio must be above 1, not {ratio_limit}")
+    log_low, log_high = np.log10(FREQUENCY_BOUNDS)
+    lower = np.array([-np.inf, log_low, 0.0, log_low])
+    upper = np.array([np.inf, log_high, np.log10(ratio_limit), log_high])
+
+    def residual(x):
+        fz, ratio, fp2 = 10 ** x[1], 10 ** x[2], 10 ** x[3]
+        jf = 1j * freq
+        response = (1 + jf / fz) / ((1 + jf / (ratio * fz)) * (1 + jf / fp2))
+        return x[0] + 20 * np.log10(np.abs(response)) - loss_db
+
+    best = None
+    for fz in (30e6, 100e6, 300e6, 1e9):
+        for ratio in (1.5, 0.95 * ratio_limit):
+            for fp2 in (500e6, 2e9, 8e9):
+                start = np.array([loss_db[0], np.log10(fz), np.log10(min(ratio, 0.95 * ratio_limit)),
+                                  np.log10(fp2)])
+                solution = least_squares(residual, start, bounds=(lower, upper), method="trf",
+                                         xtol=1e-12, ftol=1e-12, gtol=1e-12)
+                if best is None or solution.cost < best.cost - 1e-12:
+                    best = solution
+
+    x = best.x
+    names = (None, "fz", "fp1/fz", "fp2")
+    units = (None, "Hz", "", "Hz")
+    binding = []
+    for index in (1, 2, 3):
+        for side, limit in (("lower", lower[index]), ("upper", upper[index])):
+            if abs(x[index] - limit) < 1e-4:
+                value = 10 ** limit
+                text = f"{value:g}" if not units[index] else f"{value / 1e6:g} MHz"
+                binding.append(f"{names[index]} at its {side} bound {text}")
+    fz = 10 ** x[1]
+    return Fit(a0_db=float(x[0]), fz=float(fz), fp1=float(fz * 10 ** x[2]), fp2=float(10 ** x[3]),
+               bounds=tuple(binding), rms_db=float(np.sqrt(np.mean(best.fun ** 2))))
+
+
+def fit_channel(freq, sdd21, ratio_limit=RATIO_LIMIT):
+    grid, smoothed = smooth_loss(freq, sdd21)
+    return fit_inverse(grid, smoothed, ratio_limit)
+
+
+def read_codes(path):
+    if not os.path.isfile(path):
+        raise BudgetError(f"code table {path} does not exist")
+    codes = []
+    with open(path, newline="") as handle:
+        rows = [row for row in csv.reader(handle) if row and not row[0].lstrip().startswith("#")]
+    if len(rows) < 2:
+        raise BudgetError(f"code table {path} has no rows")
+    header = [name.strip().lower() for name in rows[0]]
+    try:
+        columns = [next(i for i, name in enumerate(header) if name.startswith(key))
+                   for key in ("code", "fz", "boost")]
+    except StopIteration:
+        raise BudgetError(f"code table {path} needs the columns code, fz and boost") from None
+    for number, row in enumerate(rows[1:], 2):
+        try:
+            code, fz, boost = (row[i].strip() for i in columns)
+            fz_value = float(fz) if fz else math.inf
+            codes.append(Code(int(code), fz_value, float(boost)))
+        except (ValueError, IndexError):
+            raise BudgetError(f"code table {path}, line {number}: cannot read {row}") from None
+    return codes
+
+
+def code_distance(fit, code):
+    boost = (code.boost_db - fit.boost_db()) / BOOST_SCALE_DB
+    # a flat code has no zero, so only its boost counts
+    if not math.isfinite(code.fz) or code.fz <= 0:
+        return abs(boost)
+    return math.hypot(math.log10(code.fz / fit.fz) / ZERO_SCALE_DECADES, boost)
+
+
+def choose_code(fit, codes):
+    if not codes:
+        raise BudgetError("the code table is empty")
+    return min(codes, key=lambda code: (code_distance(fit, code), code.code))
+
+
+def loss_at(freq, sdd21, at):
+    loss = -20 * np.log10(np.abs(np.asarray(sdd21)))
+    return float(np.interp(at, freq, loss))
+
+
+def report(path, ratio_limit=RATIO_LIMIT, codes=None):
+    freq, sdd21 = read_sdd21(path)
+    fit = fit_channel(freq, sdd21, ratio_limit)
+    chosen = choose_code(fit, codes) if codes else None
+    dc_loss = loss_at(freq, sdd21, freq[0])
+    nyquist_loss = loss_at(freq, sdd21, NYQUIST)
+    boost = chosen.boost_db if chosen else fit.boost_db()
+    rows = [
+        ("channel loss at 400 MHz", f"{loss_at(freq, sdd21, 400e6):.2f} dB"),
+        ("channel loss at 800 MHz", f"{nyquist_loss:.2f} dB"),
+        ("channel loss at 1600 MHz", f"{loss_at(freq, sdd21, 1600e6):.2f} dB"),
+        ("fz", f"{fit.fz / 1e6:.1f} MHz"),
+        ("fp1", f"{fit.fp1 / 1e6:.1f} MHz"),
+        ("fp2", f"{fit.fp2 / 1e6:.1f} MHz"),
+        ("A0", f"{fit.a0_db:.2f} dB"),
+        ("boost at 800 MHz", f"{fit.boost_db():.2f} dB"),
+        ("fit error (rms)", f"{fit.rms_db:.2f} dB"),
+        ("binding bound", "; ".join(fit.bounds) if fit.bounds else "none"),
+        ("CTLE code", f"{chosen.code} (fz {chosen.fz / 1e6:.0f} MHz, boost {chosen.boost_db:.2f} dB)"
+         if chosen else "no code table"),
+        ("residual loss at 800 MHz", f"{nyquist_loss - dc_loss - boost:.2f} dB over DC"),
+    ]
+    width = max(len(name) for name, _ in rows)
+    lines = [f"link budget of {path}"] + [f"  {name:<{width}}  {value}" for name, value in rows]
+    return fit, chosen, "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="makeflat.budget",
+                                     description="fit a CTLE zero and two poles to a channel's insertion loss")
+    parser.add_argument("channel", help="4-port Touchstone file, ports tx_p tx_n rx_p rx_n")
+    parser.add_argument("--codes", help="CSV of code, fz (Hz) and boost at 800 MHz (dB)")
+    parser.add_argument("--ratio-limit", type=float, default=RATIO_LIMIT,
+                        help="largest fp1/fz ratio of the degeneration bank")
+    args = parser.parse_args(argv)
+    try:
+        codes = read_codes(args.codes) if args.codes else None
+        _, _, text = report(args.channel, args.ratio_limit, codes)
+    except BudgetError as error:
+        print(f"makeflat.budget: {error}", file=sys.stderr)
+        return 2
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
