@@ -14,12 +14,13 @@ all: venv netlists
 netlists: $(NETLISTS)
 
 # lvs_netlist drops the junction areas, so the plain netlist is written and
-# its commented subckt lines are restored
+# its commented subckt lines, with their continuations, are restored
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem/$* "$$HOME/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' \
 	  -o build/xschem/$* $<
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	sed -e 's/^\*\*\.subckt/.subckt/' -e '/^\.subckt/,/^[^*]/ s/^\*+/+/' \
+	  -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/xschem/$*/$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt line for $* in $@"; rm -f $@; exit 1; }
 

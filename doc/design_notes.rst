@@ -1,0 +1,115 @@
+Design notes
+============
+
+Each entry records a failure met while designing, its cause and the fix that was taken.
+
+Centre-tap settling
+-------------------
+With a divider of about 470 ohm Thevenin (0.68 mA) the termination centre tap took 604 us to come
+within 5 mV of its final value at ss_cold, against the 300 us wait ahead of the offset search. The
+common-mode time constant is the two 100 nF coupling capacitors in parallel times the 50 ohm source
+plus the Thevenin resistance. The divider was lowered to 150 ohm Thevenin, which settles in 229 us
+at ss_cold and 243 us at ss_hot and costs 2.4 mA at tt in place of the planned 0.75 mA
+(rx_input bench, schematic).
+
+False current in the pd2nw diode model
+--------------------------------------
+The kit's diode_pd2nw_05v5 carries a series resistance of 600e-12 ohm. In ngspice this gives a
+false DC current of 15 to 30 uA in steps of exactly 2^-16 A while the diode reports picoamperes, and
+the same diode with the series resistance set to 0 or 1 ohm gives picoamperes. It shifts the pad by
+about 1 mV and the centre tap by about 7 mV. The rx_input bench takes its settling reference from the
+end of the transient rather than from the operating point, so the error does not enter
+vcm_settle_us.
+
+Bus pins in xschem
+------------------
+A bus pin such as code[2:0] on an iopin netlisted as one comma-joined token in the .subckt line, which
+breaks the port list. Bus ports are drawn as one pin per bit, so the .subckt line lists code[2]
+code[1] code[0].
+
+Lumped ladder loss
+------------------
+A plain lumped ladder loses more than the line it samples, by a factor of about 1 + (wT)^2/8 for a
+section delay T. With 47 ps sections it lost 5.6 dB too much at 3.2 GHz, and matching within 0.5 dB
+would have needed about 570 sections. The branch values are now fitted with the section length in
+place, so 55 ps sections (188 for the 14 dB channel) stay within 0.5 dB of the distributed line.
+
+Ladder simulation cost
+----------------------
+Loss branches in every section made the 14 dB ladder cost 1.44 ms per ngspice time point. The loss of
+two sections is now lumped in every other series arm and shunt node, which brings it to 0.62 ms with
+the error still within 0.5 dB.
+
+Stop band from cycled branches
+------------------------------
+Cycling four different branch sets along the ladder made a stop band near 3 GHz from the 220 ps
+repeat. The branches are now uniform, with the loss only in every other section.
+
+Touchstone range
+----------------
+Touchstone files first ran to 10 GHz, and the ABCD cascade overflowed past the ladder's cut-off near
+5.8 GHz. The files stop at 5 GHz.
+
+Sign of the budget fit
+----------------------
+The first budget fit matched the equaliser itself rather than its inverse, which gave a negative
+boost with fp2 below fz. The loss is now fitted as A0 + 20 log|(1 + jf/fz) / ((1 + jf/fp1)(1 + jf/fp2))|.
+
+Overshoot of the tap step
+-------------------------
+The tap pair was first driven straight from the slicer's SR latch. q and qb cross near mid-rail, so
+both tap devices were nearly off at the crossing, the tail, sign switches and DAC nodes (about
+150 fF) fell by about 0.5 V, and the device that turned on had to recharge them. The step overshot by
+50%, settled to 98% in 392 ps and left -59 ps of loop slack at tt. Each dfb line now has a
+two-inverter driver inside the summer whose first stage pulls up more weakly than it pulls down, so
+the tap gates cross high. The sign and bit switches were narrowed and the mirrors run at twice the
+current density. Drivers with equal rise and fall still settled in 265 ps at ss_cold (-45 ps of
+slack), so the skew stays.
+
+Summer linear range at ff_cold
+------------------------------
+A dummy pair first fed the idle DAC current into the summer loads to hold the output common mode.
+That left the input pair 0.48 V of differential swing at ff_cold and put the 1 dB compression point
+at 0.37 V. Idle DAC bits now dump to VDD, the loads are about 440 ohm and the degeneration about
+410 ohm, which moves the 1 dB point to 0.50 V at ff_cold. The output common mode now falls by about
+0.11 V from tap 0 to full scale, so the slicers accept an input common mode from 1.25 V to 1.49 V.
+
+Slicer hysteresis from the NAND latch
+-------------------------------------
+The NAND SR latch loaded the StrongARM outputs with a capacitance that depended on the stored state,
+which gave more than 15 mV of hysteresis, so the slicer repeated its last decision. The latch outputs
+now drive equal inverter buffers and push-pull output drivers, and a weak keeper holds q and qb
+between decisions. This replaces the NAND SR latch of the plan with a latch of equal load in both
+states.
+
+Replica amplifier headroom
+--------------------------
+The slicer DAC's replica amplifier first compared at 0.8 VDD and had no headroom, so the loop
+saturated. It now compares at VDD/2 across ten loads in series.
+
+Offset at level code 0
+----------------------
+Level switches of one width carried 1 to 127 unit currents, so the current sinks saw different drain
+voltages and the slicer had 28 mV of offset at code 0. The switches are now scaled with bit weight,
+and the balancing bank sits behind an always-on switch.
+
+Weak precharge after widening the latch
+---------------------------------------
+After the latch was widened the losing side stayed about 50 mV short of the rail at ss_hot, and the
+slicer repeated decisions. The precharge devices were widened to 2 um.
+
+Offset of the cross-coupled pair
+--------------------------------
+The slicer's offset was dominated by its NMOS cross pair, whose offset the short integration divides
+very little. A 6 um LVT cross pair and 4/0.25 um input pairs took the slicer's own rms offset from
+14.9 mV to 8.9 mV.
+
+Comparisons in ngspice scripts
+------------------------------
+In a .control script, ">" inside let acts as output redirection and silently broke the trim search.
+The search uses gt.
+
+Wrapped subcircuit lines
+------------------------
+xschem wraps a .subckt line longer than 130 characters onto a commented continuation line, so the
+slicer lost its last five ports. The Makefile now restores the continuation with the .subckt line.
