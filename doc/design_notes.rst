@@ -113,3 +113,23 @@ Wrapped subcircuit lines
 ------------------------
 xschem wraps a .subckt line longer than 130 characters onto a commented continuation line, so the
 slicer lost its last five ports. The Makefile now restores the continuation with the .subckt line.
+
+Short port list of demux4
+-------------------------
+The dout[3:0] pin of demux4 first netlisted as one comma-joined port, and ngspice accepted the short
+.subckt without an error. The bench's supply landed on a data net, so demux4 drew no current and its
+outputs were garbage. The pin is now one pin per bit, and a test checks the port order of the
+netlists.
+
+Divider retime race
+-------------------
+The divider's retime flops were first clocked from clk800 through two inverters. They sampled clk400
+while the toggle flop on the undelayed clock was still changing it, and clk400 stuck high. The retime
+flops now take clk800 directly, and the phase delay sits in the output buffers.
+
+Phase of clk400
+---------------
+With clk400 720 ps behind clk_even at tt, the even demux4 sampled its retimed data right on its
+transition, about 100 ps after the falling clk_even edge, and 7 of 224 bits came out of order. The
+divider's output chain now places clk400 about a quarter period from both halves' data transitions
+(340 ps to 576 ps behind clk_even over the corners), which leaves at least 195 ps of sampling margin.
