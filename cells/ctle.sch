@@ -20,19 +20,20 @@ T {minimum inverter, static control} -555 -410 0 0 0.20 0.20 {}
 T {series switch, small against the gate} -305 -410 0 0 0.20 0.20 {}
 T {pmos carries the 1.25 V common mode} -305 -260 0 0 0.20 0.20 {}
 T {shunt to vcm, dc only} -55 -410 0 0 0.20 0.20 {}
-T {lvt for headroom at 1.25 V} 295 40 0 0 0.20 0.20 {}
+T {lvt for headroom, gm sets k near 4.4} 295 40 0 0 0.20 0.20 {}
 T {load, out common mode VDD - 0.35 V} 315 -160 0 0 0.20 0.20 {}
 T {wire estimate} 445 -160 0 0 0.20 0.20 {}
 T {wire estimate} 845 -160 0 0 0.20 0.20 {}
 T {fixed rs, holds a0 over codes} 495 190 0 0 0.20 0.20 {}
 T {25 uA reference} -155 440 0 0 0.20 0.20 {}
-T {x60, vdsat below 0.15 V} 295 440 0 0 0.20 0.20 {}
+T {x62 for 1.5 mA, vdsat below 0.15 V} 295 440 0 0 0.20 0.20 {}
 T {base, in for every code above 0} 1145 190 0 0 0.20 0.20 {}
 T {any code bit closes the base} 1225 390 0 0 0.20 0.20 {}
 T {code[0] unit} 1595 190 0 0 0.20 0.20 {}
 T {code[1] unit} 2045 190 0 0 0.20 0.20 {}
 T {code[2] unit} 2495 190 0 0 0.20 0.20 {}
 T {switch rc well above 1.6 GHz} 2575 390 0 0 0.20 0.20 {}
+T {no 6 um two-finger switch, model aborts at ff_cold} 2045 470 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -400 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -113,7 +114,7 @@ C {lab_pin.sym} 1320 -220 0 1 {name=l37 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1280 -250 0 0 {name=l38 sig_type=std_logic lab=cal_b}
 C {lab_pin.sym} 1320 -280 0 1 {name=l39 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1320 -250 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 50 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 50 0 0 {name=M1 L=0.15 W=28 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -121,7 +122,7 @@ C {lab_pin.sym} 270 20 0 1 {name=l41 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 230 50 0 0 {name=l42 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 270 80 0 1 {name=l43 sig_type=std_logic lab=source_p}
 C {lab_pin.sym} 270 50 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 50 0 0 {name=M2 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 50 0 0 {name=M2 L=0.15 W=28 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -155,7 +156,7 @@ C {lab_pin.sym} -180 420 0 1 {name=l62 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -220 450 0 0 {name=l63 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -180 480 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 450 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 250 450 0 0 {name=M4 L=0.5 W=8 nf=4 mult=30 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 250 450 0 0 {name=M4 L=0.5 W=8 nf=4 mult=31 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -163,7 +164,7 @@ C {lab_pin.sym} 270 420 0 1 {name=l66 sig_type=std_logic lab=source_p}
 C {lab_pin.sym} 230 450 0 0 {name=l67 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 270 480 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 270 450 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 650 450 0 0 {name=M5 L=0.5 W=8 nf=4 mult=30 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 650 450 0 0 {name=M5 L=0.5 W=8 nf=4 mult=31 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -171,13 +172,13 @@ C {lab_pin.sym} 670 420 0 1 {name=l70 sig_type=std_logic lab=source_n}
 C {lab_pin.sym} 630 450 0 0 {name=l71 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 670 480 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 670 450 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 200 0 0 {name=C3 model=cap_mim_m3_1 W=9.19 L=9.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 200 0 0 {name=C3 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 170 0 0 {name=l74 sig_type=std_logic lab=source_p}
 C {lab_pin.sym} 1100 230 0 0 {name=l75 sig_type=std_logic lab=bank0_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=C4 model=cap_mim_m3_1 W=9.19 L=9.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=C4 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 0 {name=l76 sig_type=std_logic lab=source_n}
 C {lab_pin.sym} 1300 230 0 0 {name=l77 sig_type=std_logic lab=bank0_n}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 400 0 0 {name=M6 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1180 400 0 0 {name=M6 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -185,7 +186,7 @@ C {lab_pin.sym} 1200 370 0 1 {name=l78 sig_type=std_logic lab=bank0_p}
 C {lab_pin.sym} 1160 400 0 0 {name=l79 sig_type=std_logic lab=code[0]}
 C {lab_pin.sym} 1200 430 0 1 {name=l80 sig_type=std_logic lab=bank0_n}
 C {lab_pin.sym} 1200 400 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 550 0 0 {name=M7 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1180 550 0 0 {name=M7 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -193,7 +194,7 @@ C {lab_pin.sym} 1200 520 0 1 {name=l82 sig_type=std_logic lab=bank0_p}
 C {lab_pin.sym} 1160 550 0 0 {name=l83 sig_type=std_logic lab=code[1]}
 C {lab_pin.sym} 1200 580 0 1 {name=l84 sig_type=std_logic lab=bank0_n}
 C {lab_pin.sym} 1200 550 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 700 0 0 {name=M8 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1180 700 0 0 {name=M8 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -201,13 +202,13 @@ C {lab_pin.sym} 1200 670 0 1 {name=l86 sig_type=std_logic lab=bank0_p}
 C {lab_pin.sym} 1160 700 0 0 {name=l87 sig_type=std_logic lab=code[2]}
 C {lab_pin.sym} 1200 730 0 1 {name=l88 sig_type=std_logic lab=bank0_n}
 C {lab_pin.sym} 1200 700 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 200 0 0 {name=C5 model=cap_mim_m3_1 W=10.69 L=10.69 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 200 0 0 {name=C5 model=cap_mim_m3_1 W=14.15 L=14.15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1550 170 0 0 {name=l90 sig_type=std_logic lab=source_p}
 C {lab_pin.sym} 1550 230 0 0 {name=l91 sig_type=std_logic lab=bank1_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 200 0 0 {name=C6 model=cap_mim_m3_1 W=10.69 L=10.69 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 200 0 0 {name=C6 model=cap_mim_m3_1 W=14.15 L=14.15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1750 170 0 0 {name=l92 sig_type=std_logic lab=source_n}
 C {lab_pin.sym} 1750 230 0 0 {name=l93 sig_type=std_logic lab=bank1_n}
-C {sky130_fd_pr/nfet_01v8.sym} 1630 400 0 0 {name=M9 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1630 400 0 0 {name=M9 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -215,13 +216,13 @@ C {lab_pin.sym} 1650 370 0 1 {name=l94 sig_type=std_logic lab=bank1_p}
 C {lab_pin.sym} 1610 400 0 0 {name=l95 sig_type=std_logic lab=code[0]}
 C {lab_pin.sym} 1650 430 0 1 {name=l96 sig_type=std_logic lab=bank1_n}
 C {lab_pin.sym} 1650 400 0 1 {name=l97 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 200 0 0 {name=C7 model=cap_mim_m3_1 W=14.41 L=14.41 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 200 0 0 {name=C7 model=cap_mim_m3_1 W=18.06 L=18.06 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 170 0 0 {name=l98 sig_type=std_logic lab=source_p}
 C {lab_pin.sym} 2000 230 0 0 {name=l99 sig_type=std_logic lab=bank2_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 200 0 0 {name=C8 model=cap_mim_m3_1 W=14.41 L=14.41 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 200 0 0 {name=C8 model=cap_mim_m3_1 W=18.06 L=18.06 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 170 0 0 {name=l100 sig_type=std_logic lab=source_n}
 C {lab_pin.sym} 2200 230 0 0 {name=l101 sig_type=std_logic lab=bank2_n}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 400 0 0 {name=M10 L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 400 0 0 {name=M10 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -229,13 +230,13 @@ C {lab_pin.sym} 2100 370 0 1 {name=l102 sig_type=std_logic lab=bank2_p}
 C {lab_pin.sym} 2060 400 0 0 {name=l103 sig_type=std_logic lab=code[1]}
 C {lab_pin.sym} 2100 430 0 1 {name=l104 sig_type=std_logic lab=bank2_n}
 C {lab_pin.sym} 2100 400 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 200 0 0 {name=C9 model=cap_mim_m3_1 W=20.12 L=20.12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 200 0 0 {name=C9 model=cap_mim_m3_1 W=27.72 L=27.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2450 170 0 0 {name=l106 sig_type=std_logic lab=source_p}
 C {lab_pin.sym} 2450 230 0 0 {name=l107 sig_type=std_logic lab=bank3_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 200 0 0 {name=C10 model=cap_mim_m3_1 W=20.12 L=20.12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 200 0 0 {name=C10 model=cap_mim_m3_1 W=27.72 L=27.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2650 170 0 0 {name=l108 sig_type=std_logic lab=source_n}
 C {lab_pin.sym} 2650 230 0 0 {name=l109 sig_type=std_logic lab=bank3_n}
-C {sky130_fd_pr/nfet_01v8.sym} 2530 400 0 0 {name=M11 L=0.15 W=12 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2530 400 0 0 {name=M11 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -133,3 +133,24 @@ With clk400 720 ps behind clk_even at tt, the even demux4 sampled its retimed da
 transition, about 100 ps after the falling clk_even edge, and 7 of 224 bits came out of order. The
 divider's output chain now places clk400 about a quarter period from both halves' data transitions
 (340 ps to 576 ps behind clk_even over the corners), which leaves at least 195 ps of sampling margin.
+
+Model abort in a two-finger switch at ff_cold
+---------------------------------------------
+An nfet_01v8 switch of L = 0.15 um, W = 6 um and nf = 2 in the CTLE bank falls in a bin of the kit's
+short-channel model (total width 5 um to 7 um) that stops ngspice at ff and -40 C with "u0 at current
+temperature is not positive". Widths of 5.5, 6 and 7 um failed with two or more fingers, while
+W = 5 um with nf = 2 and W = 8 um with nf = 2 ran. Every bank switch is now outside that range.
+
+Bank that could not follow the channel family
+---------------------------------------------
+The first CTLE had a degeneration ratio near 6 at A0 of about -6 dB, so a zero placed for a member of
+the channel family gave too much boost, and its zeros sat from 720 MHz down to 250 MHz. The input pair
+was narrowed from 40 um to 28 um, which sets fp1/fz near 4.3 at A0 of -6.6 dB, and the bank
+capacitors were enlarged to place the zeros. At tt every code from 1 to 7 now lies within 4.1% of its
+member's zero and within 0.64 dB of its boost at 800 MHz (ctle_ac, schematic).
+
+Stand-alone decks and ngspice's compatibility mode
+--------------------------------------------------
+Without set ngbehavior=hsa, the same CTLE netlist simulated with about 20% more tail current and
+different junction loading. A candidate sized that way came out at 2.44 mA under signoff. Stand-alone
+design decks take the .spiceinit that signoff writes.
