@@ -154,3 +154,19 @@ Stand-alone decks and ngspice's compatibility mode
 Without set ngbehavior=hsa, the same CTLE netlist simulated with about 20% more tail current and
 different junction loading. A candidate sized that way came out at 2.44 mA under signoff. Stand-alone
 design decks take the .spiceinit that signoff writes.
+
+Pulse run that measured a step
+------------------------------
+The lane bench's first pulse run left the transmitter at the pulse level, so the pulse response read
+as a constant 243 mV. The transmitter now returns to the midpoint after one UI.
+
+Channel delay and fixed windows
+-------------------------------
+The 14 dB ladder delays the signal by about 10 ns, which put the pulse response and the first
+received bits outside fixed windows. The compare window now opens three words after the arrival
+measured at the pulse peak, and the run length follows from the same figure.
+
+Time step of the lane
+---------------------
+With a 10 ps maximum step the lane at tt took 4.75 CPU seconds a bit (2024 s). A 20 ps maximum step
+brings it to 1.5 to 2.0 CPU seconds a bit.

@@ -1,0 +1,574 @@
+"""Transistor lane bench: PRBS7 through the 14 dB channel into rx_lane, compared with what was sent."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from makeflat import eye, prbs, spiceio
+
+ROOT = Path(__file__).resolve().parents[2]
+CELLS = ["rx_pad", "rx_term", "ctle", "gain_stage", "summer", "slicer", "demux4", "clk_div",
+         "clk_buf", "bias"]
+STANDINS = ROOT / "lane" / "standins.spice"
+PLACEHOLDER_CHANNEL = ROOT / "tests" / "cases" / "lane_chan_placeholder.spice"
+
+UI = 625e-12
+CLOCK_PERIOD = 2 * UI
+WORD_PERIOD = 8 * UI
+RATE = 1.0 / UI
+HOLD = 20e-9
+TX_EDGE = 60e-12
+TX_SWING = 1.0
+TX_COMMON = 0.9
+CLOCK_EDGE = 50e-12
+RESET_END = 3e-9
+BASELINE_LIMIT = 5e-3
+PULSE_START = 5e-9
+PULSE_WINDOW = 20e-9
+LATENCY_WORDS = 3
+DECISION_DELAY = 0.7 * CLOCK_PERIOD
+DEFAULT_CTLE_CODE = 5
+
+CORNERS = {
+    "tt": ("tt", 1.8, 27),
+    "ss_hot": ("ss", 1.71, 105),
+    "ss_cold": ("ss", 1.71, -40),
+    "ff_cold": ("ff", 1.89, -40),
+}
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+# codes
+
+def code_bits(value, width):
+    if not 0 <= value < (1 << width):
+        raise ValueError(f"code {value} does not fit {width} bits")
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def tap_bits(tap):
+    """Signed tap as sign and magnitude, most significant bit first."""
+    magnitude = abs(tap)
+    if magnitude > 63:
+        raise ValueError(f"tap {tap} is beyond the 6-bit magnitude")
+    return [1 if tap < 0 else 0] + code_bits(magnitude, 6)
+
+
+def codes_from_pulse(time, response, launch, tap_lsb, level_lsb):
+    """Sampling delay, cursors and codes from the pulse response at the summer output.
+
+    The tap cancels h1 (a positive tap for a positive post-cursor) and the level sits at h0.
+    """
+    time = np.asarray(time, dtype=float)
+    response = np.asarray(response, dtype=float)
+    after = time >= launch
+    if np.count_nonzero(after) < 3:
+        raise LaneError("the pulse response holds no points after the launch")
+    peak_index = np.flatnonzero(after)[np.argmax(response[after])]
+    peak_time = time[peak_index]
+    if peak_time + UI > time[-1]:
+        raise LaneError("the pulse response ends before its first post-cursor")
+    h0 = float(response[peak_index])
+    h1 = float(np.interp(peak_time + UI, time, response))
+    if h0 <= 0:
+        raise LaneError(f"the pulse response has no positive main cursor (h0 = {h0 * 1e3:.1f} mV)")
+    tap = int(np.clip(np.round(h1 / tap_lsb), -63, 63))
+    level = int(np.clip(np.round(h0 / level_lsb), 0, 127))
+    return {"delay": peak_time - launch, "h0": h0, "h1": h1, "tap": tap, "level": level}
+
+
+def sampling_delay(peak_delay, buffer_delay):
+    """Delay of the bench clock that puts the even clock edge at the slicer on the pulse peak."""
+    return (HOLD + peak_delay - buffer_delay - CLOCK_EDGE / 2) % CLOCK_PERIOD
+
+
+def ctle_code_from_budget(channel, table):
+    """CTLE code that the budget fits to the channel's Touchstone file, from a code table."""
+    from makeflat import budget
+
+    touchstone = Path(channel).with_suffix(".s4p")
+    try:
+        freq, sdd21 = budget.read_sdd21(str(touchstone))
+        fit = budget.fit_channel(freq, sdd21)
+        return budget.choose_code(fit, budget.read_codes(str(table))).code
+    except budget.BudgetError as failure:
+        raise LaneError(f"budget: {failure}") from None
+
+
+# compare
+
+def decode_words(time, lines, instants, threshold):
+    """Bits of the eight rx_data lines at each word instant, rx_data[0] first."""
+    if len(lines) != 8:
+        raise ValueError("a word has eight lines")
+    columns = [eye.sample(time, line, instants) > threshold for line in lines]
+    return np.stack(columns, axis=1).reshape(-1).astype(np.int8)
+
+
+def compare(received, sent):
+    """Errors of received against sent at the best global offset, with the polarity found."""
+    offset, inverted, errors = prbs.align(received, sent)
+    if inverted:
+        errors = len(received) - errors
+    return {"offset": offset, "inverted": inverted, "errors": errors, "bits": len(received)}
+
+
+def align_half(decisions, sent):
+    """Offset of one half's decisions in the sent stream, every other bit."""
+    best = None
+    for parity in (0, 1):
+        offset, inverted, errors = prbs.align(decisions, sent[parity::2])
+        if inverted:
+            errors = len(decisions) - errors
+        if best is None or errors < best[1]:
+            best = (parity + 2 * offset, errors)
+    return best[0]
+
+
+# bench decks
+
+def transmitter_pwl(levels, start, sign):
+    """PWL points of one side: midpoint before start, then one level (+1, 0, -1) a UI."""
+    points = [(0.0, TX_COMMON)]
+    previous = 0
+    for index, level in enumerate(levels):
+        if level == previous:
+            continue
+        edge = start + index * UI
+        points.append((edge, TX_COMMON + sign * 0.5 * TX_SWING * previous))
+        points.append((edge + TX_EDGE, TX_COMMON + sign * 0.5 * TX_SWING * level))
+        previous = level
+    text = " ".join(f"{moment:.6e} {value:.4f}" for moment, value in points)
+    return _wrap(text)
+
+
+def _wrap(text, width=100):
+    lines, current = [], ""
+    for word in text.split():
+        if current and len(current) + len(word) + 1 > width:
+            lines.append(current)
+            current = "+ " + word
+        else:
+            current = f"{current} {word}" if current else word
+    lines.append(current)
+    return "\n".join(lines)
+
+
+def code_sources(codes):
+    nets = []
+    nets += [(f"ctle_code{bit}", value)
+             for bit, value in zip(range(2, -1, -1), code_bits(codes["ctle"], 3))]
+    nets += [(f"dfe_tap{bit}", value)
+             for bit, value in zip(range(6, -1, -1), tap_bits(codes["tap"]))]
+    nets += [(f"dlev{bit}", value)
+             for bit, value in zip(range(6, -1, -1), code_bits(codes["level"], 7))]
+    for slicer in ("d_even", "d_odd", "e_even", "e_odd"):
+        nets += [(f"trim_{slicer}{bit}", 0) for bit in range(5, -1, -1)]
+    nets.append(("cal", 0))
+    return "\n".join(f"v_{net} {net} 0 {'{vdd}' if value else 0}" for net, value in nets)
+
+
+LANE_PORTS = (
+    "pad_p pad_n ck_p ck_n rst ibias_in cal ctle_code2 ctle_code1 ctle_code0 "
+    + " ".join(f"dfe_tap{bit}" for bit in range(6, -1, -1)) + " "
+    + " ".join(f"dlev{bit}" for bit in range(6, -1, -1)) + " "
+    + " ".join(f"trim_{slicer}{bit}" for slicer in ("d_even", "d_odd", "e_even", "e_odd")
+               for bit in range(5, -1, -1)) + " "
+    + " ".join(f"rx_data{bit}" for bit in range(7, -1, -1)) + " "
+    + " ".join(f"rx_err{bit}" for bit in range(7, -1, -1)) + " clk100 vdd 0"
+)
+
+PROBES = {
+    "pad_p": "v(pad_p)", "pad_n": "v(pad_n)", "rx_p": "v(rx_p)", "rx_n": "v(rx_n)",
+    "sum_even_p": "v(xlane.xafe.sum_even_p)", "sum_even_n": "v(xlane.xafe.sum_even_n)",
+    "sum_odd_p": "v(xlane.xafe.sum_odd_p)", "sum_odd_n": "v(xlane.xafe.sum_odd_n)",
+    "clk_even": "v(xlane.clk_even)", "clk_odd": "v(xlane.clk_odd)", "clk200": "v(xlane.clk200)",
+    "data_even": "v(xlane.data_even)", "data_odd": "v(xlane.data_odd)",
+    "supply": "i(v_vdd_lane)",
+    **{f"rx_data{bit}": f"v(rx_data{bit})" for bit in range(8)},
+}
+
+
+def bench_deck(title, includes, vdd, levels, start, clock_delay, codes, stop, raw_name):
+    includes_text = "\n".join(f".include {path}" for path in includes)
+    probes = " ".join(PROBES.values())
+    loads = "\n".join(f"c_logic_{net} {net} 0 5f"
+                      for net in [f"rx_data{bit}" for bit in range(8)]
+                      + [f"rx_err{bit}" for bit in range(8)] + ["clk100"])
+    return f"""{title}
+{includes_text}
+
+v_vdd_lane vdd 0 {{vdd}}
+i_bias vdd ibias_in 100u
+
+* transmitter
+v_tx_p tx_source_p 0 PWL({transmitter_pwl(levels, start, +1)})
+v_tx_n tx_source_n 0 PWL({transmitter_pwl(levels, start, -1)})
+r_tx_p tx_source_p tx_p 50
+r_tx_n tx_source_n tx_n 50
+c_tx_pad_p tx_p 0 200f
+c_tx_pad_n tx_n 0 200f
+xchannel tx_p tx_n rx_p rx_n chan_14db
+c_couple_p rx_p pad_p 100n
+c_couple_n rx_n pad_n 100n
+
+* clocks and reset
+v_ck_p ck_source_p 0 PULSE(0 {{vdd}} {clock_delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {UI - CLOCK_EDGE:.6e} {CLOCK_PERIOD:.6e})
+v_ck_n ck_source_n 0 PULSE({{vdd}} 0 {clock_delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {UI - CLOCK_EDGE:.6e} {CLOCK_PERIOD:.6e})
+r_ck_p ck_source_p ck_p 50
+r_ck_n ck_source_n ck_n 50
+v_rst rst_source 0 PWL(0 {{vdd}} {RESET_END:.3e} {{vdd}} {RESET_END + 100e-12:.3e} 0)
+r_rst rst_source rst 50
+
+* codes
+{code_sources(codes)}
+
+{_wrap('xlane ' + LANE_PORTS + ' rx_lane')}
+
+* logic input estimates
+{loads}
+
+.control
+set num_threads=1
+set filetype=binary
+save {probes}
+tran 1p {stop:.6e} 0 20p
+write {raw_name} {probes}
+quit 0
+.endc
+.end
+"""
+
+
+# netlists
+
+def subckt_blocks(text):
+    """{name: text} of every top-level .subckt block."""
+    blocks = {}
+    pattern = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.I | re.M | re.S)
+    for match in pattern.finditer(text):
+        blocks[match.group(1).lower()] = match.group(0)
+    return blocks
+
+
+def write_standins(path, cells):
+    blocks = subckt_blocks(STANDINS.read_text())
+    chosen = [blocks[name] for name in blocks if name.startswith("standin_")]
+    chosen += [blocks[cell] for cell in cells]
+    path.write_text("* stand-ins copied by makeflat.lane from lane/standins.spice\n"
+                    + "\n".join(chosen))
+
+
+def prepare_netlists(run_dir, signoff, forced, allow_standins, corner):
+    """Header and cell includes for the decks, and the cells that run as stand-ins."""
+    run_dir = Path(run_dir).resolve()
+    if signoff:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        text = netlist.read_text()
+        present = set(subckt_blocks(text))
+        standins = [cell for cell in CELLS if cell not in present or cell in forced]
+        if standins and not allow_standins:
+            raise LaneError("stand-ins refused in a signoff run (--allow-standins overrides): "
+                            + " ".join(standins))
+        if standins:
+            kept = "\n".join(block for name, block in subckt_blocks(text).items()
+                             if name not in standins)
+            netlist = run_dir / "cells_without_standins.spice"
+            netlist.write_text(kept)
+        includes = [header, netlist]
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    else:
+        process, vdd, temp = CORNERS[corner]
+        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+        header = run_dir / "header.spice"
+        header.write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n"
+                          f".temp {temp}\n.param vdd={vdd}\n")
+        includes = [header]
+        standins = []
+        for cell in CELLS:
+            netlist = ROOT / "build" / "xschem" / f"{cell}.spice"
+            if cell in forced or not netlist.is_file():
+                standins.append(cell)
+            else:
+                includes.append(netlist)
+        if standins and not allow_standins:
+            raise LaneError("stand-ins needed for " + " ".join(standins)
+                            + " (--allow-standins permits them)")
+    if standins:
+        path = run_dir / "standins.spice"
+        write_standins(path, standins)
+        includes.append(path)
+    includes += [ROOT / "lane" / "rx_afe.spice", ROOT / "lane" / "rx_lane.spice"]
+    return includes, vdd, standins
+
+
+# simulation
+
+def run_ngspice(run_dir, deck_name, deck_text, raw_name):
+    (run_dir / deck_name).write_text(deck_text)
+    # outside signoff the run folder gets the same start-up settings that signoff gives
+    spiceinit = run_dir / ".spiceinit"
+    if "SPICE_USERINIT_DIR" not in os.environ and not spiceinit.exists():
+        spiceinit.write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    log = run_dir / (Path(deck_name).stem + ".log")
+    raw = run_dir / raw_name
+    if raw.exists():
+        raw.unlink()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck_name], cwd=run_dir,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    failures = [line for line in text.splitlines()
+                if re.match(r"\s*(error|\*\*\* error|fatal)", line, re.I)
+                or "timestep too small" in line.lower()]
+    if result.returncode != 0 or failures or not raw.exists():
+        detail = "; ".join(failures[:3]) or f"exit {result.returncode}"
+        raise LaneError(f"ngspice failed on {deck_name} ({detail}), see {log}")
+    waves = spiceio.read_raw(raw)
+    vectors = {}
+    for key, probe in PROBES.items():
+        name = probe.lower()
+        if name not in waves and name.startswith("i("):
+            name = name[2:-1] + "#branch"
+        if name not in waves:
+            raise LaneError(f"{raw} holds no {probe}")
+        vectors[key] = waves[name]
+    vectors["time"] = waves["time"]
+    return vectors, cpu
+
+
+def buffer_delay(time, clock, vdd, clock_delay):
+    """Delay from the bench clock's ideal midpoint to the even clock at the slicers."""
+    edges = eye.crossings(time, clock, vdd / 2)
+    edges = edges[edges > 2e-9]
+    if len(edges) < 3:
+        raise LaneError("the even clock does not toggle")
+    source = clock_delay + CLOCK_EDGE / 2
+    return float(np.median((edges - source) % CLOCK_PERIOD))
+
+
+def pulse_run(run_dir, includes, vdd, ctle_code):
+    codes = {"ctle": ctle_code, "tap": 0, "level": 0}
+    deck = bench_deck("* makeflat lane pulse response", includes, vdd, [1, 0], PULSE_START, 0.0,
+                      codes, PULSE_START + PULSE_WINDOW, "pulse.raw")
+    waves, cpu = run_ngspice(run_dir, "pulse.sp", deck, "pulse.raw")
+    time = waves["time"]
+    summed = waves["sum_even_p"] - waves["sum_even_n"]
+
+    # the reference is averaged over two whole clock periods before the launch, so the
+    # offset and the slicers' kickback drop out
+    before = (time >= PULSE_START - 2 * CLOCK_PERIOD) & (time < PULSE_START)
+    reference = np.trapezoid(summed[before], time[before]) / (time[before][-1] - time[before][0])
+    grid = np.arange(PULSE_START - UI, time[-1], 2e-12)
+    response = np.interp(grid, time, summed) - reference
+    delay = buffer_delay(time, waves["clk_even"], vdd, 0.0)
+    return grid, response, delay, cpu
+
+
+def lane_run(run_dir, includes, vdd, codes, clock_delay, bit_count, arrival):
+    words = -(-bit_count // 8)
+    stop = HOLD + arrival + (LATENCY_WORDS + words + 1) * WORD_PERIOD
+    sent_count = int((stop - HOLD) / UI) + 2
+    sent = prbs.prbs7(sent_count)
+    levels = [1 if bit else -1 for bit in sent]
+    deck = bench_deck("* makeflat lane prbs7", includes, vdd, levels, HOLD, clock_delay, codes,
+                      stop, "lane.raw")
+    waves, cpu = run_ngspice(run_dir, "lane.sp", deck, "lane.raw")
+    return waves, sent, cpu, stop
+
+
+def analyse(waves, sent, vdd, bit_count, arrival):
+    time = waves["time"]
+
+    # window
+    coupling = (waves["rx_p"] - waves["pad_p"]) - (waves["rx_n"] - waves["pad_n"])
+    # half of the coupling capacitors' differential charge reaches the pad between the
+    # matched 50 ohm source and termination
+    baseline = 0.5 * coupling
+    word_instants = eye.crossings(time, waves["clk200"], vdd / 2, rising=False)
+    words = -(-bit_count // 8)
+    candidates = word_instants[word_instants >= HOLD + arrival + LATENCY_WORDS * WORD_PERIOD]
+    settled = [moment for moment in candidates
+               if abs(np.interp(moment, time, baseline)) <= BASELINE_LIMIT]
+    if not settled:
+        raise LaneError("the pad baseline never settles within 5 mV")
+    opening = settled[0]
+    window = candidates[candidates >= opening][:words]
+    if len(window) < words:
+        raise LaneError(f"only {len(window)} words after the window opens, {words} needed")
+    closing = window[-1]
+
+    # compare
+    lines = [waves[f"rx_data{bit}"] for bit in range(8)]
+    received = decode_words(time, lines, window, vdd / 2)
+    result = compare(received, sent)
+
+    # eye at the sampling instants
+    halves = []
+    for half in ("even", "odd"):
+        edges = eye.crossings(time, waves[f"clk_{half}"], vdd / 2)
+        edges = edges[(edges >= opening - WORD_PERIOD) & (edges <= closing)]
+        summed = waves[f"sum_{half}_p"] - waves[f"sum_{half}_n"]
+        values = eye.sample(time, summed, edges)
+        decisions = (eye.sample(time, waves[f"data_{half}"], edges + DECISION_DELAY)
+                     > vdd / 2).astype(np.int8)
+        offset = align_half(decisions, sent)
+        labels = sent[offset + 2 * np.arange(len(edges))]
+        halves.append((values, labels, edges, summed))
+    worst, each = eye.worst_eye([(values, labels) for values, labels, _, _ in halves])
+
+    # supply
+    inside = (time >= opening) & (time <= closing)
+    span = time[inside][-1] - time[inside][0]
+    current = -np.trapezoid(waves["supply"][inside], time[inside]) / span
+    energy = current * vdd / RATE
+
+    return {
+        "errors": result["errors"], "bits": result["bits"], "inverted": result["inverted"],
+        "offset": result["offset"], "eye": worst, "eye_halves": each,
+        "baseline": abs(float(np.interp(opening, time, baseline))), "energy": energy,
+        "current": current, "opening": opening, "closing": closing, "halves": halves,
+    }
+
+
+def plot_eye(path, time, halves, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    offsets = np.linspace(-UI, UI, 201)
+    for (values, labels, edges, summed), colour, name in zip(halves, ("tab:blue", "tab:orange"),
+                                                            ("even", "odd")):
+        traces = np.interp(edges[:, None] + offsets[None, :], time, summed) * 1e3
+        axes.plot(offsets * 1e12, traces.T, color=colour, linewidth=0.4, alpha=0.35)
+        axes.plot([], [], color=colour, label=f"{name} summer")
+    axes.axvline(0, color="black", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("time from the sampling edge (ps)")
+    axes.set_ylabel("summer output, differential (mV)")
+    axes.set_title(title)
+    axes.legend(loc="upper right", fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="makeflat.lane", description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"),
+                        choices=sorted(CORNERS))
+    parser.add_argument("--out", type=Path, help="run folder (SIGNOFF_DIR under signoff)")
+    parser.add_argument("--channel", type=Path, default=ROOT / "channel" / "chan_14db.spice")
+    parser.add_argument("--bits", type=int, default=304, help="bits to compare")
+    parser.add_argument("--ctle-code", type=int,
+                        help="CTLE code (default: the budget's choice with --codes, "
+                        f"else {DEFAULT_CTLE_CODE})")
+    parser.add_argument("--codes", type=Path, help="CTLE code table (code, fz, boost) for the budget")
+    parser.add_argument("--tap", type=int, help="signed DFE tap code (default: from the pulse)")
+    parser.add_argument("--level", type=int, help="error level code (default: from the pulse)")
+    parser.add_argument("--phase-ps", type=float, help="bench clock delay (default: pulse peak)")
+    parser.add_argument("--tap-lsb-mv", type=float, default=3.2)
+    parser.add_argument("--level-lsb-mv", type=float, default=3.9)
+    parser.add_argument("--standin", action="append", default=[], choices=CELLS,
+                        help="run this block as its stand-in even when its netlist exists")
+    parser.add_argument("--allow-standins", action="store_true",
+                        help="permit stand-ins for blocks without a netlist under signoff")
+    parser.add_argument("--plot", type=Path,
+                        help="eye plot of the summer outputs (default: eye.png in the run folder)")
+    options = parser.parse_args(argv)
+
+    signoff = "SIGNOFF_DIR" in os.environ
+    try:
+        return _run(options, signoff)
+    except (LaneError, spiceio.RawFileError, ValueError, OSError) as failure:
+        print(f"lane bench failed: {failure}", file=sys.stderr)
+        return 1
+
+
+def _run(options, signoff):
+    run_dir = Path(os.environ["SIGNOFF_DIR"]) if signoff else options.out
+    if run_dir is None:
+        run_dir = ROOT / "build" / "lane" / options.corner
+    run_dir = run_dir.resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if options.bits < 254:
+        raise LaneError("the compare needs two PRBS7 periods (254 bits) at least")
+
+    channel = options.channel.resolve()
+    if not channel.is_file():
+        if signoff:
+            raise LaneError(f"no channel netlist {channel}")
+        print(f"note: {channel} is missing, the placeholder ladder stands in", file=sys.stderr)
+        channel = PLACEHOLDER_CHANNEL
+    includes, vdd, standins = prepare_netlists(run_dir, signoff, set(options.standin),
+                                               options.allow_standins or (not signoff),
+                                               options.corner)
+    includes.append(channel)
+    print("stand-ins: " + (" ".join(standins) if standins else "none"))
+
+    ctle_code = options.ctle_code
+    if ctle_code is None and options.codes is not None:
+        ctle_code = ctle_code_from_budget(channel, options.codes)
+    if ctle_code is None:
+        ctle_code = DEFAULT_CTLE_CODE
+        print(f"note: no CTLE code table, code {ctle_code} is assumed", file=sys.stderr)
+
+    grid, response, delay, pulse_cpu = pulse_run(run_dir, includes, vdd, ctle_code)
+    np.savetxt(run_dir / "pulse.txt", np.column_stack([grid, response]),
+               header="time response_at_summer")
+    found = codes_from_pulse(grid, response, PULSE_START, options.tap_lsb_mv * 1e-3,
+                             options.level_lsb_mv * 1e-3)
+    codes = {
+        "ctle": ctle_code,
+        "tap": found["tap"] if options.tap is None else options.tap,
+        "level": found["level"] if options.level is None else options.level,
+    }
+    if options.phase_ps is None:
+        clock_delay = sampling_delay(found["delay"], delay)
+    else:
+        clock_delay = options.phase_ps * 1e-12
+
+    waves, sent, lane_cpu, stop = lane_run(run_dir, includes, vdd, codes, clock_delay, options.bits,
+                                           found["delay"])
+    result = analyse(waves, sent, vdd, options.bits, found["delay"])
+    plot_eye(options.plot or run_dir / "eye.png", waves["time"], result["halves"],
+             f"summer output at {options.corner}, {result['bits']} bits")
+
+    figures = {
+        "ctle_code": ctle_code, "dfe_tap": codes["tap"], "dlev": codes["level"], "trim": 0,
+        "pulse_h0_mv": found["h0"] * 1e3, "pulse_h1_mv": found["h1"] * 1e3,
+        "clock_delay_ps": clock_delay * 1e12, "buffer_delay_ps": delay * 1e12,
+        "errors": result["errors"], "bits": result["bits"],
+        "eye_mv": result["eye"] * 1e3,
+        "eye_even_mv": result["eye_halves"][0] * 1e3, "eye_odd_mv": result["eye_halves"][1] * 1e3,
+        "energy_pj_per_bit": result["energy"] * 1e12,
+        "supply_ma": result["current"] * 1e3,
+        "baseline_mv": result["baseline"] * 1e3,
+        "cpu_s_per_bit": lane_cpu / (stop / UI),
+        "cpu_s": lane_cpu + pulse_cpu,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    if result["inverted"]:
+        print("lane bench failed: the received stream is inverted", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,120 @@
+import numpy as np
+import pytest
+
+from makeflat import lane, prbs
+
+UI = lane.UI
+WORD = lane.WORD_PERIOD
+
+
+def demux_lines(bits, vdd=1.8):
+    """rx_data[0..7] waveforms holding one word each WORD, sampled mid-word."""
+    words = np.asarray(bits).reshape(-1, 8)
+    time = np.arange(len(words) * 64) * WORD / 64
+    lines = [np.repeat(words[:, line], 64) * vdd for line in range(8)]
+    instants = (np.arange(len(words)) + 0.5) * WORD
+    return time, lines, instants
+
+
+def received(sent, start, count):
+    time, lines, instants = demux_lines(sent[start:start + count])
+    return lane.decode_words(time, lines, instants, 0.9)
+
+
+def test_clean_stream_at_an_offset():
+    sent = prbs.prbs7(500)
+    result = lane.compare(received(sent, 21, 304), sent)
+    assert result == {"offset": 21, "inverted": False, "errors": 0, "bits": 304}
+
+
+def test_one_error_at_a_known_place():
+    sent = prbs.prbs7(500)
+    stream = received(sent, 40, 304)
+    stream[100] ^= 1
+    result = lane.compare(stream, sent)
+    assert (result["offset"], result["errors"]) == (40, 1)
+    assert np.flatnonzero(stream != sent[40:40 + 304]).tolist() == [100]
+
+
+def test_inverted_stream_is_a_failure():
+    sent = prbs.prbs7(500)
+    result = lane.compare(1 - received(sent, 3, 304), sent)
+    assert result["inverted"]
+    assert result["errors"] == 304
+
+
+def test_even_and_odd_lines_swapped_fail():
+    sent = prbs.prbs7(500)
+    time, lines, instants = demux_lines(sent[8:8 + 304])
+    swapped = [lines[line ^ 1] for line in range(8)]
+    result = lane.compare(lane.decode_words(time, swapped, instants, 0.9), sent)
+    assert result["errors"] > 50
+
+
+def test_word_map_order():
+    bits = np.array([1, 0, 0, 0, 0, 0, 0, 1, 0, 1, 0, 0, 0, 0, 0, 0])
+    time, lines, instants = demux_lines(bits)
+    assert lane.decode_words(time, lines, instants, 0.9).tolist() == bits.tolist()
+
+
+def test_half_alignment():
+    sent = prbs.prbs7(600)
+    odd_decisions = sent[51:51 + 2 * 150:2]
+    assert lane.align_half(odd_decisions, sent) % 127 == 51
+
+
+def pulse(h0, h1, h2, peak_delay):
+    time = np.arange(0, 12e-9, 2e-12)
+    cursors = {peak_delay: h0, peak_delay + UI: h1, peak_delay + 2 * UI: h2}
+    response = np.zeros_like(time)
+    for centre, height in cursors.items():
+        response += height * np.maximum(0, 1 - np.abs(time - centre) / UI)
+    return time, response
+
+
+def test_codes_from_a_known_pulse():
+    time, response = pulse(0.300, 0.064, 0.010, 5.2e-9)
+    found = lane.codes_from_pulse(time, response, 1e-9, 3.2e-3, 3.9e-3)
+    assert found["delay"] == pytest.approx(4.2e-9, abs=3e-12)
+    assert found["h0"] == pytest.approx(0.300, abs=1e-3)
+    assert found["h1"] == pytest.approx(0.064, abs=1e-3)
+    assert (found["tap"], found["level"]) == (20, 77)
+
+
+def test_negative_post_cursor_gives_a_negative_tap():
+    time, response = pulse(0.200, -0.032, 0.0, 3e-9)
+    found = lane.codes_from_pulse(time, response, 0.0, 3.2e-3, 3.9e-3)
+    assert found["tap"] == -10
+    assert lane.tap_bits(found["tap"]) == [1, 0, 0, 1, 0, 1, 0]
+    assert lane.tap_bits(10) == [0, 0, 0, 1, 0, 1, 0]
+
+
+def test_pulse_without_main_cursor_fails():
+    time, response = pulse(-0.1, 0.0, 0.0, 3e-9)
+    with pytest.raises(lane.LaneError):
+        lane.codes_from_pulse(time, response, 0.0, 3.2e-3, 3.9e-3)
+
+
+def test_sampling_delay_lands_on_the_peak():
+    delay = lane.sampling_delay(9.7e-9, 80e-12)
+    edge = delay + lane.CLOCK_EDGE / 2 + 80e-12
+    assert 0 <= delay < lane.CLOCK_PERIOD
+    assert (edge - (lane.HOLD + 9.7e-9)) % lane.CLOCK_PERIOD == pytest.approx(0, abs=1e-15)
+
+
+def test_standins_refused_under_signoff(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt rx_pad pad_p pad_n VDD VSS\n.ends rx_pad\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(lane.LaneError, match="refused"):
+        lane.prepare_netlists(tmp_path, True, set(), False, "tt")
+    includes, _, standins = lane.prepare_netlists(tmp_path, True, set(), True, "tt")
+    assert "rx_pad" not in standins and "ctle" in standins
+
+
+def test_missing_code_table_fails(tmp_path):
+    with pytest.raises(lane.LaneError):
+        lane.ctle_code_from_budget(tmp_path / "chan.spice", tmp_path / "codes.csv")
