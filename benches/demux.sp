@@ -27,6 +27,13 @@ xdiv clk_even clk400 clk200 clk100 rst vdd_div 0 clk_div
 * slicer clock inputs, two per phase, estimate
 cslc_e clk_even 0 60f
 cslc_o clk_odd 0 60f
+
+* clock wires as in the lane, estimate
+cw_clk_even clk_even 0 40f
+cw_clk_odd clk_odd 0 40f
+cw_clk400 clk400 0 20f
+cw_clk200 clk200 0 20f
+
 * logic clock input, estimate
 clogic clk100 0 10f
 
@@ -72,6 +79,10 @@ rde de_src din_de 1k
 rdo do_src din_do 1k
 ree ee_src din_ee 1k
 reo eo_src din_eo 1k
+
+* data halves also drive the other summer's feedback input and a wire, estimate
+cfb_de din_de 0 25f
+cfb_do din_do 0 25f
 
 xde din_de clk_even clk400 clk200 de3 de2 de1 de0 vdd_dmx 0 demux4
 xdo din_do clk_odd clk400 clk200 do3 do2 do1 do0 vdd_dmx 0 demux4

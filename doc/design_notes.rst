@@ -170,3 +170,16 @@ Time step of the lane
 ---------------------
 With a 10 ps maximum step the lane at tt took 4.75 CPU seconds a bit (2024 s). A 20 ps maximum step
 brings it to 1.5 to 2.0 CPU seconds a bit.
+
+Net names that differed only in case
+------------------------------------
+In the whole lane at ss_hot, demux4 gave 22 errors in 304 bits on even dout[1], dout[2], dout[3] and
+odd dout[2], although both slicer halves decided every bit correctly. The polarity inverters in
+demux4 were labelled q_b and p2_b, while two flops used Q_b and P2_b for the node between their
+stacked NMOS devices. xschem keeps such names apart but ngspice folds case, so each inverter output
+was joined to a flop's inner node and fought its evaluation. Whether a bit flipped depended on clock
+timing. The lane's clock wire loads move clk400 about 40 ps later at ss_hot (611 ps after clk_even
+against 568 ps), and only then did bits flip, so the demux bench without those loads passed at every
+corner. The inverter outputs are now q_inv and p2_inv, the demux bench carries the lane's clock and
+data loads (it gives 35 order errors at ss_hot with the old netlist), and a test fails any cell whose
+netlist holds two net names that differ only in case.
