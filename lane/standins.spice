@@ -1,7 +1,7 @@
 * behavioural stand-ins for the lane bench, never part of the product netlists
 * makeflat.lane copies only the subcircuits of the blocks that run as stand-ins
 
-* shared helpers
+* common parts
 .subckt standin_dff d clk q VDD VSS
 b_master VSS master i=1m*(1-0.5*(1+tanh(20*(v(clk,VSS)-0.5*v(VDD,VSS)))))*(v(VDD,VSS)*0.5*(1+tanh(20*(v(d,VSS)-0.5*v(VDD,VSS))))-v(master,VSS))
 c_master master VSS 5f
