@@ -45,7 +45,7 @@ layout, and no real-number model exists yet.
 | CTLE boost at 800 MHz, highest code | at least 6 dB | 10.6 dB | ss_hot | schematic |
 | differential return loss to 1.6 GHz | at least 12 dB | 18.3 dB (worst) | every corner | transistors, schematic |
 | slicer offset after trim, 30 seeds | at most 12 mV | 2.2 mV (worst) | tt | schematic |
-| slicer offset before trim, 30 seeds | printed | 27.2 mV (worst), 0.3 mV (least) | tt | schematic |
+| slicer offset before trim, 30 seeds | printed | 0.3 mV to 40.3 mV | tt | schematic |
 | centre-tap settling after power-up | at most 300 us (own row) | 228 us | ss_cold | schematic |
 | DFE loop slack | at least 0 ps (own row) | 102 ps | ss_hot | schematic |
 | pad baseline when the compare opens | at most 5 mV (own row) | 0.34 mV (worst) | every corner | transistors, schematic |
