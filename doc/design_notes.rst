@@ -2,6 +2,9 @@ Design notes
 ============
 
 Each entry records a failure met while designing, its cause and the fix that was taken.
+The figures in an entry come from the bench it names, run with signoff sim on the schematic at the
+time of the failure and its fix. CI does not repeat the failing runs, and the figures of the
+present design are those of the README's results table.
 
 Centre-tap settling
 -------------------
