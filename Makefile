@@ -37,11 +37,30 @@ channels: venv
 lane: all
 	signoff sim signoff/makeflat.toml lane --corner tt --samples 0 --out build/signoff/lane_tt
 
-check: all
+.PHONY: model-params
+model-params: all
+	PYTHONPATH=python $(VPY) -m makeflat.characterise --corner tt --out build/characterise/tt
+	mkdir -p model/params
+	cp build/characterise/tt/params_tt.txt model/params/params_tt.txt
+
+check: all rtl-check
 	PYTHONPATH=python $(VPY) -m pytest -q tests
+
+.PHONY: rtl-check
+rtl-check:
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth_check.log -s rtl/synth_check.ys
 
 signoff: all
 	signoff run signoff/makeflat.toml -j $(SIGNOFF_JOBS)
+
+# block benches at crossed corners, outside CI
+.PHONY: crossed
+crossed: all
+	signoff sim benches/crossed/crossed.toml rx_input ctle_ac slicer_trim dfe_loop demux -j 3 \
+	  --out build/crossed; status=$$?; \
+	PYTHONPATH=python $(VPY) -m makeflat.crossed benches/crossed/crossed.toml build/crossed/spec \
+	  --out build/crossed/crossed.md && exit $$status
 
 clean:
 	rm -rf build

@@ -4,7 +4,6 @@ dfe_loop: half-rate dfe feedback, even data slicer to odd summer
 .include ../build/xschem/slicer.spice
 .include ../build/xschem/bias.spice
 
-.param vdd=1.8
 .param vcm_slicer='vdd-0.37'
 .param vcm_summer='vdd-0.35'
 .param edge=50p

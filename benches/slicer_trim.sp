@@ -6,7 +6,6 @@ slicer_trim: offset of the path from the ctle input to the even data slicer, bef
 .include ../build/xschem/summer.spice
 .include ../build/xschem/slicer.spice
 
-.param vdd=1.8
 .param edge=50p
 
 * supplies and bias

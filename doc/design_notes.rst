@@ -186,3 +186,108 @@ against 568 ps), and only then did bits flip, so the demux bench without those l
 corner. The inverter outputs are now q_inv and p2_inv, the demux bench carries the lane's clock and
 data loads (it gives 35 order errors at ss_hot with the old netlist), and a test fails any cell whose
 netlist holds two net names that differ only in case.
+
+Level DAC short of the main cursor
+----------------------------------
+The error slicers' level DAC reached 547 mV at ss_hot and 597 mV at ss_cold, against a main cursor
+at the summer output of 463 mV and 526 mV at CTLE code 5 (lane pulse run), a headroom of 1.18 and
+1.14 where training needs 1.3. The DAC steps follow VDD, so full scale is lowest at 1.71 V, while
+the front end's gain is highest at the slow corners. The level units were widened from 1.0 um to
+1.2 um and the common-mode units removed, so full scale is now 704 mV at ss_hot and 777 mV at
+ss_cold and the headroom at least 1.48 at every corner (slicer_dac design bench and lane pulse run).
+
+Trim range lost with wider level units
+--------------------------------------
+Keeping the common-mode units beside the wider level units, or widening them to 1.25 um or 1.35 um,
+pulled the slicer's reference level down by 24 to 28 mV and cut the trim range to +/-63.8 mV and
++/-61 mV at ss_hot, too close to the +/-60 mV needed. Units of 1.2 um with the common-mode units
+removed keep the reference within 8 mV of before and the trim range at +/-65.3 mV (slicer_dac).
+
+Benches that set their own supply
+---------------------------------
+benches/dfe_loop.sp and benches/slicer_trim.sp carried .param vdd=1.8 after the corner header, and
+the deck's value won, so both ran at 1.8 V at every corner. The lines were removed. dfe_loop now
+gives 103 ps of loop slack at ss_hot at 1.71 V (dfe_loop, schematic).
+
+ngspice vector in a design bench
+--------------------------------
+In the slicer_dac design bench, vector(n) gives 0 to n-1 rather than zeros, so the trim cases ran
+at level codes 1 and 2 and showed a lopsided trim range of +72.7 and -55.9 mV. The vector is now
+cleared before use.
+
+Operating points at ff_cold
+---------------------------
+A fully-on nfet_01v8 of L = 0.15 um that sinks 1.9 uA settles at a Vds of -0.4 mV and Newton does
+not converge at ff_cold (5555 iterations), while the same device at L = 0.5 um, or at tt, converges
+in 7 to 10. Every DC point of the summer falls back to gmin stepping there, and the first DC deck of
+the characterisation took 72 s at ff_cold. The characterisation now takes 21 transfer points and
+the tap codes, 89 operating points in all.
+
+Transient sweeps in the characterisation
+----------------------------------------
+A slow ramp and a code count by transient in place of DC points showed 23 mV of hysteresis between
+the up and down sweeps at ss_cold, and missed the DC tap value by up to 6.5 mV, because the summer
+DAC's common node floats at magnitude 0 and slews for nanoseconds on one LSB of current. The
+characterisation uses DC operating points for transfers and the tap table.
+
+Slicer thresholds and their surroundings
+----------------------------------------
+The partner slicer's kickback widened the measured trim range by 9% (+/-65.5 to +/-71.6 mV at tt),
+and an 800 ohm source in place of the summer gave +/-88 mV. The characterisation measures the
+slicer behind a real summer with its partner slicer beside it.
+
+Code bits from behavioural sources
+----------------------------------
+Code bits driven by B sources made every slicer operating point take about 245 Newton iterations in
+place of about 90. The characterisation drives them from plain sources set in the control loop.
+
+DC bin of the channel pulse
+---------------------------
+Taking |H(12.5 MHz)| as the zero-frequency bin of the channel's inverse FFT left a negative floor of
+up to 0.54% of the peak on the 30 dB channel, because the coupling capacitors' 10 us time constant
+spreads their share far beyond the window. The characterisation takes the gain at 1 MHz for that
+bin.
+
+Limiters in the sampled model
+-----------------------------
+Applying only the summer's limiter to the sampled sum left the model's sampled and waveform modes
+55.6 mV apart on PRBS7 at code 5 (15% of h0). The sampled mode now applies the CTLE, gain stage and
+summer limiters in turn to the sampled sum, which brings the two modes within 5.0 mV worst and
+2.6 mV rms (model testbench tb_lane_modes).
+
+CTLE discretisation
+-------------------
+Prewarping each pole and zero of the CTLE biquad at its own frequency left 0.165 dB of error at
+1.6 GHz. The bilinear transform prewarped at 800 MHz is within 0.019 dB and 0.4 degrees over all
+eight codes at 100 MHz, 800 MHz and 1.6 GHz (model testbench tb_ctle).
+
+Timing of the training logic
+----------------------------
+A first synthesis of the logic onto sky130_fd_sc_hd at the slow corner, timed at 10 ns with a 5%
+derate and no wires, gave about -13 ns of slack. The error-window adder was chained, and the dither
+comparisons and the sequencer's decisions drove the code loads in the same cycle. These were
+pipelined, which brings the estimate to -0.46 ns before sizing and buffering. This estimate is not a
+flow result.
+
+Stale done flag of the offset search
+------------------------------------
+The offset search's done flag from the first pass made the second pass end after one cycle and
+left trim_d_even at 0 (logic testbench sequencer_tb). The flag is now ignored until the new pass
+starts.
+
+LMS that never ended
+--------------------
+On the 17 dB model channel at tt, CTLE kept code 7 and LMS started at tap -2 and level 52. With
+PRBS7 exactly 32 of the 64 ones of a period lie above that level and the tap votes cancel over the
+period, so neither vote counter reached 16, no code stepped, and the dither test, which counted
+only steps, could never pass. LMS timed out (logic bench, case auto_17db). With PRBS15 the tap
+stepped but wandered over four codes, which a span of two codes never allows. A vote counter now
+also makes a hold update when 64 votes pass without a step, and the dither test passes when, over 64
+consecutive updates of either kind, each code stays within two steps of the code at the start of
+the window. The 14 dB channel then trains in 461 us in place of 730 us.
+
+Jitter in the statistical eye
+-----------------------------
+Summing the bathtub over the phase grid to apply the jitter overstated the error rate near the eye
+edges and cost up to 0.007 UI of margin against an independent integration. The jitter is now
+applied on interpolated sub-phases in Q^-1(BER), within 2e-4 UI of the reference (stateye tests).

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation. A second reading of the
-plan and the specification added two cases (R2-1 and R2-2). Each finding is listed with its failing
+plan and the specification added two cases (R2-1 and R2-2), a review of the first lane added
+R3-1 to R3-5, and a review of the changed plan added R4-1 to R4-6. Each finding is listed with its failing
 case, its severity, the fix taken into the plan and the test or run that covers it. Where the part
 that covers a finding is not built yet, the finding says so and the part stands in signoff/pending.
 
@@ -37,21 +38,23 @@ that covers a finding is not built yet, the finding says so and the part stands 
      - serious
      - Each code is ranked by its inner eye, measured by running the level down with unequal steps
        after tap and level adapt.
-     - Not built yet: the logic bench case on the 14 dB model channel (logic, model).
+     - The logic bench case inner_eye_rank on the 14 dB model channel, which checks the kept code
+       against the inner eyes that the logic measured and against the model's own ranking.
    * - DR-4
      - The main cursor at the summer output reaches 390 mV, over a 250 mV level DAC, so every error
        sample reads one and the tap wanders.
      - serious
-     - A 7-bit level DAC to 500 mV and a pad-to-slicer DC gain near 0 dB.
-     - The slicer's level DAC range in its block bench. Training at every corner and the logic
-       bench's auto-train case are not built yet (model, logic).
+     - A 7-bit level DAC, since widened to about 790 mV at tt (see R3-1), and a pad-to-slicer DC
+       gain near 0 dB.
+     - Training on the model at every corner in the model bench (train_us, trained codes printed)
+       and the logic bench's auto_14db and level_no_result cases.
    * - DR-5
      - The model chain had no gain stage, so the model's main cursor is half the lane's and the
        agreement row fails near 50%.
      - serious
      - A gain-stage module with gain, pole and limiter fitted at each corner.
-     - Not built yet: row model_agreement and the lane's print of each block's gain beside the
-       model's (model).
+     - The gain-stage module rnm_gain, the row model_agreement at every corner, and the lane bench's
+       print of each block's DC and 800 MHz gain from the transistors beside the model's.
    * - DR-6
      - A calibration short at the summer leaves the CTLE and gain-stage offsets untrimmed, 31 to
        35 mV worst over 30 seeds.
@@ -80,14 +83,15 @@ that covers a finding is not built yet, the finding says so and the part stands 
        can't cancel.
      - moderate
      - A signed tap of -200 to +200 mV.
-     - The summer's signed tap in the dfe_loop bench. The logic bench case with a negative
-       post-cursor is not built yet (logic).
+     - The summer's signed tap in the dfe_loop bench, and the logic bench case negative_tap, in
+       which code 7 at tt (h1 of -60 mV) trains a negative tap.
    * - DR-10
      - The self-synchronised PRBS checker locks on all zeros and counts each error three times.
      - moderate
      - Seed from received bits, refuse an all-zero seed, run free, drop lock after 16 errors in 64
        bits.
-     - Not built yet: logic bench cases (logic).
+     - Logic bench cases zero_stream, inverted_stream and single_error, and the checker's own
+       testbench in tests/rtl.
    * - DR-11
      - A transmitter that starts on its first bit leaves 0.43 V on the coupling capacitors, about
        150 mV of offset at the slicer for the whole run.
@@ -101,12 +105,85 @@ that covers a finding is not built yet, the finding says so and the part stands 
      - serious
      - dout[0] is the oldest bit, rx_data[2k] is even bit k and rx_data[2k+1] is the odd bit that
        follows it. The lane bench decodes with this map only and searches only a global offset.
-     - The demux bench (order_errors) and the lane compare test with swapped lines. The replay of the
-       lane's demux outputs through the real logic is not built yet (logic_lane_replay).
+     - The demux bench (order_errors), the lane compare test with swapped lines, the lane bench's
+       replay of its rx_data lines and clk100 through the real logic at every corner (row
+       lane_replay), and the logic bench case replay_lane on the replay file of the tt lane.
    * - R2-2
      - Noise carried to the slicer by the L2 norm of the UI-sampled impulse response depends on the
        sampling instant, and can fall from 7.9 mV to 0.64 mV for a 1 GHz single pole.
      - serious
      - The statistical eye integrates the input noise density times the squared response over a
        stated noise bandwidth.
-     - Not built yet: a known-answer test on a single-pole response (model_noise_bandwidth).
+     - The single-pole known-answer test of the noise integration in tests/test_stateye.py, and row
+       phase_margin at ss_hot.
+   * - R3-1
+     - The main cursor at the summer output (526 mV at ss_cold, code 5) lies close to the level
+       DAC's full scale, so LMS parks the level at full scale and the CTLE search counts it as no
+       result.
+     - serious
+     - The level units were widened so that full scale is at least 1.48 times the main cursor at
+       every corner.
+     - The project's row level_headroom (at least 1.3) at every corner on the model bench, and the
+       logic bench case level_no_result.
+   * - R3-2
+     - The budget's fit sits on a constant fp1/fz bound and its code over-equalises.
+     - moderate
+     - The bound is the bank's own largest fp1/fz, read from the CTLE's characterised code table at
+       the corner, and the link printout sets the budget's code beside the trained code with h0, h1
+       and the inner eye of each.
+     - The budget test in which a table's ratio binds, the code comparison test, and the model
+       bench's link printout at every corner.
+   * - R3-3
+     - Three of the eight CTLE codes lie within 0.6 dB of each other at ss_hot.
+     - moderate
+     - Codes are to be spread in equal steps of boost before the CTLE is drawn.
+     - Waits for the CTLE layout (ctle_layout in signoff/pending). ctle_ac prints the boost of every
+       code.
+   * - R3-4
+     - The CTLE bank's switch nodes have no DC path.
+     - moderate
+     - A DC path that costs no boost, before the CTLE is drawn.
+     - Waits for the CTLE layout (ctle_layout in signoff/pending).
+   * - R3-5
+     - The logic's input timing against clk100 is not taken from the circuit.
+     - moderate
+     - The flow's constraints take their input delays from the demux bench at the slow and fast
+       corners.
+     - Waits for the flow (flow in signoff/pending).
+   * - R4-1
+     - Single-sample sign-sign LMS wanders over several codes on the measured residual ISI and never
+       meets its dither test.
+     - serious
+     - Up/down vote counters step a code at plus or minus 16, and make a hold update after 64 votes
+       without a step. The dither test takes 64 updates within two steps of the window's start.
+     - Logic bench cases lms_dither and auto_17db, and the vote counter testbench in tests/rtl.
+   * - R4-2
+     - A live tap during the second offset pass latches the data slicers.
+     - serious
+     - Tap and level are held at zero in both offset passes.
+     - Logic bench case offset2_tap_held (a tap of at least 15 codes at the end of CTLE, trims of both
+       passes within one code) and the sequencer testbench in tests/rtl.
+   * - R4-3
+     - The lane bench repeats training and would push CI past 30 minutes, and a fault on a lane row
+       would rerun the lane at every corner.
+     - moderate
+     - The lane's simulator settings were changed to at least halve its CPU time a bit, and no fault
+       is aimed at a lane row.
+     - The CI wall time of each landing, and the lane's cpu_s_per_bit figure.
+   * - R4-4
+     - The statistical eye's slicer noise depends on a free noise bandwidth.
+     - moderate
+     - The noise bandwidth is the front end's own, referred to its peak gain.
+     - The single-pole known-answer test in tests/test_stateye.py and row phase_margin at ss_hot.
+   * - R4-5
+     - Frozen mode as written equals auto-train.
+     - moderate
+     - Frozen stops adaptation at once in any state, and a change of mode takes effect at the next
+       word.
+     - Logic bench case frozen_tracking (frozen entered during LMS and from tracking).
+   * - R4-6
+     - The channel beyond reach ends on the minimum-eye rule rather than a time-out.
+     - moderate
+     - A best inner eye below MIN_EYE repeats the search until the CTLE time-out, and the cause is
+       recorded.
+     - Logic bench case beyond_30db (train_fail, cause CTLE, codes unchanged after the failure).

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -5,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from makeflat import budget, channel
+from makeflat import budget, channel, ctle_fit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -114,3 +115,108 @@ def test_bad_code_table(tmp_path):
     path.write_text("code,fz_hz,boost_800mhz_db\n1,abc,2.0\n")
     with pytest.raises(budget.BudgetError, match="line 2"):
         budget.read_codes(str(path))
+
+
+def write_ratio_table(path, ratios, reverse=False):
+    rows = [(0, None, 0.5, None)] + [(code, 100e6 * (8 - code), 5.0 + code, ratio * 100e6 * (8 - code))
+                                     for code, ratio in enumerate(ratios, 1)]
+    rows = rows[::-1] if reverse else rows
+    text = "".join(f"{code},{'' if zero is None else f'{zero:g}'},{boost},{'' if pole is None else f'{pole:g}'}\n"
+                   for code, zero, boost, pole in rows)
+    path.write_text("code,fz_hz,boost_800mhz_db,fp1_hz\n" + text)
+    return str(path)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_ratio_bound_from_the_code_table_binds(tmp_path, capsys, reverse):
+    table = write_ratio_table(tmp_path / "codes.csv", [3.0, 3.5, 6.0, 4.0, 4.5, 5.0, 5.5], reverse)
+    bound = budget.ratio_bound(budget.read_codes(table), table)
+    assert bound.value == pytest.approx(6.0)
+    assert bound.source == f"code 3 of {table}"
+    assert budget.main([STEEP, "--codes", table]) == 0
+    out = capsys.readouterr().out
+    assert f"fp1/fz bound              6 (code 3 of {table})" in out
+    assert "fp1/fz at its upper bound 6" in out
+    freq, sdd21 = budget.read_sdd21(STEEP)
+    assert budget.fit_channel(freq, sdd21, bound.value).fp1 == pytest.approx(6 * budget.fit_channel(
+        freq, sdd21, bound.value).fz, rel=1e-6)
+
+
+def test_table_without_poles_keeps_the_built_in_bound(capsys):
+    assert budget.ratio_bound(budget.read_codes(CODES)).value == budget.RATIO_LIMIT
+    assert budget.main([STEEP, "--codes", CODES]) == 0
+    assert "fp1/fz bound              4 (built-in, no code gives fp1)" in capsys.readouterr().out
+
+
+def write_parameters(path, ratios):
+    rows = [[-0.5, 2e9, 2e9, 6e9]] + [[-0.5, 100e6 * (8 - code), ratio * 100e6 * (8 - code), 6e9]
+                                      for code, ratio in enumerate(ratios, 1)]
+    numbers = " ".join(f"{value:g}" for row in rows for value in row)
+    path.write_text(f"# ss_hot\nvdd 1.71\nctle {len(rows)} {numbers}\ngain 2 2.5e9 0.4\n")
+    return str(path)
+
+
+def test_ratio_bound_from_the_parameter_file(tmp_path, capsys):
+    parameters = write_parameters(tmp_path / "params_ss_hot.txt", [3.0, 3.5, 4.0, 4.5, 5.2, 5.0, 4.8])
+    codes = budget.read_parameter_codes(parameters)
+    assert math.isinf(codes[0].fz) and codes[0].fp1 is None
+    expected = 20 * np.log10(abs((1 + 2j) / ((1 + 2j / 4.5) * (1 + 800e6j / 6e9))))
+    assert codes[4].boost_db == pytest.approx(expected, abs=1e-9)
+    assert budget.main([STEEP, "--codes", CODES, "--parameters", parameters]) == 0
+    out = capsys.readouterr().out
+    assert f"fp1/fz bound              5.2 (code 5 of {parameters})" in out
+    assert "fp1/fz at its upper bound 5.2" in out
+
+
+def test_flat_bank_and_bad_pole_fail(tmp_path):
+    flat = write_parameters(tmp_path / "flat.txt", [1.0] * 7)
+    with pytest.raises(budget.BudgetError, match="no code has its first pole above its zero"):
+        budget.ratio_bound(budget.read_parameter_codes(flat), flat, required=True)
+    assert budget.main([STEEP, "--parameters", flat]) != 0
+    short = tmp_path / "short.txt"
+    short.write_text("ctle 8 1 2 3\n")
+    with pytest.raises(budget.BudgetError, match="32 numbers"):
+        budget.read_parameter_codes(str(short))
+    table = tmp_path / "codes.csv"
+    table.write_text("code,fz_hz,boost_800mhz_db,fp1_hz\n1,400e6,6.0,1.6e9x\n")
+    with pytest.raises(budget.BudgetError, match="line 2"):
+        budget.read_codes(str(table))
+
+
+def test_ctle_fit_table_gives_the_bank_ratio(tmp_path):
+    frequency = np.logspace(6, 10, 81)
+    for code in range(8):
+        zero = 1e9 / (code + 1)
+        gain = ctle_fit.response(frequency, 0.5, zero, (4 + 0.1 * code) * zero, 6e9)
+        np.savetxt(tmp_path / f"ctle_response_{code}", np.column_stack([frequency, gain.real, gain.imag]))
+    table = tmp_path / "codes.csv"
+    assert ctle_fit.main([str(tmp_path), "--table", str(table)]) == 0
+    bound = budget.ratio_bound(budget.read_codes(str(table)))
+    assert bound.value == pytest.approx(4.7, rel=0.01)
+    assert bound.source.startswith("code 7 ")
+
+
+FIGURES = {
+    4: {"h0": 0.402, "h1": -0.012, "inner_eye": 0.231},
+    5: {"h0": 0.366, "h1": -0.046, "inner_eye": 0.211},
+}
+
+
+@pytest.mark.parametrize("budget_code, trained_code, side", [(5, 4, "above"), (4, 5, "below")])
+def test_code_comparison(budget_code, trained_code, side):
+    text = budget.code_comparison(budget_code, trained_code, FIGURES)
+    lines = text.splitlines()
+    assert lines[2].split() == ["budget", str(budget_code)] + {
+        5: ["366.0", "-46.0", "-0.126", "211.0"], 4: ["402.0", "-12.0", "-0.030", "231.0"]}[budget_code]
+    assert lines[3].split()[:2] == ["trained", str(trained_code)]
+    assert f"inner eye is 20.0 mV {side} the budget code's" in lines[4]
+
+
+def test_code_comparison_of_one_code_and_bad_figures():
+    assert budget.code_comparison(5, 5, FIGURES).splitlines()[-1].strip() == "the two codes agree"
+    with pytest.raises(budget.BudgetError, match="code 6"):
+        budget.code_comparison(5, 6, FIGURES)
+    with pytest.raises(budget.BudgetError, match="h0, h1 and inner_eye"):
+        budget.code_comparison(5, 4, {5: FIGURES[5], 4: {"h0": 0.4, "h1": 0.0}})
+    with pytest.raises(budget.BudgetError, match="positive h0"):
+        budget.code_comparison(5, 4, {5: FIGURES[5], 4: {"h0": 0.0, "h1": 0.0, "inner_eye": 0.1}})

@@ -78,7 +78,7 @@ def test_main_prints_every_code(tmp_path, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["fz_mhz_code7"]) == pytest.approx(125, rel=0.01)
     assert float(lines["fz_mhz_code0"]) == pytest.approx(1000, rel=0.02)
-    assert table.read_text().splitlines()[0] == "code,fz_hz,boost_800mhz_db"
+    assert table.read_text().splitlines()[0] == "code,fz_hz,boost_800mhz_db,fp1_hz"
 
 
 def test_main_fails_on_a_missing_code(tmp_path):

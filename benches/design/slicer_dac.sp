@@ -50,27 +50,37 @@ let half = 0
 let qfinal = 0
 let step = 0
 let case = 0
-let threshold = vector(6)
+let code = 0
+let bit = 0
+let bitval = 0
+let threshold = vector(13)
+
+* level codes of cases 3 to 12, in pairs across the major carries
+* vector(n) counts up from 0, so it is cleared before the codes are set
+let levels = vector(13) * 0
+let levels[3] = 1
+let levels[4] = 15
+let levels[5] = 16
+let levels[6] = 31
+let levels[7] = 32
+let levels[8] = 63
+let levels[9] = 64
+let levels[10] = 95
+let levels[11] = 96
+let levels[12] = 127
 
 op
 let vsup = v(vdd)
 print v(x1.ref_p) v(x1.ref_n) v(x1.xrep) v(x1.vtap)
 
-* cases: zero, trim +31, trim -31, level 1, level 64, level 127
-while case lt 6
+* cases: zero, trim +31, trim -31, then the level codes above
+while case lt 13
   alter vt5 dc = 0
   alter vt4 dc = 0
   alter vt3 dc = 0
   alter vt2 dc = 0
   alter vt1 dc = 0
   alter vt0 dc = 0
-  alter vl6 dc = 0
-  alter vl5 dc = 0
-  alter vl4 dc = 0
-  alter vl3 dc = 0
-  alter vl2 dc = 0
-  alter vl1 dc = 0
-  alter vl0 dc = 0
   if case eq 2
     alter vt5 dc = $&vsup
   end
@@ -81,22 +91,21 @@ while case lt 6
     alter vt1 dc = $&vsup
     alter vt0 dc = $&vsup
   end
-  if case eq 3
-    alter vl0 dc = $&vsup
+  let code = levels[case]
+  let bit = 0
+  while bit lt 7
+    let bitval = floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1))
+    if bitval gt 0.5
+      alter vl$&bit dc = $&vsup
+    else
+      alter vl$&bit dc = 0
+    end
+    let bit = bit + 1
   end
-  if (case eq 4) or (case eq 5)
-    alter vl6 dc = $&vsup
-  end
-  if case eq 5
-    alter vl5 dc = $&vsup
-    alter vl4 dc = $&vsup
-    alter vl3 dc = $&vsup
-    alter vl2 dc = $&vsup
-    alter vl1 dc = $&vsup
-    alter vl0 dc = $&vsup
-  end
+
+  * full scale reaches about 0.8 V at ff_cold, so the search spans 1.2 V
   let lower = -0.2
-  let upper = 0.8
+  let upper = 1.0
   let step = 0
   while step lt 16
     let middle = (lower + upper) / 2
@@ -121,9 +130,19 @@ let trim_lsb_mv = (threshold[1] - threshold[2]) / 62
 let trim_pos_mv = threshold[1] - threshold[0]
 let trim_neg_mv = threshold[0] - threshold[2]
 let level_step1_mv = threshold[3] - threshold[0]
-let level_64_mv = threshold[4] - threshold[0]
-let level_full_mv = threshold[5] - threshold[0]
+let level_64_mv = threshold[9] - threshold[0]
+let level_full_mv = threshold[12] - threshold[0]
 let level_lsb_mv = level_full_mv / 127
+
+* steps across the carries 0-1, 15-16, 31-32, 63-64 and 95-96
+let carries = vector(5)
+let carries[0] = level_step1_mv
+let carries[1] = threshold[5] - threshold[4]
+let carries[2] = threshold[7] - threshold[6]
+let carries[3] = threshold[9] - threshold[8]
+let carries[4] = threshold[11] - threshold[10]
+let level_carry_min_mv = vecmin(carries)
+let level_carry_max_mv = vecmax(carries)
 echo "offset_mv = $&offset_mv"
 echo "trim_lsb_mv = $&trim_lsb_mv"
 echo "trim_pos_mv = $&trim_pos_mv"
@@ -132,5 +151,7 @@ echo "level_step1_mv = $&level_step1_mv"
 echo "level_64_mv = $&level_64_mv"
 echo "level_full_mv = $&level_full_mv"
 echo "level_lsb_mv = $&level_lsb_mv"
+echo "level_carry_min_mv = $&level_carry_min_mv"
+echo "level_carry_max_mv = $&level_carry_max_mv"
 .endc
 .end

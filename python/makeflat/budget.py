@@ -47,6 +47,13 @@ class Code:
     code: int
     fz: float
     boost_db: float
+    fp1: float = None
+
+
+@dataclass(frozen=True)
+class RatioBound:
+    value: float
+    source: str
 
 
 def read_sdd21(path):
@@ -147,14 +154,48 @@ def read_codes(path):
                    for key in ("code", "fz", "boost")]
     except StopIteration:
         raise BudgetError(f"code table {path} needs the columns code, fz and boost") from None
+    pole = next((i for i, name in enumerate(header) if name.startswith("fp1")), None)
     for number, row in enumerate(rows[1:], 2):
         try:
             code, fz, boost = (row[i].strip() for i in columns)
             fz_value = float(fz) if fz else math.inf
-            codes.append(Code(int(code), fz_value, float(boost)))
+            fp1 = row[pole].strip() if pole is not None else ""
+            codes.append(Code(int(code), fz_value, float(boost), float(fp1) if fp1 else None))
         except (ValueError, IndexError):
             raise BudgetError(f"code table {path}, line {number}: cannot read {row}") from None
     return codes
+
+
+def read_parameter_codes(path):
+    """Codes of the ctle record of a model parameter file, with the boost of each biquad at 800 MHz."""
+    from makeflat import stateye
+
+    try:
+        table = stateye.ctle_table(stateye.read_parameters(path, ["ctle"])["ctle"], f"{path}: ctle")
+    except stateye.StatEyeError as error:
+        raise BudgetError(str(error)) from None
+    codes = []
+    for code, (_, fz, fp1, fp2) in enumerate(table):
+        jf = 1j * NYQUIST
+        boost = 20 * math.log10(abs((1 + jf / fz) / ((1 + jf / fp1) * (1 + jf / fp2))))
+        # a flat code has its zero on its first pole
+        if fp1 <= fz * 1.01:
+            codes.append(Code(code, math.inf, boost))
+        else:
+            codes.append(Code(code, fz, boost, fp1))
+    return codes
+
+
+def ratio_bound(codes=None, source="the code table", required=False):
+    """Bound on fp1/fz for the fit: the largest ratio of the bank's codes, or RATIO_LIMIT without one."""
+    ratios = [(code.fp1 / code.fz, code.code) for code in codes or []
+              if code.fp1 is not None and math.isfinite(code.fz) and code.fz > 0]
+    if ratios and max(ratios)[0] > 1:
+        value, code = max(ratios)
+        return RatioBound(value, f"code {code} of {source}")
+    if ratios or required:
+        raise BudgetError(f"{source}: no code has its first pole above its zero")
+    return RatioBound(RATIO_LIMIT, "built-in, no code gives fp1")
 
 
 def code_distance(fit, code):
@@ -176,9 +217,11 @@ def loss_at(freq, sdd21, at):
     return float(np.interp(at, freq, loss))
 
 
-def report(path, ratio_limit=RATIO_LIMIT, codes=None):
+def report(path, codes=None, bound=None):
+    """Fit, chosen code and printout of one channel. The fit is bounded by bound, else by the codes' ratio."""
+    bound = bound or ratio_bound(codes)
     freq, sdd21 = read_sdd21(path)
-    fit = fit_channel(freq, sdd21, ratio_limit)
+    fit = fit_channel(freq, sdd21, bound.value)
     chosen = choose_code(fit, codes) if codes else None
     dc_loss = loss_at(freq, sdd21, freq[0])
     nyquist_loss = loss_at(freq, sdd21, NYQUIST)
@@ -193,6 +236,7 @@ def report(path, ratio_limit=RATIO_LIMIT, codes=None):
         ("A0", f"{fit.a0_db:.2f} dB"),
         ("boost at 800 MHz", f"{fit.boost_db():.2f} dB"),
         ("fit error (rms)", f"{fit.rms_db:.2f} dB"),
+        ("fp1/fz bound", f"{bound.value:.4g} ({bound.source})"),
         ("binding bound", "; ".join(fit.bounds) if fit.bounds else "none"),
         ("CTLE code", f"{chosen.code} (fz {chosen.fz / 1e6:.0f} MHz, boost {chosen.boost_db:.2f} dB)"
          if chosen else "no code table"),
@@ -203,17 +247,59 @@ def report(path, ratio_limit=RATIO_LIMIT, codes=None):
     return fit, chosen, "\n".join(lines)
 
 
+def code_comparison(budget_code, trained_code, figures):
+    """The budget's CTLE code beside the code that the logic trained on the model, as a printed table.
+
+    figures maps each code to the model's h0, h1 and inner_eye (V) at that code.
+    """
+    rows = []
+    for source, code in (("budget", budget_code), ("trained", trained_code)):
+        if code not in figures:
+            raise BudgetError(f"no model figures for CTLE code {code}")
+        try:
+            h0, h1, inner = (float(figures[code][key]) for key in ("h0", "h1", "inner_eye"))
+        except (KeyError, TypeError, ValueError):
+            raise BudgetError(f"the model figures of CTLE code {code} need h0, h1 and inner_eye") from None
+        if not h0 > 0 or not all(map(math.isfinite, (h1, inner))):
+            raise BudgetError(f"the model figures of CTLE code {code} need a positive h0 and finite values")
+        rows.append((source, code, h0, h1, inner))
+
+    lines = ["CTLE code of the budget and of training on the model",
+             f"  {'source':<8} {'code':>4} {'h0 (mV)':>8} {'h1 (mV)':>8} {'h1/h0':>7} {'inner eye (mV)':>15}"]
+    for source, code, h0, h1, inner in rows:
+        lines.append(f"  {source:<8} {code:>4} {h0 * 1e3:>8.1f} {h1 * 1e3:>8.1f} {h1 / h0:>7.3f} "
+                     f"{inner * 1e3:>15.1f}")
+    (_, first, _, _, budget_eye), (_, second, _, _, trained_eye) = rows
+    difference = (trained_eye - budget_eye) * 1e3
+    if first == second:
+        lines.append("  the two codes agree")
+    else:
+        lines.append(f"  the trained code's inner eye is {abs(difference):.1f} mV "
+                     f"{'above' if difference >= 0 else 'below'} the budget code's")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="makeflat.budget",
                                      description="fit a CTLE zero and two poles to a channel's insertion loss")
     parser.add_argument("channel", help="4-port Touchstone file, ports tx_p tx_n rx_p rx_n")
-    parser.add_argument("--codes", help="CSV of code, fz (Hz) and boost at 800 MHz (dB)")
-    parser.add_argument("--ratio-limit", type=float, default=RATIO_LIMIT,
-                        help="largest fp1/fz ratio of the degeneration bank")
+    parser.add_argument("--codes", help="CSV of code, fz (Hz), boost at 800 MHz (dB) and optionally fp1 (Hz)")
+    parser.add_argument("--parameters", help="model parameter file whose ctle record bounds fp1/fz at its corner "
+                                             "and serves as the code table when --codes is not given")
+    parser.add_argument("--ratio-limit", type=float,
+                        help="largest fp1/fz of the bank, in place of the one that the codes give")
     args = parser.parse_args(argv)
     try:
         codes = read_codes(args.codes) if args.codes else None
-        _, _, text = report(args.channel, args.ratio_limit, codes)
+        if args.parameters:
+            corner_codes = read_parameter_codes(args.parameters)
+            bound = ratio_bound(corner_codes, args.parameters, required=True)
+            codes = codes or corner_codes
+        else:
+            bound = ratio_bound(codes, args.codes)
+        if args.ratio_limit is not None:
+            bound = RatioBound(args.ratio_limit, "command line")
+        _, _, text = report(args.channel, codes, bound)
     except BudgetError as error:
         print(f"makeflat.budget: {error}", file=sys.stderr)
         return 2

@@ -119,7 +119,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="folder holding ctle_response_0 to _7 (default $SIGNOFF_DIR)")
-    parser.add_argument("--table", help="also write code, fz and boost at 800 MHz as CSV here")
+    parser.add_argument("--table", help="also write code, fz, boost at 800 MHz and fp1 as CSV here")
     args = parser.parse_args(argv)
     if not args.folder:
         parser.error("no folder given and SIGNOFF_DIR is not set")
@@ -143,10 +143,11 @@ def main(argv=None):
 
     if args.table:
         with open(args.table, "w") as table:
-            table.write("code,fz_hz,boost_800mhz_db\n")
+            table.write("code,fz_hz,boost_800mhz_db,fp1_hz\n")
             for code, result, boost in rows:
                 fz = "" if result["fz"] is None else f"{result['fz']:.6g}"
-                table.write(f"{code},{fz},{boost:.4f}\n")
+                fp1 = "" if result["fp1"] is None else f"{result['fp1']:.6g}"
+                table.write(f"{code},{fz},{boost:.4f},{fp1}\n")
     return 0
 
 

@@ -2,17 +2,14 @@
 
 import argparse
 import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from makeflat import eye, prbs, spiceio
+from makeflat import characterise, eye, model_bench, ngspice, prbs, replay, spiceio, train
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = ngspice.ROOT
 CELLS = ["rx_pad", "rx_term", "ctle", "gain_stage", "summer", "slicer", "demux4", "clk_div",
          "clk_buf", "bias"]
 STANDINS = ROOT / "lane" / "standins.spice"
@@ -34,13 +31,17 @@ PULSE_WINDOW = 20e-9
 LATENCY_WORDS = 3
 DECISION_DELAY = 0.7 * CLOCK_PERIOD
 DEFAULT_CTLE_CODE = 5
+REPLAY_LEAD = 60e-9
+SLICERS = ("d_even", "d_odd", "e_even", "e_odd")
+CLOCK_RUN = 8e-9
 
-CORNERS = {
-    "tt": ("tt", 1.8, 27),
-    "ss_hot": ("ss", 1.71, 105),
-    "ss_cold": ("ss", 1.71, -40),
-    "ff_cold": ("ff", 1.89, -40),
-}
+# the model's channel, CTLE, gain stage and summer each register their output once a sample
+MODEL_PIPELINE = 3
+MODEL_SAMPLES_PER_UI = 16
+MODEL_CYCLES = 120
+MODEL_FIRST_BIT = 640
+
+CORNERS = ngspice.CORNERS
 
 
 class LaneError(RuntimeError):
@@ -61,6 +62,14 @@ def tap_bits(tap):
     if magnitude > 63:
         raise ValueError(f"tap {tap} is beyond the 6-bit magnitude")
     return [1 if tap < 0 else 0] + code_bits(magnitude, 6)
+
+
+def trim_bits(trim):
+    """Signed trim as sign and magnitude, most significant bit first."""
+    magnitude = abs(trim)
+    if magnitude > 31:
+        raise ValueError(f"trim {trim} is beyond the 5-bit magnitude")
+    return [1 if trim < 0 else 0] + code_bits(magnitude, 5)
 
 
 def codes_from_pulse(time, response, launch, tap_lsb, level_lsb):
@@ -171,8 +180,10 @@ def code_sources(codes):
              for bit, value in zip(range(6, -1, -1), tap_bits(codes["tap"]))]
     nets += [(f"dlev{bit}", value)
              for bit, value in zip(range(6, -1, -1), code_bits(codes["level"], 7))]
-    for slicer in ("d_even", "d_odd", "e_even", "e_odd"):
-        nets += [(f"trim_{slicer}{bit}", 0) for bit in range(5, -1, -1)]
+    trims = codes.get("trims", {})
+    for slicer in SLICERS:
+        nets += [(f"trim_{slicer}{bit}", value)
+                 for bit, value in zip(range(5, -1, -1), trim_bits(trims.get(slicer, 0)))]
     nets.append(("cal", 0))
     return "\n".join(f"v_{net} {net} 0 {'{vdd}' if value else 0}" for net, value in nets)
 
@@ -193,7 +204,7 @@ PROBES = {
     "sum_odd_p": "v(xlane.xafe.sum_odd_p)", "sum_odd_n": "v(xlane.xafe.sum_odd_n)",
     "clk_even": "v(xlane.clk_even)", "clk_odd": "v(xlane.clk_odd)", "clk200": "v(xlane.clk200)",
     "data_even": "v(xlane.data_even)", "data_odd": "v(xlane.data_odd)",
-    "supply": "i(v_vdd_lane)",
+    "supply": "i(v_vdd_lane)", "clk100": "v(clk100)",
     **{f"rx_data{bit}": f"v(rx_data{bit})" for bit in range(8)},
 }
 
@@ -251,13 +262,7 @@ quit 0
 
 # netlists
 
-def subckt_blocks(text):
-    """{name: text} of every top-level .subckt block."""
-    blocks = {}
-    pattern = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.I | re.M | re.S)
-    for match in pattern.finditer(text):
-        blocks[match.group(1).lower()] = match.group(0)
-    return blocks
+subckt_blocks = ngspice.subckt_blocks
 
 
 def write_standins(path, cells):
@@ -271,36 +276,24 @@ def write_standins(path, cells):
 def prepare_netlists(run_dir, signoff, forced, allow_standins, corner):
     """Header and cell includes for the decks, and the cells that run as stand-ins."""
     run_dir = Path(run_dir).resolve()
+    try:
+        includes, vdd, missing = ngspice.netlist_includes(run_dir, CELLS, corner, signoff)
+    except ngspice.SimulationError as failure:
+        raise LaneError(str(failure)) from None
+    standins = [cell for cell in CELLS if cell in missing or cell in forced]
     if signoff:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        text = netlist.read_text()
-        present = set(subckt_blocks(text))
-        standins = [cell for cell in CELLS if cell not in present or cell in forced]
         if standins and not allow_standins:
             raise LaneError("stand-ins refused in a signoff run (--allow-standins overrides): "
                             + " ".join(standins))
         if standins:
-            kept = "\n".join(block for name, block in subckt_blocks(text).items()
+            header, netlist = includes
+            kept = "\n".join(block for name, block in subckt_blocks(netlist.read_text()).items()
                              if name not in standins)
             netlist = run_dir / "cells_without_standins.spice"
             netlist.write_text(kept)
-        includes = [header, netlist]
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+            includes = [header, netlist]
     else:
-        process, vdd, temp = CORNERS[corner]
-        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-        header = run_dir / "header.spice"
-        header.write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n"
-                          f".temp {temp}\n.param vdd={vdd}\n")
-        includes = [header]
-        standins = []
-        for cell in CELLS:
-            netlist = ROOT / "build" / "xschem" / f"{cell}.spice"
-            if cell in forced or not netlist.is_file():
-                standins.append(cell)
-            else:
-                includes.append(netlist)
+        includes = [path for path in includes if path.stem not in forced]
         if standins and not allow_standins:
             raise LaneError("stand-ins needed for " + " ".join(standins)
                             + " (--allow-standins permits them)")
@@ -315,36 +308,12 @@ def prepare_netlists(run_dir, signoff, forced, allow_standins, corner):
 # simulation
 
 def run_ngspice(run_dir, deck_name, deck_text, raw_name):
-    (run_dir / deck_name).write_text(deck_text)
-    # outside signoff the run folder gets the same start-up settings that signoff gives
-    spiceinit = run_dir / ".spiceinit"
-    if "SPICE_USERINIT_DIR" not in os.environ and not spiceinit.exists():
-        spiceinit.write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    log = run_dir / (Path(deck_name).stem + ".log")
-    raw = run_dir / raw_name
-    if raw.exists():
-        raw.unlink()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck_name], cwd=run_dir,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    failures = [line for line in text.splitlines()
-                if re.match(r"\s*(error|\*\*\* error|fatal)", line, re.I)
-                or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failures or not raw.exists():
-        detail = "; ".join(failures[:3]) or f"exit {result.returncode}"
-        raise LaneError(f"ngspice failed on {deck_name} ({detail}), see {log}")
-    waves = spiceio.read_raw(raw)
-    vectors = {}
-    for key, probe in PROBES.items():
-        name = probe.lower()
-        if name not in waves and name.startswith("i("):
-            name = name[2:-1] + "#branch"
-        if name not in waves:
-            raise LaneError(f"{raw} holds no {probe}")
-        vectors[key] = waves[name]
+    try:
+        raws, cpu = ngspice.run(run_dir, deck_name, deck_text, [raw_name])
+        waves = raws[raw_name]
+        vectors = ngspice.pick(waves, PROBES, Path(run_dir) / raw_name)
+    except ngspice.SimulationError as failure:
+        raise LaneError(str(failure)) from None
     vectors["time"] = waves["time"]
     return vectors, cpu
 
@@ -426,8 +395,8 @@ def analyse(waves, sent, vdd, bit_count, arrival):
                      > vdd / 2).astype(np.int8)
         offset = align_half(decisions, sent)
         labels = sent[offset + 2 * np.arange(len(edges))]
-        halves.append((values, labels, edges, summed))
-    worst, each = eye.worst_eye([(values, labels) for values, labels, _, _ in halves])
+        halves.append((values, labels, edges, summed, offset))
+    worst, each = eye.worst_eye([half[:2] for half in halves])
 
     # supply
     inside = (time >= opening) & (time <= closing)
@@ -443,6 +412,76 @@ def analyse(waves, sent, vdd, bit_count, arrival):
     }
 
 
+def clock_run(run_dir, includes, vdd, codes):
+    """Delay of the clock buffers at the slicers, from a short run of the lane with no data."""
+    deck = bench_deck("* makeflat lane clock delay", includes, vdd, [], HOLD, 0.0, codes, CLOCK_RUN,
+                      "clock.raw")
+    waves, cpu = run_ngspice(run_dir, "clock.sp", deck, "clock.raw")
+    return buffer_delay(waves["time"], waves["clk_even"], vdd, 0.0), cpu
+
+
+def model_wave_run(image, folder, params_path, codes):
+    """The model's summer outputs at 16 points a UI on PRBS7 with the trained codes held."""
+    trims = codes["trims"]
+    magnitude = lambda value, width: (1 << (width - 1) if value < 0 else 0) | abs(value)
+    plusargs = [f"+rnm_params={params_path}", "+rnm_channel=pulse_14db", "+rnm_mode=waveform",
+                "+rnm_wave=model_wave.txt", "+rnm_samples=model_samples.txt",
+                f"+limit={MODEL_CYCLES}", "+mode=forced", "+run_to_limit",
+                f"+reg_08={codes['ctle']}", f"+reg_09={magnitude(codes['tap'], 7)}",
+                f"+reg_0a={codes['level']}",
+                f"+reg_0b={magnitude(trims['d_even'], 6) | magnitude(trims['d_odd'], 6) << 8}",
+                f"+reg_0c={magnitude(trims['e_even'], 6) | magnitude(trims['e_odd'], 6) << 8}"]
+    train.run(image, folder, plusargs, "model_wave")
+    wave = np.loadtxt(folder / "model_wave.txt", ndmin=2)
+    samples = np.loadtxt(folder / "model_samples.txt", ndmin=2)
+    if wave.shape[1] != 3 or samples.shape[1] != 5 or len(samples) < 2 * MODEL_FIRST_BIT:
+        raise LaneError("the model's waveform run wrote short or garbled files")
+    return wave, samples
+
+
+def model_eye(wave, samples, halves, sent, lane_delays):
+    """Inner eye of the model at the lane's own sampling instants, bit for bit.
+
+    Each lane sample of sent bit j taken lane_delay after its launch is matched with the model's
+    bit of the same PRBS7 phase, read lane_delay after that bit's start plus the model's
+    pipeline, on the summer of the same half.
+    """
+    bits = samples[:, 0].astype(int)
+    decisions = samples[:, 3].astype(np.int8)
+    settled = bits >= MODEL_FIRST_BIT
+    offset, inverted, errors = prbs.align(decisions[settled][:254], sent)
+    if inverted or errors:
+        raise LaneError(f"the model's own decisions differ from PRBS7 in {errors} bits")
+    # model bit k carries sent[k - shift]
+    shift = int(bits[settled][0]) - offset
+    period = 127
+    sample_period = UI / MODEL_SAMPLES_PER_UI
+    last = int(bits.max()) - 8
+    eyes = []
+    for (_, labels, edges, _, first), lane_delay in zip(halves, lane_delays):
+        values = []
+        for index, _ in enumerate(edges):
+            lane_bit = first + 2 * index
+            model_bit = lane_bit + shift
+            while model_bit < MODEL_FIRST_BIT:
+                model_bit += period
+            if model_bit > last:
+                raise LaneError("the model's waveform run is too short for the lane's window")
+            moment = model_bit * UI + lane_delay[index] + MODEL_PIPELINE * sample_period
+            column = 1 if model_bit % 2 == 0 else 2
+            values.append(float(np.interp(moment, wave[:, 0], wave[:, column])))
+        eyes.append(eye.inner_eye(values, labels))
+    return min(eyes), eyes
+
+
+def decimated_lines(time, clk100, lines, vdd):
+    """Only the time points on either side of a change of any digitised line."""
+    signals = np.vstack([clk100, *lines]) > vdd / 2
+    changes = np.flatnonzero(np.any(signals[:, 1:] != signals[:, :-1], axis=0))
+    keep = np.unique(np.concatenate([[0, len(time) - 1], changes, changes + 1]))
+    return time[keep], clk100[keep], [line[keep] for line in lines]
+
+
 def plot_eye(path, time, halves, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -450,8 +489,8 @@ def plot_eye(path, time, halves, title):
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     offsets = np.linspace(-UI, UI, 201)
-    for (values, labels, edges, summed), colour, name in zip(halves, ("tab:blue", "tab:orange"),
-                                                            ("even", "odd")):
+    for (values, labels, edges, summed, _), colour, name in zip(halves, ("tab:blue", "tab:orange"),
+                                                               ("even", "odd")):
         traces = np.interp(edges[:, None] + offsets[None, :], time, summed) * 1e3
         axes.plot(offsets * 1e12, traces.T, color=colour, linewidth=0.4, alpha=0.35)
         axes.plot([], [], color=colour, label=f"{name} summer")
@@ -476,14 +515,19 @@ def main(argv=None):
     parser.add_argument("--channel", type=Path, default=ROOT / "channel" / "chan_14db.spice")
     parser.add_argument("--bits", type=int, default=304, help="bits to compare")
     parser.add_argument("--ctle-code", type=int,
-                        help="CTLE code (default: the budget's choice with --codes, "
+                        help="with --pulse-codes, the CTLE code (default: the budget's choice with --codes, "
                         f"else {DEFAULT_CTLE_CODE})")
     parser.add_argument("--codes", type=Path, help="CTLE code table (code, fz, boost) for the budget")
     parser.add_argument("--tap", type=int, help="signed DFE tap code (default: from the pulse)")
     parser.add_argument("--level", type=int, help="error level code (default: from the pulse)")
     parser.add_argument("--phase-ps", type=float, help="bench clock delay (default: pulse peak)")
-    parser.add_argument("--tap-lsb-mv", type=float, default=3.2)
-    parser.add_argument("--level-lsb-mv", type=float, default=3.9)
+    parser.add_argument("--pulse-codes", action="store_true",
+                        help="design aid outside signoff: codes from a transistor pulse run in "
+                        "place of training on the model")
+    parser.add_argument("--tap-lsb-mv", type=float, default=3.5)
+    parser.add_argument("--level-lsb-mv", type=float, default=6.0)
+    parser.add_argument("--replay-case", type=Path,
+                        help="also write the replay lines to this file (the logic bench's case)")
     parser.add_argument("--standin", action="append", default=[], choices=CELLS,
                         help="run this block as its stand-in even when its netlist exists")
     parser.add_argument("--allow-standins", action="store_true",
@@ -495,7 +539,9 @@ def main(argv=None):
     signoff = "SIGNOFF_DIR" in os.environ
     try:
         return _run(options, signoff)
-    except (LaneError, spiceio.RawFileError, ValueError, OSError) as failure:
+    except (LaneError, spiceio.RawFileError, ngspice.SimulationError, train.TrainError,
+            replay.ReplayError, model_bench.ModelBenchError, characterise.CharacterisationError,
+            KeyError, ValueError, OSError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
         return 1
 
@@ -521,6 +567,115 @@ def _run(options, signoff):
     includes.append(channel)
     print("stand-ins: " + (" ".join(standins) if standins else "none"))
 
+    if options.pulse_codes:
+        if signoff:
+            raise LaneError("pulse-response codes are a design aid and are refused under signoff")
+        return _run_on_pulse_codes(options, run_dir, includes, vdd, channel)
+
+    # training on the model at this corner
+    model_dir = run_dir / "model"
+    params_path, params, block_figures, results = model_bench.train_at_corner(
+        model_dir, options.corner if not signoff else os.environ["SIGNOFF_CORNER"], signoff)
+    trained = results["14db"]
+    if not trained["trained"]:
+        raise LaneError(f"training on the model failed (cause {trained['fail_cause']}), "
+                        "so there are no trained codes")
+    codes = {"ctle": trained["ctle_code"], "tap": trained["dfe_tap"], "level": trained["dlev"],
+             "trims": {slicer: trained[f"trim_{slicer}"] for slicer in SLICERS}}
+    peak_delay, _ = trained["cursors"][codes["ctle"]]
+    arrival = peak_delay - MODEL_PIPELINE * UI / MODEL_SAMPLES_PER_UI
+
+    # sampling phase
+    delay, clock_cpu = clock_run(run_dir, includes, vdd, codes)
+    clock_delay = sampling_delay(arrival, delay)
+
+    # transistor lane
+    waves, sent, lane_cpu, stop = lane_run(run_dir, includes, vdd, codes, clock_delay, options.bits,
+                                           arrival)
+    result = analyse(waves, sent, vdd, options.bits, arrival)
+    plot_eye(options.plot or run_dir / "eye.png", waves["time"], result["halves"],
+             f"summer output at {options.corner}, {result['bits']} bits, trained codes")
+
+    # model eye on the same bits and instants
+    lane_delays = [edges - (HOLD + (first + 2 * np.arange(len(edges))) * UI)
+                   for _, _, edges, _, first in result["halves"]]
+    image = train.compile_bench(model_dir / "wave")
+    wave, samples = model_wave_run(image, model_dir / "wave", params_path, codes)
+    model_worst, model_halves = model_eye(wave, samples, result["halves"], sent, lane_delays)
+    model_error = abs(model_worst - result["eye"]) / result["eye"] * 100 if result["eye"] > 0 else 100.0
+
+    # replay of the lines through the logic
+    time = waves["time"]
+    lines = [waves[f"rx_data{bit}"] for bit in range(8)]
+    keep = time >= result["opening"] - REPLAY_LEAD
+    replay_path = run_dir / "replay_lines.txt"
+    replay.write_lines(replay_path, *decimated_lines(time[keep], waves["clk100"][keep],
+                                                     [line[keep] for line in lines], vdd))
+    # a word holds the byte captured half a word period before it, so the first word compared is
+    # the one whose older byte falls inside the compare window
+    replay_start = result["opening"] + WORD_PERIOD
+    with open(replay_path) as handle:
+        body = handle.read()
+    replay_path.write_text(
+        f"# generated by makeflat.lane at {options.corner}: rx_data and clk100 of the transistor "
+        f"lane on trained codes, at the changes only\n# start_s = {replay_start:.6e}\n" + body)
+    replayed = replay.replay(replay_path, sent, run_dir / "replay", vdd=vdd, start=replay_start)
+    if options.replay_case is not None:
+        options.replay_case.write_text(replay_path.read_text())
+
+    figures = {
+        "ctle_code": codes["ctle"], "dfe_tap": codes["tap"], "dlev": codes["level"],
+        **{f"trim_{slicer}": codes["trims"][slicer] for slicer in SLICERS},
+        "model_h0_mv": trained["cursors"][codes["ctle"]][1][1] * 1e3,
+        "model_h1_mv": trained["cursors"][codes["ctle"]][1][2] * 1e3,
+        "arrival_ps": arrival * 1e12,
+        "clock_delay_ps": clock_delay * 1e12, "buffer_delay_ps": delay * 1e12,
+        "sampling_delay_ps": float(np.median(np.concatenate(lane_delays))) * 1e12,
+        "errors": result["errors"], "bits": result["bits"],
+        "eye_mv": result["eye"] * 1e3,
+        "eye_even_mv": result["eye_halves"][0] * 1e3, "eye_odd_mv": result["eye_halves"][1] * 1e3,
+        "model_eye_mv": model_worst * 1e3,
+        "model_eye_even_mv": model_halves[0] * 1e3, "model_eye_odd_mv": model_halves[1] * 1e3,
+        "model_eye_error_pct": model_error,
+        "replay_errors": replayed["errors"], "replay_bits": replayed["bits"],
+        "energy_pj_per_bit": result["energy"] * 1e12,
+        "supply_ma": result["current"] * 1e3,
+        "baseline_mv": result["baseline"] * 1e3,
+        **block_gains(params, block_figures, codes["ctle"]),
+        "cpu_s_per_bit": lane_cpu / (stop / UI),
+        "lane_cpu_s": lane_cpu,
+        "cpu_s": lane_cpu + clock_cpu + block_figures.get("cpu_s", 0.0) + trained["cpu_s"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    if result["inverted"]:
+        print("lane bench failed: the received stream is inverted", file=sys.stderr)
+        return 1
+    return 0
+
+
+def block_gains(params, block_figures, code):
+    """Each block's DC and 800 MHz gain, from the transistors beside the model's."""
+    a0, fz, fp1, fp2 = params["ctle"][code]
+    at = 1j * 800e6
+    ctle_model = abs(a0 * (1 + at / fz) / ((1 + at / fp1) * (1 + at / fp2)))
+    gain_a0, gain_pole, _ = params["gain"]
+    summer_a0, summer_pole, _ = params["summer"]
+    db = lambda value: 20 * np.log10(abs(value))
+    return {
+        "ctle_dc_db": block_figures[f"ctle_a0_db_code{code}"],
+        "ctle_800mhz_db": block_figures[f"ctle_a0_db_code{code}"]
+        + block_figures[f"ctle_boost_db_code{code}"],
+        "model_ctle_dc_db": db(a0), "model_ctle_800mhz_db": db(ctle_model),
+        "gain_dc_db": block_figures["gain_db"],
+        "model_gain_dc_db": db(gain_a0), "model_gain_800mhz_db": db(gain_a0 / (1 + at / gain_pole)),
+        "summer_dc_db": block_figures["summer_db"],
+        "model_summer_dc_db": db(summer_a0),
+        "model_summer_800mhz_db": db(summer_a0 / (1 + at / summer_pole)),
+    }
+
+
+def _run_on_pulse_codes(options, run_dir, includes, vdd, channel):
     ctle_code = options.ctle_code
     if ctle_code is None and options.codes is not None:
         ctle_code = ctle_code_from_budget(channel, options.codes)
@@ -547,27 +702,19 @@ def _run(options, signoff):
                                            found["delay"])
     result = analyse(waves, sent, vdd, options.bits, found["delay"])
     plot_eye(options.plot or run_dir / "eye.png", waves["time"], result["halves"],
-             f"summer output at {options.corner}, {result['bits']} bits")
+             f"summer output at {options.corner}, {result['bits']} bits, pulse-response codes")
 
     figures = {
-        "ctle_code": ctle_code, "dfe_tap": codes["tap"], "dlev": codes["level"], "trim": 0,
+        "ctle_code": ctle_code, "dfe_tap": codes["tap"], "dlev": codes["level"],
         "pulse_h0_mv": found["h0"] * 1e3, "pulse_h1_mv": found["h1"] * 1e3,
         "clock_delay_ps": clock_delay * 1e12, "buffer_delay_ps": delay * 1e12,
-        "errors": result["errors"], "bits": result["bits"],
-        "eye_mv": result["eye"] * 1e3,
-        "eye_even_mv": result["eye_halves"][0] * 1e3, "eye_odd_mv": result["eye_halves"][1] * 1e3,
-        "energy_pj_per_bit": result["energy"] * 1e12,
-        "supply_ma": result["current"] * 1e3,
-        "baseline_mv": result["baseline"] * 1e3,
-        "cpu_s_per_bit": lane_cpu / (stop / UI),
-        "cpu_s": lane_cpu + pulse_cpu,
+        "errors": result["errors"], "bits": result["bits"], "eye_mv": result["eye"] * 1e3,
+        "energy_pj_per_bit": result["energy"] * 1e12, "baseline_mv": result["baseline"] * 1e3,
+        "cpu_s_per_bit": lane_cpu / (stop / UI), "cpu_s": lane_cpu + pulse_cpu,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    if result["inverted"]:
-        print("lane bench failed: the received stream is inverted", file=sys.stderr)
-        return 1
-    return 0
+    return 1 if result["inverted"] else 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,247 @@
+Crossed corners
+===============
+
+The four sign-off corners pair slow transistors with high resistors and capacitors and fast
+transistors with low ones. The specification's ranges also allow the other pairings, the skewed
+processes and either supply at either temperature. Each block's shortest bench is therefore run
+once at seven crossings of process, supply, temperature and passives. The run is a design check
+outside CI, so its figures gate nothing.
+
+Crossings
+---------
+
+A sky130 corner in signoff sets resistors and capacitors both low or both high, so one column covers
+both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - VDD (V)
+     - temperature (C)
+     - R and C
+     - what it stresses
+   * - ss_low_rc_cold
+     - ss
+     - 1.71
+     - -40
+     - low
+     - slow devices with the lowest load resistors, so the smallest summer gain and tap step
+   * - ss_low_rc_hot
+     - ss
+     - 1.71
+     - 105
+     - low
+     - the slowest slicer with low summer loads
+   * - ff_high_rc_hot
+     - ff
+     - 1.71
+     - 105
+     - high
+     - the highest termination and divider resistance, and the longest centre-tap settling
+   * - ff_cold_low_vdd
+     - ff
+     - 1.71
+     - -40
+     - low
+     - fast devices at the low supply
+   * - ss_cold_high_vdd
+     - ss
+     - 1.89
+     - -40
+     - high
+     - the highest thresholds with high passives at the high supply
+   * - sf_typical
+     - sf
+     - 1.80
+     - 27
+     - typical
+     - slow PMOS against fast NMOS in the latches and the TSPC demultiplexers
+   * - fs_typical
+     - fs
+     - 1.80
+     - 27
+     - typical
+     - fast PMOS against slow NMOS
+
+Running the crossings
+---------------------
+
+The crossings are the corners of their own configuration, benches/crossed/crossed.toml, of kind
+models. It lists the same leaf cells and the same five block benches as the sign-off configuration,
+so signoff builds each crossing's model header just as it does for a sign-off corner. Its rows hold
+the specification's limits, given in the results table, at every crossing. Note that the
+specification holds the two CTLE boost rows at the slow corner only, so a miss of either at a
+crossing would be a design finding and not a failed row. The slicer_trim bench runs once without
+mismatch, so its trimmed offset shows the systematic offset that the trim search leaves and not the
+spread over seeds.
+
+``make crossed`` runs the benches at every crossing, three at a time, and then writes
+build/crossed/crossed.md with python/makeflat/crossed.py. The table step fails when a figure is
+missing at any crossing or lies outside its limit, and the target then exits non-zero. The whole run
+costs about 50 CPU minutes, most of it in the demux bench.
+
+Results
+-------
+
+The figures below come from one run of ``make crossed`` on the schematic netlists of the checkout
+of 20 December 2026 (commit a792314 with the widened level DAC of the slicer). Every block was
+simulated as its schematic with transistors, and an earlier run of the same commands on the same
+netlists gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss_low_rc_cold
+     - ss_low_rc_hot
+     - ff_high_rc_hot
+     - ff_cold_low_vdd
+     - ss_cold_high_vdd
+     - sf_typical
+     - fs_typical
+   * - return loss (dB)
+     - at least 12
+     - 18.3
+     - 19.4
+     - 18.4
+     - 18.6
+     - 19.7
+     - 21.3
+     - 20.9
+   * - centre-tap settling (us)
+     - at most 300
+     - 180
+     - 192
+     - 244
+     - 179
+     - 234
+     - 212
+     - 211
+   * - centre tap (V)
+     - printed
+     - 1.242
+     - 1.245
+     - 1.243
+     - 1.243
+     - 1.371
+     - 1.307
+     - 1.307
+   * - termination, differential (ohm)
+     - printed
+     - 83.8
+     - 88.4
+     - 117.1
+     - 84.1
+     - 110.6
+     - 99.7
+     - 99.7
+   * - CTLE boost, code 0 (dB)
+     - at most 2
+     - 0.12
+     - 0.32
+     - 0.41
+     - 0.15
+     - 0.45
+     - 0.20
+     - 0.47
+   * - CTLE boost, code 7 (dB)
+     - at least 6
+     - 9.25
+     - 8.71
+     - 11.07
+     - 9.68
+     - 11.84
+     - 10.56
+     - 10.51
+   * - CTLE DC gain, every code (dB)
+     - printed
+     - -6.71
+     - -6.93
+     - -6.54
+     - -6.92
+     - -6.18
+     - -6.63
+     - -6.54
+   * - slicer offset before trim (mV)
+     - printed
+     - 1.86
+     - 3.03
+     - 1.66
+     - 2.25
+     - 1.86
+     - 2.05
+     - 2.25
+   * - slicer offset after trim (mV)
+     - at most 12
+     - 1.99
+     - 1.05
+     - 1.76
+     - 0.12
+     - 1.76
+     - 1.99
+     - 2.23
+   * - slicer clock to latched output (ps)
+     - printed
+     - 236.1
+     - 249.7
+     - 185.3
+     - 170.1
+     - 190.6
+     - 185.2
+     - 194.6
+   * - tap settling to 98% (ps)
+     - printed
+     - 170.9
+     - 173.9
+     - 151.5
+     - 127.3
+     - 158.3
+     - 141.6
+     - 146.2
+   * - DFE loop slack (ps)
+     - at least 0
+     - 133.0
+     - 116.4
+     - 203.2
+     - 242.6
+     - 191.1
+     - 213.1
+     - 199.1
+   * - demultiplexer bits out of place
+     - 0
+     - 0 of 224
+     - 0 of 224
+     - 0 of 224
+     - 0 of 224
+     - 0 of 224
+     - 0 of 224
+     - 0 of 224
+   * - demultiplexer sampling margin (ps)
+     - printed
+     - 140
+     - 155
+     - 275
+     - 260
+     - 245
+     - 240
+     - 265
+
+No figure failed its limit at any crossing.
+
+Figures close to a budget
+-------------------------
+
+The slicer's clock to latched output is 249.7 ps at ss_low_rc_hot, the same as at ss_hot, against
+the 250 ps that the DFE loop budget gives the slicer. It is set by the slow devices at 105 C and not
+by the passives. The loop slack still holds 116 ps there because the tap step, which scales with the
+summer's load resistors, settles in 174 ps.
+
+The centre tap is slowest to settle at ff_high_rc_hot (244 us), later than at the sign-off corner
+ss_cold. The high divider and termination resistance sets the time constant, and hot fast devices
+do not shorten it. It is 56 us inside the 300 us wait.
+
+The untrimmed termination reaches 117 ohm differential at ff_high_rc_hot and 84 ohm at
+ss_low_rc_cold, and the return loss stays at least 18.3 dB at both.

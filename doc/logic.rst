@@ -1,0 +1,500 @@
+Training logic
+==============
+
+The training logic (rtl/, top module rx_logic) runs on clk100 at 100 MHz, one 16-bit word a cycle.
+It completes the last 1:2 demultiplexing of the data and error bits, checks the data against PRBS7
+or PRBS15, and trains the slicer offsets, the CTLE code, the DFE tap and the error-slicer level.
+After reset it trains once and then holds the codes. A register block on APB sets the mode, the
+time-outs and forced codes, and reports the result.
+
+Word capture
+------------
+
+The 200 Mb/s lines change midway between clk100 edges. The byte present at the falling edge of
+clk100 is the older one and the byte present at the next rising edge the newer one, and the word is
+{newer, older}, so word[0] is the oldest bit and word[15] the newest. Even word positions come from
+the even slicers and odd positions from the odd slicers. The error bits are captured in the same
+way. The falling-edge register that holds the older byte is the only register on that edge.
+
+PRBS checker
+------------
+
+While unlocked, the checker takes the newest 7 bits (PRBS7, x^7 + x^6 + 1) or 15 bits (PRBS15,
+x^15 + x^14 + 1) of a word as the generator state and locks, unless those bits are all zero. From
+then on it predicts each word from its own state and never from the received bits, so a wrong bit
+is counted once. The bit order is that of the Fibonacci generator in python/makeflat/prbs.py. The
+errors go into a 32-bit counter that saturates. When any 64 consecutive bits contain 16 errors, the
+checker drops lock and seeds again from a later word. A change of CTRL[3] also drops lock.
+
+The errors of a word reach the count, and a full window drops lock, on the third rising edge of
+clk100 after the word is captured. The counter is cleared by reset, by a restart and at the start
+of the CHECK window.
+
+Training sequence
+-----------------
+
+The sequencer leaves IDLE after reset, after a restart, or when forced mode is left. Its states
+follow each other in the order of the table. Tap and level are zero and the CTLE calibration
+switches are closed (cal = 1) during both offset passes, because a live tap with cal set would latch
+the data slicers. The inputs are switched back in for CTLE, LMS and CHECK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 55 30
+
+   * - number
+     - state
+     - operation
+     - ends
+   * - 0
+     - IDLE
+     - Holds the codes.
+     - On reset release, restart, or leaving forced mode.
+   * - 1
+     - WAIT
+     - Lets the input common mode settle.
+     - After WAIT_CYCLES cycles.
+   * - 2
+     - OFFSET
+     - Trims each slicer in turn at the present CTLE code.
+     - After the fourth slicer, 890 cycles.
+   * - 3
+     - CTLE
+     - Measures the inner eye of codes 0 to 7 and keeps the widest.
+     - After a pass whose best inner eye is at least MIN_EYE.
+   * - 4
+     - OFFSET2
+     - Trims each slicer again at the chosen code.
+     - After the fourth slicer, 890 cycles.
+   * - 5
+     - LMS
+     - Adapts tap and level from the values stored for the chosen code.
+     - When both pass the dither test.
+   * - 6
+     - CHECK
+     - Waits for PRBS lock, clears the error count, then checks 4096 words.
+     - After 4096 words with no error and no loss of lock.
+   * - 7
+     - DONE
+     - Sets trained. Holds the codes, or keeps adapting tap and level in tracking mode.
+     - On restart or a change to forced mode.
+
+A time-out in OFFSET, CTLE, OFFSET2, LMS or CHECK, an error during the CHECK window, or a loss of
+lock during it ends training. The sequencer then returns to IDLE with train_fail set and the number
+of the failing state in STATUS[10:8], and every code keeps the value it had. A channel beyond the
+CTLE's reach never yields a best inner eye of at least MIN_EYE, so the search repeats until the CTLE
+time-out and the cause reads 3.
+
+Offset search
+~~~~~~~~~~~~~
+
+The slicers are trimmed in the order data even, data odd, error even, error odd. For each slicer a
+successive approximation runs on the trim plus 32 in six trials. A trial sets the trim, waits 5
+words for the change to pass the slicer, the demultiplexers and the registered count, and then
+counts the ones of that slicer over 32 words (256 bits). A ones density above one half means that
+the threshold is still too low, so the trial's bit is kept. The final trim is the smallest code at
+which the density is at most one half, limited to +31. The search never uses the result of an
+earlier pass.
+
+CTLE search
+~~~~~~~~~~~
+
+For each code k from 0 to 7 the CTLE code is set, tap and level are loaded with zero, and after 4
+settling words both adapt with the vote counters until they pass the dither test. A code that has
+not passed it after 4096 words is measured as it stands. The tap and level at that point are stored
+for the code. The tap then holds while the level alone runs down with unequal steps for 512 words,
+and the final level is the inner eye of code k. If the level reaches full scale (127) at any point,
+code k has no result and its inner eye reads 127. The code with the highest inner eye is kept, and
+of equal eyes the lower code. When the best inner eye of a pass is below MIN_EYE, or no code has a
+result, the pass starts again at code 0.
+
+Adaptation
+----------
+
+For each bit n of a word whose data bit d[n] is 1, the error bit e[n] gives a level vote of +1 when
+e[n] = 1 and -1 otherwise, and a tap vote of +1 when e[n] equals d[n-1] and -1 otherwise, so every
+one casts one vote for each code. The votes of a word are summed and wait one word in a register.
+
+Tap and level each have an up/down counter of their votes, and every update of a counter is either
+a step or a hold. When the counter reaches +16 or -16, the code steps by one in that direction and
+the counter clears. When 64 votes have gone into the counter since its last update without reaching
++16 or -16, the counter clears and the code holds. A step wins over a hold in the same word, and
+votes beyond either limit in the word of an update are dropped. The tap stays within -63 to +63 and
+the level within 0 to 127, and a step held at the end of the range still counts as an update.
+
+The dither test passes when tap and level have each made 64 consecutive updates, steps and holds
+alike, in which the code stays within two steps of the code at the start of the window (a band of
+up to five codes). An update that takes the code outside that band starts a new window at the
+present code, and that update does not count in the new window. A sign-sign loop on clustered
+residual ISI wanders by a code or two each way, and a band about the start lets it pass where a span
+of two codes would not. A code whose votes cancel passes on holds alone, after about 512 words at
+eight ones a word. Note that without noise the votes of a PRBS7 period cancel wherever the level
+lies in a gap between clusters of ones, so a hold means only that the votes no longer move the code,
+not that the code sits at the centre of the gap.
+
+In the run-down the level is kept in 1/256 of a code. Each one above the level adds 1 and each one
+below it subtracts 255, so the level settles where 1/256 of the ones fall below it. All ones of a
+word see the same level, so a word lowers the level by one code at most. Without that limit a word
+with several ones below a tight cloud of ones would throw the level several codes under it.
+
+Modes
+-----
+
+CTRL[1:0] sets the mode, which takes effect on the word after the write.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 78
+
+   * - CTRL[1:0]
+     - mode
+     - behaviour
+   * - 0
+     - auto-train
+     - Trains after reset, after a restart and after leaving forced mode, then holds the codes.
+   * - 1
+     - forced
+     - Every code comes from the FORCE registers and cal is 0. The sequencer sits in IDLE with
+       trained, train_fail and the cause clear. Leaving forced mode for auto-train or tracking
+       starts training from WAIT.
+   * - 2
+     - frozen
+     - The sequencer, its counters and the adaptation stop in whatever state they are in, and every
+       code holds. The PRBS checker keeps running. Returning to auto-train or tracking resumes from
+       the same point.
+   * - 3
+     - tracking
+     - As auto-train, and in DONE the vote counters keep adapting tap and level while trained stays
+       set.
+
+Writing 1 to CTRL[2] moves the sequencer to WAIT from any state and clears trained, train_fail, the
+cause and the error count. The codes change only when the following passes change them. In forced
+mode the restart is ignored, and in frozen mode the sequencer waits in WAIT until the mode changes.
+
+Time-outs and defaults
+----------------------
+
+Each time-out counts the cycles spent in its state and fires once they reach 16 times its register.
+The comparison is registered, so a state ends 2 cycles after that count, and a register of 0 ends
+its state after 2 cycles. WAIT lasts WAIT_CYCLES cycles, and at least 2. A freeze stops every
+count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 14 56
+
+   * - register
+     - default
+     - time
+     - reason
+   * - WAIT_CYCLES
+     - 30000
+     - 300 us
+     - The termination centre tap settles within 229 us at ss_cold (rx_input bench).
+   * - TIMEOUT_OFFSET
+     - 128
+     - 20.5 us
+     - A pass takes 890 cycles.
+   * - TIMEOUT_CTLE
+     - 2400
+     - 384 us
+     - One pass with every code at its adaptation limit takes 36,896 cycles, so every channel
+       finishes its first pass, and a channel without an open eye fails about 690 us after reset.
+   * - TIMEOUT_LMS
+     - 512
+     - 82 us
+     - Twice the adaptation limit of one CTLE code.
+   * - TIMEOUT_CHECK
+     - 512
+     - 82 us
+     - The 4096 checked words with as long again to reach lock.
+   * - MIN_EYE
+     - 8
+     - about 31 mV
+     - At about 6.2 mV a level code at tt (790 mV full scale), 8 codes are about 50 mV of inner
+       half eye, well above the half of the specification's 60 mV vertical eye, while the 30 dB
+       model channel reaches at most 7 codes at any CTLE code.
+
+With these defaults no training, successful or not, lasts longer than WAIT and every time-out
+together, about 88,900 cycles or 889 us after reset. This is within the specification's stretch
+row of 1 ms.
+
+Registers
+---------
+
+paddr is the register number. Reads of unused numbers return 0, and writes to them or to read-only
+registers have no effect. pready is always 1. Trims and the tap are in sign and magnitude, as at the
+ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 16 7 9 61
+
+   * - reg
+     - name
+     - access
+     - reset
+     - fields
+   * - 0x00
+     - CTRL
+     - rw
+     - 0x0000
+     - [1:0] mode (0 auto-train, 1 forced, 2 frozen, 3 tracking). [2] restart, write 1 (reads 0).
+       [3] prbs15 (0 PRBS7, 1 PRBS15).
+   * - 0x01
+     - STATUS
+     - ro
+     -
+     - [0] trained, [1] train_fail, [2] PRBS lock, [6:4] present state, [10:8] fail cause.
+   * - 0x02
+     - WAIT_CYCLES
+     - rw
+     - 30000
+     - clk100 cycles in WAIT.
+   * - 0x03
+     - TIMEOUT_OFFSET
+     - rw
+     - 128
+     - Time-out of each offset pass, in units of 16 cycles.
+   * - 0x04
+     - TIMEOUT_CTLE
+     - rw
+     - 2400
+     - Time-out of CTLE over all its passes, in units of 16 cycles.
+   * - 0x05
+     - TIMEOUT_LMS
+     - rw
+     - 512
+     - Time-out of LMS, in units of 16 cycles.
+   * - 0x06
+     - TIMEOUT_CHECK
+     - rw
+     - 512
+     - Time-out of CHECK, in units of 16 cycles.
+   * - 0x07
+     - MIN_EYE
+     - rw
+     - 8
+     - [6:0] smallest accepted best inner eye, in level codes.
+   * - 0x08
+     - FORCE_CTLE
+     - rw
+     - 0
+     - [2:0] CTLE code in forced mode.
+   * - 0x09
+     - FORCE_TAP
+     - rw
+     - 0
+     - [6:0] tap in forced mode.
+   * - 0x0A
+     - FORCE_LEVEL
+     - rw
+     - 0
+     - [6:0] level in forced mode.
+   * - 0x0B
+     - FORCE_TRIM_D
+     - rw
+     - 0
+     - [5:0] trim_d_even, [13:8] trim_d_odd in forced mode.
+   * - 0x0C
+     - FORCE_TRIM_E
+     - rw
+     - 0
+     - [5:0] trim_e_even, [13:8] trim_e_odd in forced mode.
+   * - 0x10
+     - CODES
+     - ro
+     -
+     - [2:0] ctle_code, [14:8] dfe_tap.
+   * - 0x11
+     - LEVEL
+     - ro
+     -
+     - [6:0] dlev, [14:8] best inner eye of the last completed CTLE pass (0 before the first, or
+       when no code had a result).
+   * - 0x12
+     - TRIM_D
+     - ro
+     -
+     - [5:0] trim_d_even, [13:8] trim_d_odd.
+   * - 0x13
+     - TRIM_E
+     - ro
+     -
+     - [5:0] trim_e_even, [13:8] trim_e_odd.
+   * - 0x14
+     - ERRORS_LOW
+     - ro
+     -
+     - PRBS error count [15:0].
+   * - 0x15
+     - ERRORS_HIGH
+     - ro
+     -
+     - PRBS error count [31:16]. Both halves are read live, so a consistent count is read as high,
+       low, high.
+   * - 0x16
+     - EYE_CODE
+     - rw
+     - 0
+     - Write [2:0] to select code k. Reads [2:0] k and [14:8] the latest inner eye of code k (127
+       for no result or not yet measured, which is also the reset value).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 7 7 58
+
+   * - port
+     - dir
+     - width
+     - meaning
+   * - clk100
+     - in
+     - 1
+     - Word clock, the only clock.
+   * - rst_n
+     - in
+     - 1
+     - Active low. Asserts asynchronously and releases on the second rising edge of clk100.
+   * - rx_data
+     - in
+     - 8
+     - Data bits at 200 Mb/s. rx_data[2k] is even bit k, rx_data[2k+1] the odd bit after it.
+   * - rx_err
+     - in
+     - 8
+     - Error-slicer bits, same map.
+   * - psel, penable, pwrite
+     - in
+     - 1 each
+     - APB on clk100.
+   * - paddr
+     - in
+     - 6
+     - Register number.
+   * - pwdata
+     - in
+     - 16
+     - Write data.
+   * - prdata
+     - out
+     - 16
+     - Read data, a combinational decode of paddr.
+   * - pready
+     - out
+     - 1
+     - Always 1.
+   * - word
+     - out
+     - 16
+     - Received word, word[0] the oldest bit.
+   * - ctle_code
+     - out
+     - 3
+     - CTLE code.
+   * - dfe_tap
+     - out
+     - 7
+     - Tap, [6] = 1 negative, [5:0] magnitude. A positive tap cancels a positive first post-cursor.
+   * - dlev
+     - out
+     - 7
+     - Error-slicer level code, 0 to 127.
+   * - trim_d_even, trim_d_odd, trim_e_even, trim_e_odd
+     - out
+     - 6 each
+     - Offset trims, [5] = 1 negative, [4:0] magnitude. A positive trim raises the threshold.
+   * - cal
+     - out
+     - 1
+     - CTLE calibration switches, set during the offset passes.
+   * - trained, train_fail
+     - out
+     - 1 each
+     - Status flags, also in STATUS.
+
+Synthesis and tests
+-------------------
+
+The RTL keeps to the subset that Icarus Verilog (-g2012), the read_slang front end of yosys and
+yosys's own read_verilog -sv accept. ``make rtl-check`` reads every file in rtl/ with read_slang,
+runs a generic synthesis, and fails on any problem found by check, on any latch, and on any register
+clocked by a net other than clk100. tests/test_rtl.py runs the same check and the Icarus
+testbenches in tests/rtl/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - testbench
+     - cases
+   * - reset_tb
+     - No output is x or z during 20 cycles of reset and 600 cycles after it, with every register
+       number read over APB.
+   * - demux_tb
+     - 24 words equal {newer byte, older byte} of the lines, bit 0 the oldest.
+   * - prbs_checker_tb
+     - Lock on PRBS7 and PRBS15 streams written by makeflat.prbs, no lock on zeros, one flipped bit
+       counted once (also late in a word), 15 errors in 64 bits keep lock, 16 errors in 64 bits that
+       straddle word boundaries drop it, 16 errors over 65 bits keep it, an inverted stream and a
+       wrong polynomial never run clean, clear and saturation of the count.
+   * - adapt_units_tb
+     - The vote counter steps only at +16 or -16 and then starts from zero, holds on the 64th vote
+       without a step and then starts from zero, lets a step win over a hold in the same word and
+       never steps on alternating votes. The dither test settles on the 64th update within two steps
+       of the start, starts again at the present code three steps away, never settles on a code that
+       wanders three steps each way or on a ramp, and settles on holds alone. Votes of exactly
+       alternating sign, fed from the counter into the dither test, settle it on the 64th hold.
+   * - sequencer_tb
+     - Training on an ideal front end written in the testbench (not the real-number model), then
+       tracking, holding, forced codes, frozen in LMS, a CHECK failure, a CTLE time-out, and
+       training without noise, in which LMS passes the dither test on holds without a step.
+
+The ideal front end of sequencer_tb sends PRBS7 through a pulse of one main cursor, a first
+post-cursor of -30 mV and a second post-cursor of 20 mV times (k - 5) at code k, adds triangular
+noise of +/-24 mV and has fixed slicer offsets. Its main cursor falls from 320 mV at code 0 by 4 mV
+a code, so the largest level would pick code 0 while the widest inner eye is at code 5. One run with
+the default registers gave the cycle counts below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - state
+     - cycles
+     - note
+   * - reset release to WAIT
+     - 4
+     - Two of them in the reset synchroniser.
+   * - WAIT
+     - 30,000
+     - WAIT_CYCLES.
+   * - OFFSET
+     - 890
+     - Fixed.
+   * - CTLE
+     - 10,806
+     - Every code passed the dither test, after 660 to 1,131 words.
+   * - OFFSET2
+     - 890
+     - Fixed.
+   * - LMS
+     - 496
+     - Data dependent.
+   * - CHECK
+     - 4,097
+     - The checker was already locked.
+   * - total
+     - 47,183
+     - 472 us from reset release. Code 5 was chosen, the tap settled at -9 (-28.8 mV).
+
+The inner eyes of codes 0 to 7 read 49, 53, 56, 60, 64, 69, 63 and 56 level codes.
+
+The last case removes the noise and sets the second post-cursor to 20 mV at every code and the first
+to -32 mV. The ones then form four clusters, and with the level in the gap at the main cursor every
+tap and level vote of a PRBS7 period cancels. Code 0 was chosen with
+tap -9 and level 77, and LMS made no step and passed the dither test on holds after 518 cycles. A
+counter without the hold never updates in this case, so LMS ends in its time-out.

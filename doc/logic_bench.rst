@@ -1,0 +1,408 @@
+Logic bench
+===========
+
+The logic bench closes the loops of the training logic (rx_logic, rtl/) around the real-number model
+(rnm_lane, model/) in Icarus Verilog and checks each behaviour that the specification and the
+design review ask of the logic. It runs at no corner. The model reads the parameter file that the
+characterisation wrote at tt (model/params/params_tt.txt), and two cases derive their own parameter
+files from it. Every case is self-checking, prints one line with its verdict and reason, and counts
+as a failure when its simulation cannot run.
+
+Training testbench
+------------------
+
+model/train_tb.sv instantiates rx_logic and rnm_lane, whose ports join by name, and adds a bench
+transmitter, an APB driver and monitors.
+
+The transmitter sends PRBS7 (x^7 + x^6 + 1) or PRBS15 (x^15 + x^14 + 1) from an all-ones state into
+tx_word, bit 0 first, in the bit order of makeflat.prbs. rst_n is released four clk100 cycles after
+the model's pulse measurement, and the register writes follow in address order with CTRL last. Every
+code, the state and the flags are sampled at the falling edge of clk100, where they are stable.
+
+The testbench ends when trained or train_fail rises and every scheduled event has happened, after a
+hold of a few cycles. It then reads the error count, STATUS, LEVEL, the time-outs and the inner eye
+of every code over APB and writes the result file. If the limit is reached first, the result file
+is written with status timeout and the run exits with status 1. A model assertion also makes the
+run exit with status 1, and the result file then gives the count in model_failures.
+
+Plusargs
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 54
+
+   * - plusarg
+     - default
+     - meaning
+   * - +rnm_params=FILE
+     - model/params/params_tt.txt
+     - model parameter file (read by rnm_lane)
+   * - +rnm_channel=NAME
+     - pulse_14db
+     - pulse_14db, pulse_17db or pulse_30db (read by rnm_lane)
+   * - +rnm_mismatch_d_even=V and the three others
+     - 0
+     - injected slicer offset in V (read by rnm_lane)
+   * - +rnm_mode, +rnm_cursors, +rnm_pulses, +rnm_samples, +rnm_wave
+     -
+     - passed to rnm_lane, see the model's manual
+   * - +mode=NAME
+     - auto
+     - auto, forced, frozen or tracking, written to CTRL[1:0]
+   * - +prbs15
+     - PRBS7
+     - PRBS15 in the transmitter and CTRL[3]
+   * - +wait_cycles=N
+     - register default
+     - WAIT_CYCLES
+   * - +reg_XX=VALUE
+     -
+     - any register write, XX the register number in two lower-case hex digits, VALUE decimal or
+       0x hex (for example +reg_07=4 or +reg_0b=0x2503)
+   * - +limit=N
+     - 200000
+     - clk100 cycles after reset release before the run gives up
+   * - +run_to_limit
+     -
+     - the limit is the planned end of the run (forced mode, long windows)
+   * - +stop_state=S
+     -
+     - end the run when state S is entered
+   * - +hold=N
+     - 100
+     - cycles simulated after the result
+   * - +tx_zero, +tx_invert
+     -
+     - all-zero stream, inverted stream
+   * - +flip_word=W, +flip_bit=B
+     - none, 0
+     - invert bit B of the W-th word sent (words counted from the first clk100 edge)
+   * - +freezeK_state=S, +freezeK_delay=N, +freezeK_cycles=N, +freezeK_resume=MODE
+     - none, 0, 2000, none
+     - K = 1 or 2. After N cycles in state S, write frozen to CTRL, watch every code for the given
+       cycles, then write MODE. Event 2 waits for event 1.
+   * - +step_e=V, +step_delay=N
+     - 0, none
+     - N cycles after trained rises, add V to the mismatch of both error slicers
+   * - +watch_from=N
+     - none
+     - count every change of state or code after cycle N
+   * - +trace_every=N
+     - 256
+     - trace row interval in cycles (a row is also written at each change of state, trained or
+       train_fail)
+   * - +result=FILE, +trace=FILE, +lines=FILE
+     - train_result.txt, train_trace.txt, none
+     - output files. The lines file holds every change of clk100 and rx_data, time in ps.
+
+Result file
+~~~~~~~~~~~
+
+One ``key = value`` line a key, after # comment lines. A value of ``na`` marks an event that never
+happened. Trims and taps are signed numbers, cycles count from reset release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - key
+     - value
+   * - status
+     - complete, or timeout when the limit came first
+   * - model_failures
+     - model assertion failures
+   * - cycles
+     - cycles simulated after reset release
+   * - trained, train_fail, prbs_lock, state, fail_cause
+     - from STATUS at the end
+   * - lock_seen
+     - 1 if the PRBS checker was locked at any time more than 16 cycles after cal fell, so that the
+       offset passes' bits do not count
+   * - errors
+     - PRBS error count at the end
+   * - train_cycles, fail_cycles
+     - cycle at which trained or train_fail first rose, -1 if never
+   * - ctle_code, dfe_tap, dlev, trim_d_even, trim_d_odd, trim_e_even, trim_e_odd
+     - codes at the end
+   * - best_eye, eye_0 to eye_7
+     - LEVEL[14:8] and EYE_CODE[14:8] for each code
+   * - timeouts, wait_cycles
+     - TIMEOUT_OFFSET, TIMEOUT_CTLE, TIMEOUT_LMS, TIMEOUT_CHECK and WAIT_CYCLES
+   * - latency
+     - the model's latency in cycles
+   * - offset1_trims, offset2_trims
+     - the four trims at the end of the first and second offset pass
+   * - ctle_exit_tap
+     - tap in the last cycle of CTLE
+   * - ctle_passes
+     - CTLE passes started
+   * - lms_cycles, lms_end_state
+     - length of the last LMS visit and the state that followed it
+   * - watch_changes, fail_changes
+     - changes after +watch_from, and changes of any code after train_fail rose
+   * - freezeK_cycle, freezeK_state, freezeK_changes
+     - when each freeze was written, the state it caught, and the changes of state or code seen
+       while frozen
+   * - trained_tap, trained_dlev, step_cycle, step_dlev
+     - codes when trained rose, and the level when the offset step was applied
+   * - done_tap_range, done_dlev_range, done_moves, done_untrained
+     - lowest and highest tap and level after trained, steps of each, and cycles with trained clear
+   * - flip_sent, flip_errors_before
+     - whether the bit was flipped, and the error count when it was sent
+
+The trace file has one row of cycle, state, ctle_code, dfe_tap, dlev, the four trims, trained and
+train_fail.
+
+Python interface
+~~~~~~~~~~~~~~~~
+
+makeflat.train compiles the testbench once with ``iverilog -g2012`` (model/rnm_params.sv first, then
+the model, rtl/ and the testbench) and runs it with ``vvp -n``, one process a run, in a given folder.
+It fails with TrainError when iverilog or vvp is missing, when the compile fails, when a run exits
+non-zero, and when the result file has a missing, repeated, unknown or garbled key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - function
+     - returns
+   * - compile_bench(folder)
+     - path of train_tb.vvp
+   * - run(image, folder, plusargs, name)
+     - the result as a dict, with train_us, eyes, the trace path and the run's CPU seconds
+   * - parse_result(path)
+     - the result as a dict
+   * - plot_trace(trace, png, title)
+     - a PNG of codes and state against time
+
+Running the bench
+-----------------
+
+``PYTHONPATH=python build/venv/bin/python -m makeflat.logic_bench`` runs from the project's root and
+works in $SIGNOFF_DIR, or in --out, or in build/logic_bench. It compiles the testbench, takes the
+cursors of the 14 dB channel from a short run, and then runs the simulations, three at a time
+(--jobs). It ends with a line for each case, the CPU time of each simulation, ``train_us``,
+``failures = N`` and ``cases = M``, and plots the auto_14db trace into train_14db.png. It exits with
+status 1 when a simulation could not run, and with status 0 otherwise, whatever the failures.
+
+A signoff entry for it reads::
+
+   [[bench]]
+   name = "logic"
+   command = "PYTHONPATH=python build/venv/bin/python -m makeflat.logic_bench"
+   no_corners = "the logic bench runs the logic around the model's committed tt parameters"
+   minutes = 10
+
+--replay FILE and --replay-start S feed the replay case with the transistor lane's lines.
+
+Cases
+-----
+
+Every case with a short wait writes WAIT_CYCLES = 200, because the common-mode wait is not what it
+tests. auto_14db runs with every register at its reset value. The injected mismatch of
+offset2_tap_held is +20, -15, +25 and -10 mV on data even, data odd, error even and error odd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 18 65
+
+   * - case
+     - run
+     - passes when
+   * - auto_14db
+     - 14 dB, defaults
+     - trained, no train_fail, state DONE, PRBS locked and zero errors after CHECK. Prints train_us.
+   * - auto_17db
+     - 17 dB, short wait
+     - trained, no train_fail, zero errors
+   * - beyond_30db
+     - 30 dB, short wait
+     - train_fail with cause 3 (CTLE), at least 16 x TIMEOUT_CTLE cycles in CTLE (a time-out, not
+       the minimum-eye rule), and no code changed after train_fail rose
+   * - forced
+     - forced mode, 20,000 cycles
+     - every code equals its FORCE register (CTLE 4, tap -9, level 40, trims +3, -5, -7, +2),
+       nothing changes after cycle 100, the state stays IDLE and both flags stay clear
+   * - frozen
+     - tracking mode, two freezes
+     - a freeze 64 cycles into LMS and a freeze 3000 cycles into DONE catch states 5 and 7, and no
+       code or state changes over 2000 cycles of each
+   * - tracking
+     - same run
+     - after a 30 mV step of the error slicers' offset, 500 cycles after trained, the level ends
+       within 2 codes of the code whose level table entry is 30 mV lower, the level moved, the tap
+       stays within 3 codes of its trained value and trained never clears
+   * - lms_dither
+     - auto_14db
+     - LMS goes on to CHECK in fewer than 16 x TIMEOUT_LMS cycles
+   * - offset2_tap_held
+     - 14 dB, tap table halved, mismatch, stop at LMS
+     - the tap at the end of CTLE is at least 15 codes, every first-pass trim is nonzero, and each
+       second-pass trim is within one code of the first
+   * - inner_eye_rank
+     - auto_14db
+     - the kept code has the largest inner eye of EYE_CODE (the lower code on a tie), LEVEL[14:8]
+       equals it, and the model's own inner eye of the kept code is at least 90% of the best code's
+   * - level_no_result
+     - 14 dB, level table scaled, stop at OFFSET2
+     - every code whose main cursor is over the level's full scale by 5% reads 127 in EYE_CODE, and
+       every code 5% below it has a result
+   * - negative_tap
+     - auto_14db
+     - the kept code has a negative first post-cursor in the model and the trained tap is negative
+   * - zero_stream
+     - all-zero stream, TIMEOUT_CTLE = 400
+     - no PRBS lock with the inputs connected, train_fail with cause 3 or 6
+   * - inverted_stream
+     - inverted stream, short wait
+     - train_fail with cause 6 (CHECK)
+   * - single_error
+     - forced mode, one flipped bit
+     - the error count rises by exactly one and the checker stays locked
+   * - reset
+     - tests/rtl/reset_tb.sv
+     - no output is x or z during and after reset
+   * - replay_model
+     - forced mode, lines dumped
+     - the model's lines, replayed through rx_logic, give zero errors at one offset
+   * - replay_lane
+     - --replay
+     - the transistor lane's lines, replayed, give zero errors at one offset over at least 254
+       bits. Without a file the case fails with "no transistor replay file".
+
+The forced runs of single_error and replay_model take the code with the widest inner eye of the
+model's cursors, the tap nearest to its compressed first post-cursor, level 0 and trims 0. The
+first words of a run follow a history of -1 in the sampled model and can hold a decision error, so
+single_error counts the errors from the moment the bit is sent.
+
+The model's inner eye of a code is the lowest one over a PRBS7 period, from the 64 cursors that
++rnm_cursors writes, with h1 removed (cancelled by the tap) and the model's three limiters applied
+to the sum. It ignores the limiters' effect on the tap and is a ranking aid, not a figure.
+
+Derived parameter files
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Both files are written into the run folder at each run from the parameter file in use, with a
+first comment line that says how they were made, so they follow every new characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - file
+     - change
+   * - params_fine_tap.txt
+     - tap table times 0.5. Code 7 ends CTLE with a tap of about 11 codes at tt, below the 15
+       codes that the second-offset case needs, and a tap DAC of half the step doubles it.
+   * - params_short_level.txt
+     - level table scaled so that its full scale lies at the geometric mean of the two lowest main
+       cursors of the 14 dB channel (after the limiters), so every code but one has its main cursor
+       above the level range.
+
+Replay of the lane's lines
+--------------------------
+
+benches/logic/replay_tb.sv drives rx_logic's rx_data and clk100 from a list of events and writes
+the word at every falling edge of clk100 after reset. makeflat.replay reads a text file of time (s)
+and the nine signals clk100, rx_data0 to rx_data7 (V), one row a time point, digitises each at
+VDD/2 with linear interpolation between rows, replays the events, and compares the captured words'
+bits, bit 0 first, with the sent bits at one global offset and the same polarity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - function
+     - use
+   * - write_lines(path, time, clk100, data_lines)
+     - writes the file from the lane's waves
+   * - replay(path, sent, folder, vdd, start, count)
+     - compares the words captured after start (s), or count of them, and returns words, bits,
+       errors and offset
+   * - synthesise(digital, path, vdd, edge)
+     - a line file with 100 ps edges from the testbench's +lines dump
+
+The rx_err lines are tied low in the replay, and the first two words after reset are skipped. The
+transistor lane must pass its compare window's opening as --replay-start, because words before it
+carry the settling baseline.
+
+Results
+-------
+
+One run of the bench through ``signoff sim`` on this machine, with the parameters that the
+characterisation wrote at tt, gave the figures below. It printed ``failures = 2`` and
+``cases = 17`` and took 124 s of CPU time (50 s on three cores). A run while other jobs loaded the
+machine took 175 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - case
+     - verdict
+     - figures
+   * - auto_14db
+     - pass
+     - trained 730.2 us after reset release (WAIT 300 us), code 7, tap -11, level 63, trims +1 on
+       every slicer, zero errors after CHECK
+   * - auto_17db
+     - fail
+     - train_fail with cause 5 (LMS time-out) at code 7, see below
+   * - beyond_30db
+     - pass
+     - cause 3 after 38,402 cycles in CTLE (time-out 38,400), 2 passes, no code change afterwards
+   * - forced
+     - pass
+     - every code as forced, no change over 19,957 cycles
+   * - frozen
+     - pass
+     - no change in 2000 cycles frozen in LMS, nor in 2000 cycles frozen from tracking
+   * - tracking
+     - pass
+     - level 63 to 58 after the 30 mV step (58 expected), tap within -12 to -11 of its trained -11
+   * - lms_dither
+     - pass
+     - LMS ended on its dither test after 3400 of 8192 cycles
+   * - offset2_tap_held
+     - pass
+     - tap -23 at the end of CTLE, trims -7, +8, -9, +6 in both passes
+   * - inner_eye_rank
+     - pass
+     - inner eyes 16, 31, 35, 41, 47, 50, 51, 52 for codes 0 to 7, code 7 kept, and the model also
+       ranks code 7 best
+   * - level_no_result
+     - pass
+     - full scale 225 mV, codes 1 to 7 read 127 and code 0 reads 57
+   * - negative_tap
+     - pass
+     - h1 of code 7 is -59.4 mV, trained tap -11
+   * - zero_stream
+     - pass
+     - no lock, cause 3
+   * - inverted_stream
+     - pass
+     - cause 6
+   * - single_error
+     - pass
+     - one error counted
+   * - reset
+     - pass
+     - no unknown output
+   * - replay_model
+     - pass
+     - 0 errors in 7408 bits
+   * - replay_lane
+     - fail
+     - no transistor replay file
+
+On the 14 dB channel the inner eye rises with the code, and so does the main cursor after the
+limiters, so this channel does not separate the inner-eye rule from the largest-level rule of DR-3.
+
+On the 17 dB channel the CTLE search keeps code 7 (inner eye 41), and LMS then starts from tap -2
+and level 52. With PRBS7 exactly 32 of the 64 ones of a period lie above level 52 and the tap votes
+cancel over the period, so neither vote counter reaches 16, no code steps for the whole 8192
+cycles, and the dither test, which counts steps, never passes. With PRBS15 the codes do step, but
+the tap wanders over -5 to -2, four codes, so no 64 updates stay within two codes. Both end in the
+LMS time-out.

@@ -1,0 +1,504 @@
+`timescale 1ps/1fs
+
+module rnm_lane
+  import rnm_params::*;
+#(
+  parameter string PARAMS = "model/params/params_tt.txt",
+  parameter string CHANNEL = "pulse_14db",
+  parameter string MODE = "sampled",
+  parameter real MISMATCH_D_EVEN = 0.0,
+  parameter real MISMATCH_D_ODD = 0.0,
+  parameter real MISMATCH_E_EVEN = 0.0,
+  parameter real MISMATCH_E_ODD = 0.0
+) (
+  input  logic [15:0] tx_word,
+  input  logic [2:0]  ctle_code,
+  input  logic [6:0]  dfe_tap,
+  input  logic [6:0]  dlev,
+  input  logic [5:0]  trim_d_even,
+  input  logic [5:0]  trim_d_odd,
+  input  logic [5:0]  trim_e_even,
+  input  logic [5:0]  trim_e_odd,
+  input  logic        cal,
+  output logic        clk100,
+  output logic [7:0]  rx_data,
+  output logic [7:0]  rx_err
+);
+
+  localparam real SAMPLE_PS = UI_PS / SAMPLES_PER_UI;
+  localparam int CYCLE = 16 * SAMPLES_PER_UI;
+  localparam int CURSORS = 64;
+  localparam int TABLE = 8 * 256;
+  localparam int RECORD_MAX = PULSE_MAX + 2048;
+  localparam int RING = 4096;
+  localparam int WORDS = RING / 16;
+  localparam int FIRST_BIT = 32;
+  localparam real PROBE_AMPLITUDE = 1e-3;
+
+  string params_path, channel_name, mode_name;
+  string wave_path, samples_path, pulses_path, cursors_path;
+  int wave_file, samples_file;
+  bit waveform, ready;
+  logic [1:0] channel_select;
+  real mismatch_d_even, mismatch_d_odd, mismatch_e_even, mismatch_e_odd;
+
+  // per-code pulse response at the summer output, for a +1 bit launched at sample 0
+  int record_length;
+  real response [0:7][0:RECORD_MAX-1];
+  int delay [0:7];
+  real cursor [0:7][0:CURSORS-1];
+  real table_sum [0:9*TABLE-1];
+  int latency;
+
+  // bits by index, and the model's view of each bit
+  bit [15:0] tx_words [0:WORDS-1];
+  bit decided_data [0:RING-1];
+  bit decided_error [0:RING-1];
+  real sample_value [0:RING-1];
+
+  logic clk200;
+  int cycle;
+  logic [15:0] pending_data, pending_error;
+
+  // probe chain
+
+  logic probe_clk;
+  logic [3:0] probe_phase;
+  logic [2:0] probe_code;
+  real probe_symbol;
+  real probe_channel_out, probe_ctle_out, probe_gain_out, probe_summer_out;
+
+  rnm_channel probe_channel (.clk(probe_clk), .select(channel_select), .phase(probe_phase),
+                             .symbol(probe_symbol), .out(probe_channel_out));
+  rnm_ctle probe_ctle (.clk(probe_clk), .code(probe_code), .in(probe_channel_out), .out(probe_ctle_out));
+  rnm_gain probe_gain (.clk(probe_clk), .in(probe_ctle_out), .out(probe_gain_out));
+  rnm_summer probe_summer (.clk(probe_clk), .in(probe_gain_out), .tap_code(7'd0), .dfb(1'b0),
+                           .out(probe_summer_out));
+
+  // signal chain, clocked only in waveform mode
+
+  // initialised at declaration, which makes no edge at time 0 for the idle chain
+  logic sample_clk = 1'b1;
+  int sample_index;
+  int next_bit;
+  logic [3:0] phase;
+  real symbol;
+  real channel_out, ctle_in, ctle_out, gain_out, summer_even_out, summer_odd_out;
+  logic clock_even, clock_odd;
+  logic data_even, data_odd, error_even, error_odd;
+
+  assign ctle_in = cal === 1'b1 ? 0.0 : channel_out;
+
+  rnm_channel channel (.clk(sample_clk), .select(channel_select), .phase(phase), .symbol(symbol),
+                       .out(channel_out));
+  rnm_ctle ctle (.clk(sample_clk), .code(ctle_code), .in(ctle_in), .out(ctle_out));
+  rnm_gain gain (.clk(sample_clk), .in(ctle_out), .out(gain_out));
+  rnm_summer summer_even (.clk(sample_clk), .in(gain_out), .tap_code(dfe_tap), .dfb(data_odd),
+                          .out(summer_even_out));
+  rnm_summer summer_odd (.clk(sample_clk), .in(gain_out), .tap_code(dfe_tap), .dfb(data_even),
+                         .out(summer_odd_out));
+  rnm_slicer #(.ERROR_SLICER(0)) slicer_d_even (.clk(clock_even), .in(summer_even_out),
+      .trim_code(trim_d_even), .level_code(7'd0), .mismatch(mismatch_d_even), .q(data_even));
+  rnm_slicer #(.ERROR_SLICER(0)) slicer_d_odd (.clk(clock_odd), .in(summer_odd_out),
+      .trim_code(trim_d_odd), .level_code(7'd0), .mismatch(mismatch_d_odd), .q(data_odd));
+  rnm_slicer #(.ERROR_SLICER(1)) slicer_e_even (.clk(clock_even), .in(summer_even_out),
+      .trim_code(trim_e_even), .level_code(dlev), .mismatch(mismatch_e_even), .q(error_even));
+  rnm_slicer #(.ERROR_SLICER(1)) slicer_e_odd (.clk(clock_odd), .in(summer_odd_out),
+      .trim_code(trim_e_odd), .level_code(dlev), .mismatch(mismatch_e_odd), .q(error_odd));
+
+  // start-up
+
+  initial begin
+    clk100 = 1'b0;
+    clk200 = 1'b0;
+    rx_data = 8'd0;
+    rx_err = 8'd0;
+    pending_data = 16'd0;
+    pending_error = 16'd0;
+    probe_clk = 1'b0;
+    clock_even = 1'b0;
+    clock_odd = 1'b0;
+    symbol = 0.0;
+    phase = 4'd0;
+    for (int index = 0; index < WORDS; index++) tx_words[index] = 16'd0;
+    for (int index = 0; index < RING; index++) begin
+      decided_data[index] = 1'b0;
+      decided_error[index] = 1'b0;
+      sample_value[index] = 0.0;
+    end
+
+    read_options();
+    if (!loaded) load(params_path);
+    else if (params_path != source)
+      $fatal(1, "%m: parameters already loaded from %s, not %s", source, params_path);
+    if (channel_index(channel_name) < 0)
+      $fatal(1, "%m: unknown channel '%s' (pulse_14db, pulse_17db or pulse_30db)", channel_name);
+    channel_select = channel_index(channel_name);
+
+    measure_pulses();
+    build_tables();
+    prepare_limiters();
+    if (pulses_path != "") write_pulses();
+    if (cursors_path != "") write_cursors();
+    if (waveform) begin
+      wave_file = $fopen(wave_path, "w");
+      if (wave_file == 0) $fatal(1, "%m: cannot write %s", wave_path);
+      $fwrite(wave_file, "# time_s summer_even_v summer_odd_v\n");
+    end
+    if (samples_path != "") begin
+      samples_file = $fopen(samples_path, "w");
+      if (samples_file == 0) $fatal(1, "%m: cannot write %s", samples_path);
+      $fwrite(samples_file, "# bit half summer_v data error\n");
+    end
+    $display("%m: %s mode, %s, %s, latency %0d cycles", mode_name, channel_name, params_path, latency);
+    ready = 1'b1;
+  end
+
+  task automatic read_options();
+    params_path = PARAMS;
+    channel_name = CHANNEL;
+    mode_name = MODE;
+    wave_path = "rnm_wave.txt";
+    samples_path = "";
+    pulses_path = "";
+    cursors_path = "";
+    mismatch_d_even = MISMATCH_D_EVEN;
+    mismatch_d_odd = MISMATCH_D_ODD;
+    mismatch_e_even = MISMATCH_E_EVEN;
+    mismatch_e_odd = MISMATCH_E_ODD;
+    void'($value$plusargs("rnm_params=%s", params_path));
+    void'($value$plusargs("rnm_channel=%s", channel_name));
+    void'($value$plusargs("rnm_mode=%s", mode_name));
+    void'($value$plusargs("rnm_wave=%s", wave_path));
+    void'($value$plusargs("rnm_samples=%s", samples_path));
+    void'($value$plusargs("rnm_pulses=%s", pulses_path));
+    void'($value$plusargs("rnm_cursors=%s", cursors_path));
+    void'($value$plusargs("rnm_mismatch_d_even=%f", mismatch_d_even));
+    void'($value$plusargs("rnm_mismatch_d_odd=%f", mismatch_d_odd));
+    void'($value$plusargs("rnm_mismatch_e_even=%f", mismatch_e_even));
+    void'($value$plusargs("rnm_mismatch_e_odd=%f", mismatch_e_odd));
+    if (mode_name == "waveform") waveform = 1'b1;
+    else if (mode_name != "sampled")
+      $fatal(1, "%m: unknown mode '%s' (sampled or waveform)", mode_name);
+  endtask
+
+  // pulse measurement
+
+  // The probe chain has its own clock at 1 fs a phase, so the start-up costs well under 0.1 ns of
+  // simulated time and never disturbs the signal chain's filter states.
+  task automatic probe_tick(input real value, input int index);
+    probe_symbol = value;
+    probe_phase = index % SAMPLES_PER_UI;
+    #0.001 probe_clk = 1'b1;
+    #0.001 probe_clk = 1'b0;
+  endtask
+
+  function automatic real slowest_pole();
+    real lowest = gain_fp < summer_fp ? gain_fp : summer_fp;
+    for (int code = 0; code < 8; code++) begin
+      if (ctle_fp1[code] < lowest) lowest = ctle_fp1[code];
+      if (ctle_fp2[code] < lowest) lowest = ctle_fp2[code];
+    end
+    return lowest;
+  endfunction
+
+  // largest input that any bit pattern can reach, from the probe traces of one code
+  real trace [0:2][0:RECORD_MAX-1];
+
+  function automatic real worst_case(input int node);
+    real worst = 0.0, total;
+    for (int offset = 0; offset < SAMPLES_PER_UI; offset++) begin
+      total = 0.0;
+      for (int index = offset; index < record_length; index += SAMPLES_PER_UI)
+        total += trace[node][index] < 0.0 ? -trace[node][index] : trace[node][index];
+      if (total > worst) worst = total;
+    end
+    return worst;
+  endfunction
+
+  task automatic measure_pulses();
+    int settle, peak, index, longest;
+    real baseline, largest;
+    real channel_worst, gain_worst, summer_worst;
+
+    settle = $rtoi(20.0 / (2.0 * PI * slowest_pole() * SAMPLE_PERIOD));
+    settle = SAMPLES_PER_UI * (settle / SAMPLES_PER_UI + 8);
+    record_length = SAMPLES_PER_UI * ((pulse_length[channel_select] + settle) / SAMPLES_PER_UI + 1);
+    if (record_length > RECORD_MAX) record_length = RECORD_MAX;
+    longest = 0;
+
+    for (int code = 0; code < 8; code++) begin
+      probe_code = code;
+      for (index = 0; index < settle; index++) probe_tick(0.0, index);
+      baseline = probe_summer_out;
+      for (index = 0; index < record_length; index++) begin
+        probe_tick(index < SAMPLES_PER_UI ? PROBE_AMPLITUDE : 0.0, index);
+        trace[0][index] = probe_channel_out / PROBE_AMPLITUDE;
+        trace[1][index] = probe_ctle_out / PROBE_AMPLITUDE;
+        trace[2][index] = probe_gain_out / PROBE_AMPLITUDE;
+        response[code][index] = (probe_summer_out - baseline) / PROBE_AMPLITUDE;
+      end
+
+      // an inverting chain keeps its sign, so the peak is taken on the magnitude
+      peak = SAMPLES_PER_UI;
+      largest = 0.0;
+      for (index = SAMPLES_PER_UI; index < record_length; index++)
+        if (response[code][index] > largest || -response[code][index] > largest) begin
+          largest = response[code][index] < 0.0 ? -response[code][index] : response[code][index];
+          peak = index;
+        end
+      delay[code] = peak;
+      if (peak > longest) longest = peak;
+      for (int position = 0; position < CURSORS; position++) begin
+        index = peak + SAMPLES_PER_UI * (position - 1);
+        cursor[code][position] = index < record_length ? response[code][index] : 0.0;
+      end
+
+      channel_worst = worst_case(0);
+      gain_worst = worst_case(1);
+      summer_worst = worst_case(2);
+      $display("%m: code %0d phase %0d/16 delay %.3f ns h-1 %.1f h0 %.1f h1 %.1f h2 %.1f mV",
+               code, peak % SAMPLES_PER_UI, peak * SAMPLE_PERIOD * 1e9, cursor[code][0] * 1e3,
+               cursor[code][1] * 1e3, cursor[code][2] * 1e3, cursor[code][3] * 1e3);
+      if (channel_worst > ctle_range || gain_worst > gain_range || summer_worst > summer_range)
+        $display("%m: code %0d worst-case ctle, gain, summer inputs %.3f, %.3f, %.3f V, ranges %.3f, %.3f, %.3f V",
+                 code, channel_worst, gain_worst, summer_worst, ctle_range, gain_range, summer_range);
+    end
+
+    // the last bit of a word is read two UI after its sampling instant, half a sample late
+    latency = (longest + 17 * SAMPLES_PER_UI + CYCLE) / CYCLE;
+  endtask
+
+  // table_sum[(code * 8 + group) * 256 + byte] sums eight cursors signed by the bits of byte.
+  // Block 8 is all zero and stands in for every code while cal is set.
+  task automatic build_tables();
+    int base, half;
+    for (int code = 0; code <= 8; code++)
+      for (int group = 0; group < 8; group++) begin
+        base = (code * 8 + group) * 256;
+        table_sum[base] = 0.0;
+        if (code < 8)
+          for (int position = 0; position < 8; position++)
+            table_sum[base] -= cursor[code][8 * group + position];
+        for (int position = 0; position < 8; position++) begin
+          half = 1 << position;
+          for (int value = 0; value < half; value++)
+            table_sum[base + half + value] = table_sum[base + value]
+                                             + (code < 8 ? 2.0 * cursor[code][8 * group + position] : 0.0);
+        end
+      end
+  endtask
+
+  task automatic write_pulses();
+    int file = $fopen(pulses_path, "w");
+    if (file == 0) $fatal(1, "%m: cannot write %s", pulses_path);
+    $fwrite(file, "# summer output (V) for a +1 bit launched at t = 0, %s, %s\n", channel_name, params_path);
+    $fwrite(file, "# time_s code0 code1 code2 code3 code4 code5 code6 code7\n");
+    for (int index = 0; index < record_length; index++) begin
+      $fwrite(file, "%.10e", index * SAMPLE_PERIOD);
+      for (int code = 0; code < 8; code++) $fwrite(file, " %.8e", response[code][index]);
+      $fwrite(file, "\n");
+    end
+    $fclose(file);
+  endtask
+
+  task automatic write_cursors();
+    int file = $fopen(cursors_path, "w");
+    if (file == 0) $fatal(1, "%m: cannot write %s", cursors_path);
+    $fwrite(file, "# cursors (V) at the summer output, %s, %s\n", channel_name, params_path);
+    $fwrite(file, "# code phase delay_samples delay_s h-1 h0 h1 ... h%0d\n", CURSORS - 2);
+    for (int code = 0; code < 8; code++) begin
+      $fwrite(file, "%0d %0d %0d %.10e", code, delay[code] % SAMPLES_PER_UI, delay[code],
+              delay[code] * SAMPLE_PERIOD);
+      for (int position = 0; position < CURSORS; position++) $fwrite(file, " %.8e", cursor[code][position]);
+      $fwrite(file, "\n");
+    end
+    $fclose(file);
+  endtask
+
+  // clocks and words
+
+  // clk200 rises midway between clk100 edges, and the bytes change on it. Edges are placed on
+  // absolute times so that the start-up's probe does not shift them.
+  initial begin
+    wait (ready);
+    for (int edge_index = 1; ; edge_index++) begin
+      #(2500.0 * edge_index - $realtime);
+      case (edge_index % 4)
+        1: begin
+          clk200 = 1'b1;
+          rx_data = pending_data[7:0];
+          rx_err = pending_error[7:0];
+        end
+        2: begin
+          clk200 = 1'b0;
+          clk100 = 1'b0;
+        end
+        3: begin
+          clk200 = 1'b1;
+          rx_data = pending_data[15:8];
+          rx_err = pending_error[15:8];
+        end
+        0: begin
+          clk200 = 1'b0;
+          cycle++;
+          clk100 = 1'b1;
+        end
+      endcase
+    end
+  end
+
+  // tx_word taken here is sent in the next cycle, bit 0 first
+  always @(posedge clk100) begin
+    if (^tx_word === 1'bx) fail($sformatf("%m"), $sformatf("tx_word %b unknown", tx_word));
+    tx_words[(cycle + 1) % WORDS] = tx_word;
+
+    if (cycle - latency >= FIRST_BIT / 16) begin
+      if (waveform) collect_word(cycle - latency);
+      else evaluate_word(cycle - latency);
+    end
+  end
+
+  task automatic collect_word(input int word_index);
+    for (int position = 0; position < 16; position++) begin
+      pending_data[position] = decided_data[(16 * word_index + position) % RING];
+      pending_error[position] = decided_error[(16 * word_index + position) % RING];
+    end
+  endtask
+
+  // sampled mode
+
+  bit [63:0] history;
+  bit [31:0] word_pair;
+  bit last_data;
+  int base, bit_index;
+  real tap_value, summed, chained, output_value;
+  real ctle_scale, gain_scale, summer_scale, reach;
+  real threshold_data [0:1];
+  real threshold_error [0:1];
+
+  // largest |x| for which |limit tanh(scale x)| stays within amplitude
+  function automatic real inverse_limit(input real amplitude, input real limit, input real scale);
+    if (amplitude >= limit) return 1e30;
+    return $atanh(amplitude / limit) / (scale < 0.0 ? -scale : scale);
+  endfunction
+
+  task automatic prepare_limiters();
+    if (gain_a0 == 0.0 || summer_a0 == 0.0)
+      $fatal(1, "%m: gain and summer a0 must not be zero");
+    ctle_scale = 1.0 / (gain_a0 * summer_a0 * ctle_limit);
+    gain_scale = gain_a0 / gain_limit;
+    summer_scale = summer_a0 / summer_limit;
+    reach = inverse_limit(gain_range, ctle_limit, ctle_scale);
+    chained = inverse_limit(inverse_limit(summer_range, gain_limit, gain_scale), ctle_limit, ctle_scale);
+    if (chained < reach) reach = chained;
+  endtask
+
+  // The cursors give the linear summer output at the sampling instant. The three limiters are
+  // then applied to it in turn, referred back through the gains that follow each one, which
+  // treats the gain stage's and summer's poles as fast beside the pulse. Without them the two
+  // modes differed by 15% of h0 on the 14 dB test channel, with them by about 1.5%.
+  // The task is static because automatic variables cost vvp about a third more time here.
+  task evaluate_word(input int word_index);
+    word_pair = {tx_words[(word_index + 1) % WORDS], tx_words[word_index % WORDS]};
+    if (word_index == FIRST_BIT / 16) history = {63'd0, word_pair[0]};
+    if (^{ctle_code, dfe_tap, dlev, trim_d_even, trim_d_odd, trim_e_even, trim_e_odd, cal} === 1'bx) begin
+      fail($sformatf("%m"), "a code or cal is unknown");
+      base = 8 * TABLE;
+      tap_value = 0.0;
+    end else begin
+      base = (cal ? 8 : ctle_code) * TABLE;
+      tap_value = tap[dfe_tap];
+    end
+    threshold_data[0] = slicer_d_even.threshold;
+    threshold_data[1] = slicer_d_odd.threshold;
+    threshold_error[0] = slicer_e_even.threshold;
+    threshold_error[1] = slicer_e_odd.threshold;
+
+    for (int position = 0; position < 16; position++) begin
+      bit_index = 16 * word_index + position;
+      history = {history[62:0], word_pair[position + 1]};
+      summed = table_sum[base + history[7:0]] + table_sum[base + 256 + history[15:8]]
+               + table_sum[base + 512 + history[23:16]] + table_sum[base + 768 + history[31:24]]
+               + table_sum[base + 1024 + history[39:32]] + table_sum[base + 1280 + history[47:40]]
+               + table_sum[base + 1536 + history[55:48]] + table_sum[base + 1792 + history[63:56]];
+      chained = ctle_limit * $tanh(ctle_scale * summed);
+      if (summed > reach || summed < -reach)
+        fail($sformatf("%m"), $sformatf("bit %0d puts %.4f V into the gain stage and %.4f V into the summer",
+                                         bit_index, chained, gain_limit * $tanh(gain_scale * chained)));
+      chained = gain_limit * $tanh(gain_scale * chained);
+      output_value = summer_limit * $tanh(summer_scale * chained) - (last_data ? tap_value : -tap_value);
+      last_data = output_value > threshold_data[position & 1];
+      pending_data[position] = last_data;
+      pending_error[position] = output_value > threshold_error[position & 1];
+      sample_value[bit_index & (RING - 1)] = output_value;
+    end
+
+    if (samples_file != 0)
+      for (int position = 0; position < 16; position++)
+        $fwrite(samples_file, "%0d %0d %.6e %0d %0d\n", 16 * word_index + position, position & 1,
+                sample_value[(16 * word_index + position) & (RING - 1)], pending_data[position],
+                pending_error[position]);
+  endtask
+
+  // waveform mode
+
+  initial begin
+    wait (ready);
+    if (waveform) begin
+      // the chain starts once the logic drives known codes, which is some cycles after reset
+      wait (^{ctle_code, dfe_tap, dlev, trim_d_even, trim_d_odd, trim_e_even, trim_e_odd} !== 1'bx);
+      sample_index = $rtoi($realtime / SAMPLE_PS) + 1;
+      next_bit = sample_index / SAMPLES_PER_UI + 1;
+      if (next_bit < FIRST_BIT) next_bit = FIRST_BIT;
+      forever begin
+        #((sample_index + 0.5) * SAMPLE_PS - $realtime) sample_clk = 1'b0;
+        sample_step();
+        #((sample_index + 1) * SAMPLE_PS - $realtime) sample_clk = 1'b1;
+        sample_index++;
+      end
+    end
+  end
+
+  // Runs half a sample after each update of the chain. A slicer clock rises on the sample at
+  // the pulse peak of the present code, and each half's decision is read when its next clock
+  // rises, two UI later, since the slicer holds it from clock_to_q until then.
+  task automatic sample_step();
+    int half, next_sample;
+    real value;
+
+    clock_even = 1'b0;
+    clock_odd = 1'b0;
+    if (^ctle_code !== 1'bx && sample_index >= SAMPLES_PER_UI * next_bit + delay[ctle_code]) begin
+      half = next_bit % 2;
+      value = half ? summer_odd_out : summer_even_out;
+      sample_value[next_bit % RING] = value;
+      if (next_bit >= FIRST_BIT + 2) begin
+        decided_data[(next_bit - 2) % RING] = half ? data_odd : data_even;
+        decided_error[(next_bit - 2) % RING] = half ? error_odd : error_even;
+        if (samples_file != 0)
+          $fwrite(samples_file, "%0d %0d %.6e %0d %0d\n", next_bit - 2, half,
+                  sample_value[(next_bit - 2) % RING], decided_data[(next_bit - 2) % RING],
+                  decided_error[(next_bit - 2) % RING]);
+      end
+      if (half) clock_odd = 1'b1;
+      else clock_even = 1'b1;
+      next_bit++;
+    end
+
+    $fwrite(wave_file, "%.10e %.6e %.6e\n", sample_index * SAMPLE_PERIOD, summer_even_out, summer_odd_out);
+
+    next_sample = sample_index + 1;
+    phase = next_sample % SAMPLES_PER_UI;
+    if (phase == 0)
+      symbol = next_sample / SAMPLES_PER_UI < FIRST_BIT ? 0.0
+               : (tx_words[next_sample / CYCLE % WORDS][next_sample / SAMPLES_PER_UI % 16] ? 1.0 : -1.0);
+  endtask
+
+  final begin
+    if (wave_file != 0) $fclose(wave_file);
+    if (samples_file != 0) $fclose(samples_file);
+    if (failures != 0) $fatal(1, "rnm_lane: %0d model assertion failures", failures);
+  end
+
+endmodule

@@ -1,0 +1,550 @@
+"""Real-number model parameters of one corner, from transistor block simulations."""
+
+import argparse
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from makeflat import ctle_fit, ngspice, spiceio
+
+ROOT = ngspice.ROOT
+DECKS = ROOT / "benches" / "model"
+CELLS = ["rx_pad", "rx_term", "ctle", "gain_stage", "summer", "slicer", "bias"]
+CHANNELS = ("14db", "17db", "30db")
+CORNER_INDEX = {"tt": 0, "ss_hot": 1, "ss_cold": 2, "ff_cold": 3}
+
+UI = 625e-12
+SAMPLES_PER_UI = 16
+TX_EDGE = 60e-12
+TAIL_LIMIT = 0.005
+CTLE_CODES = 8
+TAP_CODES = 128
+TRIM_CODES = 64
+LEVEL_CODES = 128
+
+# measured thresholds after the zero codes, each kind's anchor first, then in the order that
+# halves the gaps between measured codes
+TRIM_CASES = (31, -31, 16, -16, 8, -8)
+LEVEL_CASES = (127, 64, 32, 96, 16)
+TRIM_SLOPE_GUESS = 2.2e-3
+LEVEL_SLOPE_GUESS = 6e-3
+# the slicer deck writes this threshold for a case not found over the whole range
+FAILED_THRESHOLD = 10.0
+MIRROR_TOLERANCE = 0.2e-3
+
+# key, then its number of values, or ("count", table length) for a record that starts with a
+# count (None for any length); the ctle record holds four values for each of its count
+RECORDS = {
+    "corner_index": 1, "vdd": 1, "samples_per_ui": 1,
+    "pulse_14db": ("count", None), "pulse_17db": ("count", None), "pulse_30db": ("count", None),
+    "ctle": ("count", CTLE_CODES), "ctle_limit": 1, "ctle_range": 1,
+    "gain": 3, "gain_range": 1, "summer": 3, "summer_range": 1,
+    "tap": ("count", TAP_CODES), "slicer_offset": 1, "trim": ("count", TRIM_CODES),
+    "level": ("count", LEVEL_CODES), "clock_to_q": 1,
+}
+INTEGER_KEYS = ("corner_index", "samples_per_ui")
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+# pulse response
+
+def source_spectrum(frequency, ui=UI, edge=TX_EDGE):
+    """Spectrum (V s) of a +1 V pulse one UI long from t = 0 with linear edges."""
+    frequency = np.asarray(frequency, dtype=float)
+    return (ui * np.sinc(frequency * ui) * np.exp(-1j * np.pi * frequency * ui)
+            * np.sinc(frequency * edge) * np.exp(-1j * np.pi * frequency * edge))
+
+
+def pulse_response(frequency, gain, dc_gain, ui=UI, samples_per_ui=SAMPLES_PER_UI,
+                   edge=TX_EDGE):
+    """Pulse response sampled every UI/samples_per_ui from t = 0, by inverse FFT.
+
+    The gain must be given at k df for k = 1 to N/2, which is N samples of a period N dt,
+    and dc_gain stands in the bin at zero.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or len(frequency) < 16 or len(gain) != len(frequency):
+        raise CharacterisationError("the response needs at least 16 frequencies, one gain each")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise CharacterisationError("the response holds values that are not finite")
+    step = frequency[0]
+    grid = step * np.arange(1, len(frequency) + 1)
+    if step <= 0 or not np.allclose(frequency, grid, rtol=1e-6, atol=0):
+        raise CharacterisationError("the response is not on an even grid from its first step")
+    points = 2 * len(frequency)
+    sample = ui / samples_per_ui
+    if abs(points * step * sample - 1) > 1e-6:
+        raise CharacterisationError(
+            f"a step of {step:g} Hz over {points} points does not give {sample:g} s samples")
+
+    if not np.isfinite(dc_gain):
+        raise CharacterisationError("the dc gain is not finite")
+    spectrum = np.concatenate([[dc_gain], gain])
+    spectrum = spectrum * source_spectrum(step * np.arange(points // 2 + 1), ui, edge)
+    return np.fft.irfft(spectrum, points) / sample
+
+
+def tail_fraction(pulse, samples_per_ui=SAMPLES_PER_UI):
+    """Largest magnitude over the first 2 UI and the last 8 UI, over the peak."""
+    pulse = np.asarray(pulse, dtype=float)
+    peak = np.max(pulse)
+    if peak <= 0:
+        raise CharacterisationError("the pulse response has no positive peak")
+    ends = np.concatenate([pulse[:2 * samples_per_ui], pulse[-8 * samples_per_ui:]])
+    return float(np.max(np.abs(ends)) / peak)
+
+
+# fits
+
+def signed_dc_gain(gain):
+    """Gain at the lowest frequency, with the sign of its real part."""
+    return float(np.copysign(abs(gain[0]), gain[0].real))
+
+
+def single_pole(frequency, gain):
+    """Signed DC gain and the pole placed at the -3 dB point."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(gain))
+    a0 = signed_dc_gain(np.asarray(gain))
+    below = np.flatnonzero(magnitude < abs(a0) / np.sqrt(2))
+    if len(below) == 0 or below[0] == 0:
+        raise CharacterisationError("the response does not fall by 3 dB inside the sweep")
+    high = below[0]
+    low = high - 1
+    level = np.log(abs(a0) / np.sqrt(2))
+    fraction = (level - np.log(magnitude[low])) / (np.log(magnitude[high]) - np.log(magnitude[low]))
+    pole = np.exp(np.log(frequency[low]) + fraction * (np.log(frequency[high]) - np.log(frequency[low])))
+    return a0, float(pole)
+
+
+def limiter_fit(x, y):
+    """Fit y = L tanh(a x / L); return a, L and the largest error (V)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 8 or len(x) != len(y):
+        raise CharacterisationError("a transfer sweep needs at least 8 points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise CharacterisationError("the transfer sweep holds values that are not finite")
+    step = np.diff(x)
+    if not (np.all(step > 0) or np.all(step < 0)):
+        raise CharacterisationError("the transfer sweep's input is not monotonic")
+    centre = np.argsort(np.abs(x))[:3]
+    slope = np.polyfit(x[centre], y[centre], 1)[0]
+    if slope == 0:
+        raise CharacterisationError("the transfer sweep has no gain at zero")
+
+    def model(parameters):
+        gain, limit = parameters[0], np.exp(parameters[1])
+        return limit * np.tanh(gain * x / limit)
+
+    # a transfer that stays linear over its sweep gets ten times its largest output, which
+    # compresses it by at most 0.3% within the sweep
+    largest = np.max(np.abs(y))
+    start = [slope, np.log(2 * largest)]
+    result = least_squares(lambda parameters: model(parameters) - y, start,
+                           bounds=([-np.inf, np.log(largest)], [np.inf, np.log(10 * largest)]))
+    error = float(np.max(np.abs(model(result.x) - y)))
+    return float(result.x[0]), float(np.exp(result.x[1])), error
+
+
+def ctle_parameters(frequency, gain):
+    """a0 (signed), fz, fp1 and fp2 of one code; a flat code gets fz = fp1 = its pole."""
+    fit = ctle_fit.fit(np.asarray(frequency, dtype=float), np.asarray(gain))
+    a0 = float(np.copysign(fit["a0"], np.asarray(gain)[0].real))
+    if fit["fz"] is None:
+        return a0, fit["fp2"], fit["fp2"], fit["fp2"], fit["error_db"]
+    return a0, fit["fz"], fit["fp1"], fit["fp2"], fit["error_db"]
+
+
+# tables
+
+def fill_table(codes, values, count):
+    """Piecewise-linear table over codes 0..count-1 from the measured codes."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    order = np.argsort(codes)
+    codes, values = codes[order], values[order]
+    if len(codes) < 2 or len(np.unique(codes)) != len(codes):
+        raise CharacterisationError("a table needs two or more distinct measured codes")
+    if codes[0] != 0 or codes[-1] != count - 1:
+        raise CharacterisationError(f"the measured codes must include 0 and {count - 1}")
+    if not np.all(np.isfinite(values)):
+        raise CharacterisationError("a measured table value is not finite")
+    return np.interp(np.arange(count), codes, values)
+
+
+def trim_table(shifts):
+    """64 threshold shifts indexed {sign, magnitude} from {signed code: shift}."""
+    positive = {code: shift for code, shift in shifts.items() if code >= 0}
+    negative = {-code: shift for code, shift in shifts.items() if code <= 0}
+    half = TRIM_CODES // 2
+    upper = fill_table(list(positive), list(positive.values()), half)
+    lower = fill_table(list(negative), list(negative.values()), half)
+    return np.concatenate([upper, lower])
+
+
+def tap_table(codes, outputs, mirror_codes, mirror_outputs):
+    """Tap table (V) from the summer output with the decision +1, at zero input.
+
+    The summer output is lin(x) - tap * d, so tap[code] = out(code 0) - out(code). Codes 0
+    to 63 are measured, and sign 1 is their mirror, checked at the mirror codes given.
+    """
+    half = TAP_CODES // 2
+    codes = np.asarray(codes, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    mirror_codes = np.asarray(mirror_codes, dtype=float)
+    mirror_outputs = np.asarray(mirror_outputs, dtype=float)
+    if len(codes) != half or not np.allclose(codes, np.arange(half), atol=1e-6):
+        raise CharacterisationError("the tap sweep does not hold codes 0 to 63 in order")
+    if len(mirror_codes) == 0 or len(mirror_codes) != len(mirror_outputs):
+        raise CharacterisationError("the tap sweep holds no code of sign 1")
+    if not (np.all(np.isfinite(outputs)) and np.all(np.isfinite(mirror_outputs))):
+        raise CharacterisationError("the tap sweep holds values that are not finite")
+    positive = outputs[0] - outputs
+    table = np.concatenate([positive, -positive])
+    for code, output in zip(mirror_codes, mirror_outputs):
+        index = int(round(code))
+        if not half <= index < TAP_CODES or abs(code - index) > 1e-6:
+            raise CharacterisationError(f"tap code {code:g} is not of sign 1")
+        error = abs(outputs[0] - output - table[index])
+        if error > MIRROR_TOLERANCE:
+            raise CharacterisationError(f"tap code {index} is {error * 1e3:.2f} mV from the mirror "
+                                        "of its magnitude")
+    return table
+
+
+# parameter file
+
+def write_params(path, params, comments=()):
+    """Write a parameter file: comment lines, then one record a key."""
+    lines = [f"# {comment}" for comment in comments]
+    for key, size in RECORDS.items():
+        if key not in params:
+            raise CharacterisationError(f"no value for {key}")
+        values = np.asarray(params[key], dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise CharacterisationError(f"{key} holds a value that is not finite")
+        if key in INTEGER_KEYS:
+            lines.append(f"{key} {int(values)}")
+            continue
+        if isinstance(size, tuple):
+            count = values.shape[0] if values.ndim else 0
+            shape = (count, 4) if key == "ctle" else (count,)
+            if values.shape != shape or count == 0 or size[1] not in (None, count):
+                raise CharacterisationError(f"{key} has shape {values.shape}, {size[1]} rows expected")
+            fields = [str(count)] + [f"{value:.6e}" for value in values.reshape(-1)]
+        else:
+            values = np.atleast_1d(values)
+            if values.shape != (size,):
+                raise CharacterisationError(f"{key} has {values.size} values, {size} expected")
+            fields = [f"{value:.6e}" for value in values]
+        lines.append(" ".join([key] + fields))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """Read a parameter file back; fail on a missing, repeated, short or garbled record."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: no such parameter file")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        key, fields = fields[0], fields[1:]
+        where = f"{path}:{number}"
+        if key in params:
+            raise CharacterisationError(f"{where}: {key} given twice")
+        if key not in RECORDS:
+            raise CharacterisationError(f"{where}: unknown key {key}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise CharacterisationError(f"{where}: {key} holds a field that is not a number") from None
+        if not np.all(np.isfinite(values)):
+            raise CharacterisationError(f"{where}: {key} holds a value that is not finite")
+        size = RECORDS[key]
+        if not isinstance(size, tuple):
+            if len(values) != size:
+                raise CharacterisationError(f"{where}: {key} has {len(values)} values, {size} expected")
+            params[key] = values[0] if size == 1 else np.array(values)
+            continue
+        if not values or values[0] != int(values[0]) or values[0] < 1:
+            raise CharacterisationError(f"{where}: {key} does not start with its count")
+        count = int(values[0])
+        expected = size[1]
+        if expected is not None and count != expected:
+            raise CharacterisationError(f"{where}: {key} counts {count}, {expected} expected")
+        width = 4 if key == "ctle" else 1
+        if len(values) - 1 != count * width:
+            raise CharacterisationError(
+                f"{where}: {key} holds {len(values) - 1} values, {count * width} expected")
+        table = np.array(values[1:])
+        params[key] = table.reshape(count, 4) if key == "ctle" else table
+    missing = [key for key in RECORDS if key not in params]
+    if missing:
+        raise CharacterisationError(f"{path}: missing {' '.join(missing)}")
+    return params
+
+
+# decks
+
+def fill_deck(template, includes, **fields):
+    """Deck text from a template: @includes@ and every other @name@ filled."""
+    text = template.replace("@includes@", "\n".join(f".include {path}" for path in includes))
+    for name, value in fields.items():
+        marker = f"@{name}@"
+        if marker not in text:
+            raise CharacterisationError(f"the template has no {marker}")
+        text = text.replace(marker, value)
+    left = re.findall(r"@\w+@", text)
+    if left:
+        raise CharacterisationError(f"the template leaves {' '.join(sorted(set(left)))} unfilled")
+    return text
+
+
+def slicer_cases(trims=TRIM_CASES, levels=LEVEL_CASES):
+    """Control lines that give the slicer deck its cases: kind, trim, level and code."""
+    cases = [(0, 0, 0)] + [(1, trim, 0) for trim in trims] + [(2, 0, level) for level in levels]
+    lines = [f"let cases = {len(cases)}",
+             f"let guess[1] = {TRIM_SLOPE_GUESS:g}", f"let guess[2] = {LEVEL_SLOPE_GUESS:g}"]
+    for name in ("case_kind", "case_trim", "case_level", "case_code"):
+        lines.append(f"let {name} = vector(cases) * 0")
+    for index, (kind, trim, level) in enumerate(cases):
+        lines += [f"let case_kind[{index}] = {kind}", f"let case_trim[{index}] = {trim}",
+                  f"let case_level[{index}] = {level}", f"let case_code[{index}] = {trim + level}"]
+    return "\n".join(lines)
+
+
+def thresholds(waves):
+    """Trim and level thresholds ({code: V}, both holding code 0) from the slicer deck."""
+    values = waves["threshold"]
+    if np.any(values > FAILED_THRESHOLD / 2) or not np.all(np.isfinite(values)):
+        raise CharacterisationError("a slicer threshold was not found over the whole range")
+    trims, levels = {}, {}
+    for kind, trim, level, value in zip(waves["case_kind"], waves["case_trim"],
+                                        waves["case_level"], values):
+        if kind in (0, 1):
+            trims[int(round(trim))] = float(value)
+        if kind in (0, 2):
+            levels[int(round(level))] = float(value)
+    return trims, levels
+
+
+def run_decks(run_dir, includes, channels, jobs):
+    """Run the four decks, at most jobs at once; return their raws and CPU seconds by deck."""
+    read = lambda name: (DECKS / name).read_text()
+    decks = [
+        ("slicer.sp", fill_deck(read("slicer.sp"), includes, cases=slicer_cases()), ["slicer.raw"]),
+        ("channel.sp", fill_deck(read("channel.sp"), includes + channels),
+         ["channel.raw", "channel_low.raw"]),
+        ("frontend_ac.sp", fill_deck(read("frontend_ac.sp"), includes), ["frontend_ac.raw"]),
+        ("frontend_dc.sp", fill_deck(read("frontend_dc.sp"), includes),
+         ["transfer.raw", "tap_positive.raw", "tap_negative.raw"]),
+    ]
+
+    def one(deck):
+        name, text, raws = deck
+        folder = run_dir / Path(name).stem
+        folder.mkdir(parents=True, exist_ok=True)
+        return ngspice.run(folder, name, text, raws)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(deck[0], pool.submit(one, deck)) for deck in decks]
+        results, cpu, failures = {}, {}, []
+        for name, future in futures:
+            try:
+                raws, seconds = future.result()
+            except (ngspice.SimulationError, spiceio.RawFileError, OSError) as failure:
+                failures.append(str(failure))
+                continue
+            results[Path(name).stem] = raws
+            cpu[Path(name).stem] = seconds
+    if failures:
+        raise CharacterisationError("; ".join(failures))
+    return results, cpu
+
+
+# characterisation
+
+def characterise(results, corner, vdd):
+    """Parameters and printed figures from the decks' raw files."""
+    params = {"corner_index": CORNER_INDEX[corner], "vdd": vdd, "samples_per_ui": SAMPLES_PER_UI}
+    figures = {}
+
+    # channels
+    # the zero bin takes the gain at 1 MHz, below the skin effect's lowest corner, because
+    # the coupling capacitors' 10 us time constant spreads their share far beyond the period
+    waves = results["channel"]["channel.raw"]
+    low = results["channel"]["channel_low.raw"]
+    frequency = np.real(waves["frequency"])
+    for loss in CHANNELS:
+        pulse = pulse_response(frequency, waves[f"pad_{loss}"], signed_dc_gain(low[f"pad_{loss}"]))
+        tail = tail_fraction(pulse)
+        if tail >= TAIL_LIMIT:
+            raise CharacterisationError(f"the {loss} pulse has not decayed within its window "
+                                        f"({tail * 100:.2f}% of the peak)")
+        params[f"pulse_{loss}"] = pulse
+        figures[f"pulse_peak_mv_{loss}"] = np.max(pulse) * 1e3
+        figures[f"pulse_peak_ns_{loss}"] = np.argmax(pulse) * UI / SAMPLES_PER_UI * 1e9
+        figures[f"pulse_tail_pct_{loss}"] = tail * 100
+
+    # ctle codes
+    waves = results["frontend_ac"]["frontend_ac.raw"]
+    frequency = np.real(waves["frequency"])
+    table = []
+    for code in range(CTLE_CODES):
+        gain = waves[f"ctle_{code}"]
+        a0, fz, fp1, fp2, error = ctle_parameters(frequency, gain)
+        table.append((a0, fz, fp1, fp2))
+        figures[f"ctle_a0_db_code{code}"] = 20 * np.log10(abs(a0))
+        figures[f"ctle_boost_db_code{code}"] = ctle_fit.boost_db(frequency, gain)
+        figures[f"ctle_fz_mhz_code{code}"] = fz / 1e6
+        figures[f"ctle_fit_error_db_code{code}"] = error
+    params["ctle"] = np.array(table)
+
+    # gain stage and summer, small signal
+    gain_a0, gain_pole = single_pole(frequency, waves["gain_code4"])
+    summer_a0, summer_pole = single_pole(frequency, waves["summer_code4"])
+
+    # transfers
+    transfer = results["frontend_dc"]["transfer.raw"]
+    ctle_slope, ctle_limit, ctle_error = limiter_fit(transfer["pad"], transfer["ctle"])
+    gain_slope, gain_limit, gain_error = limiter_fit(transfer["ctle"], transfer["gain"])
+    summer_slope, summer_limit, summer_error = limiter_fit(transfer["gain"], transfer["summer"])
+    params["ctle_limit"] = ctle_limit
+    params["ctle_range"] = float(np.max(np.abs(transfer["pad"])))
+    params["gain"] = [gain_a0, gain_pole, gain_limit]
+    params["gain_range"] = float(np.max(np.abs(transfer["ctle"])))
+    params["summer"] = [summer_a0, summer_pole, summer_limit]
+    params["summer_range"] = float(np.max(np.abs(transfer["gain"])))
+    figures.update({
+        "ctle_limit_mv": ctle_limit * 1e3, "ctle_range_mv": params["ctle_range"] * 1e3,
+        "ctle_dc_slope": ctle_slope, "ctle_limit_error_mv": ctle_error * 1e3,
+        "gain_db": 20 * np.log10(abs(gain_a0)), "gain_a0": gain_a0, "gain_fp_ghz": gain_pole / 1e9,
+        "gain_dc_slope": gain_slope, "gain_limit_mv": gain_limit * 1e3,
+        "gain_limit_error_mv": gain_error * 1e3, "gain_range_mv": params["gain_range"] * 1e3,
+        "summer_db": 20 * np.log10(abs(summer_a0)), "summer_a0": summer_a0,
+        "summer_fp_ghz": summer_pole / 1e9, "summer_dc_slope": summer_slope,
+        "summer_limit_mv": summer_limit * 1e3, "summer_limit_error_mv": summer_error * 1e3,
+        "summer_range_mv": params["summer_range"] * 1e3,
+    })
+
+    # tap
+    positive = results["frontend_dc"]["tap_positive.raw"]
+    negative = results["frontend_dc"]["tap_negative.raw"]
+    tap = tap_table(positive["code"], positive["summer"], negative["code"], negative["summer"])
+    params["tap"] = tap
+    figures.update({"tap_lsb_mv": tap[1] * 1e3, "tap_full_mv": tap[63] * 1e3,
+                    "tap_neg_full_mv": -tap[127] * 1e3})
+
+    # slicer
+    waves = results["slicer"]["slicer.raw"]
+    trims, levels = thresholds(waves)
+    offset = trims[0]
+    params["slicer_offset"] = offset
+    params["trim"] = trim_table({code: value - offset for code, value in trims.items()})
+    params["level"] = fill_table(list(levels), [value - offset for value in levels.values()],
+                                 LEVEL_CODES)
+    clock_to_q = float(waves["clock_to_q"][0])
+    if not 0 < clock_to_q < UI:
+        raise CharacterisationError(f"clock to output of {clock_to_q:g} s is not within a UI")
+    params["clock_to_q"] = clock_to_q
+    trim, level = params["trim"], params["level"]
+    figures.update({
+        "slicer_offset_mv": offset * 1e3, "trim_lsb_mv": (trim[31] - trim[63]) / 62 * 1e3,
+        "trim_pos_mv": trim[31] * 1e3, "trim_neg_mv": -trim[63] * 1e3,
+        "level_full_mv": level[127] * 1e3, "level_lsb_mv": level[127] / 127 * 1e3,
+        "clock_to_q_ps": clock_to_q * 1e12,
+    })
+    return params, figures
+
+
+def comments(corner, signoff):
+    source = "the signoff netlist" if signoff else "the schematic netlists"
+    trims = ", ".join(str(code) for code in sorted(TRIM_CASES + (0,)))
+    levels = ", ".join(str(code) for code in sorted(LEVEL_CASES + (0,)))
+    return [
+        f"generated by makeflat.characterise at {corner} from {source}, do not edit",
+        f"trim: thresholds measured by transient bisection at trim {trims} (signed codes), "
+        "the others filled by piecewise-linear interpolation",
+        f"level: thresholds measured by transient bisection at level {levels}, "
+        "the others filled by piecewise-linear interpolation",
+        "tap: codes 0 to 63 measured from dc operating points at zero input, codes 64 to 127 "
+        "as their mirror, checked at 64, 85, 106 and 127",
+    ]
+
+
+def characterise_corner(run_dir, corner, signoff, jobs=3):
+    """Run the decks at a corner in run_dir; return the parameter file, parameters and figures."""
+    if corner not in CORNER_INDEX:
+        raise CharacterisationError(f"unknown corner {corner}")
+    before = resource.getrusage(resource.RUSAGE_SELF)
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    includes, vdd, missing = ngspice.netlist_includes(run_dir, CELLS, corner, signoff)
+    if missing:
+        raise CharacterisationError("no netlist for " + " ".join(missing))
+    channels = [ROOT / "channel" / f"chan_{loss}.spice" for loss in CHANNELS]
+    absent = [str(path) for path in channels if not path.is_file()]
+    if absent:
+        raise CharacterisationError("no channel netlist " + " ".join(absent))
+
+    results, simulation_cpu = run_decks(run_dir, includes, channels, jobs)
+    params, figures = characterise(results, corner, vdd)
+    path = run_dir / f"params_{corner}.txt"
+    write_params(path, params, comments(corner, signoff))
+    read_params(path)
+
+    after = resource.getrusage(resource.RUSAGE_SELF)
+    own = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    for deck, seconds in simulation_cpu.items():
+        figures[f"cpu_s_{deck}"] = seconds
+    figures["cpu_s"] = sum(simulation_cpu.values()) + own
+    return path, params, figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="makeflat.characterise",
+                                     description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", type=Path, help="run folder (SIGNOFF_DIR under signoff)")
+    parser.add_argument("--jobs", type=int, default=3, choices=(1, 2, 3),
+                        help="decks run at once")
+    options = parser.parse_args(argv)
+
+    signoff = ngspice.under_signoff()
+    try:
+        return _run(options, signoff)
+    except (CharacterisationError, ngspice.SimulationError, spiceio.RawFileError,
+            ctle_fit.ResponseError, KeyError, ValueError, OSError) as failure:
+        print(f"characterisation failed: {failure}", file=sys.stderr)
+        return 1
+
+
+def _run(options, signoff):
+    corner = os.environ["SIGNOFF_CORNER"] if signoff else options.corner
+    run_dir = Path(os.environ["SIGNOFF_DIR"]) if signoff else options.out
+    if run_dir is None:
+        run_dir = ROOT / "build" / "characterise" / corner
+    path, _, figures = characterise_corner(run_dir, corner, signoff, options.jobs)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"parameters: {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

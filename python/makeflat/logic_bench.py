@@ -1,0 +1,526 @@
+"""Self-checking logic bench: rx_logic trained on the real-number model, one line a case."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from makeflat import prbs, replay, train
+
+ROOT = train.ROOT
+PARAMS = ROOT / "model" / "params" / "params_tt.txt"
+LANE_REPLAY = ROOT / "tests" / "cases" / "lane_replay_tt.txt"
+RESET_BENCH = ROOT / "tests" / "rtl" / "reset_tb.sv"
+
+LIMIT = 150000
+SHORT_WAIT = 200
+MISMATCH = {"d_even": 0.020, "d_odd": -0.015, "e_even": 0.025, "e_odd": -0.010}
+FORCED = {"ctle_code": 4, "dfe_tap": -9, "dlev": 40, "trims": (3, -5, -7, 2)}
+FORCED_CYCLES = 20000
+TRACK_STEP = 0.030
+FINE_TAP_SCALE = 0.5
+HELD_TAP = 15
+ZERO_TIMEOUT_CTLE = 400
+FLIP_WORD = 1500
+FLIP_BIT = 5
+REPLAY_CYCLES = 400
+REPLAY_START = 200e-9
+MODEL_EYE_SHARE = 0.9
+NO_RESULT = 127
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# parameter files
+
+def read_params(path):
+    records = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and not fields[0].startswith("#"):
+            records[fields[0]] = [float(field) for field in fields[1:]]
+    for key, count in (("tap", 128), ("level", 128)):
+        if key not in records or len(records[key]) != count + 1:
+            raise BenchError(f"{path}: record '{key}' missing or short")
+    return records
+
+
+def scaled_params(source, target, key, scale, note):
+    """Copy of a parameter file with one table scaled, marked as derived."""
+    lines = [f"# derived by makeflat.logic_bench from {source}: {note}"]
+    for line in Path(source).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == key:
+            values = [float(field) * scale for field in fields[2:]]
+            line = " ".join([key, fields[1]] + [f"{value:.6e}" for value in values])
+        lines.append(line)
+    Path(target).write_text("\n".join(lines) + "\n")
+    return Path(target)
+
+
+def sign_magnitude(value, width):
+    return (1 << (width - 1)) | -value if value < 0 else value
+
+
+# model's view of the channel
+
+def read_cursors(path):
+    cursors = {}
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 4 + 64:
+            raise BenchError(f"{path}: a cursor row has {len(fields)} columns, 68 expected")
+        cursors[int(fields[0])] = np.array([float(field) for field in fields[4:]])
+    if sorted(cursors) != list(range(8)):
+        raise BenchError(f"{path}: cursors of codes {sorted(cursors)}, 0 to 7 expected")
+    return cursors
+
+
+def limiters(params):
+    """The sampled model's three limiters, as a function of the linear summer output."""
+    ctle_limit = params["ctle_limit"][0]
+    gain_a0, _, gain_limit = params["gain"]
+    summer_a0, _, summer_limit = params["summer"]
+
+    def chain(linear):
+        ctle = ctle_limit * np.tanh(linear / (gain_a0 * summer_a0 * ctle_limit))
+        gain = gain_limit * np.tanh(gain_a0 * ctle / gain_limit)
+        return summer_limit * np.tanh(summer_a0 * gain / summer_limit)
+
+    return chain
+
+
+def model_eyes(cursors, params):
+    """Lowest one of a PRBS7 period at each code with h1 cancelled, and the main cursor (V)."""
+    chain = limiters(params)
+    bits = 2.0 * prbs.prbs7(127 * 3).astype(float) - 1.0
+    eyes, mains, posts = [], [], []
+    for code in range(8):
+        weights = cursors[code].copy()
+        posts.append(weights[2])
+        weights[2] = 0.0
+        # cursor j multiplies the bit j - 1 UI before the one sampled
+        sums = [sum(weights[j] * bits[n - (j - 1)] for j in range(64)) for n in range(127, 254)]
+        sums = np.array(sums)
+        ones = chain(sums[bits[127:254] > 0])
+        eyes.append(float(ones.min()))
+        mains.append(float(chain(weights[1])))
+    return np.array(eyes), np.array(mains), np.array(posts)
+
+
+def trace_entry(trace_path, state):
+    trace = train.read_trace(trace_path)
+    rows = np.flatnonzero(trace["state"] == state)
+    return int(trace["cycle"][rows[0]]) if len(rows) else None
+
+
+# runs
+
+class Bench:
+    def __init__(self, folder, params, jobs, replay_file, replay_start):
+        self.folder = folder
+        self.params = params
+        self.jobs = jobs
+        self.replay_file = replay_file
+        self.replay_start = replay_start
+        self.image = None
+        self.results = {}
+        self.failures = {}
+        self.notes = {}
+
+    def run(self, name, plusargs):
+        try:
+            self.results[name] = train.run(self.image, self.folder, plusargs, name)
+        except train.TrainError as failure:
+            self.failures[name] = str(failure).splitlines()[0]
+        return self.results.get(name)
+
+    def common(self, params=None, channel="pulse_14db", limit=LIMIT):
+        return [f"+rnm_params={params or self.params}", f"+rnm_channel={channel}", f"+limit={limit}"]
+
+    def probe(self):
+        """Cursors of the 14 dB channel, which set the derived cases' values."""
+        cursors_path = self.folder / "cursors_14db.txt"
+        self.run("probe", self.common(limit=2) + ["+mode=forced", "+run_to_limit",
+                                                 f"+rnm_cursors={cursors_path.name}"])
+        if "probe" in self.failures:
+            raise BenchError(f"cursor probe failed: {self.failures['probe']}")
+        self.cursors = read_cursors(cursors_path)
+        self.table = read_params(self.params)
+        self.model_eye, self.model_main, self.model_post = model_eyes(self.cursors, self.table)
+
+    def forced_codes(self):
+        """Best model code with its h1 cancelled, level and trims at zero."""
+        code = int(np.argmax(self.model_eye))
+        ratio = self.model_main[code] / self.cursors[code][1]
+        taps = np.array(self.table["tap"][1:])
+        index = int(np.argmin(np.abs(taps - self.model_post[code] * ratio)))
+        return code, index
+
+    def runs(self):
+        mismatch = [f"+rnm_mismatch_{name}={value}" for name, value in MISMATCH.items()]
+        short = f"+wait_cycles={SHORT_WAIT}"
+        code, tap_index = self.forced_codes()
+        forced_mode = ["+mode=forced", f"+reg_08={code}", f"+reg_09={tap_index}", "+run_to_limit"]
+
+        fine_tap = scaled_params(self.params, self.folder / "params_fine_tap.txt", "tap",
+                                 FINE_TAP_SCALE, f"tap table times {FINE_TAP_SCALE}")
+        try:
+            level_scale, self.short_scale = self.short_level()
+        except BenchError as failure:
+            self.failures["short_level"] = str(failure)
+            level_scale = None
+        trims = FORCED["trims"]
+        trim_d = sign_magnitude(trims[0], 6) | sign_magnitude(trims[1], 6) << 8
+        trim_e = sign_magnitude(trims[2], 6) | sign_magnitude(trims[3], 6) << 8
+
+        plan = {
+            "auto_14db": self.common() + ["+rnm_cursors=cursors_auto_14db.txt"],
+            "auto_17db": self.common(channel="pulse_17db") + [short],
+            "beyond_30db": self.common(channel="pulse_30db") + [short],
+            "forced": self.common(limit=FORCED_CYCLES) + [
+                short, "+mode=forced", f"+reg_08={FORCED['ctle_code']}",
+                f"+reg_09={sign_magnitude(FORCED['dfe_tap'], 7)}", f"+reg_0a={FORCED['dlev']}",
+                f"+reg_0b={trim_d}", f"+reg_0c={trim_e}", "+run_to_limit", "+watch_from=100"],
+            "frozen_tracking": self.common() + [short, "+mode=tracking", "+freeze1_state=5",
+                                                "+freeze1_delay=64", "+freeze1_cycles=2000",
+                                                "+freeze1_resume=tracking", f"+step_e={TRACK_STEP}",
+                                                "+step_delay=500", "+freeze2_state=7",
+                                                "+freeze2_delay=3000", "+freeze2_cycles=2000",
+                                                "+hold=10"],
+            "fine_tap": self.common(params=fine_tap) + [short, "+stop_state=5", *mismatch],
+            "zero_stream": self.common() + [short, "+tx_zero", f"+reg_04={ZERO_TIMEOUT_CTLE}"],
+            "inverted_stream": self.common() + [short, "+tx_invert"],
+            "single_error": self.common(limit=2 * FLIP_WORD) + forced_mode + [
+                f"+flip_word={FLIP_WORD}", f"+flip_bit={FLIP_BIT}"],
+            "replay_source": self.common(limit=REPLAY_CYCLES) + forced_mode + [
+                "+lines=replay_digital.txt"],
+        }
+        if level_scale is not None:
+            short_level = scaled_params(self.params, self.folder / "params_short_level.txt", "level",
+                                        level_scale, f"level table times {level_scale:.4f}")
+            plan["short_level"] = self.common(params=short_level) + [short, "+stop_state=4"]
+        return plan
+
+    def short_level(self):
+        """Level scale that puts full scale between the two lowest main cursors."""
+        order = np.argsort(self.model_main)
+        low, next_low = self.model_main[order[0]], self.model_main[order[1]]
+        if next_low < 1.15 * low:
+            raise BenchError(f"the two lowest main cursors ({low * 1e3:.0f} and {next_low * 1e3:.0f} mV) "
+                             "are too close to place the level's full scale between them")
+        full_scale = float(np.sqrt(low * next_low))
+        return full_scale / self.table["level"][128], full_scale
+
+    def reset_test(self):
+        image = self.folder / "reset_tb.vvp"
+        logic = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+        compiled = subprocess.run([train.tool("iverilog"), "-g2012", "-s", "reset_tb", "-o", str(image),
+                                   *logic, str(RESET_BENCH)], capture_output=True, text=True)
+        if compiled.returncode != 0:
+            return False, f"reset_tb does not compile: {compiled.stderr.strip().splitlines()[-1:]}"
+        completed = subprocess.run([train.tool("vvp"), "-n", str(image)], capture_output=True,
+                                   text=True, cwd=self.folder)
+        output = completed.stdout + completed.stderr
+        (self.folder / "reset.log").write_text(output)
+        if completed.returncode != 0 or "pass  no unknown output" not in output:
+            lines = [line for line in output.splitlines() if line.strip()]
+            return False, f"reset_tb: {lines[-1] if lines else 'no output'}"
+        return True, "no unknown output during and after reset"
+
+    def replay_model(self):
+        if "replay_source" not in self.results:
+            return False, f"model run failed: {self.failures.get('replay_source', 'not run')}"
+        lines = replay.synthesise(self.folder / "replay_digital.txt", self.folder / "replay_model_lines.txt")
+        result = replay.replay(lines, prbs.prbs7(16 * (REPLAY_CYCLES + 127)), self.folder / "replay_model",
+                               start=REPLAY_START)
+        ok = result["errors"] == 0 and result["bits"] >= 254
+        return ok, f"{result['errors']} errors in {result['bits']} bits at offset {result['offset']}"
+
+    def replay_lane(self):
+        if self.replay_file is None or not Path(self.replay_file).is_file():
+            return False, "no transistor replay file"
+        start = self.replay_start
+        if start is None:
+            start = replay_start(self.replay_file)
+        sent = prbs.prbs7(16 * 4096)
+        result = replay.replay(self.replay_file, sent, self.folder / "replay_lane", start=start)
+        ok = result["errors"] == 0 and result["bits"] >= 254
+        return ok, f"{result['errors']} errors in {result['bits']} bits at offset {result['offset']}"
+
+    def execute(self):
+        self.image = train.compile_bench(self.folder)
+        self.probe()
+        plan = self.runs()
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            futures = [pool.submit(self.run, name, plusargs) for name, plusargs in plan.items()]
+            reset = pool.submit(self.reset_test)
+            for future in futures:
+                future.result()
+            self.reset_outcome = reset.result()
+
+
+def replay_start(path):
+    """The compare window's opening, from the '# start_s = ' line that the lane bench writes."""
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("# start_s ="):
+            try:
+                return float(line.split("=", 1)[1])
+            except ValueError:
+                break
+    raise BenchError(f"{path} gives no start_s line")
+
+
+# cases
+
+def need(bench, name):
+    if name not in bench.results:
+        raise BenchError(f"run {name} failed: {bench.failures.get(name, 'not run')}")
+    return bench.results[name]
+
+
+def check_auto_14db(bench):
+    result = need(bench, "auto_14db")
+    ok = (result["trained"] == 1 and result["train_fail"] == 0 and result["state"] == 7
+          and result["errors"] == 0 and result["prbs_lock"] == 1)
+    bench.notes["train_us"] = result["train_us"]
+    return ok, (f"trained {result['trained']}, train_fail {result['train_fail']}, state "
+                f"{result['state']}, {result['errors']} errors, lock {result['prbs_lock']}, "
+                f"train_us {result['train_us']}, codes {codes_text(result)}")
+
+
+def check_auto_17db(bench):
+    result = need(bench, "auto_17db")
+    ok = result["trained"] == 1 and result["train_fail"] == 0 and result["errors"] == 0
+    return ok, (f"trained {result['trained']}, train_fail {result['train_fail']}, cause "
+                f"{result['fail_cause']}, lms_cycles {result['lms_cycles']}, codes {codes_text(result)}")
+
+
+def check_beyond_30db(bench):
+    result = need(bench, "beyond_30db")
+    entry = trace_entry(result["trace"], 3)
+    in_ctle = None if entry is None or result["fail_cycles"] < 0 else result["fail_cycles"] - entry
+    limit = 16 * result["timeouts"][1]
+    ok = (result["trained"] == 0 and result["train_fail"] == 1 and result["fail_cause"] == 3
+          and result["fail_changes"] == 0 and in_ctle is not None and in_ctle >= limit)
+    return ok, (f"train_fail {result['train_fail']}, cause {result['fail_cause']}, {in_ctle} cycles "
+                f"in CTLE against a time-out of {limit}, {result['ctle_passes']} passes, "
+                f"{result['fail_changes']} code changes after train_fail")
+
+
+def check_forced(bench):
+    result = need(bench, "forced")
+    trims = tuple(result[name] for name in ("trim_d_even", "trim_d_odd", "trim_e_even", "trim_e_odd"))
+    ok = (result["ctle_code"] == FORCED["ctle_code"] and result["dfe_tap"] == FORCED["dfe_tap"]
+          and result["dlev"] == FORCED["dlev"] and trims == FORCED["trims"]
+          and result["watch_changes"] == 0 and result["state"] == 0 and result["trained"] == 0
+          and result["train_fail"] == 0)
+    return ok, (f"codes {codes_text(result)}, {result['watch_changes']} changes over "
+                f"{result['cycles'] - 100} cycles, state {result['state']}")
+
+
+def check_frozen(bench):
+    result = need(bench, "frozen_tracking")
+    ok = (result["freeze1_state"] == 5 and result["freeze1_changes"] == 0
+          and result["freeze2_state"] == 7 and result["freeze2_changes"] == 0)
+    return ok, (f"frozen in state {result['freeze1_state']} with {result['freeze1_changes']} "
+                f"changes, from tracking in state {result['freeze2_state']} with "
+                f"{result['freeze2_changes']} changes, 2000 cycles each")
+
+
+def check_tracking(bench):
+    result = need(bench, "frozen_tracking")
+    if result["step_dlev"] is None or result["trained_tap"] is None:
+        return False, f"never trained (cause {result['fail_cause']})"
+    levels = np.array(bench.table["level"][1:])
+    target = levels[result["step_dlev"]] - TRACK_STEP
+    expected = int(np.argmin(np.abs(levels - target)))
+    tap_low, tap_high = result["done_tap_range"]
+    ok = (result["trained"] == 1 and result["done_untrained"] == 0
+          and abs(result["dlev"] - expected) <= 2 and result["done_moves"][1] > 0
+          and tap_low >= result["trained_tap"] - 3 and tap_high <= result["trained_tap"] + 3)
+    return ok, (f"level {result['step_dlev']} to {result['dlev']} after a {TRACK_STEP * 1e3:.0f} mV "
+                f"step (expected {expected}), tap {result['trained_tap']} stayed in {tap_low} to "
+                f"{tap_high}, {result['done_moves'][0]} tap and {result['done_moves'][1]} level "
+                f"moves, trained {result['trained']}")
+
+
+def check_lms_dither(bench):
+    result = need(bench, "auto_14db")
+    limit = 16 * result["timeouts"][2]
+    ok = result["lms_end_state"] == 6 and result["lms_cycles"] is not None and result["lms_cycles"] < limit
+    return ok, f"LMS left for state {result['lms_end_state']} after {result['lms_cycles']} of {limit} cycles"
+
+
+def check_offset2(bench):
+    result = need(bench, "fine_tap")
+    first, second = result["offset1_trims"], result["offset2_trims"]
+    tap = result["ctle_exit_tap"]
+    if None in first or None in second or tap is None:
+        return False, f"second offset pass not reached (state {result['state']}, cause {result['fail_cause']})"
+    ok = (abs(tap) >= HELD_TAP and all(value != 0 for value in first)
+          and all(abs(a - b) <= 1 for a, b in zip(first, second)))
+    return ok, f"tap {tap} at the end of CTLE, trims {first} then {second}"
+
+
+def check_inner_eye(bench):
+    result = need(bench, "auto_14db")
+    eyes = result["eyes"]
+    valid = [code for code in range(8) if eyes[code] != NO_RESULT]
+    if not valid:
+        return False, "no code has a result"
+    widest = max(valid, key=lambda code: (eyes[code], -code))
+    kept = result["ctle_code"]
+    model_best = int(np.argmax(bench.model_eye))
+    share = bench.model_eye[kept] / bench.model_eye[model_best]
+    largest_level = int(np.argmax(bench.model_main))
+    ok = kept == widest and result["best_eye"] == eyes[kept] and share >= MODEL_EYE_SHARE
+    return ok, (f"kept code {kept}, eyes {eyes}, model ranks code {model_best} best and the kept "
+                f"code at {share * 100:.0f}% of it, largest main cursor at code {largest_level}")
+
+
+def check_level_no_result(bench):
+    result = need(bench, "short_level")
+    full_scale = bench.short_scale
+    above = [code for code in range(8) if bench.model_main[code] > 1.05 * full_scale]
+    below = [code for code in range(8) if bench.model_main[code] < 0.95 * full_scale]
+    eyes = result["eyes"]
+    ok = (bool(above) and all(eyes[code] == NO_RESULT for code in above)
+          and all(eyes[code] != NO_RESULT for code in below))
+    return ok, (f"level full scale {full_scale * 1e3:.0f} mV, main cursor above it at codes {above}, "
+                f"eyes {eyes}")
+
+
+def check_negative_tap(bench):
+    result = need(bench, "auto_14db")
+    kept = result["ctle_code"]
+    post = bench.cursors[kept][2]
+    if post >= 0:
+        return False, f"kept code {kept} has h1 of {post * 1e3:.1f} mV, not an over-equalising code"
+    ok = result["dfe_tap"] < 0 and result["trained"] == 1
+    return ok, f"code {kept}, h1 {post * 1e3:.1f} mV, tap {result['dfe_tap']}"
+
+
+def check_zero_stream(bench):
+    result = need(bench, "zero_stream")
+    ok = (result["lock_seen"] == 0 and result["trained"] == 0 and result["train_fail"] == 1
+          and result["fail_cause"] in (3, 6))
+    return ok, (f"lock seen {result['lock_seen']}, train_fail {result['train_fail']}, cause "
+                f"{result['fail_cause']} (CTLE time-out cut to {ZERO_TIMEOUT_CTLE})")
+
+
+def check_inverted_stream(bench):
+    result = need(bench, "inverted_stream")
+    ok = result["trained"] == 0 and result["train_fail"] == 1 and result["fail_cause"] == 6
+    return ok, f"trained {result['trained']}, train_fail {result['train_fail']}, cause {result['fail_cause']}"
+
+
+def check_single_error(bench):
+    result = need(bench, "single_error")
+    before = result["flip_errors_before"]
+    if before is None:
+        return False, "the bit was never flipped"
+    counted = result["errors"] - before
+    ok = result["prbs_lock"] == 1 and result["lock_seen"] == 1 and counted == 1
+    return ok, (f"{counted} errors counted for one flipped bit ({before} before it), lock "
+                f"{result['prbs_lock']}")
+
+
+def codes_text(result):
+    trims = " ".join(str(result[name]) for name in ("trim_d_even", "trim_d_odd", "trim_e_even", "trim_e_odd"))
+    return f"ctle {result['ctle_code']} tap {result['dfe_tap']} level {result['dlev']} trims {trims}"
+
+
+CASES = [
+    ("auto_14db", check_auto_14db),
+    ("auto_17db", check_auto_17db),
+    ("beyond_30db", check_beyond_30db),
+    ("forced", check_forced),
+    ("frozen", check_frozen),
+    ("tracking", check_tracking),
+    ("lms_dither", check_lms_dither),
+    ("offset2_tap_held", check_offset2),
+    ("inner_eye_rank", check_inner_eye),
+    ("level_no_result", check_level_no_result),
+    ("negative_tap", check_negative_tap),
+    ("zero_stream", check_zero_stream),
+    ("inverted_stream", check_inverted_stream),
+    ("single_error", check_single_error),
+    ("reset", lambda bench: bench.reset_outcome),
+    ("replay_model", lambda bench: bench.replay_model()),
+    ("replay_lane", lambda bench: bench.replay_lane()),
+]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="makeflat.logic_bench", description=__doc__)
+    parser.add_argument("--out", type=Path, help="run folder (SIGNOFF_DIR under signoff)")
+    parser.add_argument("--params", type=Path, default=PARAMS, help="model parameter file")
+    parser.add_argument("--jobs", type=int, default=3, help="simulations at once")
+    parser.add_argument("--replay", type=Path, default=LANE_REPLAY,
+                        help="rx_data and clk100 lines of the transistor lane")
+    parser.add_argument("--replay-start", type=float,
+                        help="time (s) from which the replayed words are compared "
+                        "(default: the file's start_s line)")
+    parser.add_argument("--plot", type=Path, help="training trace of auto_14db (default: in the run folder)")
+    options = parser.parse_args(argv)
+
+    folder = options.out or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench"))
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = Bench(folder, options.params.resolve(), max(1, min(options.jobs, 3)), options.replay,
+                  options.replay_start)
+    started = time.time()
+
+    crashed = None
+    try:
+        if not bench.params.is_file():
+            raise BenchError(f"no model parameter file {bench.params}")
+        bench.execute()
+    except (BenchError, train.TrainError, replay.ReplayError, OSError) as failure:
+        crashed = str(failure).splitlines()[0]
+        print(f"logic bench: {crashed}", file=sys.stderr)
+
+    failures = 0
+    for name, check in CASES:
+        try:
+            if crashed is not None:
+                raise BenchError(crashed)
+            ok, reason = check(bench)
+        except (BenchError, train.TrainError, replay.ReplayError, OSError, KeyError,
+                TypeError, ValueError) as failure:
+            ok, reason = False, f"could not run: {failure}"
+        failures += not ok
+        print(f"case {name:18s} {'pass' if ok else 'FAIL'}  {reason}")
+
+    if "auto_14db" in bench.results:
+        plot = options.plot or folder / "train_14db.png"
+        train.plot_trace(bench.results["auto_14db"]["trace"], plot,
+                         "auto-train, 14 dB model channel, tt parameters")
+        print(f"training trace plotted in {plot}")
+    for name, result in bench.results.items():
+        print(f"run {name:18s} {result['cycles']:7d} cycles  {result['cpu_s']:6.1f} s CPU")
+    for name, failure in bench.failures.items():
+        print(f"run {name:18s} failed: {failure}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"simulations {len(bench.results)} ran, {len(bench.failures)} failed to run, "
+          f"{usage.ru_utime + usage.ru_stime:.0f} s CPU, {time.time() - started:.0f} s wall")
+    if bench.notes.get("train_us") is not None:
+        print(f"train_us = {bench.notes['train_us']:.1f}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(CASES)}")
+    return 1 if crashed is not None or bench.failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

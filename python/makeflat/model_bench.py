@@ -1,0 +1,192 @@
+"""Model bench: characterise the blocks, train the real logic on the model, statistical eye."""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from makeflat import budget, characterise, ctle_fit, headroom, ngspice, spiceio, stateye, train
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMIT_CYCLES = 150000
+LEVEL_NO_RESULT = 127
+
+
+class ModelBenchError(RuntimeError):
+    pass
+
+
+def tap_index(tap):
+    """Row of the parameter file's tap table for a signed tap code."""
+    if abs(tap) > 63:
+        raise ModelBenchError(f"tap {tap} is beyond the 6-bit magnitude")
+    return (64 if tap < 0 else 0) + abs(tap)
+
+
+def read_cursors(path):
+    """{code: (delay in seconds, cursors from h-1)} from the model's cursor dump."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelBenchError(f"no cursor file {path}")
+    cursors = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            code, delay = int(fields[0]), float(fields[3])
+            values = np.array([float(field) for field in fields[4:]])
+        except (IndexError, ValueError):
+            raise ModelBenchError(f"{path}:{number}: garbled cursor row") from None
+        if len(values) < 3 or code in cursors:
+            raise ModelBenchError(f"{path}:{number}: short or repeated cursor row")
+        cursors[code] = (delay, values)
+    if sorted(cursors) != list(range(8)):
+        raise ModelBenchError(f"{path}: cursors of codes {sorted(cursors)}, 0 to 7 needed")
+    return cursors
+
+
+def characterise_corner(run_dir, corner, signoff):
+    folder = run_dir / "characterise"
+    folder.mkdir(parents=True, exist_ok=True)
+    return characterise.characterise_corner(folder, corner, signoff, jobs=1)
+
+
+def train_channel(image, run_dir, params_path, loss, extra=()):
+    """Auto-train on one model channel, with the model's pulse and cursor dumps."""
+    name = f"train_{loss}"
+    plusargs = [f"+rnm_params={params_path}", f"+rnm_channel=pulse_{loss}", f"+limit={LIMIT_CYCLES}",
+                f"+rnm_pulses=pulses_{loss}.txt", f"+rnm_cursors=cursors_{loss}.txt", *extra]
+    result = train.run(image, run_dir, plusargs, name)
+    result["pulses"] = run_dir / f"pulses_{loss}.txt"
+    result["cursors"] = read_cursors(run_dir / f"cursors_{loss}.txt")
+    return result
+
+
+def margin(result, params, params_path, plot=None, title=None):
+    """Statistical eye at the trained codes; a link that did not train has no margin."""
+    code = result["ctle_code"]
+    _, pulses = stateye.read_pulses(result["pulses"])
+    front_end = stateye.read_front_end(params_path)
+    tap = float(params["tap"][tap_index(result["dfe_tap"])])
+    eye, noise = stateye.code_margin(pulses[code], front_end, code, tap=tap)
+    if plot is not None:
+        stateye.plot_bathtub(eye, plot, title)
+    return eye, noise
+
+
+def link_printout(params_path, params, result):
+    """The budget's code beside the trained one, with h0, h1 and the logic's inner eye of each."""
+    codes = budget.read_parameter_codes(str(params_path))
+    bound = budget.ratio_bound(codes, f"the ctle record of {Path(params_path).name}", required=True)
+    _, chosen, text = budget.report(str(ROOT / "channel" / "chan_14db.s4p"), codes, bound)
+    figures = {}
+    for code, (_, cursors) in result["cursors"].items():
+        eye_code = result["eyes"][code]
+        inner = params["level"][eye_code] if eye_code < LEVEL_NO_RESULT else float("nan")
+        figures[code] = {"h0": cursors[1], "h1": cursors[2],
+                         "inner_eye": inner if np.isfinite(inner) else 0.0}
+    comparison = budget.code_comparison(chosen.code, result["ctle_code"], figures)
+    return chosen.code, text + "\n" + comparison
+
+
+def trained_figures(result, prefix=""):
+    return {
+        f"{prefix}trained": result["trained"], f"{prefix}train_fail": result["train_fail"],
+        f"{prefix}fail_cause": result["fail_cause"], f"{prefix}ctle_code": result["ctle_code"],
+        f"{prefix}dfe_tap": result["dfe_tap"], f"{prefix}dlev": result["dlev"],
+        f"{prefix}trim_d_even": result["trim_d_even"], f"{prefix}trim_d_odd": result["trim_d_odd"],
+        f"{prefix}trim_e_even": result["trim_e_even"], f"{prefix}trim_e_odd": result["trim_e_odd"],
+    }
+
+
+def train_at_corner(run_dir, corner, signoff, losses=("14db",)):
+    """Characterise at the corner and train on each model channel; returns params and results."""
+    params_path, params, figures = characterise_corner(run_dir, corner, signoff)
+    image = train.compile_bench(run_dir / "train")
+    results = {loss: train_channel(image, run_dir, params_path, loss) for loss in losses}
+    return params_path, params, figures, results
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, (bool, np.bool_)):
+            value = int(value)
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="makeflat.model_bench", description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", type=Path, help="run folder (SIGNOFF_DIR under signoff)")
+    options = parser.parse_args(argv)
+    signoff = ngspice.under_signoff()
+    try:
+        return _run(options, signoff)
+    except (ModelBenchError, characterise.CharacterisationError, ngspice.SimulationError,
+            spiceio.RawFileError, ctle_fit.ResponseError, train.TrainError, stateye.StatEyeError,
+            budget.BudgetError, headroom.HeadroomError, KeyError, ValueError, OSError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        return 1
+
+
+def _run(options, signoff):
+    corner = os.environ["SIGNOFF_CORNER"] if signoff else options.corner
+    run_dir = Path(os.environ["SIGNOFF_DIR"]) if signoff else options.out
+    if run_dir is None:
+        run_dir = ROOT / "build" / "model" / corner
+    run_dir = run_dir.resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    params_path, params, block_figures, results = train_at_corner(run_dir, corner, signoff,
+                                                                  ("14db", "17db"))
+    nominal, variant = results["14db"], results["17db"]
+
+    # statistical eyes
+    figures = {}
+    eye, noise = margin(nominal, params, params_path, run_dir / "bathtub.png",
+                        f"bathtub at {corner}, 14 dB channel, model")
+    figures["margin_ui"] = eye.margin_ui if nominal["trained"] else 0.0
+    figures["best_phase_ui"] = eye.best_phase_ui
+    figures["stat_eye_height_mv"] = eye.eye_height * 1e3
+    figures["noise_at_slicer_mv"] = noise.rms * 1e3
+    figures["noise_bandwidth_ghz"] = noise.bandwidth / 1e9
+    variant_eye, _ = margin(variant, params, params_path)
+    figures["margin_17db_ui"] = variant_eye.margin_ui if variant["trained"] else 0.0
+
+    # training
+    figures["train_us"] = nominal["train_us"] if nominal["trained"] else LIMIT_CYCLES * 0.01
+    figures["train_17db_us"] = variant["train_us"] if variant["trained"] else LIMIT_CYCLES * 0.01
+    figures.update(trained_figures(nominal))
+    figures.update(trained_figures(variant, "c17_"))
+    cursors = nominal["cursors"][nominal["ctle_code"]][1]
+    figures["h0_mv"] = cursors[1] * 1e3
+    figures["h1_mv"] = cursors[2] * 1e3
+    figures["level_full_mv"] = (params["level"][-1] - params["level"][0]) * 1e3
+    figures["level_headroom"] = headroom.level_headroom(params["level"], cursors[1])
+    train.plot_trace(nominal["trace"], run_dir / "training.png",
+                     f"training on the model at {corner}, 14 dB channel")
+
+    # link budget
+    budget_code, text = link_printout(params_path, params, nominal)
+    print(text)
+    figures["budget_code"] = budget_code
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["train_cpu_s"] = nominal["cpu_s"] + variant["cpu_s"]
+    figures["cpu_s"] = block_figures.get("cpu_s", 0.0) + figures["train_cpu_s"] + own.ru_utime
+    print_figures(figures)
+    if not nominal["trained"]:
+        print(f"model bench: training on the 14 dB channel failed (cause {nominal['fail_cause']})",
+              file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

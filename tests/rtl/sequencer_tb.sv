@@ -1,0 +1,406 @@
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+  localparam real TRIM_MV  = 2.0;
+  localparam real TAP_MV   = 3.2;
+  localparam real LEVEL_MV = 4.0;
+  localparam int  ONE_MS   = 100000;
+
+  localparam logic [5:0] CTRL         = 6'h00;
+  localparam logic [5:0] STATUS       = 6'h01;
+  localparam logic [5:0] WAIT_CYCLES  = 6'h02;
+  localparam logic [5:0] FORCE_CTLE   = 6'h08;
+  localparam logic [5:0] FORCE_TAP    = 6'h09;
+  localparam logic [5:0] FORCE_LEVEL  = 6'h0a;
+  localparam logic [5:0] FORCE_TRIM_D = 6'h0b;
+  localparam logic [5:0] FORCE_TRIM_E = 6'h0c;
+  localparam logic [5:0] LEVEL        = 6'h11;
+  localparam logic [5:0] ERRORS_LOW   = 6'h14;
+  localparam logic [5:0] EYE_CODE     = 6'h16;
+
+  localparam logic [2:0] IDLE    = 3'd0;
+  localparam logic [2:0] WAIT    = 3'd1;
+  localparam logic [2:0] OFFSET  = 3'd2;
+  localparam logic [2:0] CTLE    = 3'd3;
+  localparam logic [2:0] OFFSET2 = 3'd4;
+  localparam logic [2:0] LMS     = 3'd5;
+  localparam logic [2:0] CHECK   = 3'd6;
+  localparam logic [2:0] DONE    = 3'd7;
+
+  logic        clk100 = 1'b1;
+  logic        rst_n = 1'b1;
+  logic [7:0]  rx_data = '0;
+  logic [7:0]  rx_err = '0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [5:0]  paddr = '0;
+  logic [15:0] pwdata = '0;
+  logic [15:0] prdata;
+  logic        pready;
+  logic [15:0] word;
+  logic [2:0]  ctle_code;
+  logic [6:0]  dfe_tap;
+  logic [6:0]  dlev;
+  logic [5:0]  trim_d_even;
+  logic [5:0]  trim_d_odd;
+  logic [5:0]  trim_e_even;
+  logic [5:0]  trim_e_odd;
+  logic        cal;
+  logic        trained;
+  logic        train_fail;
+
+  rx_logic dut (
+    .clk100     (clk100),
+    .rst_n      (rst_n),
+    .rx_data    (rx_data),
+    .rx_err     (rx_err),
+    .psel       (psel),
+    .penable    (penable),
+    .pwrite     (pwrite),
+    .paddr      (paddr),
+    .pwdata     (pwdata),
+    .prdata     (prdata),
+    .pready     (pready),
+    .word       (word),
+    .ctle_code  (ctle_code),
+    .dfe_tap    (dfe_tap),
+    .dlev       (dlev),
+    .trim_d_even(trim_d_even),
+    .trim_d_odd (trim_d_odd),
+    .trim_e_even(trim_e_even),
+    .trim_e_odd (trim_e_odd),
+    .cal        (cal),
+    .trained    (trained),
+    .train_fail (train_fail)
+  );
+
+  always #5 clk100 = ~clk100;
+
+  // an ideal front end in place of the real-number model: a PRBS7 source,
+  // a fixed pulse for each CTLE code, triangular noise and four slicers
+  // with fixed offsets
+  real         main_cursor [8];
+  real         post_cursor;
+  real         second_cursor [8];
+  real         noise_mv;
+  real         offset_mv [4];
+
+  logic [6:0]  source = 7'h7f;
+  int          noise_seed = 5;
+  real         previous_symbol;
+  real         older_symbol;
+  logic        last_decision;
+
+  function automatic real tap_mv(input logic [6:0] code);
+    return (code[6] ? -1.0 : 1.0) * code[5:0] * TAP_MV;
+  endfunction
+
+  function automatic int signed_code(input logic [5:0] code);
+    return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
+  endfunction
+
+  function automatic real uniform;
+    return $dist_uniform(noise_seed, -500, 500) / 1000.0;
+  endfunction
+
+  task automatic next_byte;
+    real  symbol;
+    real  sample;
+    real  threshold;
+    logic data_bit;
+    int   slicer;
+    for (int k = 0; k < 8; k++) begin
+      source  = {source[5:0], source[6] ^ source[5]};
+      symbol  = source[0] ? 1.0 : -1.0;
+      sample  = noise_mv * (uniform() + uniform());
+      if (!cal)
+        sample += main_cursor[ctle_code] * symbol + post_cursor * previous_symbol
+                  + second_cursor[ctle_code] * older_symbol;
+      sample -= tap_mv(dfe_tap) * (last_decision ? 1.0 : -1.0);
+      slicer = k % 2;
+      threshold = offset_mv[slicer] + TRIM_MV * signed_code(slicer == 0 ? trim_d_even : trim_d_odd);
+      data_bit = sample > threshold;
+      threshold = offset_mv[2 + slicer] + TRIM_MV * signed_code(slicer == 0 ? trim_e_even : trim_e_odd)
+                  + LEVEL_MV * dlev;
+      rx_err[k]  = sample > threshold;
+      rx_data[k] = data_bit;
+      last_decision   = data_bit;
+      older_symbol    = previous_symbol;
+      previous_symbol = symbol;
+    end
+  endtask
+
+  initial begin
+    previous_symbol = 1.0;
+    older_symbol    = 1.0;
+    last_decision   = 1'b1;
+    #2.5;
+    forever begin
+      next_byte();
+      #5;
+    end
+  end
+
+  // state changes, counted in clk100 cycles
+  int         cycle = 0;
+  int         entered = 0;
+  logic [2:0] state_seen = IDLE;
+  bit         show_states = 1'b1;
+  string      state_names [8] = '{"IDLE", "WAIT", "OFFSET", "CTLE", "OFFSET2", "LMS", "CHECK", "DONE"};
+
+  int         lms_entered = 0;
+  int         lms_cycles = 0;
+  int         lms_moves = 0;
+  logic [6:0] last_tap = '0;
+  logic [6:0] last_level = '0;
+
+  int         first_trims [4];
+  int         second_trims [4];
+  int         cal_violations = 0;
+
+  always @(posedge clk100) begin
+    cycle++;
+    if (cal === 1'b1 && (dfe_tap != 7'd0 || dlev != 7'd0))
+      cal_violations++;
+    // code steps while LMS adapts, after its load
+    if (dut.sequencer.state == LMS && dut.sequencer.phase == 2'd1
+        && (dfe_tap != last_tap || dlev != last_level))
+      lms_moves++;
+    last_tap   = dfe_tap;
+    last_level = dlev;
+    if (dut.sequencer.state !== state_seen) begin
+      if (state_seen == OFFSET)
+        first_trims = '{signed_code(trim_d_even), signed_code(trim_d_odd), signed_code(trim_e_even),
+                        signed_code(trim_e_odd)};
+      if (state_seen == LMS)
+        lms_cycles = cycle - entered;
+      if (dut.sequencer.state == LMS)
+        lms_moves = 0;
+      if (state_seen == OFFSET2)
+        second_trims = '{signed_code(trim_d_even), signed_code(trim_d_odd), signed_code(trim_e_even),
+                         signed_code(trim_e_odd)};
+      if (show_states)
+        $display("      %-7s %6d cycles, entered at %6d", state_names[state_seen], cycle - entered, entered);
+      state_seen = dut.sequencer.state;
+      entered = cycle;
+    end
+  end
+
+  // register access
+  task automatic apb_write(input logic [5:0] address, input logic [15:0] value);
+    @(negedge clk100);
+    psel = 1'b1; penable = 1'b0; pwrite = 1'b1; paddr = address; pwdata = value;
+    @(negedge clk100);
+    penable = 1'b1;
+    @(negedge clk100);
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [5:0] address, output logic [15:0] value);
+    @(negedge clk100);
+    psel = 1'b1; penable = 1'b0; pwrite = 1'b0; paddr = address;
+    @(negedge clk100);
+    penable = 1'b1;
+    #1 value = prdata;
+    @(negedge clk100);
+    psel = 1'b0; penable = 1'b0;
+  endtask
+
+  int failures = 0;
+
+  task automatic expect_true(input logic condition, input string name);
+    if (condition === 1'b1)
+      $display("pass  %s", name);
+    else begin
+      $display("FAIL  %s", name);
+      failures++;
+    end
+  endtask
+
+  // the flags clear one word after the write
+  task automatic restart(input logic [15:0] control);
+    apb_write(CTRL, control | 16'h0004);
+    repeat (2) @(posedge clk100);
+  endtask
+
+  task automatic wait_flags(input int limit, output int cycles);
+    int start;
+    start = cycle;
+    while (!trained && !train_fail && cycle - start < limit)
+      @(posedge clk100);
+    cycles = cycle - start;
+  endtask
+
+  task automatic wait_state(input logic [2:0] target, input int limit);
+    int start;
+    start = cycle;
+    while (dut.sequencer.state !== target && cycle - start < limit)
+      @(posedge clk100);
+  endtask
+
+  function automatic int expected_trim(input real offset);
+    return $ceil(-offset / TRIM_MV);
+  endfunction
+
+  function automatic logic near(input int value, input int target, input int tolerance);
+    return value >= target - tolerance && value <= target + tolerance;
+  endfunction
+
+  logic [15:0] value;
+  logic [6:0]  held_codes [3];
+  logic [23:0] held_trims;
+  logic [2:0]  held_state;
+  int          cycles;
+
+  initial begin
+    // the main cursor falls with the code while the uncancelled second
+    // post-cursor grows away from code 5, so the largest level would pick
+    // code 0 while the widest inner eye is at code 5
+    for (int code = 0; code < 8; code++) begin
+      main_cursor[code]   = 320.0 - 4.0 * code;
+      second_cursor[code] = 20.0 * (code - 5);
+    end
+    post_cursor = -30.0;
+    noise_mv    = 24.0;
+    offset_mv   = '{7.0, -11.0, 23.0, -40.0};
+
+    #1 rst_n = 1'b0;
+    repeat (4) @(posedge clk100);
+    #3 rst_n = 1'b1;
+    cycle = 0;
+    entered = 0;
+
+    $display("auto-train from reset with the default registers");
+    wait_flags(2 * ONE_MS, cycles);
+    show_states = 1'b0;
+    $display("      trained after %0d cycles (%.1f us) from reset", cycle, cycle / 100.0);
+    expect_true(trained && !train_fail, "auto-train ends trained");
+    expect_true(cycle <= ONE_MS, "training takes at most 1 ms");
+    expect_true(ctle_code == 3'd5, "code 5, the widest inner eye, is chosen over code 0, the largest level");
+    expect_true(dfe_tap[6] && near(dfe_tap[5:0], 9, 1), "the tap settles negative near -30 mV");
+    expect_true(near(signed_code(trim_d_even), expected_trim(offset_mv[0]), 1)
+                && near(signed_code(trim_d_odd), expected_trim(offset_mv[1]), 1)
+                && near(signed_code(trim_e_even), expected_trim(offset_mv[2]), 1)
+                && near(signed_code(trim_e_odd), expected_trim(offset_mv[3]), 1),
+                "every trim within one code of its offset");
+    expect_true(near(second_trims[0], first_trims[0], 1) && near(second_trims[1], first_trims[1], 1)
+                && near(second_trims[2], first_trims[2], 1) && near(second_trims[3], first_trims[3], 1),
+                "the second offset pass, after a tap of -10, gives the first pass's trims within one code");
+    expect_true(cal_violations == 0, "tap and level are zero whenever cal is set");
+    $display("      codes: ctle %0d, tap %0d, level %0d, trims %0d %0d %0d %0d", ctle_code,
+             dfe_tap[6] ? -int'(dfe_tap[5:0]) : int'(dfe_tap[5:0]), dlev,
+             signed_code(trim_d_even), signed_code(trim_d_odd), signed_code(trim_e_even),
+             signed_code(trim_e_odd));
+    for (int code = 0; code < 8; code++) begin
+      apb_write(EYE_CODE, code);
+      apb_read(EYE_CODE, value);
+      $display("      inner eye of code %0d: %0d", code, value[14:8]);
+    end
+    apb_read(LEVEL, value);
+    expect_true(value[14:8] >= 60 && value[14:8] <= 72, "best inner eye near (300 - 21) mV / 4 mV");
+    apb_read(ERRORS_LOW, value);
+    expect_true(value == 0, "no PRBS error since CHECK began");
+
+    $display("tracking follows a change of the post-cursor");
+    apb_write(CTRL, 16'h0003);
+    post_cursor = -15.0;
+    repeat (3000) @(posedge clk100);
+    expect_true(trained && dfe_tap[6] && near(dfe_tap[5:0], 5, 1), "tracking moves the tap to about -15 mV");
+
+    $display("auto-train holds the codes after training");
+    apb_write(CTRL, 16'h0000);
+    post_cursor = -30.0;
+    held_codes[0] = dfe_tap;
+    repeat (3000) @(posedge clk100);
+    expect_true(trained && dfe_tap == held_codes[0], "the tap holds in auto-train");
+
+    $display("forced codes");
+    apb_write(FORCE_CTLE, 16'd2);
+    apb_write(FORCE_TAP, 16'h0045);
+    apb_write(FORCE_LEVEL, 16'd33);
+    apb_write(FORCE_TRIM_D, 16'h2503);
+    apb_write(FORCE_TRIM_E, 16'h0e31);
+    apb_write(CTRL, 16'h0001);
+    @(posedge clk100);
+    #1;
+    expect_true(ctle_code == 3'd2 && dfe_tap == 7'h45 && dlev == 7'd33 && trim_d_even == 6'h03
+                && trim_d_odd == 6'h25 && trim_e_even == 6'h31 && trim_e_odd == 6'h0e && !cal,
+                "forced mode sets every code from the registers at the next word");
+    expect_true(!trained && !train_fail && dut.sequencer.state == IDLE,
+                "forced mode leaves the sequencer idle");
+    repeat (1000) @(posedge clk100);
+    expect_true(ctle_code == 3'd2 && dfe_tap == 7'h45 && dlev == 7'd33, "forced codes do not adapt");
+
+    $display("auto-train after forced trains again, frozen in LMS holds");
+    apb_write(WAIT_CYCLES, 16'd100);
+    apb_write(CTRL, 16'h0000);
+    wait_state(WAIT, 10);
+    expect_true(dut.sequencer.state == WAIT, "leaving forced mode starts training");
+    wait_state(LMS, ONE_MS);
+    repeat (20) @(posedge clk100);
+    apb_write(CTRL, 16'h0002);
+    @(posedge clk100);
+    #1;
+    held_codes = '{dfe_tap, dlev, {4'd0, ctle_code}};
+    held_trims = {trim_d_even, trim_d_odd, trim_e_even, trim_e_odd};
+    held_state = dut.sequencer.state;
+    repeat (3000) @(posedge clk100);
+    expect_true(held_state == LMS && dut.sequencer.state == LMS && ctle_code == 3'd5
+                && held_codes[0] == dfe_tap && held_codes[1] == dlev && held_codes[2] == ctle_code
+                && held_trims == {trim_d_even, trim_d_odd, trim_e_even, trim_e_odd},
+                "frozen in LMS holds the state and every code");
+
+    $display("PRBS15 expected against a PRBS7 source fails in CHECK");
+    apb_write(CTRL, 16'h0008);
+    wait_flags(ONE_MS, cycles);
+    apb_read(STATUS, value);
+    expect_true(train_fail && !trained && value[10:8] == CHECK && value[1] && !value[0],
+                "training resumes after frozen and fails with cause CHECK (6)");
+
+    $display("no open eye at any code times out in CTLE");
+    for (int code = 0; code < 8; code++) begin
+      main_cursor[code]   = 30.0;
+      second_cursor[code] = 60.0;
+    end
+    restart(16'h0000);
+    entered = cycle;
+    show_states = 1'b1;
+    wait_flags(2 * ONE_MS, cycles);
+    show_states = 1'b0;
+    apb_read(STATUS, value);
+    expect_true(train_fail && !trained && value[10:8] == CTLE, "train_fail with cause CTLE (3)");
+    held_codes = '{dfe_tap, dlev, {4'd0, ctle_code}};
+    repeat (2000) @(posedge clk100);
+    expect_true(held_codes[0] == dfe_tap && held_codes[1] == dlev && held_codes[2] == ctle_code
+                && dut.sequencer.state == IDLE, "codes hold after the failure");
+
+    // without noise the ones form four clusters, and with the level in the
+    // gap at the main cursor every vote of a PRBS7 period cancels
+    $display("votes that cancel exactly end LMS on holds");
+    for (int code = 0; code < 8; code++) begin
+      main_cursor[code]   = 320.0 - 4.0 * code;
+      second_cursor[code] = 20.0;
+    end
+    post_cursor = -32.0;
+    noise_mv    = 0.0;
+    restart(16'h0000);
+    show_states = 1'b1;
+    wait_flags(ONE_MS, cycles);
+    show_states = 1'b0;
+    $display("      codes: ctle %0d, tap %0d, level %0d, %0d code changes in LMS", ctle_code,
+             dfe_tap[6] ? -int'(dfe_tap[5:0]) : int'(dfe_tap[5:0]), dlev, lms_moves);
+    expect_true(trained && !train_fail, "training without noise ends trained");
+    expect_true(lms_moves == 0 && lms_cycles < 16 * 512,
+                "LMS passes the dither test on holds alone, before its time-out");
+    apb_read(ERRORS_LOW, value);
+    expect_true(value == 0, "no PRBS error since CHECK began");
+
+    if (failures != 0)
+      $fatal(1, "%0d sequencer cases failed", failures);
+    $display("sequencer: every case passed");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,412 @@
+import numpy as np
+import pytest
+
+from makeflat import characterise, ngspice
+
+UI = characterise.UI
+STEP = 12.5e6
+FREQUENCY = STEP * np.arange(1, 1025)
+SAMPLE = UI / 16
+
+
+def ramp_response(time, tau):
+    time = np.maximum(time, 0)
+    return time - tau * (1 - np.exp(-time / tau))
+
+
+def rc_pulse(time, tau, delay, edge=characterise.TX_EDGE):
+    """Exact response of a single pole to the 1 V trapezoid pulse, delayed."""
+    start = time - delay
+    return (ramp_response(start, tau) - ramp_response(start - edge, tau)
+            - ramp_response(start - UI, tau) + ramp_response(start - UI - edge, tau)) / edge
+
+
+def rc_gain(frequency, corner, delay, dc=1.0):
+    return dc * np.exp(-2j * np.pi * frequency * delay) / (1 + 1j * frequency / corner)
+
+
+# pulse response
+
+def test_single_pole_pulse_matches_the_exact_answer():
+    corner, delay = 1e9, 5e-9
+    pulse = characterise.pulse_response(FREQUENCY, rc_gain(FREQUENCY, corner, delay), 1.0)
+    time = np.arange(len(pulse)) * SAMPLE
+    exact = rc_pulse(time, 1 / (2 * np.pi * corner), delay)
+    assert len(pulse) == 2048
+    assert np.max(np.abs(pulse - exact)) < 0.005 * np.max(exact)
+    assert np.argmax(pulse) == np.argmax(exact)
+    assert time[np.argmax(pulse)] == pytest.approx(delay + UI, abs=3 * SAMPLE)
+
+
+def test_gain_scales_the_pulse():
+    gain = rc_gain(FREQUENCY, 2e9, 3e-9, dc=0.4)
+    pulse = characterise.pulse_response(FREQUENCY, gain, 0.4)
+    exact = 0.4 * rc_pulse(np.arange(2048) * SAMPLE, 1 / (2 * np.pi * 2e9), 3e-9)
+    assert np.max(pulse) == pytest.approx(np.max(exact), rel=0.01)
+
+
+def test_reversed_phase_moves_the_pulse():
+    gain = np.conj(rc_gain(FREQUENCY, 1e9, 5e-9))
+    pulse = characterise.pulse_response(FREQUENCY, gain, 1.0)
+    assert np.argmax(pulse) * SAMPLE > 60e-9
+
+
+def test_uneven_grid_fails():
+    frequency = FREQUENCY.copy()
+    frequency[100] *= 1.01
+    with pytest.raises(characterise.CharacterisationError, match="even grid"):
+        characterise.pulse_response(frequency, rc_gain(frequency, 1e9, 5e-9), 1.0)
+
+
+def test_grid_with_another_sample_time_fails():
+    frequency = 2 * FREQUENCY
+    with pytest.raises(characterise.CharacterisationError, match="samples"):
+        characterise.pulse_response(frequency, rc_gain(frequency, 1e9, 5e-9), 1.0)
+
+
+def test_gain_that_is_not_finite_fails():
+    gain = rc_gain(FREQUENCY, 1e9, 5e-9)
+    gain[5] = np.nan
+    with pytest.raises(characterise.CharacterisationError, match="finite"):
+        characterise.pulse_response(FREQUENCY, gain, 1.0)
+
+
+def test_tail_fraction_sees_both_ends():
+    pulse = np.zeros(2048)
+    pulse[400] = 0.2
+    pulse[-1] = -0.002
+    assert characterise.tail_fraction(pulse) == pytest.approx(0.01)
+    pulse[-1] = 0
+    pulse[3] = 0.0004
+    assert characterise.tail_fraction(pulse) == pytest.approx(0.002)
+
+
+def test_pulse_without_peak_fails():
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.tail_fraction(-np.ones(2048))
+
+
+# fits
+
+def test_limiter_fit_recovers_a_known_tanh():
+    x = np.linspace(-0.8, 0.8, 81)
+    gain, limit, error = characterise.limiter_fit(x, 0.6 * np.tanh(2.2 * x / 0.6))
+    assert gain == pytest.approx(2.2, rel=0.01)
+    assert limit == pytest.approx(0.6, rel=0.01)
+    assert error < 1e-4
+
+
+def test_limiter_fit_keeps_an_inverting_sign():
+    x = np.linspace(-0.5, 0.5, 41)
+    gain, limit, _ = characterise.limiter_fit(x, 0.4 * np.tanh(-1.5 * x / 0.4))
+    assert gain == pytest.approx(-1.5, rel=0.01)
+    assert limit == pytest.approx(0.4, rel=0.01)
+
+
+def test_limiter_fit_of_a_linear_transfer_stops_at_ten_times_its_output():
+    x = np.linspace(-0.8, 0.8, 81)
+    gain, limit, _ = characterise.limiter_fit(x, 0.47 * x)
+    assert gain == pytest.approx(0.47, rel=0.01)
+    assert limit == pytest.approx(10 * 0.47 * 0.8, rel=1e-3)
+
+
+def test_limiter_fit_refuses_a_garbled_sweep():
+    x = np.linspace(-0.5, 0.5, 41)
+    x[10], x[11] = x[11], x[10]
+    with pytest.raises(characterise.CharacterisationError, match="monotonic"):
+        characterise.limiter_fit(x, x)
+
+
+def test_single_pole_at_the_3db_point():
+    frequency = np.logspace(6, np.log10(40e9), 93)
+    a0, pole = characterise.single_pole(frequency, -2.2 / (1 + 1j * frequency / 5.6e9))
+    assert a0 == pytest.approx(-2.2, rel=1e-3)
+    assert pole == pytest.approx(5.6e9, rel=0.02)
+
+
+def test_single_pole_beyond_the_sweep_fails():
+    frequency = np.logspace(6, 9, 61)
+    with pytest.raises(characterise.CharacterisationError, match="3 dB"):
+        characterise.single_pole(frequency, 1 / (1 + 1j * frequency / 20e9))
+
+
+def test_flat_ctle_code_cancels_its_zero():
+    frequency = np.logspace(6, 10, 81)
+    a0, fz, fp1, fp2, _ = characterise.ctle_parameters(frequency, -0.47 / (1 + 1j * frequency / 6e9))
+    assert a0 == pytest.approx(-0.47, rel=0.01)
+    assert fz == fp1 == fp2 == pytest.approx(6e9, rel=0.02)
+
+
+def test_boosting_ctle_code():
+    frequency = np.logspace(6, 10, 81)
+    gain = 0.47 * (1 + 1j * frequency / 200e6) / ((1 + 1j * frequency / 800e6)
+                                                   * (1 + 1j * frequency / 3e9))
+    a0, fz, fp1, fp2, _ = characterise.ctle_parameters(frequency, gain)
+    assert (a0, fz, fp1, fp2) == pytest.approx((0.47, 200e6, 800e6, 3e9), rel=0.02)
+
+
+# tables
+
+def test_table_is_linear_between_measured_codes():
+    table = characterise.fill_table([0, 64, 127], [0.0, 0.40, 0.80], 128)
+    assert table[32] == pytest.approx(0.20)
+    assert table[127] == pytest.approx(0.80)
+    assert table[96] == pytest.approx(0.40 + 0.40 * 32 / 63)
+
+
+def test_table_without_its_end_code_fails():
+    with pytest.raises(characterise.CharacterisationError, match="127"):
+        characterise.fill_table([0, 16, 96], [0, 0.1, 0.6], 128)
+
+
+def test_trim_table_puts_negative_codes_in_the_upper_half():
+    table = characterise.trim_table({0: 0.0, 16: 0.038, 31: 0.073, -16: -0.037, -31: -0.072})
+    assert len(table) == 64
+    assert table[16] == pytest.approx(0.038)
+    assert table[31] == pytest.approx(0.073)
+    assert table[32] == 0
+    assert table[32 + 16] == pytest.approx(-0.037)
+    assert table[63] == pytest.approx(-0.072)
+    assert table[8] == pytest.approx(0.019)
+
+
+MIRROR_CODES = np.array([64.0, 85, 106, 127])
+
+
+def mirror_outputs(lsb, offset):
+    return offset + lsb * (MIRROR_CODES - 64)
+
+
+def test_tap_table_is_the_drop_from_code_zero_and_its_mirror():
+    outputs = -0.0035 * np.arange(64) + 0.001
+    tap = characterise.tap_table(np.arange(64), outputs, MIRROR_CODES, mirror_outputs(0.0035, 0.001))
+    assert tap[0] == 0
+    assert tap[1] == pytest.approx(0.0035)
+    assert tap[63] == pytest.approx(0.0035 * 63)
+    assert tap[64 + 21] == pytest.approx(-0.0035 * 21)
+
+
+def test_tap_sign_off_its_mirror_fails():
+    outputs = -0.0035 * np.arange(64)
+    with pytest.raises(characterise.CharacterisationError, match="mirror"):
+        characterise.tap_table(np.arange(64), outputs, MIRROR_CODES, mirror_outputs(0.0030, 0))
+
+
+def test_tap_sweep_out_of_order_fails():
+    codes = np.arange(64.0)
+    codes[[3, 4]] = codes[[4, 3]]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.tap_table(codes, np.zeros(64), MIRROR_CODES, np.zeros(4))
+
+
+def test_thresholds_split_by_kind():
+    waves = {"case_kind": np.array([0, 1, 1, 2]), "case_trim": np.array([0, 31, -31, 0]),
+             "case_level": np.array([0, 0, 0, 127]),
+             "threshold": np.array([-0.002, 0.07, -0.075, 0.79])}
+    trims, levels = characterise.thresholds(waves)
+    assert trims == {0: -0.002, 31: 0.07, -31: -0.075}
+    assert levels == {0: -0.002, 127: 0.79}
+    waves["threshold"][3] = characterise.FAILED_THRESHOLD
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.thresholds(waves)
+
+
+# decks
+
+def test_deck_template_is_filled():
+    text = characterise.fill_deck("title\n@includes@\n@cases@\n.end\n", ["/a.spice"], cases="let x = 1")
+    assert text == "title\n.include /a.spice\nlet x = 1\n.end\n"
+
+
+def test_deck_template_with_a_field_left_fails():
+    with pytest.raises(characterise.CharacterisationError, match="@cases@"):
+        characterise.fill_deck("title\n@includes@\n@cases@\n", [])
+
+
+def test_every_deck_template_is_complete():
+    for name in ("channel.sp", "frontend_ac.sp", "frontend_dc.sp"):
+        characterise.fill_deck((characterise.DECKS / name).read_text(), [])
+    characterise.fill_deck((characterise.DECKS / "slicer.sp").read_text(), [],
+                           cases=characterise.slicer_cases())
+
+
+def test_ngspice_error_is_a_failure(tmp_path):
+    deck = "broken\nr1 a 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\nlet x = v(nowhere)\n" \
+           "write out.raw x\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(tmp_path, "broken.sp", deck, ["out.raw"])
+
+
+def test_ngspice_runs_a_small_deck(tmp_path):
+    deck = "divider\nr1 a b 1k\nr2 b 0 3k\nv1 a 0 4\n.control\nset num_threads=1\nop\n" \
+           "let out = v(a) - v(b)\nwrite out.raw out\n.endc\n.end\n"
+    raws, cpu = ngspice.run(tmp_path, "divider.sp", deck, ["out.raw"])
+    assert raws["out.raw"]["out"][0] == pytest.approx(1.0)
+    assert cpu >= 0
+
+
+# parameter file
+
+def example_params():
+    rng = np.random.default_rng(7)
+    return {
+        "corner_index": 2, "vdd": 1.71, "samples_per_ui": 16,
+        "pulse_14db": rng.normal(size=2048), "pulse_17db": rng.normal(size=2048),
+        "pulse_30db": rng.normal(size=1024),
+        "ctle": np.column_stack([np.full(8, -0.47), np.linspace(2e8, 1.4e8, 8),
+                                 np.linspace(8e8, 6e8, 8), np.full(8, 3e9)]),
+        "ctle_limit": 3.75, "ctle_range": 0.8, "gain": [2.18, 5.65e9, 0.92], "gain_range": 0.375,
+        "summer": [1.0, 1.05e10, 0.95], "summer_range": 0.65, "tap": 0.0035 * np.arange(128),
+        "slicer_offset": -0.0022, "trim": np.linspace(-0.07, 0.07, 64),
+        "level": np.linspace(0, 0.79, 128), "clock_to_q": 2.05e-10,
+    }
+
+
+def test_parameter_file_round_trip(tmp_path):
+    params = example_params()
+    path = tmp_path / "params_ss_cold.txt"
+    characterise.write_params(path, params, ["generated here", "second line"])
+    text = path.read_text().splitlines()
+    assert text[0] == "# generated here"
+    assert text[5].startswith("pulse_14db 2048 ")
+    back = characterise.read_params(path)
+    assert set(back) == set(characterise.RECORDS)
+    for key, value in params.items():
+        assert np.allclose(back[key], value, rtol=1e-6, atol=0), key
+    assert back["ctle"].shape == (8, 4)
+    assert back["ctle"][5, 1] == pytest.approx(params["ctle"][5, 1], rel=1e-6)
+
+
+def test_missing_key_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    characterise.write_params(path, example_params())
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("clock_to_q")))
+    with pytest.raises(characterise.CharacterisationError, match="clock_to_q"):
+        characterise.read_params(path)
+
+
+@pytest.mark.parametrize("key, change", [
+    ("tap", lambda fields: fields[:-1]),
+    ("gain", lambda fields: fields[:-1]),
+    ("ctle", lambda fields: fields[:-4]),
+    ("level", lambda fields: fields[:5] + ["0.1x"] + fields[6:]),
+    ("vdd", lambda fields: fields + fields[1:]),
+    ("trim", lambda fields: [fields[0], "65"] + fields[2:]),
+])
+def test_short_or_garbled_record_fails(tmp_path, key, change):
+    path = tmp_path / "params.txt"
+    characterise.write_params(path, example_params())
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        lines.append(" ".join(change(fields)) if fields[0] == key else line)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(characterise.CharacterisationError, match=key):
+        characterise.read_params(path)
+
+
+def test_repeated_or_unknown_key_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    characterise.write_params(path, example_params())
+    text = path.read_text()
+    path.write_text(text + "vdd 1.8\n")
+    with pytest.raises(characterise.CharacterisationError, match="twice"):
+        characterise.read_params(path)
+    path.write_text(text + "gian 1 2 3\n")
+    with pytest.raises(characterise.CharacterisationError, match="unknown"):
+        characterise.read_params(path)
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(characterise.CharacterisationError, match="corner"):
+        characterise.characterise_corner(tmp_path, "tt_nokit", False)
+
+
+def test_netlist_without_a_cell_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ctle in_p in_n vcm cal c2 c1 c0 out_p out_n ibias VDD VSS\n.ends ctle\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(characterise.CharacterisationError, match="slicer"):
+        characterise.characterise_corner(tmp_path / "run", "tt", True)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(characterise.CharacterisationError, match="no such"):
+        characterise.read_params(tmp_path / "params_tt.txt")
+
+
+def test_writer_refuses_a_value_that_is_not_finite(tmp_path):
+    params = example_params()
+    params["trim"][5] = np.inf
+    with pytest.raises(characterise.CharacterisationError, match="trim"):
+        characterise.write_params(tmp_path / "params.txt", params)
+
+
+def test_committed_parameter_set_reads():
+    path = characterise.ROOT / "model" / "params" / "params_tt.txt"
+    params = characterise.read_params(path)
+    assert path.read_text().startswith("# generated by makeflat.characterise at tt")
+    assert params["corner_index"] == 0
+    assert params["samples_per_ui"] == 16
+
+
+# whole step on made-up responses
+
+def made_up_results():
+    logf = np.logspace(6, np.log10(40e9), 93)
+    sweep = np.linspace(-0.8, 0.8, 41)
+    cases = characterise.slicer_cases()
+    kinds = [int(line.split()[-1]) for line in cases.splitlines() if line.startswith("let case_kind[")]
+    trims = [int(line.split()[-1]) for line in cases.splitlines() if line.startswith("let case_trim[")]
+    levels = [int(line.split()[-1]) for line in cases.splitlines() if line.startswith("let case_level[")]
+    threshold = -0.002 + 0.0023 * np.array(trims) + 0.0062 * np.array(levels)
+    pad = {f"pad_{loss}": rc_gain(FREQUENCY, corner, delay, 0.4)
+           for loss, corner, delay in (("14db", 1e9, 10e-9), ("17db", 0.8e9, 12e-9),
+                                       ("30db", 0.4e9, 20e-9))}
+    return {
+        "channel": {"channel.raw": {"frequency": FREQUENCY + 0j, **pad},
+                    "channel_low.raw": {f"pad_{loss}": np.array([0.4 + 0j]) for loss in
+                                        characterise.CHANNELS}},
+        "frontend_ac": {"frontend_ac.raw": {
+            "frequency": logf + 0j,
+            **{f"ctle_{code}": -0.47 * (1 + 1j * logf / (400e6 - 30e6 * code))
+               / ((1 + 1j * logf / (1.6e9 - 120e6 * code)) * (1 + 1j * logf / 3e9))
+               for code in range(8)},
+            "gain_code4": 2.2 / (1 + 1j * logf / 5.6e9),
+            "summer_code4": 1.0 / (1 + 1j * logf / 10e9)}},
+        "frontend_dc": {
+            "transfer.raw": {"pad": sweep, "ctle": 0.47 * sweep,
+                             "gain": 0.7 * np.tanh(2.2 * 0.47 * sweep / 0.7),
+                             "summer": 0.6 * np.tanh(0.7 * np.tanh(2.2 * 0.47 * sweep / 0.7) / 0.6)},
+            "tap_positive.raw": {"code": np.arange(64.0), "summer": -0.0035 * np.arange(64)},
+            "tap_negative.raw": {"code": MIRROR_CODES, "summer": mirror_outputs(0.0035, 0)}},
+        "slicer": {"slicer.raw": {"case_kind": np.array(kinds, float),
+                                  "case_trim": np.array(trims, float),
+                                  "case_level": np.array(levels, float),
+                                  "threshold": threshold, "clock_to_q": np.full(len(kinds), 2e-10)}},
+    }
+
+
+def test_whole_step_on_made_up_responses(tmp_path):
+    params, figures = characterise.characterise(made_up_results(), "ss_cold", 1.71)
+    path = tmp_path / "params_ss_cold.txt"
+    characterise.write_params(path, params, characterise.comments("ss_cold", False))
+    back = characterise.read_params(path)
+    assert back["corner_index"] == 2 and back["vdd"] == 1.71
+    assert back["gain"] == pytest.approx([2.2, 5.6e9, 0.7], rel=0.02)
+    assert back["summer"][2] == pytest.approx(0.6, rel=0.02)
+    assert back["ctle"][0, 0] == pytest.approx(-0.47, rel=0.01)
+    assert back["ctle"][0, 1] == pytest.approx(400e6, rel=0.02)
+    assert back["tap"][63] == pytest.approx(0.0035 * 63)
+    assert back["tap"][64 + 10] == pytest.approx(-0.035)
+    assert back["slicer_offset"] == pytest.approx(-0.002)
+    assert back["trim"][20] == pytest.approx(0.0023 * 20)
+    assert back["trim"][32 + 20] == pytest.approx(-0.0023 * 20)
+    assert back["level"][100] == pytest.approx(0.0062 * 100)
+    assert len(back["pulse_14db"]) == 2048
+    assert figures["pulse_peak_ns_30db"] > figures["pulse_peak_ns_14db"]
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(2.2), abs=0.01)
