@@ -248,6 +248,9 @@ r_rst rst_source rst 50
 * logic input estimates
 {loads}
 
+* KLU with device bypass and looser absolute tolerances runs the lane about three times faster a
+* bit with the same decisions and eye, measured side by side on one snapshot of the netlists
+.option klu bypass=1 abstol=1e-6 vntol=1e-5
 .control
 set num_threads=1
 set filetype=binary
