@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SIGNOFF_JOBS ?= 8
 
-.PHONY: all netlists venv channels lane check signoff clean
+.PHONY: all netlists venv channels lane model logic check signoff clean
 
 all: venv netlists
 
@@ -36,6 +36,12 @@ channels: venv
 
 lane: all
 	signoff sim signoff/makeflat.toml lane --corner tt --samples 0 --out build/signoff/lane_tt
+
+model: all
+	signoff sim signoff/makeflat.toml model --corner tt --samples 0 --out build/signoff/model_tt
+
+logic: all
+	signoff sim signoff/makeflat.toml logic --out build/signoff/logic
 
 .PHONY: model-params
 model-params: all

@@ -291,3 +291,15 @@ Jitter in the statistical eye
 Summing the bathtub over the phase grid to apply the jitter overstated the error rate near the eye
 edges and cost up to 0.007 UI of margin against an independent integration. The jitter is now
 applied on interpolated sub-phases in Q^-1(BER), within 2e-4 UI of the reference (stateye tests).
+
+Lane simulation time
+--------------------
+The lane cost 5.0 CPU seconds a simulated bit at tt and 5.7 at ss_hot on a loaded machine (3.4 at
+ss_hot in the previous CI run), and training at every corner was to be added in front of it. KLU
+alone cost 40% more Newton iterations than the default sparse solver, and a 40 ps maximum step put
+the summer samples 7 mV rms off. KLU with device bypass, abstol = 1 uA and vntol = 10 uV, with the
+20 ps maximum step kept, took the lane to 1.48 CPU seconds a bit at tt and 1.34 at ss_hot, run side
+by side with the previous settings on one snapshot of the netlists and the same codes. Every
+decision was the same, the eye moved by under 1% and the summer samples by 2.6 mV rms at tt. Note
+that the previous settings are themselves 7.0 mV rms from a run with a 5 ps maximum step and
+reltol = 1e-4, and the new ones add 0.4 mV to that.

@@ -324,9 +324,13 @@ bits, bit 0 first, with the sent bits at one global offset and the same polarity
    * - synthesise(digital, path, vdd, edge)
      - a line file with 100 ps edges from the testbench's +lines dump
 
-The rx_err lines are tied low in the replay, and the first two words after reset are skipped. The
-transistor lane must pass its compare window's opening as --replay-start, because words before it
-carry the settling baseline.
+The rx_err lines are tied low in the replay, and the first two words after reset are skipped. Words
+before the lane's compare window carry the settling baseline, so the lane bench writes the first
+word time to compare in a ``# start_s =`` line of its file, one word period after the window
+opens, and the replay compares from there (--replay-start overrides it). The lane bench replays its
+own lines at every corner (row lane_replay), and the case replay_lane replays the file that the lane
+bench wrote at tt, committed as tests/cases/lane_replay_tt.txt (``python -m makeflat.lane
+--replay-case``). That file keeps only the time points on either side of a change of a line.
 
 Results
 -------

@@ -248,9 +248,9 @@ r_rst rst_source rst 50
 * logic input estimates
 {loads}
 
-* KLU with device bypass and looser absolute tolerances runs the lane about three times faster a
-* bit with the same decisions and eye, measured side by side on one snapshot of the netlists
-.option klu bypass=1 abstol=1e-6 vntol=1e-5
+* klu with floors of 1 uA and 10 uV runs the lane about twice as fast as the defaults. Device
+* bypass would be faster still, but it finds a false operating point at the cold corners.
+.option klu abstol=1e-6 vntol=1e-5
 .control
 set num_threads=1
 set filetype=binary

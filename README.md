@@ -27,68 +27,88 @@ rx_data word at 200 Mb/s, rx_data[2k] is even bit k and rx_data[2k+1] is the odd
 so rx_data[0] is the oldest bit. The error slicers' bits map onto rx_err in the same way. The lane
 bench decodes with this map alone and searches only a global bit offset against the sent PRBS7.
 
+## Training
+
+The lane trains itself. At each corner the blocks are characterised from their transistor netlists
+(makeflat.characterise), the real-number model in model/ takes those parameters, and the training
+logic in rtl/ is closed around the model in Icarus. The logic trims the four slicers with the CTLE's
+calibration switches on, ranks the CTLE codes by the inner eye that it measures with the error
+slicers, trims again at the chosen code, adapts the DFE tap and the error level by sign-sign LMS,
+and checks PRBS lock with zero errors over 4096 words. The transistor lane then runs on the codes
+and trims that the logic found, with its sampling phase at the model's pulse peak for the chosen
+code. The model's eye is compared with the transistor eye on the same bits and sampling instants,
+and the lane's rx_data lines and clk100 are replayed through the real logic, whose words must equal
+the sent bits.
+
+The logic, its registers and its modes are described in doc/logic.rst, the model in doc/model.rst,
+the logic bench in doc/logic_bench.rst and the crossed corners in doc/crossed_corners.rst.
+
 ## Results
 
-Every figure below comes from one run of `.ci/run` on commit 4bb7ec3 in a clean clone
-(`signoff run signoff/makeflat.toml`, verdict SIGNOFF OPEN), and every block was simulated as its
-schematic netlist with transistors. No block is drawn yet, so no figure comes from an extracted
-layout, and no real-number model exists yet.
+@RESULTS@
 
-| row | limit | figure | corner | source |
+## Logic ports and registers
+
+The logic runs on clk100 alone, with an active-low reset that asserts asynchronously and releases
+synchronously. Trims and the tap are in sign and magnitude (the top bit set for a negative value).
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk100 | in | 1 | word clock from clk_div |
+| rst_n | in | 1 | active-low reset |
+| rx_data, rx_err | in | 8 each | 200 Mb/s data and error bits in the word map above |
+| psel, penable, pwrite | in | 1 each | APB on clk100 |
+| paddr | in | 6 | register number |
+| pwdata | in | 16 | write data |
+| prdata | out | 16 | read data |
+| pready | out | 1 | always 1 |
+| word | out | 16 | received word, word[0] the oldest bit |
+| ctle_code | out | 3 | CTLE code |
+| dfe_tap | out | 7 | DFE tap, [6] sign, [5:0] magnitude |
+| dlev | out | 7 | error-slicer level |
+| trim_d_even, trim_d_odd, trim_e_even, trim_e_odd | out | 6 each | slicer offset trims, [5] sign, [4:0] magnitude |
+| cal | out | 1 | CTLE calibration switches, set in both offset passes |
+| trained, train_fail | out | 1 each | status flags |
+
+| reg | name | access | reset | fields |
 |---|---|---|---|---|
-| PRBS7 errors over the 14 dB channel, typical | 0 bits | 0 of 304 bits | tt | transistors, schematic |
-| PRBS7 errors over the 14 dB channel, every corner | 0 bits | 0 of 304 bits at each corner | tt, ss_hot, ss_cold, ff_cold | transistors, schematic |
-| bits compared | at least 254 | 304 | every corner | transistors, schematic |
-| vertical eye at the data-slicer input | at least 60 mV | 720 mV | ss_hot | transistors, schematic |
-| receive energy, clock buffers included | at most 25 pJ/bit | 14.6 pJ/bit | tt | transistors, schematic |
-| CTLE boost at 800 MHz, lowest code | at most 2 dB | 0.56 dB | ss_hot | schematic |
-| CTLE boost at 800 MHz, highest code | at least 6 dB | 10.6 dB | ss_hot | schematic |
-| differential return loss to 1.6 GHz | at least 12 dB | 18.3 dB (worst) | every corner | transistors, schematic |
-| slicer offset after trim, 30 seeds | at most 12 mV | 2.2 mV (worst) | tt | schematic |
-| slicer offset before trim, 30 seeds | printed | 0.3 mV to 40.3 mV | tt | schematic |
-| centre-tap settling after power-up | at most 300 us (own row) | 228 us | ss_cold | schematic |
-| DFE loop slack | at least 0 ps (own row) | 102 ps | ss_hot | schematic |
-| pad baseline when the compare opens | at most 5 mV (own row) | 0.34 mV (worst) | every corner | transistors, schematic |
-| demultiplexer bits out of place | 0 (own row) | 0 of 224 | every corner | schematic |
-| model eye against transistor eye | at most 20% | not measured | | no model yet |
-| sampling-phase margin at 1e-12 | at least 0.25 UI | not measured | | no model yet |
-| training time (stretch) | at most 1 ms | not measured | | no model or logic yet |
-| margin over the 17 dB channel (stretch) | at least 0.15 UI | not measured | | no model yet |
-| logic bench failures and cases | 0, at least 6 | not measured | | no logic yet |
-| flow violations, slack, derate | 0, 0 ns, 5% | not measured | | no logic or flow yet |
+| 0x00 | CTRL | rw | 0x0000 | [1:0] mode (0 auto-train, 1 forced, 2 frozen, 3 tracking), [2] restart, [3] PRBS15 |
+| 0x01 | STATUS | ro | | [0] trained, [1] train_fail, [2] PRBS lock, [6:4] state, [10:8] fail cause |
+| 0x02 | WAIT_CYCLES | rw | 30000 | clk100 cycles in WAIT (300 us) |
+| 0x03 | TIMEOUT_OFFSET | rw | 128 | time-out of each offset pass, units of 16 cycles |
+| 0x04 | TIMEOUT_CTLE | rw | 2400 | time-out of the CTLE search, units of 16 cycles |
+| 0x05 | TIMEOUT_LMS | rw | 512 | time-out of LMS, units of 16 cycles |
+| 0x06 | TIMEOUT_CHECK | rw | 512 | time-out of CHECK, units of 16 cycles |
+| 0x07 | MIN_EYE | rw | 8 | smallest accepted best inner eye, level codes |
+| 0x08 to 0x0C | FORCE_CTLE, FORCE_TAP, FORCE_LEVEL, FORCE_TRIM_D, FORCE_TRIM_E | rw | 0 | codes of forced mode (trims: even in [5:0], odd in [13:8]) |
+| 0x10 | CODES | ro | | [2:0] ctle_code, [14:8] dfe_tap |
+| 0x11 | LEVEL | ro | | [6:0] dlev, [14:8] best inner eye |
+| 0x12, 0x13 | TRIM_D, TRIM_E | ro | | even in [5:0], odd in [13:8] |
+| 0x14, 0x15 | ERRORS_LOW, ERRORS_HIGH | ro | | 32-bit saturating PRBS error count |
+| 0x16 | EYE_CODE | rw | 0 | write [2:0] to select a code, read [14:8] its inner eye (127 for no result) |
 
-The PRBS runs simulate 304 bits at each corner after the pad baseline has settled within 5 mV, so
-they show no low error rate. ngspice's devices are noiseless in a transient run.
-
-Until the training logic exists the lane's codes are not trained. The CTLE code is the budget's
-choice for the 14 dB channel (code 5, from the code table that the CTLE's AC bench wrote at tt). The
-sampling phase, DFE tap and error level come from a pulse response of the transistor front end at
-the same corner, taken by the lane bench before its PRBS run, and every offset trim sits at 0. The
-tap came out negative at every corner (-8 to -28 LSB), as the strong codes over-equalise the first
-post-cursor.
-
-![Summer outputs at tt](doc/images/eye_tt.png)
-
-The eye above shows both summer outputs at tt over the 304 compared bits of the same run, plotted by
-the lane bench. The loss of the three channel models (14 dB, its 17 dB variant and the 30 dB channel
-beyond the CTLE's reach) is plotted in doc/images/channel_loss.png by `make channels`.
-
-Open items, including every part of the specification not built yet, stand in signoff/pending,
-which CI prints.
+The states are 0 IDLE, 1 WAIT, 2 OFFSET, 3 CTLE, 4 OFFSET2, 5 LMS, 6 CHECK and 7 DONE. A time-out or
+a failed CHECK sets train_fail, records the state in STATUS[10:8] and leaves every code as it is.
 
 ## Tools
 
 The sign-off command `signoff` is a tool that this project needs. Its last line is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
-signoff/pending. Besides it the build uses ngspice 45, xschem, the SKY130 PDK under $PDK_ROOT and
-Python 3.11 with venv (numpy, scipy, scikit-rf, matplotlib and pytest, installed by the Makefile
-into build/venv).
+signoff/pending. Besides it the build uses ngspice 45, xschem, Icarus Verilog 13 (iverilog and vvp),
+Yosys with its built-in read_slang, the SKY130 PDK under $PDK_ROOT and Python 3.11 with venv. The
+Makefile installs the Python packages named in requirements.txt, at the versions pinned there, into
+build/venv.
 
 | command | what it does |
 |---|---|
-| `make lane` | the transistor lane at tt over the 14 dB channel; prints errors, bits, eye, energy |
-| `make check` | the tests as CI runs them |
+| `make lane` | the lane bench at tt: characterise, train on the model, then the transistor lane over the 14 dB channel |
+| `make model` | the model bench at tt: characterise, train, statistical eye and link budget |
+| `make logic` | the logic bench around the model's committed tt parameters |
+| `make check` | the tests as CI runs them, with the synthesis check of the logic |
+| `make rtl-check` | Yosys reads the logic with read_slang and fails on a latch, a multiple driver or an unknown port |
+| `make model-params` | regenerates model/params/params_tt.txt, the logic bench's parameter set |
 | `make channels` | regenerates the channel netlists and Touchstone files in channel/ |
+| `make crossed` | each block's shortest bench at the crossed corners, outside CI |
 | `make signoff` | `signoff run signoff/makeflat.toml`, every bench at every corner |
 
 CI runs `.ci/run`, which builds everything, runs `make check`, runs `signoff run` on each
@@ -100,9 +120,11 @@ configuration in signoff/ and prints signoff/pending.
 |---|---|
 | cells/ | one xschem schematic per analog leaf |
 | lane/ | rx_afe and rx_lane, hand-written SPICE above the leaves, and bench-only stand-ins |
-| benches/ | block benches (ngspice decks) |
+| benches/ | block benches (ngspice decks), the characterisation decks in benches/model/, the replay testbench and the crossed-corner configuration |
 | channel/ | channel netlists and Touchstone files, generated by makeflat.channel |
-| python/makeflat/ | channel generator, budget fit, CTLE fit, lane bench, PRBS and eye measurement |
+| rtl/ | the training logic in SystemVerilog, top module rx_logic |
+| model/ | the real-number model, its training testbench and the committed tt parameter set |
+| python/makeflat/ | channel generator, budget, characterisation, statistical eye, lane, model and logic benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests; tests/cases/ holds inputs written here |
-| doc/ | design review, design notes, plots |
+| tests/ | pytest tests and testbenches; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
+| doc/ | design review, design notes, logic, model, logic bench, crossed corners, plots |
