@@ -88,7 +88,10 @@ Results
 The figures below come from one run of ``make crossed`` on the schematic netlists of the checkout
 of 20 December 2026 (commit a792314 with the widened level DAC of the slicer). Every block was
 simulated as its schematic with transistors, and an earlier run of the same commands on the same
-netlists gave the same figures.
+netlists gave the same figures. The dfe_loop and slicer_trim decks then lost a second .param vdd
+line after the corner header, and both benches were run again at every crossing (``signoff sim
+benches/crossed/crossed.toml dfe_loop slicer_trim``), which gave the same figures to the printed
+digit.
 
 .. list-table::
    :header-rows: 1

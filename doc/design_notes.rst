@@ -203,11 +203,13 @@ pulled the slicer's reference level down by 24 to 28 mV and cut the trim range t
 +/-61 mV at ss_hot, too close to the +/-60 mV needed. Units of 1.2 um with the common-mode units
 removed keep the reference within 8 mV of before and the trim range at +/-65.3 mV (slicer_dac).
 
-Benches that set their own supply
----------------------------------
-benches/dfe_loop.sp and benches/slicer_trim.sp carried .param vdd=1.8 after the corner header, and
-the deck's value won, so both ran at 1.8 V at every corner. The lines were removed. dfe_loop now
-gives 103 ps of loop slack at ss_hot at 1.71 V (dfe_loop, schematic).
+A second supply parameter in two benches
+----------------------------------------
+benches/dfe_loop.sp and benches/slicer_trim.sp carried .param vdd=1.8 after the corner header's own
+.param vdd, which looked as if both benches ran at 1.8 V at every corner. A rerun without the line
+gave the same figures at the crossed corners (dfe_loop and slicer_trim, every crossing) and at the
+sign-off corners within 0.7 ps of loop slack, so the header's value was the one in force. The line
+was removed so that no deck states a supply of its own.
 
 ngspice vector in a design bench
 --------------------------------
@@ -299,7 +301,13 @@ ss_hot in the previous CI run), and training at every corner was to be added in 
 alone cost 40% more Newton iterations than the default sparse solver, and a 40 ps maximum step put
 the summer samples 7 mV rms off. KLU with device bypass, abstol = 1 uA and vntol = 10 uV, with the
 20 ps maximum step kept, took the lane to 1.48 CPU seconds a bit at tt and 1.34 at ss_hot, run side
-by side with the previous settings on one snapshot of the netlists and the same codes. Every
-decision was the same, the eye moved by under 1% and the summer samples by 2.6 mV rms at tt. Note
-that the previous settings are themselves 7.0 mV rms from a run with a 5 ps maximum step and
-reltol = 1e-4, and the new ones add 0.4 mV to that.
+by side with the previous settings on one snapshot of the netlists and the same codes, with every
+decision the same and the eye within 1%.
+
+In the first CI run with those settings the lane failed at ss_cold (61 errors) and its eye closed to
+6 mV at ff_cold. Device bypass had found a false operating point at the cold corners, with 624 mA
+and 864 mA from the supply in place of about 15 mA, and the front end recovered only slowly during
+the run. Without bypass (KLU, abstol = 1 uA, vntol = 10 uV) the operating point is right at ff_cold
+(15.4 mA) and the first 95 ns of the ff_cold lane took 322 CPU seconds against 702 with the default
+settings, side by side on the same deck. Note that the default settings are themselves 7.0 mV rms
+from a run with a 5 ps maximum step and reltol = 1e-4 at tt.

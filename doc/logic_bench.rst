@@ -329,16 +329,16 @@ before the lane's compare window carry the settling baseline, so the lane bench 
 word time to compare in a ``# start_s =`` line of its file, one word period after the window
 opens, and the replay compares from there (--replay-start overrides it). The lane bench replays its
 own lines at every corner (row lane_replay), and the case replay_lane replays the file that the lane
-bench wrote at tt, committed as tests/cases/lane_replay_tt.txt (``python -m makeflat.lane
---replay-case``). That file keeps only the time points on either side of a change of a line.
+bench wrote at tt in the CI run on commit efe25ba, committed as tests/cases/lane_replay_tt.txt
+(``python -m makeflat.lane --replay-case FILE`` writes the same file). That file keeps only the time
+points on either side of a change of a line.
 
 Results
 -------
 
-One run of the bench through ``signoff sim`` on this machine, with the parameters that the
-characterisation wrote at tt, gave the figures below. It printed ``failures = 2`` and
-``cases = 17`` and took 124 s of CPU time (50 s on three cores). A run while other jobs loaded the
-machine took 175 s.
+The bench's run in the CI run on commit efe25ba (``signoff run signoff/makeflat.toml``, command
+bench logic, parameters model/params/params_tt.txt) printed ``failures = 0`` and ``cases = 17``,
+and its twelve simulations took 97 s of CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -349,14 +349,14 @@ machine took 175 s.
      - figures
    * - auto_14db
      - pass
-     - trained 730.2 us after reset release (WAIT 300 us), code 7, tap -11, level 63, trims +1 on
+     - trained 461.3 us after reset release (WAIT 300 us), code 7, tap -11, level 63, trims +1 on
        every slicer, zero errors after CHECK
    * - auto_17db
-     - fail
-     - train_fail with cause 5 (LMS time-out) at code 7, see below
+     - pass
+     - trained, code 6, tap 0, level 49, LMS ended after 518 cycles
    * - beyond_30db
      - pass
-     - cause 3 after 38,402 cycles in CTLE (time-out 38,400), 2 passes, no code change afterwards
+     - cause 3 after 38,402 cycles in CTLE (time-out 38,400), 5 passes, no code change afterwards
    * - forced
      - pass
      - every code as forced, no change over 19,957 cycles
@@ -365,23 +365,23 @@ machine took 175 s.
      - no change in 2000 cycles frozen in LMS, nor in 2000 cycles frozen from tracking
    * - tracking
      - pass
-     - level 63 to 58 after the 30 mV step (58 expected), tap within -12 to -11 of its trained -11
+     - level 63 to 58 after the 30 mV step (58 expected), tap held at -11, trained stayed set
    * - lms_dither
      - pass
-     - LMS ended on its dither test after 3400 of 8192 cycles
+     - LMS ended on its dither test after 518 of 8192 cycles
    * - offset2_tap_held
      - pass
-     - tap -23 at the end of CTLE, trims -7, +8, -9, +6 in both passes
+     - tap -21 at the end of CTLE, trims -7, +8, -9, +6 in both passes
    * - inner_eye_rank
      - pass
-     - inner eyes 16, 31, 35, 41, 47, 50, 51, 52 for codes 0 to 7, code 7 kept, and the model also
+     - inner eyes 16, 32, 36, 41, 45, 49, 50, 52 for codes 0 to 7, code 7 kept, and the model also
        ranks code 7 best
    * - level_no_result
      - pass
      - full scale 225 mV, codes 1 to 7 read 127 and code 0 reads 57
    * - negative_tap
      - pass
-     - h1 of code 7 is -59.4 mV, trained tap -11
+     - h1 of code 7 is -59.9 mV, trained tap -11
    * - zero_stream
      - pass
      - no lock, cause 3
@@ -398,15 +398,14 @@ machine took 175 s.
      - pass
      - 0 errors in 7408 bits
    * - replay_lane
-     - fail
-     - no transistor replay file
+     - pass
+     - 0 errors in 288 bits of tests/cases/lane_replay_tt.txt
 
 On the 14 dB channel the inner eye rises with the code, and so does the main cursor after the
 limiters, so this channel does not separate the inner-eye rule from the largest-level rule of DR-3.
+The case shows that the kept code has the largest measured inner eye and agrees with the model's
+own ranking.
 
-On the 17 dB channel the CTLE search keeps code 7 (inner eye 41), and LMS then starts from tap -2
-and level 52. With PRBS7 exactly 32 of the 64 ones of a period lie above level 52 and the tap votes
-cancel over the period, so neither vote counter reaches 16, no code steps for the whole 8192
-cycles, and the dither test, which counts steps, never passes. With PRBS15 the codes do step, but
-the tap wanders over -5 to -2, four codes, so no 64 updates stay within two codes. Both end in the
-LMS time-out.
+An earlier form of the dither test, which counted only code steps, never ended LMS on the 17 dB
+channel, because the votes of a PRBS7 period cancelled exactly and no code stepped. The design
+notes record the failure and the hold update that mended it.

@@ -45,7 +45,66 @@ the logic bench in doc/logic_bench.rst and the crossed corners in doc/crossed_co
 
 ## Results
 
-@RESULTS@
+Every figure below comes from one run of `.ci/run` on commit efe25ba in a clean clone with an empty
+HOME (`signoff run signoff/makeflat.toml`, verdict SIGNOFF OPEN, exit 0, 36 minutes on 8 cores, of
+which the first eight shared the machine with three other ngspice runs). Transistor figures come from the schematic netlists, since no block is
+drawn yet, and model figures from the real-number model with parameters characterised from those
+netlists at the same corner. The codes are those that the real logic trained on the model at each
+corner.
+
+| row | limit | figure | corner | source |
+|---|---|---|---|---|
+| PRBS7 errors over the 14 dB channel, typical | 0 bits | 0 of 304 bits | tt | transistors, schematic, trained codes |
+| PRBS7 errors over the 14 dB channel, every corner | 0 bits | 0 of 304 bits at each corner | tt, ss_hot, ss_cold, ff_cold | transistors, schematic, trained codes |
+| bits compared | at least 254 | 304 | every corner | transistors, schematic |
+| vertical eye at the data-slicer input | at least 60 mV | 762 mV | ss_hot | transistors, schematic |
+| receive energy, clock buffers included | at most 25 pJ/bit | 14.7 pJ/bit | tt | transistors, schematic |
+| CTLE boost at 800 MHz, lowest code | at most 2 dB | 0.56 dB | ss_hot | schematic |
+| CTLE boost at 800 MHz, highest code | at least 6 dB | 10.6 dB | ss_hot | schematic |
+| differential return loss to 1.6 GHz | at least 12 dB | 18.3 dB (worst) | every corner | transistors, schematic |
+| slicer offset after trim, 30 seeds | at most 12 mV | 2.2 mV (worst) | tt | schematic |
+| slicer offset before trim, 30 seeds | printed | 0.3 mV to 38.8 mV | tt | schematic |
+| sampling-phase margin at 1e-12 | at least 0.25 UI | 0.645 UI | ss_hot | model (estimate) |
+| model eye against transistor eye | at most 20% | 9.0% (worst, ss_cold) | every corner | model and schematic |
+| training time (stretch) | at most 1 ms | 459 to 466 us | every corner | model |
+| margin over the 17 dB channel (stretch) | at least 0.15 UI | 0.619 UI (worst) | every corner | model (estimate) |
+| logic bench failures and cases | 0, at least 6 | 0 of 17 cases | no corner | logic on the model at tt |
+| level DAC headroom over the main cursor | at least 1.3 (own row) | 1.32 (worst) | ss_cold | model parameters from the schematic |
+| lane words replayed through the logic | 0 bits wrong (own row) | 0 of 288 at each corner | every corner | transistors, schematic |
+| centre-tap settling after power-up | at most 300 us (own row) | 228 us | ss_cold | schematic |
+| DFE loop slack | at least 0 ps (own row) | 103 ps | ss_hot | schematic |
+| pad baseline when the compare opens | at most 5 mV (own row) | 0.34 mV (worst) | every corner | transistors, schematic |
+| demultiplexer bits out of place | 0 (own row) | 0 of 224 | every corner | schematic |
+| flow violations, slack, derate | 0, 0 ns, 5% | not measured | | no flow yet |
+
+The PRBS runs simulate 304 compared bits at each corner after the pad baseline has settled within
+5 mV, so they show no low error rate. ngspice's devices are noiseless in a transient run. The margin
+rows are estimates from the model's statistical eye, which assumes 8 ps rms random jitter, 2 mV rms
+input noise over the front end's own noise bandwidth (7.8 mV rms at the slicer at ss_hot) and a
+fixed slicer offset of 12 mV. The three planted faults were each caught by the same run.
+
+| corner | CTLE code | DFE tap | level | trims (data even, odd, error even, odd) | model h0 at the summer | transistor eye | model eye | budget's code |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7 | -11 | 63 | +1, +1, +1, +1 | 431 mV | 633 mV | 634 mV | 6 |
+| ss_hot | 7 | -8 | 74 | +1, +1, +1, +1 | 560 mV | 762 mV | 732 mV | 4 |
+| ss_cold | 6 | -12 | 77 | +1, +1, +1, +1 | 643 mV | 896 mV | 816 mV | 5 |
+| ff_cold | 7 | -8 | 54 | +2, +2, +2, +2 | 354 mV | 520 mV | 549 mV | 7 |
+
+The tap is negative at every corner, as the trained codes over-equalise the first post-cursor. The
+budget's code, which the model bench prints beside the trained one with the inner eye of each,
+differs from the trained code at three corners. The lane's CPU time was 1.7 to 2.2 s a simulated
+bit in this run, against 3.4 s at ss_hot in the previous release's CI run.
+
+![Summer outputs at tt](doc/images/eye_tt.png)
+
+The eye above shows both summer outputs at tt over the 304 compared bits of the same run, plotted by
+the lane bench. The same run's model bench plotted the training trace at tt
+(doc/images/training_tt.png) and the bathtub at ss_hot (doc/images/bathtub_ss_hot.png). The loss of
+the three channel models (14 dB, its 17 dB variant and the 30 dB channel beyond the CTLE's reach) is
+plotted in doc/images/channel_loss.png by `make channels`.
+
+Open items, including every part of the specification not built yet, stand in signoff/pending,
+which CI prints.
 
 ## Logic ports and registers
 
