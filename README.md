@@ -46,8 +46,8 @@ the logic bench in doc/logic_bench.rst and the crossed corners in doc/crossed_co
 ## Results
 
 Every figure below comes from one run of `.ci/run` on commit efe25ba in a clean clone with an empty
-HOME (`signoff run signoff/makeflat.toml`, verdict SIGNOFF OPEN, exit 0, 36 minutes on 8 cores, of
-which the first eight shared the machine with three other ngspice runs). Transistor figures come from the schematic netlists, since no block is
+HOME (`signoff run signoff/makeflat.toml`, verdict SIGNOFF OPEN, exit 0, 36 minutes on 8 cores,
+while another signoff run with three jobs shared the machine throughout). Transistor figures come from the schematic netlists, since no block is
 drawn yet, and model figures from the real-number model with parameters characterised from those
 netlists at the same corner. The codes are those that the real logic trained on the model at each
 corner.
