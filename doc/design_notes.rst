@@ -311,3 +311,52 @@ the run. Without bypass (KLU, abstol = 1 uA, vntol = 10 uV) the operating point 
 (15.4 mA) and the first 95 ns of the ff_cold lane took 322 CPU seconds against 702 with the default
 settings, side by side on the same deck. Note that the default settings are themselves 7.0 mV rms
 from a run with a 5 ps maximum step and reltol = 1e-4 at tt.
+
+CTLE code spacing
+-----------------
+The first bank moved only the zero, with fp1/fz held near 4.2 by the fixed Rs, so the top codes sat
+where the boost saturates. At ss_hot codes 5, 6 and 7 gave 10.06, 10.31 and 10.63 dB (ctle_ac),
+and the smallest step between codes 1 to 7 was 0.24 dB (ctle_block, schematic). A binary bank adds a
+fixed capacitance a step, so it can't space the top codes evenly on its own. Three changes were made.
+The input pair was widened from 28 to 56 um at the same tail current, which raises gm and so the
+ratio of every code with the DC gain nearly unchanged. Rs went from 1.97 to 2.6 um. Two parallel
+paths across Rs (two res_high_po halves and a switch each) are closed at low codes and open at
+code[1] and at code[2], so the ratio rises with the code while the DC gain falls by at most 1.2 dB.
+The capacitor sides were then fitted for equal steps at ss_hot. On the schematic at ss_hot the boost
+now runs 0.54, 5.32, 6.42, 7.71, 8.76, 9.75, 10.68 and 11.39 dB over codes 0 to 7, with steps of
+0.71 to 1.29 dB and a DC gain spread of 1.17 dB (ctle_block).
+
+Trim resistors in series with Rs
+--------------------------------
+The first trim was a resistor in series with Rs, shorted by a switch below code 4. The heads of a
+1.41 um res_high_po add about 220 ohm each, so even the shortest trim changed Rs by a third, and the
+DC gain moved by 1.64 dB between codes 3 and 4 at ff_cold, over the 1.5 dB that the codes may span.
+The trims are now parallel paths of 0.35 um res_high_po across Rs, where their heads only add to a
+resistance that is already eight to thirteen times Rs.
+
+Gate capacitance of the bank pull-downs
+---------------------------------------
+A long nfet that is always on (0.42 by 4 um, gate on VDD) gave each bank node a DC path, but its
+gate capacitance of about 14 fF tied every open unit's bank node to AC ground, which works as a
+small degeneration capacitor. The boost of code 0 rose from 0.50 to 0.76 dB at ss_hot. The
+pull-downs are now 0.42 by 0.5 um and gated by the unit's own code bit (the base unit has one for
+each bit), so a selected unit is held at VSS and an open unit sees only a junction. Code 0 is back at
+0.51 dB.
+
+First CTLE floorplan
+--------------------
+The first layout placed the bank's capacitors under the tail array, so each source line ran down the
+side of the block in metal 3 and over the tails. Extracted, source_p carried 109 fF to AC grounds (90
+fF of it to VSS) and 14 fF to source_n. At code 0 every such capacitance works as degeneration
+capacitance, and so does each bank node's capacitance to ground through its open unit. The zero of
+code 0 fell from 1.86 GHz to 0.88 GHz and its boost rose from 0.54 to 1.79 dB at ss_hot (ctle_ac,
+signoff sim with the layout key), close to the specification's 2 dB. The calibration isolation fell
+from 66.6 to 29.8 dB, because the input and gate wires ran side by side while the small shunt
+switches hold the gates at vcm. The floorplan was redrawn with the tails right under the pair, the
+capacitor columns below them with nothing under the plates, short bank nodes, and input and gate
+wires leaving the calibration switches in opposite directions. The off series switches still couple
+each input to its gate by about 0.4 fF, which is cancelled by a 4 um stub of the other input beside
+each gate wire. Source_p now has 30.5 fF to AC grounds and 4.3 fF to source_n, the boost of code 0
+is 0.68 dB at ss_hot and the isolation 73.8 dB. Without the stubs the isolation was about 47 dB, and
+since the stubs couple through wire sides where the switches couple through their contact strips,
+silicon will match them only roughly.

@@ -136,14 +136,21 @@ that covers a finding is not built yet, the finding says so and the part stands 
    * - R3-3
      - Three of the eight CTLE codes lie within 0.6 dB of each other at ss_hot.
      - moderate
-     - Codes are to be spread in equal steps of boost before the CTLE is drawn.
-     - Waits for the CTLE layout (ctle_layout in signoff/pending). ctle_ac prints the boost of every
-       code.
+     - The input pair was widened for a larger ratio at the same DC gain, two trim paths across Rs
+       open at code[1] and code[2] so that the ratio rises with the code, and the capacitors were
+       fitted for equal steps of boost at 800 MHz. The DC gain spans at most 1.5 dB over the codes.
+     - The project's rows ctle_step_min (at least 0.5 dB), ctle_step_max (at most 1.5 dB) and
+       ctle_a0_spread (at most 1.5 dB) on the extracted CTLE at every corner, the row ctle_a0_spread
+       of the CTLE's own configuration, ctle_ac's boost of every code, and the boost rows on the
+       extracted CTLE.
    * - R3-4
      - The CTLE bank's switch nodes have no DC path.
      - moderate
-     - A DC path that costs no boost, before the CTLE is drawn.
-     - Waits for the CTLE layout (ctle_layout in signoff/pending).
+     - Each bank node has a 0.42 by 0.5 um pull-down to VSS gated by its unit's code bit, so a
+       selected unit sits at VSS and an open unit sees only a junction. The code[2] switch was
+       widened to 32 um.
+     - The project's rows ctle_bank_dc_path (at most 100 kohm, every corner) and ctle_switch_ron (at
+       most 60 ohm at ss_cold) on the extracted CTLE.
    * - R3-5
      - The logic's input timing against clk100 is not taken from the circuit.
      - moderate

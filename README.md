@@ -17,9 +17,11 @@ ck_p, ck_n 800 MHz -> clk_buf -> slicers, demux4      clk_div -> clk400, clk200,
 ibias 100 uA -> bias -> tails and DACs
 ```
 
-The equaliser's code bank tracks channel loss at a constant DC gain. Rs is fixed, so A0 holds over
-the codes, and each code moves the zero with a switched MIM bank so that the code stands for one
-length of a family of channels of the 14 dB construction. Code 0 is flat.
+The equaliser's code bank tracks channel loss at a nearly constant DC gain. Each code moves the zero
+with a switched MIM bank, and two trim paths across Rs open at the upper codes so that the ratio of
+the first pole to the zero rises with the code. The code then stands for one length of a family of
+channels of the 14 dB construction, in roughly equal steps of boost at 800 MHz, while the DC gain
+spans at most 1.5 dB. Code 0 is flat.
 
 The demultiplexed bits follow one fixed word map. In each demux4, dout[0] is the oldest of its four
 bits and dout[3] the newest, and the outputs change on the rising edge of clk200. In the 8-bit
@@ -149,29 +151,44 @@ synchronously. Trims and the tap are in sign and magnitude (the top bit set for 
 The states are 0 IDLE, 1 WAIT, 2 OFFSET, 3 CTLE, 4 OFFSET2, 5 LMS, 6 CHECK and 7 DONE. A time-out or
 a failed CHECK sets train_fail, records the state in STATUS[10:8] and leaves every code as it is.
 
+## Layout
+
+The CTLE is the drawn block of this release. layout/ctle.tcl draws it in Magic with the kit's device
+generators: the input pair common-centroid with dummies, the tails in interleaved rows under it, the
+bank's MIM capacitors in two mirrored columns beside the source lines with the switches and
+pull-downs between them, and Rs and its trims between the two source lines. `make layout` writes
+build/layout/ctle.gds and the picture doc/images/ctle_layout.png. signoff/ctle.toml signs the block
+off alone (DRC, LVS, capacitance extraction and its own row on the DC gain spread at tt, ss_hot and
+ff_cold), and the layout key in signoff/makeflat.toml puts the extracted netlist into every bench
+that uses the CTLE, the lane among them.
+
+![CTLE layout](doc/images/ctle_layout.png)
+
 ## Tools
 
 The sign-off command `signoff` is a tool that this project needs. Its last line is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
-signoff/pending. Besides it the build uses ngspice 45, xschem, Icarus Verilog 13 (iverilog and vvp),
-Yosys with its built-in read_slang, the SKY130 PDK under $PDK_ROOT and Python 3.11 with venv. The
-Makefile installs the Python packages named in requirements.txt, at the versions pinned there, into
-build/venv.
+signoff/pending. Besides it the build uses ngspice 45, xschem, Magic, KLayout, Icarus Verilog 13
+(iverilog and vvp), Yosys with its built-in read_slang, the SKY130 PDK under $PDK_ROOT and Python
+3.11 with venv. The Makefile installs the Python packages named in requirements.txt, at the versions
+pinned there, into build/venv.
 
 | command | what it does |
 |---|---|
+| `make layout` | draws the CTLE in Magic into build/layout/ctle.gds and renews doc/images/ctle_layout.png |
 | `make lane` | the lane bench at tt: characterise, train on the model, then the transistor lane over the 14 dB channel |
 | `make model` | the model bench at tt: characterise, train, statistical eye and link budget |
 | `make logic` | the logic bench around the model's committed tt parameters |
 | `make check` | the tests as CI runs them, with the synthesis check of the logic |
 | `make rtl-check` | Yosys reads the logic with read_slang and fails on a latch, a multiple driver or an unknown port |
-| `make model-params` | regenerates model/params/params_tt.txt, the logic bench's parameter set |
+| `make model-params` | regenerates model/params/params_tt.txt, the logic bench's parameter set, from the model bench at tt |
+| `make ctle-codes` | regenerates the budget's CTLE code table tests/cases/ctle_codes_tt.csv from ctle_ac at tt |
 | `make channels` | regenerates the channel netlists and Touchstone files in channel/ |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
-| `make signoff` | `signoff run signoff/makeflat.toml`, every bench at every corner |
+| `make signoff` | `signoff run` on signoff/ctle.toml and signoff/makeflat.toml, every bench at every corner |
 
-CI runs `.ci/run`, which builds everything, runs `make check`, runs `signoff run` on each
-configuration in signoff/ and prints signoff/pending.
+CI runs `.ci/run`, which builds everything, draws the layout, runs `make check`, runs `signoff run`
+on each configuration in signoff/ and prints signoff/pending.
 
 ## Repository
 
@@ -181,6 +198,7 @@ configuration in signoff/ and prints signoff/pending.
 | lane/ | rx_afe and rx_lane, hand-written SPICE above the leaves, and bench-only stand-ins |
 | benches/ | block benches (ngspice decks), the characterisation decks in benches/model/, the replay testbench and the crossed-corner configuration |
 | channel/ | channel netlists and Touchstone files, generated by makeflat.channel |
+| layout/ | the Magic script of the CTLE and the script of its picture |
 | rtl/ | the training logic in SystemVerilog, top module rx_logic |
 | model/ | the real-number model, its training testbench and the committed tt parameter set |
 | python/makeflat/ | channel generator, budget, characterisation, statistical eye, lane, model and logic benches |
