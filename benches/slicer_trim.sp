@@ -8,6 +8,9 @@ slicer_trim: offset of the path from the ctle input to the even data slicer, bef
 
 .param edge=50p
 
+* klu, because the extracted ctle brings some four hundred devices
+.option klu
+
 * supplies and bias
 vvdd vdd 0 {vdd}
 vlo lo 0 0

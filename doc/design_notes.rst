@@ -360,3 +360,13 @@ each gate wire. Source_p now has 30.5 fF to AC grounds and 4.3 fF to source_n, t
 is 0.68 dB at ss_hot and the isolation 73.8 dB. Without the stubs the isolation was about 47 dB, and
 since the stubs couple through wire sides where the switches couple through their contact strips,
 silicon will match them only roughly.
+
+Simulation cost of the extracted CTLE
+-------------------------------------
+Magic extracts every finger as a device, so the extracted CTLE holds about 380 transistor instances
+against 54 multi-finger devices in the schematic. ctle_ac, with ten CTLE instances, then took 3 min
+45 s and 3.1 GB at tt in place of a few seconds, and slicer_trim took 132 s a sample against about
+20 s. Eight such runs side by side would not fit in memory. ctle_ac, ctle_block and the
+characterisation's frontend_ac deck now load one CTLE and step its code from the control section
+(ctle_ac 20 s at tt, with the same figures), and slicer_trim runs with KLU (66 s a sample, with the
+same trim code and offsets at tt).

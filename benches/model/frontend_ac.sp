@@ -56,196 +56,60 @@ cw_error_odd error_odd 0 5f
 .nodeset v(xslice_data_even.vg)=0.56 v(xslice_error_even.vg)=0.56 v(xslice_data_odd.vg)=0.56
 + v(xslice_error_odd.vg)=0.56
 
-* one ctle a code, driven through 25 ohm (50 ohm source into its termination) and loaded
-* by a gain stage, whose outputs carry 20 fF of wire and the summer inputs as 30 fF
-
-* ctle at code 0
-xbias_0 ibias_0 ib_ctle_0 ib_gain_0 ib_se_0 ib_so_0 ib_de_0 ib_do_0
-+ ib_ee_0 ib_eo_0 vdd 0 bias
-iref_0 vdd ibias_0 100u
-rload_se_0 ib_se_0 0 24k
-rload_so_0 ib_so_0 0 24k
-rload_de_0 ib_de_0 0 24k
-rload_do_0 ib_do_0 0 24k
-rload_ee_0 ib_ee_0 0 24k
-rload_eo_0 ib_eo_0 0 24k
-vdrive_p_0 drive_p_0 vcm_0 dc 0 ac 0.5
-vdrive_n_0 drive_n_0 vcm_0 dc 0 ac -0.5
-rdrive_p_0 drive_p_0 in_p_0 25
-rdrive_n_0 drive_n_0 in_n_0 25
-vcm_0 vcm_0 0 {0.73*vdd}
-xctle_0 in_p_0 in_n_0 vcm_0 0 0 0 0 out_p_0 out_n_0 ib_ctle_0 vdd 0 ctle
-xgain_0 out_p_0 out_n_0 gain_p_0 gain_n_0 ib_gain_0 vdd 0 gain_stage
-cw_out_p_0 out_p_0 0 10f
-cw_out_n_0 out_n_0 0 10f
-cw_gain_p_0 gain_p_0 0 50f
-cw_gain_n_0 gain_n_0 0 50f
-
-* ctle at code 1
-xbias_1 ibias_1 ib_ctle_1 ib_gain_1 ib_se_1 ib_so_1 ib_de_1 ib_do_1
-+ ib_ee_1 ib_eo_1 vdd 0 bias
-iref_1 vdd ibias_1 100u
-rload_se_1 ib_se_1 0 24k
-rload_so_1 ib_so_1 0 24k
-rload_de_1 ib_de_1 0 24k
-rload_do_1 ib_do_1 0 24k
-rload_ee_1 ib_ee_1 0 24k
-rload_eo_1 ib_eo_1 0 24k
-vdrive_p_1 drive_p_1 vcm_1 dc 0 ac 0.5
-vdrive_n_1 drive_n_1 vcm_1 dc 0 ac -0.5
-rdrive_p_1 drive_p_1 in_p_1 25
-rdrive_n_1 drive_n_1 in_n_1 25
-vcm_1 vcm_1 0 {0.73*vdd}
-xctle_1 in_p_1 in_n_1 vcm_1 0 0 0 vdd out_p_1 out_n_1 ib_ctle_1 vdd 0 ctle
-xgain_1 out_p_1 out_n_1 gain_p_1 gain_n_1 ib_gain_1 vdd 0 gain_stage
-cw_out_p_1 out_p_1 0 10f
-cw_out_n_1 out_n_1 0 10f
-cw_gain_p_1 gain_p_1 0 50f
-cw_gain_n_1 gain_n_1 0 50f
-
-* ctle at code 2
-xbias_2 ibias_2 ib_ctle_2 ib_gain_2 ib_se_2 ib_so_2 ib_de_2 ib_do_2
-+ ib_ee_2 ib_eo_2 vdd 0 bias
-iref_2 vdd ibias_2 100u
-rload_se_2 ib_se_2 0 24k
-rload_so_2 ib_so_2 0 24k
-rload_de_2 ib_de_2 0 24k
-rload_do_2 ib_do_2 0 24k
-rload_ee_2 ib_ee_2 0 24k
-rload_eo_2 ib_eo_2 0 24k
-vdrive_p_2 drive_p_2 vcm_2 dc 0 ac 0.5
-vdrive_n_2 drive_n_2 vcm_2 dc 0 ac -0.5
-rdrive_p_2 drive_p_2 in_p_2 25
-rdrive_n_2 drive_n_2 in_n_2 25
-vcm_2 vcm_2 0 {0.73*vdd}
-xctle_2 in_p_2 in_n_2 vcm_2 0 0 vdd 0 out_p_2 out_n_2 ib_ctle_2 vdd 0 ctle
-xgain_2 out_p_2 out_n_2 gain_p_2 gain_n_2 ib_gain_2 vdd 0 gain_stage
-cw_out_p_2 out_p_2 0 10f
-cw_out_n_2 out_n_2 0 10f
-cw_gain_p_2 gain_p_2 0 50f
-cw_gain_n_2 gain_n_2 0 50f
-
-* ctle at code 3
-xbias_3 ibias_3 ib_ctle_3 ib_gain_3 ib_se_3 ib_so_3 ib_de_3 ib_do_3
-+ ib_ee_3 ib_eo_3 vdd 0 bias
-iref_3 vdd ibias_3 100u
-rload_se_3 ib_se_3 0 24k
-rload_so_3 ib_so_3 0 24k
-rload_de_3 ib_de_3 0 24k
-rload_do_3 ib_do_3 0 24k
-rload_ee_3 ib_ee_3 0 24k
-rload_eo_3 ib_eo_3 0 24k
-vdrive_p_3 drive_p_3 vcm_3 dc 0 ac 0.5
-vdrive_n_3 drive_n_3 vcm_3 dc 0 ac -0.5
-rdrive_p_3 drive_p_3 in_p_3 25
-rdrive_n_3 drive_n_3 in_n_3 25
-vcm_3 vcm_3 0 {0.73*vdd}
-xctle_3 in_p_3 in_n_3 vcm_3 0 0 vdd vdd out_p_3 out_n_3 ib_ctle_3 vdd 0 ctle
-xgain_3 out_p_3 out_n_3 gain_p_3 gain_n_3 ib_gain_3 vdd 0 gain_stage
-cw_out_p_3 out_p_3 0 10f
-cw_out_n_3 out_n_3 0 10f
-cw_gain_p_3 gain_p_3 0 50f
-cw_gain_n_3 gain_n_3 0 50f
-
-* ctle at code 4
-xbias_4 ibias_4 ib_ctle_4 ib_gain_4 ib_se_4 ib_so_4 ib_de_4 ib_do_4
-+ ib_ee_4 ib_eo_4 vdd 0 bias
-iref_4 vdd ibias_4 100u
-rload_se_4 ib_se_4 0 24k
-rload_so_4 ib_so_4 0 24k
-rload_de_4 ib_de_4 0 24k
-rload_do_4 ib_do_4 0 24k
-rload_ee_4 ib_ee_4 0 24k
-rload_eo_4 ib_eo_4 0 24k
-vdrive_p_4 drive_p_4 vcm_4 dc 0 ac 0.5
-vdrive_n_4 drive_n_4 vcm_4 dc 0 ac -0.5
-rdrive_p_4 drive_p_4 in_p_4 25
-rdrive_n_4 drive_n_4 in_n_4 25
-vcm_4 vcm_4 0 {0.73*vdd}
-xctle_4 in_p_4 in_n_4 vcm_4 0 vdd 0 0 out_p_4 out_n_4 ib_ctle_4 vdd 0 ctle
-xgain_4 out_p_4 out_n_4 gain_p_4 gain_n_4 ib_gain_4 vdd 0 gain_stage
-cw_out_p_4 out_p_4 0 10f
-cw_out_n_4 out_n_4 0 10f
-cw_gain_p_4 gain_p_4 0 50f
-cw_gain_n_4 gain_n_4 0 50f
-
-* ctle at code 5
-xbias_5 ibias_5 ib_ctle_5 ib_gain_5 ib_se_5 ib_so_5 ib_de_5 ib_do_5
-+ ib_ee_5 ib_eo_5 vdd 0 bias
-iref_5 vdd ibias_5 100u
-rload_se_5 ib_se_5 0 24k
-rload_so_5 ib_so_5 0 24k
-rload_de_5 ib_de_5 0 24k
-rload_do_5 ib_do_5 0 24k
-rload_ee_5 ib_ee_5 0 24k
-rload_eo_5 ib_eo_5 0 24k
-vdrive_p_5 drive_p_5 vcm_5 dc 0 ac 0.5
-vdrive_n_5 drive_n_5 vcm_5 dc 0 ac -0.5
-rdrive_p_5 drive_p_5 in_p_5 25
-rdrive_n_5 drive_n_5 in_n_5 25
-vcm_5 vcm_5 0 {0.73*vdd}
-xctle_5 in_p_5 in_n_5 vcm_5 0 vdd 0 vdd out_p_5 out_n_5 ib_ctle_5 vdd 0 ctle
-xgain_5 out_p_5 out_n_5 gain_p_5 gain_n_5 ib_gain_5 vdd 0 gain_stage
-cw_out_p_5 out_p_5 0 10f
-cw_out_n_5 out_n_5 0 10f
-cw_gain_p_5 gain_p_5 0 50f
-cw_gain_n_5 gain_n_5 0 50f
-
-* ctle at code 6
-xbias_6 ibias_6 ib_ctle_6 ib_gain_6 ib_se_6 ib_so_6 ib_de_6 ib_do_6
-+ ib_ee_6 ib_eo_6 vdd 0 bias
-iref_6 vdd ibias_6 100u
-rload_se_6 ib_se_6 0 24k
-rload_so_6 ib_so_6 0 24k
-rload_de_6 ib_de_6 0 24k
-rload_do_6 ib_do_6 0 24k
-rload_ee_6 ib_ee_6 0 24k
-rload_eo_6 ib_eo_6 0 24k
-vdrive_p_6 drive_p_6 vcm_6 dc 0 ac 0.5
-vdrive_n_6 drive_n_6 vcm_6 dc 0 ac -0.5
-rdrive_p_6 drive_p_6 in_p_6 25
-rdrive_n_6 drive_n_6 in_n_6 25
-vcm_6 vcm_6 0 {0.73*vdd}
-xctle_6 in_p_6 in_n_6 vcm_6 0 vdd vdd 0 out_p_6 out_n_6 ib_ctle_6 vdd 0 ctle
-xgain_6 out_p_6 out_n_6 gain_p_6 gain_n_6 ib_gain_6 vdd 0 gain_stage
-cw_out_p_6 out_p_6 0 10f
-cw_out_n_6 out_n_6 0 10f
-cw_gain_p_6 gain_p_6 0 50f
-cw_gain_n_6 gain_n_6 0 50f
-
-* ctle at code 7
-xbias_7 ibias_7 ib_ctle_7 ib_gain_7 ib_se_7 ib_so_7 ib_de_7 ib_do_7
-+ ib_ee_7 ib_eo_7 vdd 0 bias
-iref_7 vdd ibias_7 100u
-rload_se_7 ib_se_7 0 24k
-rload_so_7 ib_so_7 0 24k
-rload_de_7 ib_de_7 0 24k
-rload_do_7 ib_do_7 0 24k
-rload_ee_7 ib_ee_7 0 24k
-rload_eo_7 ib_eo_7 0 24k
-vdrive_p_7 drive_p_7 vcm_7 dc 0 ac 0.5
-vdrive_n_7 drive_n_7 vcm_7 dc 0 ac -0.5
-rdrive_p_7 drive_p_7 in_p_7 25
-rdrive_n_7 drive_n_7 in_n_7 25
-vcm_7 vcm_7 0 {0.73*vdd}
-xctle_7 in_p_7 in_n_7 vcm_7 0 vdd vdd vdd out_p_7 out_n_7 ib_ctle_7 vdd 0 ctle
-xgain_7 out_p_7 out_n_7 gain_p_7 gain_n_7 ib_gain_7 vdd 0 gain_stage
-cw_out_p_7 out_p_7 0 10f
-cw_out_n_7 out_n_7 0 10f
-cw_gain_p_7 gain_p_7 0 50f
-cw_gain_n_7 gain_n_7 0 50f
+* one ctle, with its code set from the control section so that the extracted netlist is loaded
+* once, driven through 25 ohm (50 ohm source into its termination) and loaded by a gain stage,
+* whose outputs carry 20 fF of wire and the summer inputs as 30 fF
+xbias_c ibias_c ib_ctle_c ib_gain_c ib_se_c ib_so_c ib_de_c ib_do_c
++ ib_ee_c ib_eo_c vdd 0 bias
+iref_c vdd ibias_c 100u
+rload_se_c ib_se_c 0 24k
+rload_so_c ib_so_c 0 24k
+rload_de_c ib_de_c 0 24k
+rload_do_c ib_do_c 0 24k
+rload_ee_c ib_ee_c 0 24k
+rload_eo_c ib_eo_c 0 24k
+vdrive_p_c drive_p_c vcm_c dc 0 ac 0.5
+vdrive_n_c drive_n_c vcm_c dc 0 ac -0.5
+rdrive_p_c drive_p_c in_p_c 25
+rdrive_n_c drive_n_c in_n_c 25
+vcm_c vcm_c 0 {0.73*vdd}
+vcode2 code2 0 dc 0
+vcode1 code1 0 dc 0
+vcode0 code0 0 dc 0
+xctle_c in_p_c in_n_c vcm_c 0 code2 code1 code0 out_p_c out_n_c ib_ctle_c vdd 0 ctle
+xgain_c out_p_c out_n_c gain_p_c gain_n_c ib_gain_c vdd 0 gain_stage
+cw_out_p_c out_p_c 0 10f
+cw_out_n_c out_n_c 0 10f
+cw_gain_p_c gain_p_c 0 50f
+cw_gain_n_c gain_n_c 0 50f
 
 .control
 set num_threads=1
-ac dec 20 1meg 40g
-let ctle_0 = (v(out_p_0) - v(out_n_0)) / (v(in_p_0) - v(in_n_0))
-let ctle_1 = (v(out_p_1) - v(out_n_1)) / (v(in_p_1) - v(in_n_1))
-let ctle_2 = (v(out_p_2) - v(out_n_2)) / (v(in_p_2) - v(in_n_2))
-let ctle_3 = (v(out_p_3) - v(out_n_3)) / (v(in_p_3) - v(in_n_3))
-let ctle_4 = (v(out_p_4) - v(out_n_4)) / (v(in_p_4) - v(in_n_4))
-let ctle_5 = (v(out_p_5) - v(out_n_5)) / (v(in_p_5) - v(in_n_5))
-let ctle_6 = (v(out_p_6) - v(out_n_6)) / (v(in_p_6) - v(in_n_6))
-let ctle_7 = (v(out_p_7) - v(out_n_7)) / (v(in_p_7) - v(in_n_7))
+op
+let supply = v(vdd)
+set supply = $&supply
+
+* ac1 to ac8 hold codes 0 to 7
+foreach n 0 1 2 3 4 5 6 7
+  let bit2 = floor($n / 4)
+  let bit1 = floor($n / 2) - 2 * bit2
+  let bit0 = $n - 2 * floor($n / 2)
+  let level2 = bit2 * $supply
+  let level1 = bit1 * $supply
+  let level0 = bit0 * $supply
+  alter vcode2 dc = $&level2
+  alter vcode1 dc = $&level1
+  alter vcode0 dc = $&level0
+  ac dec 20 1meg 40g
+  let ctle_$n = (v(out_p_c) - v(out_n_c)) / (v(in_p_c) - v(in_n_c))
+end
+let ctle_0 = ac1.ctle_0
+let ctle_1 = ac2.ctle_1
+let ctle_2 = ac3.ctle_2
+let ctle_3 = ac4.ctle_3
+let ctle_4 = ac5.ctle_4
+let ctle_5 = ac6.ctle_5
+let ctle_6 = ac7.ctle_6
 let gain_code4 = (v(gain_p) - v(gain_n)) / (v(ctle_p) - v(ctle_n))
 let summer_code4 = (v(sum_even_p) - v(sum_even_n)) / (v(gain_p) - v(gain_n))
 write frontend_ac.raw ctle_0 ctle_1 ctle_2 ctle_3 ctle_4 ctle_5 ctle_6 ctle_7 gain_code4 summer_code4
