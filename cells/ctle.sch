@@ -26,6 +26,7 @@ T {rs alone at codes 6 and 7} 495 190 0 0 0.20 0.20 {}
 T {25 uA reference} -155 440 0 0 0.20 0.20 {}
 T {x62 for 1.5 mA, vdsat below 0.15 V} 295 440 0 0 0.20 0.20 {}
 T {base, in for every code above 0} 1145 190 0 0 0.20 0.20 {}
+T {capacitor sides fitted for even steps of boost at ss_hot} 1145 160 0 0 0.20 0.20 {}
 T {any code bit closes the base} 1225 390 0 0 0.20 0.20 {}
 T {code[0] unit} 1595 190 0 0 0.20 0.20 {}
 T {code[1] unit} 2045 190 0 0 0.20 0.20 {}
@@ -304,6 +305,7 @@ C {lab_pin.sym} 3460 400 0 0 {name=l1034 sig_type=std_logic lab=code2_b}
 C {lab_pin.sym} 3500 430 0 1 {name=l1035 sig_type=std_logic lab=trim2_n}
 C {lab_pin.sym} 3500 400 0 1 {name=l1036 sig_type=std_logic lab=VSS}
 T {opens at codes 4 to 7} 3345 480 0 0 0.20 0.20 {}
+T {0.35 um keeps the heads small, the lengths hold the dc gain within 1.2 dB} 2945 120 0 0 0.20 0.20 {}
 T {pull-downs hold a selected unit at vss, so its switch sees the full gate drive} 2945 640 0 0 0.20 0.20 {}
 T {gated by the unit bits, so an open unit sees only a junction} 2945 670 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 750 0 0 {name=M36 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X

@@ -315,16 +315,19 @@ from a run with a 5 ps maximum step and reltol = 1e-4 at tt.
 CTLE code spacing
 -----------------
 The first bank moved only the zero, with fp1/fz held near 4.2 by the fixed Rs, so the top codes sat
-where the boost saturates. At ss_hot codes 5, 6 and 7 gave 10.06, 10.31 and 10.63 dB (ctle_ac),
-and the smallest step between codes 1 to 7 was 0.24 dB (ctle_block, schematic). A binary bank adds a
-fixed capacitance a step, so it can't space the top codes evenly on its own. Three changes were made.
-The input pair was widened from 28 to 56 um at the same tail current, which raises gm and so the
-ratio of every code with the DC gain nearly unchanged. Rs went from 1.97 to 2.6 um. Two parallel
-paths across Rs (two res_high_po halves and a switch each) are closed at low codes and open at
-code[1] and at code[2], so the ratio rises with the code while the DC gain falls by at most 1.2 dB.
-The capacitor sides were then fitted for equal steps at ss_hot. On the schematic at ss_hot the boost
-now runs 0.54, 5.32, 6.42, 7.71, 8.76, 9.75, 10.68 and 11.39 dB over codes 0 to 7, with steps of
-0.71 to 1.29 dB and a DC gain spread of 1.17 dB (ctle_block).
+where the boost saturates. At ss_hot codes 5, 6 and 7 gave 10.06, 10.31 and 10.63 dB (ctle_ac), and
+the smallest step between codes 1 to 7 was 0.24 dB (ctle_block, schematic). A binary bank adds a
+fixed capacitance a step, so it can't space the top codes evenly on its own. Three changes were
+made. The input pair was widened from 28 to 56 um at the same tail current, which raises gm and so
+the ratio of every code with the DC gain nearly unchanged. This undoes the narrowing recorded under
+"Bank that could not follow the channel family", because the low codes are now held down by the
+closed trim paths instead. The match of each code to a member of the channel family was not measured
+again after this change. Rs went from 1.97 to 2.6 um. Two parallel paths across Rs (two res_high_po
+halves and a switch each) are closed at low codes and open at code[1] and at code[2], so the ratio
+rises with the code while the DC gain falls by at most 1.2 dB. The capacitor sides were then fitted
+for equal steps at ss_hot. On the schematic at ss_hot the boost now runs 0.54, 5.32, 6.42, 7.71,
+8.76, 9.75, 10.68 and 11.39 dB over codes 0 to 7, with steps of 0.71 to 1.29 dB and a DC gain spread
+of 1.17 dB (ctle_block).
 
 Trim resistors in series with Rs
 --------------------------------
@@ -370,3 +373,54 @@ against 54 multi-finger devices in the schematic. ctle_ac, with ten CTLE instanc
 characterisation's frontend_ac deck now load one CTLE and step its code from the control section
 (ctle_ac 20 s at tt, with the same figures), and slicer_trim runs with KLU (66 s a sample, with the
 same trim code and offsets at tt).
+
+Rows on the extracted CTLE
+--------------------------
+Against the schematic of the same design, the extracted CTLE moves the rows that name it as below.
+The schematic figures come from signoff sim runs of ctle_block, ctle_ac and the lane bench before the
+layout key was set, the extracted ones from the CI run of the README's results table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - schematic
+     - extracted
+   * - boost of code 0 (ctle_ac)
+     - ss_hot
+     - 0.54 dB
+     - 0.68 dB
+   * - boost of code 7 (ctle_block)
+     - ss_hot
+     - 11.39 dB
+     - 11.12 dB
+   * - smallest step of boost (ctle_block)
+     - ss_hot
+     - 0.71 dB
+     - 0.64 dB
+   * - DC gain spread (ctle_block)
+     - ss_hot
+     - 1.17 dB
+     - 1.18 dB
+   * - calibration isolation (ctle_ac)
+     - ss_hot
+     - 66.6 dB
+     - 73.8 dB
+   * - transistor eye (lane)
+     - tt
+     - 524 mV
+     - 545 mV
+   * - model eye against transistor eye (lane)
+     - tt
+     - 5.5%
+     - 1.9%
+
+Code 0 gains boost because the wiring of the source lines and of the bank nodes adds capacitance to
+AC grounds, which acts as degeneration capacitance (about 31 fF a source line and 4 to 11 fF a bank
+node). The top code loses boost, and the last step narrows, mainly because the pair's drain, source,
+drain units give the outputs about twice the schematic's drain area. The calibration isolation rises
+above the schematic's because of the cancelling input stubs (see "First CTLE floorplan"). At tt the
+lane trained the same codes on both netlists (code 7, tap -9, level 53 and 54) with no errors in
+304 bits; the cause of the 4% larger eye on the extracted netlist was not isolated. The other corners
+of the lane were run only on the extracted CTLE.

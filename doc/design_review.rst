@@ -23,15 +23,15 @@ that covers a finding is not built yet, the finding says so and the part stands 
      - Code 0 is flat with its capacitors switched out. Codes 1 to 7 follow channels of about 6 to
        18 dB.
      - Row ctle_boost_lowest_code at ss_hot on the ctle_ac bench, which prints the boost of every code
-       at every corner. Runs on the schematic now; the extracted CTLE is pending (ctle_layout).
+       at every corner, on the extracted CTLE.
    * - DR-2
      - An unbounded fit sends both poles above 30 GHz for channels of 12 dB and more, and the DC gain
        then falls as 1/K until the slow-corner eye closes below 60 mV.
      - serious
      - The fit bounds K to the bank's largest ratio and fz, fp2 to 10 MHz to 10 GHz, and reports a
-       bound that binds. Rs is fixed so that A0 holds within 1.5 dB over the codes.
+       bound that binds. Rs and its trims keep A0 within 1.5 dB over the codes.
      - The budget test with a steep loss, in which a bound binds and is reported. ctle_ac prints A0
-       per code.
+       per code, and the project's row ctle_a0_spread holds its spread on the extracted CTLE.
    * - DR-3
      - Ranking CTLE codes by the settled data level keeps code 0, because the level tracks the main
        cursor, which is largest at the least boost.

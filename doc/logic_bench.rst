@@ -294,7 +294,7 @@ first comment line that says how they were made, so they follow every new charac
    * - file
      - change
    * - params_fine_tap.txt
-     - tap table times 0.5. Code 7 ends CTLE with a tap of about 11 codes at tt, below the 15
+     - tap table times 0.5. Code 7 ends CTLE with a tap of about 9 codes at tt, below the 15
        codes that the second-offset case needs, and a tap DAC of half the step doubles it.
    * - params_short_level.txt
      - level table scaled so that its full scale lies at the geometric mean of the two lowest main
@@ -329,16 +329,16 @@ before the lane's compare window carry the settling baseline, so the lane bench 
 word time to compare in a ``# start_s =`` line of its file, one word period after the window
 opens, and the replay compares from there (--replay-start overrides it). The lane bench replays its
 own lines at every corner (row lane_replay), and the case replay_lane replays the file that the lane
-bench wrote at tt in the CI run on commit efe25ba, committed as tests/cases/lane_replay_tt.txt
+bench wrote at tt in the CI run on commit c9ca13b, committed as tests/cases/lane_replay_tt.txt
 (``python -m makeflat.lane --replay-case FILE`` writes the same file). That file keeps only the time
 points on either side of a change of a line.
 
 Results
 -------
 
-The bench's run in the CI run on commit efe25ba (``signoff run signoff/makeflat.toml``, command
-bench logic, parameters model/params/params_tt.txt) printed ``failures = 0`` and ``cases = 17``,
-and its twelve simulations took 97 s of CPU time.
+The bench's run in the CI run on commit c9ca13b (``signoff run signoff/makeflat.toml``, command
+bench logic, parameters model/params/params_tt.txt from the extracted CTLE) printed
+``failures = 0`` and ``cases = 17``, and its twelve simulations took 126 s of CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -349,11 +349,11 @@ and its twelve simulations took 97 s of CPU time.
      - figures
    * - auto_14db
      - pass
-     - trained 461.3 us after reset release (WAIT 300 us), code 7, tap -11, level 63, trims +1 on
+     - trained 460.9 us after reset release (WAIT 300 us), code 7, tap -9, level 54, trims +1 on
        every slicer, zero errors after CHECK
    * - auto_17db
      - pass
-     - trained, code 6, tap 0, level 49, LMS ended after 518 cycles
+     - trained, code 7, tap 0, level 43, LMS ended after 518 cycles
    * - beyond_30db
      - pass
      - cause 3 after 38,402 cycles in CTLE (time-out 38,400), 5 passes, no code change afterwards
@@ -365,23 +365,23 @@ and its twelve simulations took 97 s of CPU time.
      - no change in 2000 cycles frozen in LMS, nor in 2000 cycles frozen from tracking
    * - tracking
      - pass
-     - level 63 to 58 after the 30 mV step (58 expected), tap held at -11, trained stayed set
+     - level 54 to 49 after the 30 mV step (49 expected), tap held at -9, trained stayed set
    * - lms_dither
      - pass
      - LMS ended on its dither test after 518 of 8192 cycles
    * - offset2_tap_held
      - pass
-     - tap -21 at the end of CTLE, trims -7, +8, -9, +6 in both passes
+     - tap -18 at the end of CTLE, trims -7, +8, -9, +6 in both passes
    * - inner_eye_rank
      - pass
-     - inner eyes 16, 32, 36, 41, 45, 49, 50, 52 for codes 0 to 7, code 7 kept, and the model also
+     - inner eyes 17, 28, 30, 34, 36, 40, 42, 45 for codes 0 to 7, code 7 kept, and the model also
        ranks code 7 best
    * - level_no_result
      - pass
-     - full scale 225 mV, codes 1 to 7 read 127 and code 0 reads 57
+     - full scale 229 mV, codes 1 to 7 read 127 and code 0 reads 60
    * - negative_tap
      - pass
-     - h1 of code 7 is -59.9 mV, trained tap -11
+     - h1 of code 7 is -45.6 mV, trained tap -9
    * - zero_stream
      - pass
      - no lock, cause 3

@@ -47,55 +47,63 @@ the logic bench in doc/logic_bench.rst and the crossed corners in doc/crossed_co
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on commit efe25ba in a clean clone with an empty
-HOME (`signoff run signoff/makeflat.toml`, verdict SIGNOFF OPEN, exit 0, 36 minutes on 8 cores,
-while another signoff run with three jobs shared the machine throughout). Transistor figures come from the schematic netlists, since no block is
-drawn yet, and model figures from the real-number model with parameters characterised from those
-netlists at the same corner. The codes are those that the real logic trained on the model at each
-corner.
+Every figure below comes from one run of `.ci/run` on commit c9ca13b in a clean clone with an empty
+HOME, which took 32 minutes on 8 cores. `signoff run signoff/ctle.toml` ended SIGNOFF PASS and
+`signoff run signoff/makeflat.toml` SIGNOFF OPEN, exit 0, with only the flow's rows failing, all of
+them in signoff/pending. The CTLE is simulated from its extracted layout (capacitance only) and every
+other block from its schematic netlist. Model figures come from the real-number model with
+parameters characterised from those netlists at the same corner. The codes are those that the real
+logic trained on the model at each corner.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| PRBS7 errors over the 14 dB channel, typical | 0 bits | 0 of 304 bits | tt | transistors, schematic, trained codes |
-| PRBS7 errors over the 14 dB channel, every corner | 0 bits | 0 of 304 bits at each corner | tt, ss_hot, ss_cold, ff_cold | transistors, schematic, trained codes |
-| bits compared | at least 254 | 304 | every corner | transistors, schematic |
-| vertical eye at the data-slicer input | at least 60 mV | 762 mV | ss_hot | transistors, schematic |
-| receive energy, clock buffers included | at most 25 pJ/bit | 14.7 pJ/bit | tt | transistors, schematic |
-| CTLE boost at 800 MHz, lowest code | at most 2 dB | 0.56 dB | ss_hot | schematic |
-| CTLE boost at 800 MHz, highest code | at least 6 dB | 10.6 dB | ss_hot | schematic |
-| differential return loss to 1.6 GHz | at least 12 dB | 18.3 dB (worst) | every corner | transistors, schematic |
-| slicer offset after trim, 30 seeds | at most 12 mV | 2.2 mV (worst) | tt | schematic |
-| slicer offset before trim, 30 seeds | printed | 0.3 mV to 38.8 mV | tt | schematic |
-| sampling-phase margin at 1e-12 | at least 0.25 UI | 0.645 UI | ss_hot | model (estimate) |
-| model eye against transistor eye | at most 20% | 9.0% (worst, ss_cold) | every corner | model and schematic |
-| training time (stretch) | at most 1 ms | 459 to 466 us | every corner | model |
-| margin over the 17 dB channel (stretch) | at least 0.15 UI | 0.619 UI (worst) | every corner | model (estimate) |
+| PRBS7 errors over the 14 dB channel, typical | 0 bits | 0 of 304 bits | tt | transistors, extracted CTLE, trained codes |
+| PRBS7 errors over the 14 dB channel, every corner | 0 bits | 0 of 304 bits at each corner | tt, ss_hot, ss_cold, ff_cold | transistors, extracted CTLE, trained codes |
+| bits compared | at least 254 | 304 | every corner | transistors, extracted CTLE |
+| vertical eye at the data-slicer input | at least 60 mV | 712 mV | ss_hot | transistors, extracted CTLE |
+| receive energy, clock buffers included | at most 25 pJ/bit | 14.7 pJ/bit | tt | transistors, extracted CTLE |
+| CTLE boost at 800 MHz, lowest code | at most 2 dB | 0.68 dB | ss_hot | extracted CTLE |
+| CTLE boost at 800 MHz, highest code | at least 6 dB | 11.1 dB | ss_hot | extracted CTLE |
+| differential return loss to 1.6 GHz | at least 12 dB | 17.8 dB (worst, ff_cold) | every corner | transistors, extracted CTLE |
+| slicer offset after trim, 30 seeds | at most 12 mV | 2.2 mV (worst) | tt | extracted CTLE, other blocks schematic |
+| slicer offset before trim, 30 seeds | printed | 0.9 mV to 53.6 mV | tt | extracted CTLE, other blocks schematic |
+| sampling-phase margin at 1e-12 | at least 0.25 UI | 0.688 UI | ss_hot | model (estimate) |
+| model eye against transistor eye | at most 20% | 8.6% (worst, ff_cold) | every corner | model and transistors |
+| training time (stretch) | at most 1 ms | 455 to 466 us | every corner | model |
+| margin over the 17 dB channel (stretch) | at least 0.15 UI | 0.458 UI (worst, ff_cold) | every corner | model (estimate) |
 | logic bench failures and cases | 0, at least 6 | 0 of 17 cases | no corner | logic on the model at tt |
-| level DAC headroom over the main cursor | at least 1.3 (own row) | 1.32 (worst) | ss_cold | model parameters from the schematic |
-| lane words replayed through the logic | 0 bits wrong (own row) | 0 of 288 at each corner | every corner | transistors, schematic |
-| centre-tap settling after power-up | at most 300 us (own row) | 228 us | ss_cold | schematic |
+| DC gain spread over the codes, CTLE alone (own row of signoff/ctle.toml) | at most 1.5 dB | 1.21 dB (worst) | tt, ss_hot, ff_cold | extracted CTLE |
+| smallest step of boost between codes 1 to 7 | at least 0.5 dB (own row) | 0.64 dB | ss_hot | extracted CTLE |
+| largest step of boost between codes 1 to 7 | at most 1.5 dB (own row) | 1.24 dB | ss_cold | extracted CTLE |
+| DC gain spread over the codes | at most 1.5 dB (own row) | 1.23 dB | ss_cold | extracted CTLE |
+| DC path of a selected bank node to VSS | at most 100 kohm (own row) | 4.7 kohm (worst) | every corner | extracted CTLE |
+| on-resistance of the code[2] bank switch | at most 60 ohm (own row) | 22.3 ohm | ss_cold | extracted CTLE |
+| level DAC headroom over the main cursor | at least 1.3 (own row) | 1.64 (worst) | ss_cold | model parameters from the extracted CTLE and schematics |
+| lane words replayed through the logic | 0 bits wrong (own row) | 0 of 288 at each corner | every corner | transistors, extracted CTLE |
+| centre-tap settling after power-up | at most 300 us (own row) | 231 us | ss_cold | extracted CTLE, other blocks schematic |
 | DFE loop slack | at least 0 ps (own row) | 103 ps | ss_hot | schematic |
-| pad baseline when the compare opens | at most 5 mV (own row) | 0.34 mV (worst) | every corner | transistors, schematic |
+| pad baseline when the compare opens | at most 5 mV (own row) | 0.34 mV (worst) | every corner | transistors, extracted CTLE |
 | demultiplexer bits out of place | 0 (own row) | 0 of 224 | every corner | schematic |
 | flow violations, slack, derate | 0, 0 ns, 5% | not measured | | no flow yet |
 
 The PRBS runs simulate 304 compared bits at each corner after the pad baseline has settled within
 5 mV, so they show no low error rate. ngspice's devices are noiseless in a transient run. The margin
 rows are estimates from the model's statistical eye, which assumes 8 ps rms random jitter, 2 mV rms
-input noise over the front end's own noise bandwidth (7.8 mV rms at the slicer at ss_hot) and a
-fixed slicer offset of 12 mV. The three planted faults were each caught by the same run.
+input noise over the front end's own noise bandwidth (7.6 mV rms at the slicer at ss_hot) and a
+fixed slicer offset of 12 mV. The four planted faults were each caught by the same run.
 
 | corner | CTLE code | DFE tap | level | trims (data even, odd, error even, odd) | model h0 at the summer | transistor eye | model eye | budget's code |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7 | -11 | 63 | +1, +1, +1, +1 | 431 mV | 633 mV | 634 mV | 6 |
-| ss_hot | 7 | -8 | 74 | +1, +1, +1, +1 | 560 mV | 762 mV | 732 mV | 4 |
-| ss_cold | 6 | -12 | 77 | +1, +1, +1, +1 | 643 mV | 896 mV | 816 mV | 5 |
-| ff_cold | 7 | -8 | 54 | +2, +2, +2, +2 | 354 mV | 520 mV | 549 mV | 7 |
+| tt | 7 | -9 | 54 | +1, +1, +1, +1 | 351 mV | 545 mV | 555 mV | 7 |
+| ss_hot | 7 | -11 | 66 | +1, +1, +1, +1 | 470 mV | 712 mV | 701 mV | 7 |
+| ss_cold | 7 | -8 | 68 | +1, +1, +1, +1 | 515 mV | 763 mV | 730 mV | 7 |
+| ff_cold | 7 | -4 | 46 | +2, +2, +2, +2 | 283 mV | 399 mV | 433 mV | 7 |
 
-The tap is negative at every corner, as the trained codes over-equalise the first post-cursor. The
-budget's code, which the model bench prints beside the trained one with the inner eye of each,
-differs from the trained code at three corners. The lane's CPU time was 1.7 to 2.2 s a simulated
-bit in this run, against 3.4 s at ss_hot in the previous release's CI run.
+The 14 dB channel trains on code 7 at every corner, and so does its 17 dB variant. The inner eye
+that the logic ranks by still grows up to the highest code on the 14 dB channel, which ends with a
+negative tap (the code over-equalises the first post-cursor), while the 17 dB channel ends with a
+tap near zero. The budget now picks code 7 as well. The lane's CPU time was 2.2 to 2.7 s a
+simulated bit in this run.
 
 ![Summer outputs at tt](doc/images/eye_tt.png)
 
