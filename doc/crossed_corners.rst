@@ -69,13 +69,14 @@ Running the crossings
 ---------------------
 
 The crossings are the corners of their own configuration, benches/crossed/crossed.toml, of kind
-models. It lists the same leaf cells and the same five block benches as the sign-off configuration,
-so signoff builds each crossing's model header just as it does for a sign-off corner. Its rows hold
-the specification's limits, given in the results table, at every crossing. Note that the
-specification holds the two CTLE boost rows at the slow corner only, so a miss of either at a
-crossing would be a design finding and not a failed row. The slicer_trim bench runs once without
-mismatch, so its trimmed offset shows the systematic offset that the trim search leaves and not the
-spread over seeds.
+models. It lists the same leaf cells, the CTLE's layout key and the same block benches as the sign-
+off configuration (rx_input, ctle_ac, ctle_block, slicer_trim, dfe_loop and demux), so signoff
+builds each crossing's model header just as it does for a sign-off corner. Its rows hold the
+specification's limits and the project's own CTLE rows, given in the results table, at every
+crossing. Note that the specification holds the two CTLE boost rows at the slow corner only, so a
+miss of either at a crossing would be a design finding and not a failed row. The slicer_trim bench
+runs once without mismatch, so its trimmed offset shows the systematic offset that the trim search
+leaves and not the spread over seeds.
 
 ``make crossed`` runs the benches at every crossing, three at a time, and then writes
 build/crossed/crossed.md with python/makeflat/crossed.py. The table step fails when a figure is
@@ -85,13 +86,10 @@ costs about 50 CPU minutes, most of it in the demux bench.
 Results
 -------
 
-The figures below come from one run of ``make crossed`` on the schematic netlists of the checkout
-of 20 December 2026 (commit a792314 with the widened level DAC of the slicer). Every block was
-simulated as its schematic with transistors, and an earlier run of the same commands on the same
-netlists gave the same figures. The dfe_loop and slicer_trim decks then lost a second .param vdd
-line after the corner header, and both benches were run again at every crossing (``signoff sim
-benches/crossed/crossed.toml dfe_loop slicer_trim``), which gave the same figures to the printed
-digit.
+The figures below come from one run of ``make crossed`` on commit c9ca13b, with the CTLE simulated
+from its extracted layout (capacitance only, the layout key of the configuration) and every other
+block from its schematic. A run on the earlier CTLE, before its codes were spaced again and before
+it was drawn, had met every limit too.
 
 .. list-table::
    :header-rows: 1
@@ -107,21 +105,21 @@ digit.
      - fs_typical
    * - return loss (dB)
      - at least 12
-     - 18.3
-     - 19.4
-     - 18.4
+     - 17.9
      - 18.6
-     - 19.7
-     - 21.3
-     - 20.9
+     - 18.3
+     - 17.9
+     - 19.6
+     - 20.7
+     - 19.9
    * - centre-tap settling (us)
      - at most 300
-     - 180
-     - 192
-     - 244
-     - 179
-     - 234
-     - 212
+     - 177
+     - 191
+     - 247
+     - 182
+     - 237
+     - 211
      - 211
    * - centre tap (V)
      - printed
@@ -135,7 +133,7 @@ digit.
    * - termination, differential (ohm)
      - printed
      - 83.8
-     - 88.4
+     - 88.3
      - 117.1
      - 84.1
      - 110.6
@@ -143,38 +141,74 @@ digit.
      - 99.7
    * - CTLE boost, code 0 (dB)
      - at most 2
-     - 0.12
-     - 0.32
-     - 0.41
-     - 0.15
-     - 0.45
-     - 0.20
-     - 0.47
+     - -0.76
+     - 0.22
+     - 0.69
+     - -0.04
+     - 0.50
+     - 0.06
+     - 0.69
    * - CTLE boost, code 7 (dB)
      - at least 6
-     - 9.25
-     - 8.71
-     - 11.07
-     - 9.68
-     - 11.84
-     - 10.56
-     - 10.51
-   * - CTLE DC gain, every code (dB)
+     - 7.30
+     - 8.22
+     - 11.45
+     - 8.18
+     - 11.54
+     - 9.91
+     - 10.20
+   * - CTLE DC gain, code 0 (dB)
      - printed
-     - -6.71
-     - -6.93
-     - -6.54
-     - -6.92
-     - -6.18
-     - -6.63
-     - -6.54
+     - -6.03
+     - -6.28
+     - -6.11
+     - -6.32
+     - -5.61
+     - -6.03
+     - -5.99
+   * - CTLE DC gain, code 7 (dB)
+     - printed
+     - -7.25
+     - -7.43
+     - -7.26
+     - -7.50
+     - -6.88
+     - -7.24
+     - -7.18
+   * - smallest step of boost, codes 1 to 7 (dB)
+     - at least 0.5
+     - 0.71
+     - 0.67
+     - 0.67
+     - 0.76
+     - 0.76
+     - 0.75
+     - 0.73
+   * - largest step of boost, codes 1 to 7 (dB)
+     - at most 1.5
+     - 0.97
+     - 0.95
+     - 1.24
+     - 1.02
+     - 1.29
+     - 1.19
+     - 1.13
+   * - CTLE DC gain spread over the codes (dB)
+     - at most 1.5
+     - 1.22
+     - 1.16
+     - 1.15
+     - 1.19
+     - 1.26
+     - 1.21
+     - 1.20
    * - slicer offset before trim (mV)
      - printed
-     - 1.86
+     - 1.85
      - 3.03
      - 1.66
      - 2.25
-     - 1.86
+     - 1.85
      - 2.05
      - 2.25
    * - slicer offset after trim (mV)
@@ -242,9 +276,14 @@ the 250 ps that the DFE loop budget gives the slicer. It is set by the slow devi
 by the passives. The loop slack still holds 116 ps there because the tap step, which scales with the
 summer's load resistors, settles in 174 ps.
 
-The centre tap is slowest to settle at ff_high_rc_hot (244 us), later than at the sign-off corner
+The centre tap is slowest to settle at ff_high_rc_hot (247 us), later than at the sign-off corner
 ss_cold. The high divider and termination resistance sets the time constant, and hot fast devices
-do not shorten it. It is 56 us inside the 300 us wait.
+do not shorten it. It is 53 us inside the 300 us wait.
 
 The untrimmed termination reaches 117 ohm differential at ff_high_rc_hot and 84 ohm at
-ss_low_rc_cold, and the return loss stays at least 18.3 dB at both.
+ss_low_rc_cold, and the return loss stays at least 17.9 dB at both.
+
+The smallest step of boost between CTLE codes is 0.67 dB at ff_high_rc_hot and ss_low_rc_hot,
+against the 0.5 dB of the project's row, and the DC gain spread over the codes reaches 1.26 dB at
+ss_cold_high_vdd. The boost of code 0 is negative at ss_low_rc_cold (-0.76 dB), so that code rolls
+off a little at 800 MHz there. Its cause was not examined.
