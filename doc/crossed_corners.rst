@@ -69,8 +69,8 @@ Running the crossings
 ---------------------
 
 The crossings are the corners of their own configuration, benches/crossed/crossed.toml, of kind
-models. It lists the same leaf cells, the CTLE's layout key and the same block benches as the sign-
-off configuration (rx_input, ctle_ac, ctle_block, slicer_trim, dfe_loop and demux), so signoff
+models. It lists the same leaf cells, the CTLE's layout key and the same block benches as the
+sign-off configuration (rx_input, ctle_ac, ctle_block, slicer_trim, dfe_loop and demux), so signoff
 builds each crossing's model header just as it does for a sign-off corner. Its rows hold the
 specification's limits and the project's own CTLE rows, given in the results table, at every
 crossing. Note that the specification holds the two CTLE boost rows at the slow corner only, so a
