@@ -305,7 +305,7 @@ C {lab_pin.sym} 3460 400 0 0 {name=l1034 sig_type=std_logic lab=code2_b}
 C {lab_pin.sym} 3500 430 0 1 {name=l1035 sig_type=std_logic lab=trim2_n}
 C {lab_pin.sym} 3500 400 0 1 {name=l1036 sig_type=std_logic lab=VSS}
 T {opens at codes 4 to 7} 3345 480 0 0 0.20 0.20 {}
-T {4 um switches, tens of ohm against kilohm paths} 2945 510 0 0 0.20 0.20 {}
+T {4 um switches, a few hundred ohm against paths of 7 to 12 kohm} 2945 510 0 0 0.20 0.20 {}
 T {0.35 um keeps the heads small, the lengths hold the dc gain within 1.2 dB} 2945 120 0 0 0.20 0.20 {}
 T {pull-downs hold a selected unit at vss, so its switch sees the full gate drive} 2945 640 0 0 0.20 0.20 {}
 T {gated by the unit bits, so an open unit sees only a junction} 2945 670 0 0 0.20 0.20 {}
