@@ -258,9 +258,12 @@ end
 * dout settling after each clk200 rising edge, and its margin to the next
 * clk100 edge, which must fall on the clk200 falling edge
 let iy = vector(2 * nt + 1)
+let iw = vector(2 * nt)
 let tmax = 0
 let cmargin = 1
 let offset = 0
+let rx_first = 1
+let rx_last = 0
 let w = 0
 while w lt nw
   let i0 = floor((t0 + wedge[w] * tck) / dt)
@@ -273,12 +276,23 @@ while w lt nw
   let edge = vecmin(iq + 1e9 * (abs(h[1, nt] - h[0, nt - 1]) eq 0))
   let offset = max(offset, abs(edge - fall) * dt)
   let late = 0
+  let early = 1e9
   foreach nd de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3
     let h = v({$nd})[ir, ir + 2 * nt] gt vh
     let late = max(late, vecmax(iy * (h ne h[2 * nt])))
+    let early = min(early, vecmin(iy + 1e9 * (h eq h[0])))
   end
   let tmax = max(tmax, late * dt)
   let cmargin = min(cmargin, (i1 + edge - ir - late) * dt)
+
+  * rx lines against the clk100 edge before them, the logic's input delays
+  if (w gt 0) & (early lt 1e8)
+    let ip = ir - 3 * nt
+    let h = v(clk100)[ip, ip + 2 * nt] gt vh
+    let prior = ip + vecmin(iw + 1e9 * (abs(h[1, 2 * nt] - h[0, 2 * nt - 1]) eq 0))
+    let rx_first = min(rx_first, (ir + early - prior) * dt)
+    let rx_last = max(rx_last, (ir + late - prior) * dt)
+  end
   let w = w + 1
 end
 
@@ -312,6 +326,8 @@ let lat_o = lbest - 0.5
 let delay_ps = floor(tmax * 1e12 + 0.5)
 let dmargin_ps = floor(cmargin * 1e12 + 0.5)
 let offset_ps = floor(offset * 1e12 + 0.5)
+let rx_min_ps = floor(rx_first * 1e12 + 0.5)
+let rx_max_ps = floor(rx_last * 1e12 + 0.5)
 let smargin_ps = floor(margin * 1e12 + 0.5)
 let ibuf = floor(-mean(i(vbuf)[4000, 16000]) * 1e6 + 0.5) / 1000
 let idiv = floor(-mean(i(vdiv)[4000, 16000]) * 1e6 + 0.5) / 1000
@@ -323,6 +339,8 @@ echo "latency_odd_cycles = $&lat_o"
 echo "dout_delay_ps = $&delay_ps"
 echo "dout_margin_ps = $&dmargin_ps"
 echo "clk100_offset_ps = $&offset_ps"
+echo "clk100_to_rx_min_ps = $&rx_min_ps"
+echo "clk100_to_rx_max_ps = $&rx_max_ps"
 echo "sample_margin_ps = $&smargin_ps"
 echo "clk400_phase_ps = $&phase_ps"
 echo "buf_delay_ps = $&buf_ps"

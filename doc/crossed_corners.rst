@@ -72,7 +72,7 @@ The crossings are the corners of their own configuration, benches/crossed/crosse
 models. It lists the same leaf cells, the CTLE's layout key and the same block benches as the
 sign-off configuration (rx_input, ctle_ac, ctle_block, slicer_trim, dfe_loop and demux), so signoff
 builds each crossing's model header just as it does for a sign-off corner. Its rows hold the
-specification's limits and the project's own CTLE rows, given in the results table, at every
+specification's limits and the project's own CTLE rows, given in the datasheet's tables, at every
 crossing. Note that the specification holds the two CTLE boost rows at the slow corner only, so a
 miss of either at a crossing would be a design finding and not a failed row. The slicer_trim bench
 runs once without mismatch, so its trimmed offset shows the systematic offset that the trim search

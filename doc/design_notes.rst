@@ -4,7 +4,7 @@ Design notes
 Each entry records a failure met while designing, its cause and the fix that was taken.
 The figures in an entry come from the bench it names, run with signoff sim on the schematic at the
 time of the failure and its fix. CI does not repeat the failing runs, and the figures of the
-present design are those of the README's results table.
+present design are those of the datasheet's electrical table.
 
 Centre-tap settling
 -------------------
@@ -245,10 +245,10 @@ place of about 90. The characterisation drives them from plain sources set in th
 
 DC bin of the channel pulse
 ---------------------------
-Taking |H(12.5 MHz)| as the zero-frequency bin of the channel's inverse FFT left a negative floor of
-up to 0.54% of the peak on the 30 dB channel, because the coupling capacitors' 10 us time constant
-spreads their share far beyond the window. The characterisation takes the gain at 1 MHz for that
-bin.
+Taking the magnitude of H at 12.5 MHz as the zero-frequency bin of the channel's inverse FFT left a
+negative floor of up to 0.54% of the peak on the 30 dB channel, because the coupling capacitors' 10
+us time constant spreads their share far beyond the window. The characterisation takes the gain at 1
+MHz for that bin.
 
 Limiters in the sampled model
 -----------------------------
@@ -378,7 +378,7 @@ Rows on the extracted CTLE
 --------------------------
 Against the schematic of the same design, the extracted CTLE moves the rows that name it as below.
 The schematic figures come from signoff sim runs of ctle_block, ctle_ac and the lane bench before the
-layout key was set, the extracted ones from the CI run of the README's results table.
+layout key was set, the extracted ones from the CI run on c9ca13b that the datasheet cites.
 
 .. list-table::
    :header-rows: 1
@@ -424,3 +424,23 @@ above the schematic's because of the cancelling input stubs (see "First CTLE flo
 lane trained the same codes on both netlists (code 7, tap -9, level 53 and 54) with no errors in
 304 bits; the cause of the 4% larger eye on the extracted netlist was not isolated. The other corners
 of the lane were run only on the extracted CTLE.
+
+Port budgets of the logic flow
+------------------------------
+The first flow run gave the bus inputs and every output half the clk100 period outside the logic.
+The APB read is combinational from paddr to prdata, so that budget left it no time, and the run
+ended with a setup slack of -3.47 ns at the slow corner, with repair_timing spending minutes on the
+path. Each side now gets a quarter of the period, which leaves half of it for the read. The read
+is still the slow corner's worst path (0.187 ns of slack in the flow bench), ahead of the PRBS
+checker's error counter at about 0.4 ns. Registering prdata during the APB setup phase would remove
+the path, and was not done. Because the bus inputs have a minimum delay of 0, hold repair puts delay
+cells on them; a minimum delay measured on the chip's side would remove those.
+
+Run time of the logic flow
+--------------------------
+At a placement density of 0.6 the flow took 21 minutes on three cores, most of it in detailed
+routing, which started from 2742 violations and then ran pin access and routing a second time
+after one net still broke the antenna rule. A density of 0.45 brought the run to 14.9 minutes, and
+antenna diodes placed after global routing against a ratio 15% below the rule (flow/antennas.tcl)
+removed the second routing pass, for 13.0 minutes. Pin access alone still takes about two minutes
+each time it runs, once in global and once in detailed routing.

@@ -154,9 +154,11 @@ that covers a finding is not built yet, the finding says so and the part stands 
    * - R3-5
      - The logic's input timing against clk100 is not taken from the circuit.
      - moderate
-     - The flow's constraints take their input delays from the demux bench at the slow and fast
-       corners.
-     - Waits for the flow (flow in signoff/pending).
+     - The demux bench prints the earliest and latest change of the rx lines after the clk100 edge
+       before them (clk100_to_rx_min_ps, clk100_to_rx_max_ps). ``make flow-delays`` writes them from
+       ss_hot and ff_cold into the flow's constraints, which add the 5% derate.
+     - The flow bench's setup and hold slack at the slow and fast corners (setup_slack_slow,
+       hold_slack_slow, setup_slack_fast, hold_slack_fast).
    * - R4-1
      - Single-sample sign-sign LMS wanders over several codes on the measured residual ISI and never
        meets its dither test.

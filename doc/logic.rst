@@ -190,7 +190,7 @@ count.
    * - WAIT_CYCLES
      - 30000
      - 300 us
-     - The termination centre tap settles within 229 us at ss_cold (rx_input bench).
+     - The termination centre tap settles within 231 us at ss_cold (rx_input bench, CI run on c9ca13b).
    * - TIMEOUT_OFFSET
      - 128
      - 20.5 us
@@ -226,119 +226,8 @@ paddr is the register number. Reads of unused numbers return 0, and writes to th
 registers have no effect. pready is always 1. Trims and the tap are in sign and magnitude, as at the
 ports.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 7 16 7 9 61
-
-   * - reg
-     - name
-     - access
-     - reset
-     - fields
-   * - 0x00
-     - CTRL
-     - rw
-     - 0x0000
-     - [1:0] mode (0 auto-train, 1 forced, 2 frozen, 3 tracking). [2] restart, write 1 (reads 0).
-       [3] prbs15 (0 PRBS7, 1 PRBS15).
-   * - 0x01
-     - STATUS
-     - ro
-     -
-     - [0] trained, [1] train_fail, [2] PRBS lock, [6:4] present state, [10:8] fail cause.
-   * - 0x02
-     - WAIT_CYCLES
-     - rw
-     - 30000
-     - clk100 cycles in WAIT.
-   * - 0x03
-     - TIMEOUT_OFFSET
-     - rw
-     - 128
-     - Time-out of each offset pass, in units of 16 cycles.
-   * - 0x04
-     - TIMEOUT_CTLE
-     - rw
-     - 2400
-     - Time-out of CTLE over all its passes, in units of 16 cycles.
-   * - 0x05
-     - TIMEOUT_LMS
-     - rw
-     - 512
-     - Time-out of LMS, in units of 16 cycles.
-   * - 0x06
-     - TIMEOUT_CHECK
-     - rw
-     - 512
-     - Time-out of CHECK, in units of 16 cycles.
-   * - 0x07
-     - MIN_EYE
-     - rw
-     - 8
-     - [6:0] smallest accepted best inner eye, in level codes.
-   * - 0x08
-     - FORCE_CTLE
-     - rw
-     - 0
-     - [2:0] CTLE code in forced mode.
-   * - 0x09
-     - FORCE_TAP
-     - rw
-     - 0
-     - [6:0] tap in forced mode.
-   * - 0x0A
-     - FORCE_LEVEL
-     - rw
-     - 0
-     - [6:0] level in forced mode.
-   * - 0x0B
-     - FORCE_TRIM_D
-     - rw
-     - 0
-     - [5:0] trim_d_even, [13:8] trim_d_odd in forced mode.
-   * - 0x0C
-     - FORCE_TRIM_E
-     - rw
-     - 0
-     - [5:0] trim_e_even, [13:8] trim_e_odd in forced mode.
-   * - 0x10
-     - CODES
-     - ro
-     -
-     - [2:0] ctle_code, [14:8] dfe_tap.
-   * - 0x11
-     - LEVEL
-     - ro
-     -
-     - [6:0] dlev, [14:8] best inner eye of the last completed CTLE pass (0 before the first, or
-       when no code had a result).
-   * - 0x12
-     - TRIM_D
-     - ro
-     -
-     - [5:0] trim_d_even, [13:8] trim_d_odd.
-   * - 0x13
-     - TRIM_E
-     - ro
-     -
-     - [5:0] trim_e_even, [13:8] trim_e_odd.
-   * - 0x14
-     - ERRORS_LOW
-     - ro
-     -
-     - PRBS error count [15:0].
-   * - 0x15
-     - ERRORS_HIGH
-     - ro
-     -
-     - PRBS error count [31:16]. Both halves are read live, so a consistent count is read as high,
-       low, high.
-   * - 0x16
-     - EYE_CODE
-     - rw
-     - 0
-     - Write [2:0] to select code k. Reads [2:0] k and [14:8] the latest inner eye of code k (127
-       for no result or not yet measured, which is also the reset value).
+The register map, with the fields and reset value of every register, is given in the datasheet,
+Registers.
 
 Ports
 -----

@@ -182,6 +182,8 @@ A plusarg, when given, overrides the parameter of every rnm_lane in the simulati
 parameter            plusarg                  default                      meaning
 ===================  =======================  ===========================  =========================
 PARAMS               +rnm_params=FILE         model/params/params_tt.txt   parameter file
+CORNER               +rnm_corner=NAME         none                         model/params/params_NAME.txt
+                                                                           unless a file is given
 CHANNEL              +rnm_channel=NAME        pulse_14db                   pulse_14db, pulse_17db or
                                                                            pulse_30db
 MODE                 +rnm_mode=NAME           sampled                      sampled or waveform
@@ -194,7 +196,9 @@ none                 +rnm_pulses=FILE         not written                  pulse
 none                 +rnm_cursors=FILE        not written                  phase and cursors per code
 ===================  =======================  ===========================  =========================
 
-Paths are relative to the directory in which vvp runs.
+Paths are relative to the directory in which vvp runs. CORNER and CHANNEL are untyped parameters
+holding a string, because Icarus 13 passes a parent's parameter on to a string parameter only as a
+literal.
 
 Start-up and pulse measurement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

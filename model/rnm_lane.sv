@@ -3,8 +3,11 @@
 module rnm_lane
   import rnm_params::*;
 #(
+  // CORNER and CHANNEL are untyped because Icarus 13 passes a parent's parameter on to a string
+  // parameter only as a literal
   parameter string PARAMS = "model/params/params_tt.txt",
-  parameter string CHANNEL = "pulse_14db",
+  parameter CORNER = "",
+  parameter CHANNEL = "pulse_14db",
   parameter string MODE = "sampled",
   parameter real MISMATCH_D_EVEN = 0.0,
   parameter real MISMATCH_D_ODD = 0.0,
@@ -35,7 +38,7 @@ module rnm_lane
   localparam int FIRST_BIT = 32;
   localparam real PROBE_AMPLITUDE = 1e-3;
 
-  string params_path, channel_name, mode_name;
+  string params_path, corner_name, channel_name, mode_name;
   string wave_path, samples_path, pulses_path, cursors_path;
   int wave_file, samples_file;
   bit waveform, ready;
@@ -156,6 +159,7 @@ module rnm_lane
 
   task automatic read_options();
     params_path = PARAMS;
+    corner_name = CORNER;
     channel_name = CHANNEL;
     mode_name = MODE;
     wave_path = "rnm_wave.txt";
@@ -166,6 +170,8 @@ module rnm_lane
     mismatch_d_odd = MISMATCH_D_ODD;
     mismatch_e_even = MISMATCH_E_EVEN;
     mismatch_e_odd = MISMATCH_E_ODD;
+    void'($value$plusargs("rnm_corner=%s", corner_name));
+    if (corner_name != "") params_path = {"model/params/params_", corner_name, ".txt"};
     void'($value$plusargs("rnm_params=%s", params_path));
     void'($value$plusargs("rnm_channel=%s", channel_name));
     void'($value$plusargs("rnm_mode=%s", mode_name));

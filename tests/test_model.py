@@ -168,3 +168,71 @@ def test_sampled_mode_range_assertion(compiled, tmp_path):
     result = run(compiled, "tb_lane_sampled", "+cycles=40", f"+rnm_params={path}")
     fails(result, "into the summer")
     assert "model assertion failures" in result.stdout + result.stderr
+
+
+MAKEFLAT_RX_BENCH = """
+`timescale 1ps/1fs
+module makeflat_rx_fault_tb;
+  logic pad_p = 1'b0, pad_n = 1'b1, ck_p = 1'b0, ck_n, clk100;
+  logic [6:0] generator = 7'h7f;
+  real ibias = 100e-6, vdd = 1.8, half_period = 625.0;
+  int edges, bad_pad_edge = -1;
+  bit ck_n_in_phase;
+
+  makeflat_rx dut (.pad_p, .pad_n, .ck_p, .ck_n, .ibias, .vdd, .clk100, .rst_n(1'b0), .psel(1'b0),
+                   .penable(1'b0), .pwrite(1'b0), .paddr(6'd0), .pwdata(16'd0));
+
+  assign ck_n = ck_n_in_phase ? ck_p : ~ck_p;
+  always #(half_period) ck_p = ~ck_p;
+
+  always @(ck_p) begin
+    edges++;
+    generator = {generator[5:0], generator[6] ^ generator[5]};
+    pad_p <= generator[0];
+    pad_n <= edges == bad_pad_edge ? generator[0] : ~generator[0];
+  end
+
+  initial begin
+    void'($value$plusargs("half_period=%f", half_period));
+    void'($value$plusargs("vdd=%f", vdd));
+    void'($value$plusargs("bad_pad_edge=%d", bad_pad_edge));
+    ck_n_in_phase = $test$plusargs("ck_n_in_phase");
+    #3000000 $display("rx_data %b", dut.rx_data);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_makeflat_rx_assertions_fail_the_run(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed, so the integration model cannot run")
+    bench = tmp_path / "makeflat_rx_fault_tb.sv"
+    bench.write_text(MAKEFLAT_RX_BENCH)
+    image = tmp_path / "makeflat_rx_fault_tb.vvp"
+    sources = [str(ROOT / "model" / f"{name}.sv") for name in MODEL + ["makeflat_rx"]]
+    sources += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    result = subprocess.run(["iverilog", "-g2012", "-s", "makeflat_rx_fault_tb", "-o", str(image),
+                             *sources, str(bench)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    def simulate(*plusargs):
+        return subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=ROOT, capture_output=True,
+                              text=True)
+
+    clean = simulate()
+    output = clean.stdout + clean.stderr
+    assert clean.returncode == 0 and "ERROR" not in output and "FATAL" not in output, output
+    assert re.search(r"rx_data [01]{8}\n", clean.stdout), output
+
+    results = {}
+    for plusarg, message in [("+half_period=650", "ck_p edge 25.0 ps off its grid"),
+                             ("+half_period=625.5", "ck_p edge 1.5 ps off its grid"),
+                             ("+ck_n_in_phase", "is not the complement of ck_p"),
+                             ("+bad_pad_edge=900", "is not the complement of pad_p"),
+                             ("+vdd=1.65", "vdd 1.650 V or ibias 100.0 uA out of range")]:
+        results[plusarg] = simulate(plusarg)
+        fails(results[plusarg], message)
+        assert "model assertion failures" in results[plusarg].stdout + results[plusarg].stderr
+    assert "rx_data xxxxxxxx" in results["+vdd=1.65"].stdout

@@ -1,0 +1,873 @@
+Datasheet
+=========
+
+makeflat is a 1.6 Gb/s NRZ receiver slice for a backplane SerDes on SKY130 at 1.8 V. The
+differential input is terminated in 50 ohm per side behind a 200 fF pad and its ESD diodes, then
+equalised by a source-degenerated CTLE of eight codes and amplified by a resistively loaded gain
+stage. Two half-rate summers add a one-tap DFE correction, and four StrongARM slicers with offset
+trim (a data and an error slicer on each half) sample at 800 MHz. TSPC 1:4 demultiplexers bring the
+bits down to 200 Mb/s for the training logic, which runs at 100 MHz, assembles a 16-bit word, checks
+PRBS7 or PRBS15 and trains the slicer trims, the CTLE code, the DFE tap and the error-slicer level.
+A real-number model in SystemVerilog stands for the lane in training and in long runs.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - condition
+     - value
+   * - supply
+     - VDD from 1.71 V to 1.89 V, 1.80 V typical
+   * - temperature
+     - -40 C to 105 C
+   * - data rate
+     - 1.6 Gb/s NRZ (625 ps a bit)
+   * - sampling clock
+     - 800 MHz, two complementary phases on ck_p and ck_n at CMOS levels, supplied by the chip
+   * - bias
+     - 100 uA sourced into ibias_in, supplied by the chip
+   * - word clock
+     - clk100 at 100 MHz, divided by 8 from the sampling clock inside the lane
+   * - transmitter
+     - 1.0 Vppd into 100 ohm (2.0 Vppd open circuit), 50 ohm per side, 60 ps edges, 200 fF pad
+   * - coupling
+     - 100 nF per side on the board, input common mode set by the termination centre tap
+   * - channel
+     - The project's own differential RLGC ladder of an FR-4 backplane trace with two connector
+       vias, skin and dielectric loss, 14 dB of loss at 800 MHz
+   * - pattern
+     - PRBS7, or PRBS15 selected in the checker
+
+In every figure below the clocks, the bias current and the transmitter come from the lane bench,
+which drives the clock pins through 50 ohm with 50 ps edges. The bench also places the 100 nF
+coupling capacitors and loads each logic input with 5 fF.
+
+Corners
+-------
+
+Rows are judged at the four corners below unless a row names fewer. The specification's slow corner
+is ss_hot, and ss_cold holds the input stage's headroom at the highest threshold voltage. The
+fixed-seed mismatch run has 30 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 20 32
+
+   * - name
+     - process
+     - VDD
+     - temperature
+     - R and C
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - nominal
+   * - ss_hot
+     - ss
+     - 1.71 V
+     - 105 C
+     - high
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.89 V
+     - -40 C
+     - low
+
+Pins of the analog lane
+-----------------------
+
+The lane is the SPICE subcircuit rx_lane. A bus is one pin per bit with the bit number appended,
+most significant bit first (ctle_code2, ctle_code1, ctle_code0). The code pins take CMOS levels and
+connect to the logic's ports of the same name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 50
+
+   * - name
+     - direction
+     - width
+     - meaning
+   * - pad_p, pad_n
+     - input
+     - 1 each
+     - Receiver input at the pads, AC coupled on the board.
+   * - ck_p, ck_n
+     - input
+     - 1 each
+     - Complementary 800 MHz clock. ck_p clocks the even half and the divider.
+   * - rst
+     - input
+     - 1
+     - Clock divider reset, active high.
+   * - ibias_in
+     - input
+     - 1
+     - Bias current of 100 uA, mirrored to every tail and DAC.
+   * - cal
+     - input
+     - 1
+     - Disconnects the CTLE inputs from the pads and ties them to the centre tap.
+   * - ctle_code2 to ctle_code0
+     - input
+     - 3
+     - CTLE code, 0 flat to 7 the most boost.
+   * - dfe_tap6 to dfe_tap0
+     - input
+     - 7
+     - DFE tap in sign and magnitude, bit 6 set for a negative tap.
+   * - dlev6 to dlev0
+     - input
+     - 7
+     - Level of both error slicers, unsigned.
+   * - trim_d_even5 to trim_d_even0, and likewise trim_d_odd, trim_e_even, trim_e_odd
+     - input
+     - 6 each
+     - Offset trim of each slicer in sign and magnitude, bit 5 set for a negative trim.
+   * - rx_data7 to rx_data0
+     - output
+     - 8
+     - Data bits at 200 Mb/s, changing on the rising edge of the internal 200 MHz clock.
+   * - rx_err7 to rx_err0
+     - output
+     - 8
+     - Error-slicer bits, in the order of rx_data.
+   * - clk100
+     - output
+     - 1
+     - Word clock for the logic.
+   * - VDD, VSS
+     - supply
+     - 1 each
+     - Supply and ground.
+
+On rx_data, bit 2k is even bit k and bit 2k+1 the odd bit that follows it, so rx_data0 is the oldest
+bit of the byte.
+
+Ports of the logic
+------------------
+
+The logic is the SystemVerilog module rx_logic. It has one clock domain, clk100, and its register
+bus is APB on that clock, so the integrating chip must synchronise its bus to clk100.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 54
+
+   * - name
+     - direction
+     - width
+     - meaning
+   * - clk100
+     - input
+     - 1
+     - 100 MHz word clock from the lane.
+   * - rst_n
+     - input
+     - 1
+     - Reset, active low. It asserts asynchronously and releases synchronously.
+   * - rx_data
+     - input
+     - 8
+     - Data lines from the lane.
+   * - rx_err
+     - input
+     - 8
+     - Error lines from the lane.
+   * - psel
+     - input
+     - 1
+     - APB select.
+   * - penable
+     - input
+     - 1
+     - APB enable.
+   * - pwrite
+     - input
+     - 1
+     - APB write, low for a read.
+   * - paddr
+     - input
+     - 6
+     - Register address.
+   * - pwdata
+     - input
+     - 16
+     - Data to be written.
+   * - prdata
+     - output
+     - 16
+     - Data read from the addressed register.
+   * - pready
+     - output
+     - 1
+     - Held high, so no transfer waits.
+   * - word
+     - output
+     - 16
+     - Received word, with the oldest bit in bit 0.
+   * - ctle_code
+     - output
+     - 3
+     - CTLE code to the lane.
+   * - dfe_tap
+     - output
+     - 7
+     - DFE tap to the lane, in sign and magnitude.
+   * - dlev
+     - output
+     - 7
+     - Error-slicer level to the lane.
+   * - trim_d_even, trim_d_odd
+     - output
+     - 6 each
+     - Trims of the data slicers, in sign and magnitude.
+   * - trim_e_even, trim_e_odd
+     - output
+     - 6 each
+     - Trims of the error slicers, in sign and magnitude.
+   * - cal
+     - output
+     - 1
+     - Drives the lane's cal pin. It is high during both offset passes.
+   * - trained
+     - output
+     - 1
+     - Training has completed and the codes hold.
+   * - train_fail
+     - output
+     - 1
+     - Training stopped on a time-out or a failed check.
+
+Registers
+---------
+
+The address is the value of paddr, and trims and the tap are held in sign and magnitude.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 16 7 9 61
+
+   * - address
+     - name
+     - access
+     - reset
+     - meaning
+   * - 0x00
+     - CTRL
+     - rw
+     - 0x0000
+     - [1:0] mode (0 auto-train, 1 forced, 2 frozen, 3 tracking). [2] restart, write 1 (reads 0).
+       [3] prbs15 (0 PRBS7, 1 PRBS15).
+   * - 0x01
+     - STATUS
+     - ro
+     -
+     - [0] trained, [1] train_fail, [2] PRBS lock, [6:4] present state, [10:8] fail cause.
+   * - 0x02
+     - WAIT_CYCLES
+     - rw
+     - 30000
+     - clk100 cycles in WAIT.
+   * - 0x03
+     - TIMEOUT_OFFSET
+     - rw
+     - 128
+     - Time-out of each offset pass, in units of 16 cycles.
+   * - 0x04
+     - TIMEOUT_CTLE
+     - rw
+     - 2400
+     - Time-out of CTLE over all its passes, in units of 16 cycles.
+   * - 0x05
+     - TIMEOUT_LMS
+     - rw
+     - 512
+     - Time-out of LMS, in units of 16 cycles.
+   * - 0x06
+     - TIMEOUT_CHECK
+     - rw
+     - 512
+     - Time-out of CHECK, in units of 16 cycles.
+   * - 0x07
+     - MIN_EYE
+     - rw
+     - 8
+     - [6:0] smallest accepted best inner eye, in level codes.
+   * - 0x08
+     - FORCE_CTLE
+     - rw
+     - 0
+     - [2:0] CTLE code in forced mode.
+   * - 0x09
+     - FORCE_TAP
+     - rw
+     - 0
+     - [6:0] tap in forced mode.
+   * - 0x0A
+     - FORCE_LEVEL
+     - rw
+     - 0
+     - [6:0] level in forced mode.
+   * - 0x0B
+     - FORCE_TRIM_D
+     - rw
+     - 0
+     - [5:0] trim_d_even, [13:8] trim_d_odd in forced mode.
+   * - 0x0C
+     - FORCE_TRIM_E
+     - rw
+     - 0
+     - [5:0] trim_e_even, [13:8] trim_e_odd in forced mode.
+   * - 0x10
+     - CODES
+     - ro
+     -
+     - [2:0] ctle_code, [14:8] dfe_tap.
+   * - 0x11
+     - LEVEL
+     - ro
+     -
+     - [6:0] dlev, [14:8] best inner eye of the last completed CTLE pass (0 before the first, or
+       when no code had a result).
+   * - 0x12
+     - TRIM_D
+     - ro
+     -
+     - [5:0] trim_d_even, [13:8] trim_d_odd.
+   * - 0x13
+     - TRIM_E
+     - ro
+     -
+     - [5:0] trim_e_even, [13:8] trim_e_odd.
+   * - 0x14
+     - ERRORS_LOW
+     - ro
+     -
+     - PRBS error count [15:0].
+   * - 0x15
+     - ERRORS_HIGH
+     - ro
+     -
+     - PRBS error count [31:16]. Both halves are read live, so a consistent count is read as high,
+       low, high.
+   * - 0x16
+     - EYE_CODE
+     - rw
+     - 0
+     - Write [2:0] to select code k. Reads [2:0] k and [14:8] the latest inner eye of code k (127
+       for no result or not yet measured, which is also the reset value).
+
+The behaviour of the registers is described in Training logic, Registers.
+
+Modes
+-----
+
+The mode is written to CTRL[1:0] and takes effect at the next word.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - CTRL[1:0]
+     - mode
+     - operation
+   * - 0
+     - auto-train
+     - Training runs after reset or a restart, and the codes then hold. This is the reset mode.
+   * - 1
+     - forced
+     - The codes and trims come from the FORCE registers, cal is low and nothing adapts.
+   * - 2
+     - frozen
+     - Training and adaptation stop where they are and every code holds. The PRBS checker keeps
+       counting.
+   * - 3
+     - tracking
+     - Training runs as in auto-train, and the tap and the level keep adapting once trained is set.
+
+Training sequence
+-----------------
+
+After reset the sequencer passes through the states below in order. A time-out, an error in the
+CHECK window or a loss of lock during it sets train_fail, writes the state to STATUS[10:8] and leaves
+every code unchanged. A channel beyond the CTLE's reach therefore ends in the CTLE time-out with a
+cause of 3. Each time-out register counts in units of 16 clk100 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 46 18 16
+
+   * - state
+     - STATUS[6:4]
+     - action
+     - time-out register
+     - default
+   * - IDLE
+     - 0
+     - Holds the codes. Left on reset release, on a restart or on leaving forced mode.
+     - none
+     -
+   * - WAIT
+     - 1
+     - Lets the input common mode settle.
+     - WAIT_CYCLES (its length)
+     - 300 us
+   * - OFFSET
+     - 2
+     - Trims the four slicers in turn with cal high, tap and level at zero.
+     - TIMEOUT_OFFSET
+     - 20.5 us
+   * - CTLE
+     - 3
+     - Adapts tap and level at each code and keeps the code of the widest inner eye.
+     - TIMEOUT_CTLE
+     - 384 us
+   * - OFFSET2
+     - 4
+     - Trims the slicers again at the chosen code.
+     - TIMEOUT_OFFSET
+     - 20.5 us
+   * - LMS
+     - 5
+     - Adapts tap and level by sign-sign LMS until both settle.
+     - TIMEOUT_LMS
+     - 82 us
+   * - CHECK
+     - 6
+     - Locks the PRBS checker and counts errors over 4096 words.
+     - TIMEOUT_CHECK
+     - 82 us
+   * - DONE
+     - 7
+     - Sets trained and holds the codes, or keeps adapting in tracking mode.
+     - none
+     -
+
+Electrical characteristics
+--------------------------
+
+Every figure in this section except the flow rows comes from one run of ``.ci/run`` on commit
+c9ca13b, in a clean clone with an empty HOME, which took 32 minutes on 8 cores. In that run
+``signoff run`` ended SIGNOFF PASS on the CTLE's own configuration and SIGNOFF OPEN on the lane's,
+with only the six flow rows failing, since the flow was not built yet. The flow rows come from the
+flow bench, run alone with ``signoff sim signoff/makeflat.toml flow`` on commit 023b0b5 with the
+flow's files, which are now committed. The run column gives the commit and the bench that printed the
+figure. A worst figure is given with the corner at which it fell.
+
+The CTLE is simulated from its layout, drawn in Magic and extracted with capacitance only, and every
+other block from its schematic netlist. Model figures come from the real-number model with its
+parameters characterised from those netlists at the same corner, and the codes are those that the
+training logic found on the model at that corner. Note that the sign-off report of the lane's
+configuration marks its rows as met on the schematic, because a configuration of kind models
+extracts nothing itself. The cell netlists in the run folders show the extracted CTLE in every bench
+that contains the CTLE.
+
+Rows of the specification
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 10 14 12 18 10
+
+   * - row
+     - quantity
+     - limit
+     - figure
+     - corners
+     - source
+     - run
+   * - prbs_typical
+     - PRBS7 bit errors at 1.6 Gb/s over the 14 dB channel, trained codes
+     - at most 0 bits
+     - 0 in 304 bits
+     - tt
+     - transistors, extracted CTLE, other blocks schematic
+     - c9ca13b, lane
+   * - prbs_corners
+     - PRBS7 bit errors as above, every corner
+     - at most 0 bits
+     - 0 in 304 bits at each corner
+     - all four
+     - transistors, extracted CTLE, other blocks schematic
+     - c9ca13b, lane
+   * - prbs_bits
+     - bits compared with those sent
+     - at least 254
+     - 304 at each corner
+     - all four
+     - transistors, extracted CTLE, other blocks schematic
+     - c9ca13b, lane
+   * - eye_height
+     - vertical eye, differential, at the data-slicer input
+     - at least 60 mV
+     - 711.8 mV
+     - ss_hot
+     - transistors, extracted CTLE, other blocks schematic
+     - c9ca13b, lane
+   * - energy
+     - receive energy, clock buffers included, logic excluded
+     - at most 25 pJ/bit
+     - 14.7 pJ/bit
+     - tt
+     - transistors, extracted CTLE, other blocks schematic
+     - c9ca13b, lane
+   * - model_agreement
+     - model eye height against the transistor eye height, same codes and bits
+     - at most 20%
+     - 8.61% (1.58% to 8.61%)
+     - all four, worst ff_cold
+     - model against the transistor lane
+     - c9ca13b, lane
+   * - ctle_boost_lowest_code
+     - CTLE gain at 800 MHz over DC, code 0
+     - at most 2 dB
+     - 0.68 dB
+     - ss_hot
+     - extracted CTLE, gain stage load schematic
+     - c9ca13b, ctle_ac
+   * - ctle_boost_highest_code
+     - CTLE gain at 800 MHz over DC, code 7
+     - at least 6 dB
+     - 11.1 dB
+     - ss_hot
+     - extracted CTLE, gain stage load schematic
+     - c9ca13b, ctle_ac
+   * - return_loss
+     - differential return loss at the pad, 10 MHz to 1.6 GHz, untrimmed termination
+     - at least 12 dB
+     - 17.8 dB (17.8 dB to 20.2 dB)
+     - all four, worst ff_cold
+     - extracted CTLE, pad and termination schematic
+     - c9ca13b, rx_input
+   * - slicer_offset_trimmed
+     - slicer input-referred offset after trim, worst of the mismatch run
+     - at most 12 mV
+     - 2.23 mV (sample 19 of 30)
+     - tt
+     - extracted CTLE, other blocks schematic
+     - c9ca13b, slicer_trim
+   * - slicer_offset_untrimmed
+     - slicer input-referred offset before trim (stretch)
+     - printed, no limit
+     - 0.88 mV to 53.6 mV (worst sample 26 of 30)
+     - tt
+     - extracted CTLE, other blocks schematic
+     - c9ca13b, slicer_trim
+   * - phase_margin
+     - sampling-phase margin at an estimated BER of 1e-12
+     - at least 0.25 UI
+     - 0.688 UI (estimate)
+     - ss_hot
+     - model
+     - c9ca13b, model
+   * - training_time
+     - auto-train from reset to trained (stretch)
+     - at most 1000 us
+     - 466 us (455 us to 466 us)
+     - all four, worst ss_hot
+     - model
+     - c9ca13b, model
+   * - margin_17db
+     - sampling-phase margin at an estimated BER of 1e-12 over the 17 dB channel (stretch)
+     - at least 0.15 UI
+     - 0.458 UI (0.458 UI to 0.641 UI, estimate)
+     - all four, worst ff_cold
+     - model
+     - c9ca13b, model
+   * - logic_bench
+     - failed checks of the self-checking logic bench
+     - at most 0
+     - 0
+     - no corner
+     - logic around the model, committed tt parameters
+     - c9ca13b, logic
+   * - logic_cases
+     - cases run by the logic bench
+     - at least 6
+     - 17
+     - no corner
+     - logic around the model, committed tt parameters
+     - c9ca13b, logic
+   * - flow_violations
+     - routing and DRC violations after the stock OpenROAD flow
+     - at most 0
+     - 0 (DRC, antenna, slew, capacitance and fanout)
+     - no corner
+     - logic on sky130hd cells, routed
+     - 023b0b5 with the flow files, flow
+   * - setup_slack_slow
+     - worst setup slack at 100 MHz with a 5% derate
+     - at least 0 ns
+     - 0.187 ns
+     - kit's slow corner
+     - logic on sky130hd cells, routed
+     - 023b0b5 with the flow files, flow
+   * - hold_slack_slow
+     - worst hold slack with a 5% derate
+     - at least 0 ns
+     - 0.318 ns
+     - kit's slow corner
+     - logic on sky130hd cells, routed
+     - 023b0b5 with the flow files, flow
+   * - setup_slack_fast
+     - worst setup slack at 100 MHz with a 5% derate
+     - at least 0 ns
+     - 2.101 ns
+     - kit's fast corner
+     - logic on sky130hd cells, routed
+     - 023b0b5 with the flow files, flow
+   * - hold_slack_fast
+     - worst hold slack with a 5% derate
+     - at least 0 ns
+     - 0.143 ns
+     - kit's fast corner
+     - logic on sky130hd cells, routed
+     - 023b0b5 with the flow files, flow
+   * - flow_derate
+     - on-chip variation derate, early and late, in the slack figures
+     - at least 5%
+     - 5%
+     - kit's slow and fast corners
+     - logic on sky130hd cells, routed
+     - 023b0b5 with the flow files, flow
+
+Three rows are stretch rows, which are printed and gate nothing. training_time and margin_17db are
+met at every corner, and slicer_offset_untrimmed has no limit. The lane draws 13.1 mA from VDD at
+tt, clock buffers included.
+
+Rows of the project
+~~~~~~~~~~~~~~~~~~~
+
+These rows are the project's own, held as binding rows beside those of the specification. The last
+one belongs to the CTLE's own configuration, which also found no DRC violation, matched 54 devices
+and 12 ports in LVS, and extracted 558 fF of wiring capacitance on a block of 7385 um^2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 10 12 12 18 10
+
+   * - row
+     - description
+     - limit
+     - figure
+     - corners
+     - source
+     - run
+   * - level_headroom
+     - error-slicer level full scale over the main cursor at the summer output, trained code
+     - at least 1.3
+     - 1.64 (1.64 to 2.64)
+     - all four, worst ss_cold
+     - model parameters from the extracted CTLE and schematics
+     - c9ca13b, model
+   * - ctle_step_min
+     - smallest step of boost at 800 MHz between neighbouring codes 1 to 7
+     - at least 0.5 dB
+     - 0.64 dB
+     - all four, worst ss_hot
+     - extracted CTLE
+     - c9ca13b, ctle_block
+   * - ctle_step_max
+     - largest step of boost at 800 MHz between neighbouring codes 1 to 7
+     - at most 1.5 dB
+     - 1.24 dB
+     - all four, worst ss_cold
+     - extracted CTLE
+     - c9ca13b, ctle_block
+   * - ctle_a0_spread
+     - spread of the DC gain over the eight codes, CTLE alone
+     - at most 1.5 dB
+     - 1.23 dB
+     - all four, worst ss_cold
+     - extracted CTLE
+     - c9ca13b, ctle_block
+   * - ctle_bank_dc_path
+     - largest DC resistance from a selected bank node to VSS
+     - at most 100 kohm
+     - 4.66 kohm
+     - all four, worst ss_hot
+     - extracted CTLE
+     - c9ca13b, ctle_block
+   * - ctle_switch_ron
+     - on-resistance of the code[2] bank switch, all units selected
+     - at most 60 ohm
+     - 22.3 ohm
+     - ss_cold
+     - extracted CTLE
+     - c9ca13b, ctle_block
+   * - vcm_settle
+     - termination centre tap within 5 mV of its final value after power-up
+     - at most 300 us
+     - 231 us
+     - ss_cold
+     - extracted CTLE, pad and termination schematic
+     - c9ca13b, rx_input
+   * - dfe_loop_slack
+     - one UI less the DFE loop delay, skew and aperture
+     - at least 0 ps
+     - 103 ps (103 ps to 289 ps)
+     - all four, worst ss_hot
+     - schematic
+     - c9ca13b, dfe_loop
+   * - lane_baseline
+     - differential pad baseline when the compare window opens
+     - at most 5 mV
+     - 0.34 mV
+     - all four, worst ff_cold
+     - transistors, extracted CTLE, other blocks schematic
+     - c9ca13b, lane
+   * - demux_order
+     - bits out of place after the fixed word map
+     - at most 0 bits
+     - 0 in 224 bits at each corner
+     - all four
+     - schematic
+     - c9ca13b, demux
+   * - lane_replay
+     - lane lines replayed through the logic, word bits against those sent
+     - at most 0 bits
+     - 0 in 288 bits at each corner
+     - all four
+     - transistor lane as for prbs_corners, then the logic
+     - c9ca13b, lane
+   * - ctle_a0_spread (CTLE configuration)
+     - spread of the DC gain over the eight codes, CTLE on the gain stage input
+     - at most 1.5 dB
+     - 1.21 dB (1.18 dB to 1.21 dB)
+     - tt, ss_hot, ff_cold, worst tt
+     - extracted CTLE
+     - c9ca13b, ctle_block
+
+Rows not met
+~~~~~~~~~~~~
+
+None. Every row of the specification is met, and signoff/pending holds no row.
+
+Validity of the figures
+-----------------------
+
+The transistor lane compares 304 bits at each corner, two PRBS7 periods and 50 bits more, once the
+pad baseline has settled within 5 mV. A run this short proves no low error rate. Zero errors in 304
+bits bound the error rate only below about 1e-2 at 95% confidence. ngspice's devices are noiseless
+in a transient run and the bench clock has no jitter, so the transistor eye is free of random noise
+and jitter.
+
+A rate or a margin from the model is an estimate. The sampling-phase margin is the width of the
+phase range whose estimated BER is at most 1e-12 in a statistical eye of the model's pulse response
+at the data-slicer input. It assumes 8 ps rms Gaussian jitter on the sampling phase, 2 mV rms
+Gaussian noise at the receiver input, white over the front end's own noise bandwidth (6.9 mV to
+7.8 mV rms at the slicer over the four corners, 7.6 mV at ss_hot), and a fixed slicer offset of
+12 mV. That offset is the specification's bound on the trimmed offset and not the 2.23 mV measured.
+
+The three channels (14 dB at 800 MHz, its 17 dB variant and a 30 dB channel beyond the CTLE's reach)
+are the project's own models. No compliance with any standard is claimed.
+
+The crossed corners of process, supply, temperature and passives are run outside CI and gate
+nothing, and their figures are not part of this datasheet.
+
+Trained codes
+-------------
+
+The codes below are those that the training logic found on the model at each corner over the 14 dB
+channel, with which the transistor lane then ran. Trims are listed for data even, data odd, error
+even and error odd. The main cursor is the model's h0 at the summer output, and both eyes are the
+smaller of the two halves at the data-slicer input over the same 304 bits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 8 8 16 12 12 12 12
+
+   * - corner
+     - CTLE code
+     - DFE tap
+     - level
+     - trims
+     - main cursor
+     - transistor eye
+     - model eye
+     - training time
+   * - tt
+     - 7
+     - -9
+     - 54
+     - +1, +1, +1, +1
+     - 350.8 mV
+     - 544.8 mV
+     - 555.1 mV
+     - 460.9 us
+   * - ss_hot
+     - 7
+     - -11
+     - 66
+     - +1, +1, +1, +1
+     - 470.1 mV
+     - 711.8 mV
+     - 700.5 mV
+     - 466.4 us
+   * - ss_cold
+     - 7
+     - -8
+     - 68
+     - +1, +1, +1, +1
+     - 515.3 mV
+     - 763.4 mV
+     - 729.9 mV
+     - 461.2 us
+   * - ff_cold
+     - 7
+     - -4
+     - 46
+     - +2, +2, +2, +2
+     - 283.0 mV
+     - 398.7 mV
+     - 433.0 mV
+     - 455.0 us
+
+The budget's fit maps the 14 dB channel to code 7 at every corner, the same code as training. Over
+the 17 dB channel training also ends on code 7, with taps of 0, -2, 0 and +1 at tt, ss_hot, ss_cold
+and ff_cold. On the 14 dB channel the inner eye by which the logic ranks the codes still grows up to
+code 7, and the negative tap shows that code 7 over-equalises the first post-cursor (an h1 of
+-45.6 mV at tt).
+
+Plots
+-----
+
+.. figure:: images/eye_tt.png
+
+   Both summer outputs at tt over the 304 compared bits, plotted by the lane bench of the CI run on
+   c9ca13b.
+
+.. figure:: images/eye_ss_hot.png
+
+   Both summer outputs at ss_hot, the corner of the eye_height row, plotted by the lane bench of the
+   same run.
+
+.. figure:: images/bathtub_ss_hot.png
+
+   Estimated BER against sampling phase at ss_hot over the 14 dB channel, with the opening at 1e-12
+   shaded, plotted by the model bench of the CI run on c9ca13b.
+
+.. figure:: images/training_tt.png
+
+   Tap, level, trims, CTLE code and sequencer state against time from reset release, training on
+   the model at tt over the 14 dB channel, plotted by the model bench of the same run.
+
+.. figure:: images/channel_loss.png
+
+   SDD21 of the 14 dB channel, its 17 dB variant and the 30 dB channel beyond the CTLE's reach,
+   plotted by ``make channels``.
+
+.. figure:: images/ctle_layout.png
+
+   The CTLE as drawn in Magic, with the tails in rows under the input pair and the degeneration
+   bank's MIM capacitors in two columns beside the source lines, plotted by ``make layout``.

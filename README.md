@@ -47,7 +47,7 @@ the logic bench in doc/logic_bench.rst and the crossed corners in doc/crossed_co
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on commit c9ca13b in a clean clone with an empty
+Every figure here comes from one run of `.ci/run` on commit c9ca13b in a clean clone with an empty
 HOME, which took 32 minutes on 8 cores. `signoff run signoff/ctle.toml` ended SIGNOFF PASS and
 `signoff run signoff/makeflat.toml` SIGNOFF OPEN, exit 0, with only the flow's rows failing, all of
 them in signoff/pending. The CTLE is simulated from its extracted layout (capacitance only) and every
@@ -55,55 +55,25 @@ other block from its schematic netlist. Model figures come from the real-number 
 parameters characterised from those netlists at the same corner. The codes are those that the real
 logic trained on the model at each corner.
 
-| row | limit | figure | corner | source |
-|---|---|---|---|---|
-| PRBS7 errors over the 14 dB channel, typical | 0 bits | 0 of 304 bits | tt | transistors, extracted CTLE, trained codes |
-| PRBS7 errors over the 14 dB channel, every corner | 0 bits | 0 of 304 bits at each corner | tt, ss_hot, ss_cold, ff_cold | transistors, extracted CTLE, trained codes |
-| bits compared | at least 254 | 304 | every corner | transistors, extracted CTLE |
-| vertical eye at the data-slicer input | at least 60 mV | 712 mV | ss_hot | transistors, extracted CTLE |
-| receive energy, clock buffers included | at most 25 pJ/bit | 14.7 pJ/bit | tt | transistors, extracted CTLE |
-| CTLE boost at 800 MHz, lowest code | at most 2 dB | 0.68 dB | ss_hot | extracted CTLE |
-| CTLE boost at 800 MHz, highest code | at least 6 dB | 11.1 dB | ss_hot | extracted CTLE |
-| differential return loss to 1.6 GHz | at least 12 dB | 17.8 dB (worst, ff_cold) | every corner | transistors, extracted CTLE |
-| slicer offset after trim, 30 seeds | at most 12 mV | 2.2 mV (worst) | tt | extracted CTLE, other blocks schematic |
-| slicer offset before trim, 30 seeds | printed | 0.9 mV to 53.6 mV | tt | extracted CTLE, other blocks schematic |
-| sampling-phase margin at 1e-12 | at least 0.25 UI | 0.688 UI | ss_hot | model (estimate) |
-| model eye against transistor eye | at most 20% | 8.6% (worst, ff_cold) | every corner | model and transistors |
-| training time (stretch) | at most 1 ms | 455 to 466 us | every corner | model |
-| margin over the 17 dB channel (stretch) | at least 0.15 UI | 0.458 UI (worst, ff_cold) | every corner | model (estimate) |
-| logic bench failures and cases | 0, at least 6 | 0 of 17 cases | no corner | logic on the model at tt |
-| DC gain spread over the codes, CTLE alone (own row of signoff/ctle.toml) | at most 1.5 dB | 1.21 dB (worst) | tt, ss_hot, ff_cold | extracted CTLE |
-| smallest step of boost between codes 1 to 7 | at least 0.5 dB (own row) | 0.64 dB | ss_hot | extracted CTLE |
-| largest step of boost between codes 1 to 7 | at most 1.5 dB (own row) | 1.24 dB | ss_cold | extracted CTLE |
-| DC gain spread over the codes | at most 1.5 dB (own row) | 1.23 dB | ss_cold | extracted CTLE |
-| DC path of a selected bank node to VSS | at most 100 kohm (own row) | 4.7 kohm (worst) | every corner | extracted CTLE |
-| on-resistance of the code[2] bank switch | at most 60 ohm (own row) | 22.3 ohm | ss_cold | extracted CTLE |
-| level DAC headroom over the main cursor | at least 1.3 (own row) | 1.64 (worst) | ss_cold | model parameters from the extracted CTLE and schematics |
-| lane words replayed through the logic | 0 bits wrong (own row) | 0 of 288 at each corner | every corner | transistors, extracted CTLE |
-| centre-tap settling after power-up | at most 300 us (own row) | 231 us | ss_cold | extracted CTLE, other blocks schematic |
-| DFE loop slack | at least 0 ps (own row) | 103 ps | ss_hot | schematic |
-| pad baseline when the compare opens | at most 5 mV (own row) | 0.34 mV (worst) | every corner | transistors, extracted CTLE |
-| demultiplexer bits out of place | 0 (own row) | 0 of 224 | every corner | schematic |
-| flow violations, slack, derate | 0, 0 ns, 5% | not measured | | no flow yet |
+The transistor lane received PRBS7 over the 14 dB channel with 0 errors in 304 compared bits at
+every corner, which shows an open eye but proves no low error rate. Its vertical eye at the
+data-slicer input was 712 mV at ss_hot, its receive energy 14.7 pJ/bit at tt and its return loss at
+least 17.8 dB, and the model's eye came within 8.6% of the transistor eye at every corner. The
+sampling-phase margin at ss_hot is 0.688 UI. The margin rows are estimates from the model's
+statistical eye, which assumes 8 ps rms random jitter, 2 mV rms input noise over the front end's own
+noise bandwidth (7.6 mV rms at the slicer at ss_hot) and a fixed slicer offset of 12 mV. The four
+planted faults were each caught by the same run. [The datasheet](doc/datasheet.rst) lists every row
+with its limit, figure, corners and source, and the trained codes. The lane's CPU time was 2.2 to
+2.7 s a simulated bit in this run.
 
-The PRBS runs simulate 304 compared bits at each corner after the pad baseline has settled within
-5 mV, so they show no low error rate. ngspice's devices are noiseless in a transient run. The margin
-rows are estimates from the model's statistical eye, which assumes 8 ps rms random jitter, 2 mV rms
-input noise over the front end's own noise bandwidth (7.6 mV rms at the slicer at ss_hot) and a
-fixed slicer offset of 12 mV. The four planted faults were each caught by the same run.
+The two stretch rows are printed by the model bench at every corner and gate nothing. Both are met
+in the same run: training ends 455 us to 466 us after reset, within the 1 ms of the stretch row, and
+the margin over the 17 dB channel is at least 0.458 UI against 0.15 UI.
 
-| corner | CTLE code | DFE tap | level | trims (data even, odd, error even, odd) | model h0 at the summer | transistor eye | model eye | budget's code |
-|---|---|---|---|---|---|---|---|---|
-| tt | 7 | -9 | 54 | +1, +1, +1, +1 | 351 mV | 545 mV | 555 mV | 7 |
-| ss_hot | 7 | -11 | 66 | +1, +1, +1, +1 | 470 mV | 712 mV | 701 mV | 7 |
-| ss_cold | 7 | -8 | 68 | +1, +1, +1, +1 | 515 mV | 763 mV | 730 mV | 7 |
-| ff_cold | 7 | -4 | 46 | +2, +2, +2, +2 | 283 mV | 399 mV | 433 mV | 7 |
-
-The 14 dB channel trains on code 7 at every corner, and so does its 17 dB variant. The inner eye
-that the logic ranks by still grows up to the highest code on the 14 dB channel, which ends with a
-negative tap (the code over-equalises the first post-cursor), while the 17 dB channel ends with a
-tap near zero. The budget now picks code 7 as well. The lane's CPU time was 2.2 to 2.7 s a
-simulated bit in this run.
+The logic's flow rows come from the flow bench, run by `signoff sim signoff/makeflat.toml flow` on
+commit 023b0b5 with the flow's files, which are now committed. The routed logic has no violation,
+and its worst slack with the 5% derate is 0.187 ns (setup) and 0.318 ns (hold) at the slow corner
+and 2.101 ns (setup) and 0.143 ns (hold) at the fast corner, in 5,158 logic cells.
 
 ![Summer outputs at tt](doc/images/eye_tt.png)
 
@@ -111,7 +81,8 @@ The eye above shows both summer outputs at tt over the 304 compared bits of the 
 the lane bench. The same run's model bench plotted the training trace at tt
 (doc/images/training_tt.png) and the bathtub at ss_hot (doc/images/bathtub_ss_hot.png). The loss of
 the three channel models (14 dB, its 17 dB variant and the 30 dB channel beyond the CTLE's reach) is
-plotted in doc/images/channel_loss.png by `make channels`.
+plotted in doc/images/channel_loss.png by `make channels`, and the lane bench of the same CI run
+plotted the eye at ss_hot (doc/images/eye_ss_hot.png).
 
 Open items, including every part of the specification not built yet, stand in signoff/pending,
 which CI prints.
@@ -119,45 +90,9 @@ which CI prints.
 ## Logic ports and registers
 
 The logic runs on clk100 alone, with an active-low reset that asserts asynchronously and releases
-synchronously. Trims and the tap are in sign and magnitude (the top bit set for a negative value).
-
-| port | dir | width | meaning |
-|---|---|---|---|
-| clk100 | in | 1 | word clock from clk_div |
-| rst_n | in | 1 | active-low reset |
-| rx_data, rx_err | in | 8 each | 200 Mb/s data and error bits in the word map above |
-| psel, penable, pwrite | in | 1 each | APB on clk100 |
-| paddr | in | 6 | register number |
-| pwdata | in | 16 | write data |
-| prdata | out | 16 | read data |
-| pready | out | 1 | always 1 |
-| word | out | 16 | received word, word[0] the oldest bit |
-| ctle_code | out | 3 | CTLE code |
-| dfe_tap | out | 7 | DFE tap, [6] sign, [5:0] magnitude |
-| dlev | out | 7 | error-slicer level |
-| trim_d_even, trim_d_odd, trim_e_even, trim_e_odd | out | 6 each | slicer offset trims, [5] sign, [4:0] magnitude |
-| cal | out | 1 | CTLE calibration switches, set in both offset passes |
-| trained, train_fail | out | 1 each | status flags |
-
-| reg | name | access | reset | fields |
-|---|---|---|---|---|
-| 0x00 | CTRL | rw | 0x0000 | [1:0] mode (0 auto-train, 1 forced, 2 frozen, 3 tracking), [2] restart, [3] PRBS15 |
-| 0x01 | STATUS | ro | | [0] trained, [1] train_fail, [2] PRBS lock, [6:4] state, [10:8] fail cause |
-| 0x02 | WAIT_CYCLES | rw | 30000 | clk100 cycles in WAIT (300 us) |
-| 0x03 | TIMEOUT_OFFSET | rw | 128 | time-out of each offset pass, units of 16 cycles |
-| 0x04 | TIMEOUT_CTLE | rw | 2400 | time-out of the CTLE search, units of 16 cycles |
-| 0x05 | TIMEOUT_LMS | rw | 512 | time-out of LMS, units of 16 cycles |
-| 0x06 | TIMEOUT_CHECK | rw | 512 | time-out of CHECK, units of 16 cycles |
-| 0x07 | MIN_EYE | rw | 8 | smallest accepted best inner eye, level codes |
-| 0x08 to 0x0C | FORCE_CTLE, FORCE_TAP, FORCE_LEVEL, FORCE_TRIM_D, FORCE_TRIM_E | rw | 0 | codes of forced mode (trims: even in [5:0], odd in [13:8]) |
-| 0x10 | CODES | ro | | [2:0] ctle_code, [14:8] dfe_tap |
-| 0x11 | LEVEL | ro | | [6:0] dlev, [14:8] best inner eye |
-| 0x12, 0x13 | TRIM_D, TRIM_E | ro | | even in [5:0], odd in [13:8] |
-| 0x14, 0x15 | ERRORS_LOW, ERRORS_HIGH | ro | | 32-bit saturating PRBS error count |
-| 0x16 | EYE_CODE | rw | 0 | write [2:0] to select a code, read [14:8] its inner eye (127 for no result) |
-
-The states are 0 IDLE, 1 WAIT, 2 OFFSET, 3 CTLE, 4 OFFSET2, 5 LMS, 6 CHECK and 7 DONE. A time-out or
-a failed CHECK sets train_fail, records the state in STATUS[10:8] and leaves every code as it is.
+synchronously, and a register bus that is APB on clk100. Its ports, registers, modes and training
+states are tabulated in the datasheet (doc/datasheet.rst), and their behaviour is described in
+doc/logic.rst.
 
 ## Layout
 
@@ -172,13 +107,53 @@ that uses the CTLE, the lane among them.
 
 ![CTLE layout](doc/images/ctle_layout.png)
 
+## Logic flow
+
+The training logic is placed and routed on sky130hd by the stock OpenROAD flow scripts in
+$FLOW_HOME, from flow/config.mk and flow/constraint.sdc. The flow repairs timing at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, with a 5% early and late
+derate on cell and net delays. The input delays of rx_data and rx_err come from flow/io_delays.tcl,
+which `make flow-delays` writes from the demux bench at ss_hot and ff_cold (on commit 023b0b5
+with the new demux figures, the rx lines change 2.715 ns to 2.870 ns after the clk100 edge before them), and they take the same derate. The bus,
+reset and code ports leave a quarter of the clk100 period outside the logic on each side. The flow
+bench (makeflat.flow) runs the flow in its run folder on three cores and times the routed design
+again with flow/report.tcl, one corner at a time, with the run's own final SDC, propagated clocks
+and extracted parasitics.
+
+| figure | meaning |
+|---|---|
+| violations | sum of the five parts below |
+| drc_violations | DRC markers left by the detailed router |
+| antenna_violations | nets that break the antenna rule |
+| slew_violations, cap_violations, fanout_violations | Liberty limit violators, slow and fast corners added |
+| setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns | worst slack at each corner |
+| derate_pct | the smaller of the early and late derate in the run's final SDC |
+| cells, area_um2 | logic cells and their area, without fill, taps and diodes |
+| flow_setup_slack_ns, flow_minutes | the flow's own final setup slack and its wall time |
+
+The flow's own `make lvs` fails as installed on this machine (its deck can't read a resistor of the
+cells' CDL), so it is not run and the routed logic has no LVS check. The worst setup path at the
+slow corner is the combinational APB read from paddr to prdata.
+
+## Integration model
+
+The integration model for the chip team is makeflat_rx (model/makeflat_rx.sv). It has the lane's
+pins (pad_p, pad_n, ck_p, ck_n, vdd, ibias) and every port of the training logic, and joins the
+real-number lane model in sampled mode to the RTL of rx_logic. The pads carry the far-end
+transmitter's bit as logic, one bit on each edge of the 800 MHz ck_p, because the model works on
+pulse responses at the sampling instants. The corner is chosen with the CORNER parameter or
++rnm_corner=NAME from the parameter files that `make model-params` writes at tt, ss_hot, ss_cold and
+ff_cold, and the channel with CHANNEL or +rnm_channel. `make integration` runs the example
+testbench at tt, which trains over the 14 dB channel and checks 8192 words free of errors, and
+`make check` runs it. doc/integration.rst is the guide.
+
 ## Tools
 
 The sign-off command `signoff` is a tool that this project needs. Its last line is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 signoff/pending. Besides it the build uses ngspice 45, xschem, Magic, KLayout, Icarus Verilog 13
-(iverilog and vvp), Yosys with its built-in read_slang, the SKY130 PDK under $PDK_ROOT and Python
-3.11 with venv. The Makefile installs the Python packages named in requirements.txt, at the versions
+(iverilog and vvp), Yosys with its built-in read_slang, OpenROAD with the OpenROAD flow scripts in
+$FLOW_HOME, the SKY130 PDK under $PDK_ROOT and Python 3.11 with venv. The Makefile installs the Python packages named in requirements.txt, at the versions
 pinned there, into build/venv.
 
 | command | what it does |
@@ -187,9 +162,12 @@ pinned there, into build/venv.
 | `make lane` | the lane bench at tt: characterise, train on the model, then the transistor lane over the 14 dB channel |
 | `make model` | the model bench at tt: characterise, train, statistical eye and link budget |
 | `make logic` | the logic bench around the model's committed tt parameters |
-| `make check` | the tests as CI runs them, with the synthesis check of the logic |
+| `make flow` | the flow bench: the logic through the stock OpenROAD flow on sky130hd, timed again at the slow and fast corners (about 13 minutes on 3 cores) |
+| `make flow-delays` | regenerates flow/io_delays.tcl from the demux bench at ss_hot and ff_cold |
+| `make integration` | the integration model's example testbench at tt |
+| `make check` | the tests as CI runs them, with the synthesis check of the logic and the integration example |
 | `make rtl-check` | Yosys reads the logic with read_slang and fails on a latch, a multiple driver or an unknown port |
-| `make model-params` | regenerates model/params/params_tt.txt, the logic bench's parameter set, from the model bench at tt |
+| `make model-params` | regenerates model/params/params_CORNER.txt from the model bench at each corner (the tt set is the logic bench's) |
 | `make ctle-codes` | regenerates the budget's CTLE code table tests/cases/ctle_codes_tt.csv from ctle_ac at tt |
 | `make channels` | regenerates the channel netlists and Touchstone files in channel/ |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
@@ -208,8 +186,9 @@ on each configuration in signoff/ and prints signoff/pending.
 | channel/ | channel netlists and Touchstone files, generated by makeflat.channel |
 | layout/ | the Magic script of the CTLE and the script of its picture |
 | rtl/ | the training logic in SystemVerilog, top module rx_logic |
-| model/ | the real-number model, its training testbench and the committed tt parameter set |
-| python/makeflat/ | channel generator, budget, characterisation, statistical eye, lane, model and logic benches |
+| flow/ | the stock OpenROAD flow's configuration, constraints and read-back script for the logic |
+| model/ | the real-number model, its training testbench, the integration model makeflat_rx with its example, and the parameter sets of the four corners |
+| python/makeflat/ | channel generator, budget, characterisation, statistical eye, lane, model, logic and flow benches, and the input delays of the flow |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests and testbenches; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
-| doc/ | design review, design notes, logic, model, logic bench, crossed corners, plots |
+| doc/ | datasheet, design review, design notes, logic, model, integration model, logic bench, crossed corners, plots |
