@@ -64,15 +64,15 @@ ctle-codes: all layout
 flow: all
 	signoff sim signoff/makeflat.toml flow --out build/signoff/flow
 
-# the logic's input delays, from the demux bench at the corners of the slow and fast Liberty
+# the logic's input delays, from the demux bench at every corner
 .PHONY: flow-delays
 flow-delays: all
-	for corner in ss_hot ff_cold; do \
+	for corner in tt ss_hot ss_cold ff_cold; do \
 	  signoff sim signoff/makeflat.toml demux --corner $$corner --samples 0 --out build/signoff/demux_$$corner \
 	    || exit 1; \
 	done
-	PYTHONPATH=python $(VPY) -m makeflat.io_delays ss_hot=build/signoff/demux_ss_hot/spec/demux/ss_hot \
-	  ff_cold=build/signoff/demux_ff_cold/spec/demux/ff_cold --out flow/io_delays.tcl
+	PYTHONPATH=python $(VPY) -m makeflat.io_delays $(foreach corner,tt ss_hot ss_cold ff_cold,\
+	  $(corner)=build/signoff/demux_$(corner)/spec/demux/$(corner)) --out flow/io_delays.tcl
 
 check: all rtl-check integration
 	PYTHONPATH=python $(VPY) -m pytest -q tests

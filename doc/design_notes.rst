@@ -443,4 +443,9 @@ routing, which started from 2742 violations and then ran pin access and routing 
 after one net still broke the antenna rule. A density of 0.45 brought the run to 14.9 minutes, and
 antenna diodes placed after global routing against a ratio 15% below the rule (flow/antennas.tcl)
 removed the second routing pass, for 13.0 minutes. Pin access alone still takes about two minutes
-each time it runs, once in global and once in detailed routing.
+each time it runs, once in global and once in detailed routing. In CI the flow bench starts only
+after the lanes, the slicer samples and the models have been dispatched, and with three threads it
+ended ten minutes after the lanes (41 minutes for the whole of CI on bad89cc). With eight threads
+it took 10.4 minutes alone and printed the same figures, so it now runs with eight. Neither a
+lower placement density (0.35 at 30% utilisation) nor synthesis with ABC shortened pin access,
+which took 8 CPU minutes in global routing in both trials.

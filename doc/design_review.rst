@@ -155,8 +155,9 @@ that covers a finding is not built yet, the finding says so and the part stands 
      - The logic's input timing against clk100 is not taken from the circuit.
      - moderate
      - The demux bench prints the earliest and latest change of the rx lines after the clk100 edge
-       before them (clk100_to_rx_min_ps, clk100_to_rx_max_ps). ``make flow-delays`` writes them from
-       ss_hot and ff_cold into the flow's constraints, which add the 5% derate.
+       before them (clk100_to_rx_min_ps, clk100_to_rx_max_ps). ``make flow-delays`` writes the latest
+       and earliest of every corner into the flow's constraints, which add the 5% derate. ss_cold,
+       not the slow corner, gives the latest change.
      - The flow bench's setup and hold slack at the slow and fast corners (setup_slack_slow,
        hold_slack_slow, setup_slack_fast, hold_slack_fast).
    * - R4-1

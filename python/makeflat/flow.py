@@ -14,7 +14,7 @@ FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
 REPORT_SCRIPT = FLOW / "report.tcl"
 CORNERS = ("slow", "fast")
-CORES = 3
+CORES = 8
 # OpenSTA reports an unconstrained design's slack as about 1e30
 UNCONSTRAINED = 1e29
 

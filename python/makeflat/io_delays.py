@@ -39,7 +39,7 @@ def write_delays(runs, path):
     delays = {corner: corner_delays(folder) for corner, folder in runs.items()}
     latest = max(delays, key=lambda corner: delays[corner][1])
     earliest = min(delays, key=lambda corner: delays[corner][0])
-    lines = [HEADER.format(corners=" and ".join(delays))]
+    lines = [HEADER.format(corners=", ".join(delays))]
     for corner, (low, high) in delays.items():
         lines.append(f"# {corner}: rx lines change {low:.3f} to {high:.3f} ns after the clk100 edge before them")
     lines.append(f"set rx_delay_max {delays[latest][1]:.3f}")

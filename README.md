@@ -47,13 +47,13 @@ the logic bench in doc/logic_bench.rst and the crossed corners in doc/crossed_co
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` on commit c9ca13b in a clean clone with an empty
-HOME, which took 32 minutes on 8 cores. `signoff run signoff/ctle.toml` ended SIGNOFF PASS and
-`signoff run signoff/makeflat.toml` SIGNOFF OPEN, exit 0, with only the flow's rows failing, all of
-them in signoff/pending. The CTLE is simulated from its extracted layout (capacitance only) and every
-other block from its schematic netlist. Model figures come from the real-number model with
-parameters characterised from those netlists at the same corner. The codes are those that the real
-logic trained on the model at each corner.
+Every figure here comes from one run of `.ci/run` on commit bad89cc in a clean clone with an empty
+HOME, which took 41 minutes on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/ctle.toml and on
+signoff/makeflat.toml, with signoff/pending empty, and every figure that the earlier CI run on
+c9ca13b printed came out the same. The CTLE is simulated from its extracted layout (capacitance
+only) and every other block from its schematic netlist. Model figures come from the real-number
+model with parameters characterised from those netlists at the same corner. The codes are those that
+the real logic trained on the model at each corner.
 
 The transistor lane received PRBS7 over the 14 dB channel with 0 errors in 304 compared bits at
 every corner, which shows an open eye but proves no low error rate. Its vertical eye at the
@@ -63,15 +63,14 @@ sampling-phase margin at ss_hot is 0.688 UI. The margin rows are estimates from 
 statistical eye, which assumes 8 ps rms random jitter, 2 mV rms input noise over the front end's own
 noise bandwidth (7.6 mV rms at the slicer at ss_hot) and a fixed slicer offset of 12 mV. The four
 planted faults were each caught by the same run. [The datasheet](doc/datasheet.rst) lists every row
-with its limit, figure, corners and source, and the trained codes. The lane's CPU time was 2.2 to
-2.7 s a simulated bit in this run.
+with its limit, figure, corners and source, and the trained codes. The lane's CPU time was 2.1 to
+2.5 s a simulated bit in this run.
 
 The two stretch rows are printed by the model bench at every corner and gate nothing. Both are met
 in the same run: training ends 455 us to 466 us after reset, within the 1 ms of the stretch row, and
 the margin over the 17 dB channel is at least 0.458 UI against 0.15 UI.
 
-The logic's flow rows come from the flow bench, run by `signoff sim signoff/makeflat.toml flow` on
-commit 023b0b5 with the flow's files, which are now committed. The routed logic has no violation,
+The logic's flow rows come from the flow bench of the same run. The routed logic has no violation,
 and its worst slack with the 5% derate is 0.187 ns (setup) and 0.318 ns (hold) at the slow corner
 and 2.101 ns (setup) and 0.143 ns (hold) at the fast corner, in 5,158 logic cells.
 
@@ -113,10 +112,11 @@ The training logic is placed and routed on sky130hd by the stock OpenROAD flow s
 $FLOW_HOME, from flow/config.mk and flow/constraint.sdc. The flow repairs timing at the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, with a 5% early and late
 derate on cell and net delays. The input delays of rx_data and rx_err come from flow/io_delays.tcl,
-which `make flow-delays` writes from the demux bench at ss_hot and ff_cold (on commit 023b0b5
-with the new demux figures, the rx lines change 2.715 ns to 2.870 ns after the clk100 edge before them), and they take the same derate. The bus,
+which `make flow-delays` writes from the demux bench at every corner, and they take the same derate.
+In the CI run on bad89cc the rx lines changed 2.715 ns (ff_cold) to 2.945 ns (ss_cold) after the
+clk100 edge before them, so ss_cold and not the slow corner sets the latest change. The bus,
 reset and code ports leave a quarter of the clk100 period outside the logic on each side. The flow
-bench (makeflat.flow) runs the flow in its run folder on three cores and times the routed design
+bench (makeflat.flow) runs the flow in its run folder with eight threads and times the routed design
 again with flow/report.tcl, one corner at a time, with the run's own final SDC, propagated clocks
 and extracted parasitics.
 
@@ -162,8 +162,8 @@ pinned there, into build/venv.
 | `make lane` | the lane bench at tt: characterise, train on the model, then the transistor lane over the 14 dB channel |
 | `make model` | the model bench at tt: characterise, train, statistical eye and link budget |
 | `make logic` | the logic bench around the model's committed tt parameters |
-| `make flow` | the flow bench: the logic through the stock OpenROAD flow on sky130hd, timed again at the slow and fast corners (about 13 minutes on 3 cores) |
-| `make flow-delays` | regenerates flow/io_delays.tcl from the demux bench at ss_hot and ff_cold |
+| `make flow` | the flow bench: the logic through the stock OpenROAD flow on sky130hd, timed again at the slow and fast corners (about 11 minutes on 8 cores) |
+| `make flow-delays` | regenerates flow/io_delays.tcl from the demux bench at every corner |
 | `make integration` | the integration model's example testbench at tt |
 | `make check` | the tests as CI runs them, with the synthesis check of the logic and the integration example |
 | `make rtl-check` | Yosys reads the logic with read_slang and fails on a latch, a multiple driver or an unknown port |
