@@ -456,8 +456,8 @@ cause of 3. Each time-out register counts in units of 16 clk100 cycles.
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from one run of ``.ci/run`` on commit bad89cc, in a clean clone
-with an empty HOME, which took 41 minutes on 8 cores. In that run ``signoff run`` ended SIGNOFF PASS
+Every figure in this section comes from one run of ``.ci/run`` on commit 51e9eb4, in a clean clone
+with an empty HOME, which took 38 minutes on 8 cores. In that run ``signoff run`` ended SIGNOFF PASS
 on the CTLE's own configuration and on the lane's, with every planted fault caught and no row in
 signoff/pending. Every figure that the earlier CI run on c9ca13b printed came out the same. The run
 column gives the commit and the bench that printed the figure. A worst figure is given with the
@@ -491,154 +491,154 @@ Rows of the specification
      - 0 in 304 bits
      - tt
      - transistors, extracted CTLE, other blocks schematic
-     - bad89cc, lane
+     - 51e9eb4, lane
    * - prbs_corners
      - PRBS7 bit errors as above, every corner
      - at most 0 bits
      - 0 in 304 bits at each corner
      - all four
      - transistors, extracted CTLE, other blocks schematic
-     - bad89cc, lane
+     - 51e9eb4, lane
    * - prbs_bits
      - bits compared with those sent
      - at least 254
      - 304 at each corner
      - all four
      - transistors, extracted CTLE, other blocks schematic
-     - bad89cc, lane
+     - 51e9eb4, lane
    * - eye_height
      - vertical eye, differential, at the data-slicer input
      - at least 60 mV
      - 711.8 mV
      - ss_hot
      - transistors, extracted CTLE, other blocks schematic
-     - bad89cc, lane
+     - 51e9eb4, lane
    * - energy
      - receive energy, clock buffers included, logic excluded
      - at most 25 pJ/bit
      - 14.7 pJ/bit
      - tt
      - transistors, extracted CTLE, other blocks schematic
-     - bad89cc, lane
+     - 51e9eb4, lane
    * - model_agreement
      - model eye height against the transistor eye height, same codes and bits
      - at most 20%
      - 8.61% (1.58% to 8.61%)
      - all four, worst ff_cold
      - model against the transistor lane
-     - bad89cc, lane
+     - 51e9eb4, lane
    * - ctle_boost_lowest_code
      - CTLE gain at 800 MHz over DC, code 0
      - at most 2 dB
      - 0.68 dB
      - ss_hot
      - extracted CTLE, gain stage load schematic
-     - bad89cc, ctle_ac
+     - 51e9eb4, ctle_ac
    * - ctle_boost_highest_code
      - CTLE gain at 800 MHz over DC, code 7
      - at least 6 dB
      - 11.1 dB
      - ss_hot
      - extracted CTLE, gain stage load schematic
-     - bad89cc, ctle_ac
+     - 51e9eb4, ctle_ac
    * - return_loss
      - differential return loss at the pad, 10 MHz to 1.6 GHz, untrimmed termination
      - at least 12 dB
      - 17.8 dB (17.8 dB to 20.2 dB)
      - all four, worst ff_cold
      - extracted CTLE, pad and termination schematic
-     - bad89cc, rx_input
+     - 51e9eb4, rx_input
    * - slicer_offset_trimmed
      - slicer input-referred offset after trim, worst of the mismatch run
      - at most 12 mV
      - 2.23 mV (sample 19 of 30)
      - tt
      - extracted CTLE, other blocks schematic
-     - bad89cc, slicer_trim
+     - 51e9eb4, slicer_trim
    * - slicer_offset_untrimmed
      - slicer input-referred offset before trim (stretch)
      - printed, no limit
      - 0.88 mV to 53.6 mV (worst sample 26 of 30)
      - tt
      - extracted CTLE, other blocks schematic
-     - bad89cc, slicer_trim
+     - 51e9eb4, slicer_trim
    * - phase_margin
      - sampling-phase margin at an estimated BER of 1e-12
      - at least 0.25 UI
      - 0.688 UI (estimate)
      - ss_hot
      - model
-     - bad89cc, model
+     - 51e9eb4, model
    * - training_time
      - auto-train from reset to trained (stretch)
      - at most 1000 us
      - 466 us (455 us to 466 us)
      - all four, worst ss_hot
      - model
-     - bad89cc, model
+     - 51e9eb4, model
    * - margin_17db
      - sampling-phase margin at an estimated BER of 1e-12 over the 17 dB channel (stretch)
      - at least 0.15 UI
      - 0.458 UI (0.458 UI to 0.641 UI, estimate)
      - all four, worst ff_cold
      - model
-     - bad89cc, model
+     - 51e9eb4, model
    * - logic_bench
      - failed checks of the self-checking logic bench
      - at most 0
      - 0
      - no corner
      - logic around the model, committed tt parameters
-     - bad89cc, logic
+     - 51e9eb4, logic
    * - logic_cases
      - cases run by the logic bench
      - at least 6
      - 17
      - no corner
      - logic around the model, committed tt parameters
-     - bad89cc, logic
+     - 51e9eb4, logic
    * - flow_violations
      - routing and DRC violations after the stock OpenROAD flow
      - at most 0
      - 0 (DRC, antenna, slew, capacitance and fanout)
      - no corner
      - logic on sky130hd cells, routed
-     - bad89cc, flow
+     - 51e9eb4, flow
    * - setup_slack_slow
      - worst setup slack at 100 MHz with a 5% derate
      - at least 0 ns
      - 0.187 ns
      - kit's slow corner
      - logic on sky130hd cells, routed
-     - bad89cc, flow
+     - 51e9eb4, flow
    * - hold_slack_slow
      - worst hold slack with a 5% derate
      - at least 0 ns
      - 0.318 ns
      - kit's slow corner
      - logic on sky130hd cells, routed
-     - bad89cc, flow
+     - 51e9eb4, flow
    * - setup_slack_fast
      - worst setup slack at 100 MHz with a 5% derate
      - at least 0 ns
-     - 2.101 ns
+     - 2.022 ns
      - kit's fast corner
      - logic on sky130hd cells, routed
-     - bad89cc, flow
+     - 51e9eb4, flow
    * - hold_slack_fast
      - worst hold slack with a 5% derate
      - at least 0 ns
      - 0.143 ns
      - kit's fast corner
      - logic on sky130hd cells, routed
-     - bad89cc, flow
+     - 51e9eb4, flow
    * - flow_derate
      - on-chip variation derate, early and late, in the slack figures
      - at least 5%
      - 5%
      - kit's slow and fast corners
      - logic on sky130hd cells, routed
-     - bad89cc, flow
+     - 51e9eb4, flow
 
 Three rows are stretch rows, which are printed and gate nothing. training_time and margin_17db are
 met at every corner, and slicer_offset_untrimmed has no limit. The lane draws 13.1 mA from VDD at
@@ -668,84 +668,122 @@ and 12 ports in LVS, and extracted 558 fF of wiring capacitance on a block of 73
      - 1.64 (1.64 to 2.64)
      - all four, worst ss_cold
      - model parameters from the extracted CTLE and schematics
-     - bad89cc, model
+     - 51e9eb4, model
    * - ctle_step_min
      - smallest step of boost at 800 MHz between neighbouring codes 1 to 7
      - at least 0.5 dB
      - 0.64 dB
      - all four, worst ss_hot
      - extracted CTLE
-     - bad89cc, ctle_block
+     - 51e9eb4, ctle_block
    * - ctle_step_max
      - largest step of boost at 800 MHz between neighbouring codes 1 to 7
      - at most 1.5 dB
      - 1.24 dB
      - all four, worst ss_cold
      - extracted CTLE
-     - bad89cc, ctle_block
+     - 51e9eb4, ctle_block
    * - ctle_a0_spread
      - spread of the DC gain over the eight codes, CTLE alone
      - at most 1.5 dB
      - 1.23 dB
      - all four, worst ss_cold
      - extracted CTLE
-     - bad89cc, ctle_block
+     - 51e9eb4, ctle_block
    * - ctle_bank_dc_path
      - largest DC resistance from a selected bank node to VSS
      - at most 100 kohm
      - 4.66 kohm
      - all four, worst ss_hot
      - extracted CTLE
-     - bad89cc, ctle_block
+     - 51e9eb4, ctle_block
    * - ctle_switch_ron
      - on-resistance of the code[2] bank switch, all units selected
      - at most 60 ohm
      - 22.3 ohm
      - ss_cold
      - extracted CTLE
-     - bad89cc, ctle_block
+     - 51e9eb4, ctle_block
    * - vcm_settle
      - termination centre tap within 5 mV of its final value after power-up
      - at most 300 us
      - 231 us
      - ss_cold
      - extracted CTLE, pad and termination schematic
-     - bad89cc, rx_input
+     - 51e9eb4, rx_input
    * - dfe_loop_slack
      - one UI less the DFE loop delay, skew and aperture
      - at least 0 ps
      - 103 ps (103 ps to 289 ps)
      - all four, worst ss_hot
      - schematic
-     - bad89cc, dfe_loop
+     - 51e9eb4, dfe_loop
    * - lane_baseline
      - differential pad baseline when the compare window opens
      - at most 5 mV
      - 0.34 mV
      - all four, worst ff_cold
      - transistors, extracted CTLE, other blocks schematic
-     - bad89cc, lane
+     - 51e9eb4, lane
    * - demux_order
      - bits out of place after the fixed word map
      - at most 0 bits
      - 0 in 224 bits at each corner
      - all four
      - schematic
-     - bad89cc, demux
+     - 51e9eb4, demux
    * - lane_replay
      - lane lines replayed through the logic, word bits against those sent
      - at most 0 bits
      - 0 in 288 bits at each corner
      - all four
      - transistor lane as for prbs_corners, then the logic
-     - bad89cc, lane
+     - 51e9eb4, lane
    * - ctle_a0_spread (CTLE configuration)
      - spread of the DC gain over the eight codes, CTLE on the gain stage input
      - at most 1.5 dB
      - 1.21 dB (1.18 dB to 1.21 dB)
      - tt, ss_hot, ff_cold, worst tt
      - extracted CTLE
-     - bad89cc, ctle_block
+     - 51e9eb4, ctle_block
+
+Interface timing
+~~~~~~~~~~~~~~~~
+
+rx_data and rx_err change once after each edge of clk100, and the logic captures them on both edges.
+The table gives the earliest and the latest change of any of the 16 lines after the clk100 edge
+before it, at the demultiplexer outputs, from the demux bench of the CI run on 51e9eb4. The flow's
+constraints take the latest and the earliest of all corners, each with the 5% derate, as the input
+delays of the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - corner
+     - earliest
+     - latest
+     - bits out of place
+   * - tt
+     - 2.770 ns
+     - 2.805 ns
+     - 0 of 224
+   * - ss_hot
+     - 2.830 ns
+     - 2.870 ns
+     - 0 of 224
+   * - ss_cold
+     - 2.870 ns
+     - 2.945 ns
+     - 0 of 224
+   * - ff_cold
+     - 2.715 ns
+     - 2.745 ns
+     - 0 of 224
+
+The routed logic has 5,158 cells (53,342 um2 without fill, taps and diodes) on sky130hd. Its worst
+setup path at the slow corner is the combinational APB read from paddr to prdata, which the
+constraints give half the clk100 period, with a quarter of it outside the logic on each side.
 
 Rows not met
 ~~~~~~~~~~~~
@@ -844,7 +882,7 @@ Plots
 .. figure:: images/eye_tt.png
 
    Both summer outputs at tt over the 304 compared bits, plotted by the lane bench of the CI run on
-   bad89cc.
+   51e9eb4.
 
 .. figure:: images/eye_ss_hot.png
 
@@ -854,7 +892,7 @@ Plots
 .. figure:: images/bathtub_ss_hot.png
 
    Estimated BER against sampling phase at ss_hot over the 14 dB channel, with the opening at 1e-12
-   shaded, plotted by the model bench of the CI run on bad89cc.
+   shaded, plotted by the model bench of the CI run on 51e9eb4.
 
 .. figure:: images/training_tt.png
 

@@ -446,6 +446,8 @@ removed the second routing pass, for 13.0 minutes. Pin access alone still takes 
 each time it runs, once in global and once in detailed routing. In CI the flow bench starts only
 after the lanes, the slicer samples and the models have been dispatched, and with three threads it
 ended ten minutes after the lanes (41 minutes for the whole of CI on bad89cc). With eight threads
-it took 10.4 minutes alone and printed the same figures, so it now runs with eight. Neither a
+it took 10.4 minutes alone and printed the same figures, so it now runs with eight. The CI run on
+51e9eb4 then took 38 minutes, against the 30 minutes that CI aims at, with the flow bench ending
+eight minutes after the lanes. Neither a
 lower placement density (0.35 at 30% utilisation) nor synthesis with ABC shortened pin access,
 which took 8 CPU minutes in global routing in both trials.

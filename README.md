@@ -47,13 +47,13 @@ the logic bench in doc/logic_bench.rst and the crossed corners in doc/crossed_co
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` on commit bad89cc in a clean clone with an empty
-HOME, which took 41 minutes on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/ctle.toml and on
+Every figure here comes from one run of `.ci/run` on commit 51e9eb4 in a clean clone with an empty
+HOME, which took 38 minutes on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/ctle.toml and on
 signoff/makeflat.toml, with signoff/pending empty, and every figure that the earlier CI run on
-c9ca13b printed came out the same. The CTLE is simulated from its extracted layout (capacitance
-only) and every other block from its schematic netlist. Model figures come from the real-number
-model with parameters characterised from those netlists at the same corner. The codes are those that
-the real logic trained on the model at each corner.
+c9ca13b printed came out the same. The flow's rows come from the same run. The CTLE is simulated
+from its extracted layout (capacitance only) and every other block from its schematic netlist. Model
+figures come from the real-number model with parameters characterised from those netlists at the
+same corner. The codes are those that the real logic trained on the model at each corner.
 
 The transistor lane received PRBS7 over the 14 dB channel with 0 errors in 304 compared bits at
 every corner, which shows an open eye but proves no low error rate. Its vertical eye at the
@@ -63,8 +63,8 @@ sampling-phase margin at ss_hot is 0.688 UI. The margin rows are estimates from 
 statistical eye, which assumes 8 ps rms random jitter, 2 mV rms input noise over the front end's own
 noise bandwidth (7.6 mV rms at the slicer at ss_hot) and a fixed slicer offset of 12 mV. The four
 planted faults were each caught by the same run. [The datasheet](doc/datasheet.rst) lists every row
-with its limit, figure, corners and source, and the trained codes. The lane's CPU time was 2.1 to
-2.5 s a simulated bit in this run.
+with its limit, figure, corners and source, and the trained codes. The lane's CPU time was 2.0 to
+2.2 s a simulated bit in this run.
 
 The two stretch rows are printed by the model bench at every corner and gate nothing. Both are met
 in the same run: training ends 455 us to 466 us after reset, within the 1 ms of the stretch row, and
@@ -72,7 +72,7 @@ the margin over the 17 dB channel is at least 0.458 UI against 0.15 UI.
 
 The logic's flow rows come from the flow bench of the same run. The routed logic has no violation,
 and its worst slack with the 5% derate is 0.187 ns (setup) and 0.318 ns (hold) at the slow corner
-and 2.101 ns (setup) and 0.143 ns (hold) at the fast corner, in 5,158 logic cells.
+and 2.022 ns (setup) and 0.143 ns (hold) at the fast corner, in 5,158 logic cells.
 
 ![Summer outputs at tt](doc/images/eye_tt.png)
 
@@ -113,7 +113,7 @@ $FLOW_HOME, from flow/config.mk and flow/constraint.sdc. The flow repairs timing
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, with a 5% early and late
 derate on cell and net delays. The input delays of rx_data and rx_err come from flow/io_delays.tcl,
 which `make flow-delays` writes from the demux bench at every corner, and they take the same derate.
-In the CI run on bad89cc the rx lines changed 2.715 ns (ff_cold) to 2.945 ns (ss_cold) after the
+In the CI run on 51e9eb4 the rx lines changed 2.715 ns (ff_cold) to 2.945 ns (ss_cold) after the
 clk100 edge before them, so ss_cold and not the slow corner sets the latest change. The bus,
 reset and code ports leave a quarter of the clk100 period outside the logic on each side. The flow
 bench (makeflat.flow) runs the flow in its run folder with eight threads and times the routed design
