@@ -50,10 +50,12 @@ the logic bench in doc/logic_bench.rst and the crossed corners in doc/crossed_co
 Every figure here comes from one run of `.ci/run` on commit 51e9eb4 in a clean clone with an empty
 HOME, which took 38 minutes on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/ctle.toml and on
 signoff/makeflat.toml, with signoff/pending empty, and every figure that the earlier CI run on
-c9ca13b printed came out the same. The flow's rows come from the same run. The CTLE is simulated
-from its extracted layout (capacitance only) and every other block from its schematic netlist. Model
-figures come from the real-number model with parameters characterised from those netlists at the
-same corner. The codes are those that the real logic trained on the model at each corner.
+c9ca13b printed came out the same. The flow's rows come from the same run. `signoff run --release`
+on both configurations, run afterwards in the same clone, ended SIGNOFF PASS as well. The CTLE is
+simulated from its extracted layout (capacitance only) and every other block from its schematic
+netlist. Model figures come from the real-number model with parameters characterised from those
+netlists at the same corner. The codes are those that the real logic trained on the model at each
+corner.
 
 The transistor lane received PRBS7 over the 14 dB channel with 0 errors in 304 compared bits at
 every corner, which shows an open eye but proves no low error rate. Its vertical eye at the
