@@ -27,6 +27,7 @@ VIA_INDUCTANCE = 0.35e-9
 # daughtercard, backplane, daughtercard
 SEGMENTS = (0.12, 0.76, 0.12)
 SECTION_DELAY = 55e-12
+LADDER_TOLERANCE_DB = 0.5
 
 # Ladder branch values per metre, fitted by fit_branches() with the section
 # delay in place. A lumped section attenuates more than the line it samples
@@ -35,7 +36,10 @@ LADDER_RESISTANCE = 11.23
 SKIN_BRANCHES = ((7.358, 5.232e6), (19.57, 71.38e6), (48.83, 423.9e6))
 DIELECTRIC_BRANCHES = ((0.08552, 2.053e9),)
 
-CHANNELS = {"chan_14db": 14.0, "chan_17db": 17.0, "chan_30db": 30.0}
+# the training family, members of one construction scaled in length, and the channel beyond reach
+FAMILY = {"chan_02db": 2.0, "chan_05db": 5.0, "chan_08db": 8.0, "chan_11db": 11.0, "chan_14db": 14.0,
+          "chan_17db": 17.0}
+CHANNELS = {**FAMILY, "chan_30db": 30.0}
 TOUCHSTONE_FREQUENCIES = np.arange(501) * 10e6
 
 
@@ -187,12 +191,25 @@ def design(name, target_db, branches=LADDER):
         sections = section_count(length)
         return -20 * np.log10(abs(s21(ladder_abcd(length, sections, [NYQUIST], branches))[0]))
 
+    def exact(sections, guess):
+        return brentq(lambda x: -20 * np.log10(abs(s21(ladder_abcd(x, sections, [NYQUIST], branches))[0]))
+                      - target_db, 0.5 * guess, 2.0 * guess, xtol=1e-12)
+
     # coarse pass on a continuous length, then exact at the chosen count
     length = brentq(lambda x: loss(x) - target_db, 0.01, 20.0, xtol=1e-6)
-    sections = section_count(length)
-    length = brentq(lambda x: -20 * np.log10(abs(s21(ladder_abcd(x, sections, [NYQUIST], branches))[0]))
-                    - target_db, 0.5 * length, 2.0 * length, xtol=1e-12)
-    return Channel(name, length, sections)
+    nominal = section_count(length)
+
+    # the segments round to even counts, which can leave a short member off the line near
+    # 3.2 GHz, so the nearest count that follows it within the tolerance is taken
+    for step in (0, 1, -1, 2, -2, 3, -3, 4, -4):
+        sections = nominal + step
+        if sections < 2 * len(SEGMENTS):
+            continue
+        channel = Channel(name, exact(sections, length), sections)
+        if branches is not LADDER or ladder_error_db(channel) <= LADDER_TOLERANCE_DB:
+            return channel
+    raise ValueError(f"{name}: no section count near {nominal} follows the line within "
+                     f"{LADDER_TOLERANCE_DB} dB")
 
 
 def family(losses=tuple(range(4, 21))):
