@@ -77,18 +77,43 @@ flow-delays: all
 check: all rtl-check integration
 	PYTHONPATH=python $(VPY) -m pytest -q tests
 
-# example testbench of the integration model at tt
+# example testbench of the integration model at tt, run from a fresh folder on the 14 dB channel
+# and on USER_PULSE, which may be any pulse file at tt
+INTEGRATION := build/integration
+ifdef TOUCHSTONE
+CHANNEL_NAME ?= user_$(basename $(notdir $(TOUCHSTONE)))
+USER_CHANNEL ?= build/user_channel/$(CHANNEL_NAME)/$(CHANNEL_NAME).spice
+endif
+USER_CHANNEL ?= build/user_channel/user_chan_17db/user_chan_17db.spice
+USER_PULSE ?= $(INTEGRATION)/user_pulse/pulse_user_tt.txt
+MODEL_PARAMS ?= $(CURDIR)/model/params
+
+# the 17 dB channel's own Touchstone file through the user-channel fit
+build/user_channel/user_chan_17db/user_chan_17db.spice: channel/chan_17db.s4p | venv
+	PYTHONPATH=python $(VPY) -m makeflat.user_channel $< --ports "1 2 3 4" > build/user_channel_17db.log 2>&1 \
+	  || { cat build/user_channel_17db.log; exit 1; }
+
+# the pulse from the channel deck alone
+$(INTEGRATION)/user_pulse/pulse_user_tt.txt: $(USER_CHANNEL) | venv netlists
+	@mkdir -p $(@D)
+	PYTHONPATH=python $(VPY) -m makeflat.characterise --corner tt --pulse-only --channel $< --out $(@D) \
+	  > $(@D)/characterise.log 2>&1 || { cat $(@D)/characterise.log; exit 1; }
+
 .PHONY: integration
-integration:
-	@mkdir -p build/integration
-	iverilog -g2012 -s makeflat_rx_tb -o build/integration/makeflat_rx_tb.vvp \
+integration: $(USER_PULSE)
+	@mkdir -p $(INTEGRATION)
+	iverilog -g2012 -DRNM_PARAMS_DIR='"$(MODEL_PARAMS)"' -s makeflat_rx_tb -o $(INTEGRATION)/makeflat_rx_tb.vvp \
 	  model/rnm_params.sv model/rnm_channel.sv model/rnm_ctle.sv model/rnm_gain.sv model/rnm_summer.sv \
 	  model/rnm_slicer.sv model/rnm_lane.sv model/makeflat_rx.sv model/makeflat_rx_tb.sv rtl/*.sv \
-	  > build/integration/compile.log 2>&1 || { cat build/integration/compile.log; exit 1; }
-	vvp -n build/integration/makeflat_rx_tb.vvp +rnm_corner=tt > build/integration/makeflat_rx_tb.log 2>&1; \
-	  status=$$?; grep '^makeflat_rx_tb: ' build/integration/makeflat_rx_tb.log; \
-	  if [ $$status -ne 0 ] || ! grep -q '^makeflat_rx_tb: PASS' build/integration/makeflat_rx_tb.log; then \
-	    tail -20 build/integration/makeflat_rx_tb.log; exit 1; fi
+	  > $(INTEGRATION)/compile.log 2>&1 || { cat $(INTEGRATION)/compile.log; exit 1; }
+	@for run in 14db user; do \
+	  log=$(CURDIR)/$(INTEGRATION)/makeflat_rx_tb_$$run.log; \
+	  pulse=; [ $$run = user ] && pulse=+rnm_pulse=$(abspath $(USER_PULSE)); \
+	  folder=$$(mktemp -d) || exit 1; \
+	  (cd $$folder && vvp -n $(CURDIR)/$(INTEGRATION)/makeflat_rx_tb.vvp +rnm_corner=tt $$pulse) > $$log 2>&1; \
+	  status=$$?; rm -rf $$folder; grep '^makeflat_rx_tb: ' $$log; \
+	  if [ $$status -ne 0 ] || ! grep -q '^makeflat_rx_tb: PASS' $$log; then tail -20 $$log; exit 1; fi; \
+	done
 
 .PHONY: rtl-check
 rtl-check:
@@ -118,3 +143,30 @@ layout:
 
 clean:
 	rm -rf build
+
+# a user's four-port Touchstone channel, fitted into build/user_channel/CHANNEL_NAME with its report,
+# pulse and fitted Touchstone file. PORTS gives the file's port numbers of tx_p, tx_n, rx_p and rx_n
+# in that order, and CHANNEL_NAME defaults to user_ and the file's stem
+.PHONY: user-channel user-budget
+user-channel: venv
+	@test -n "$(TOUCHSTONE)" -a -n "$(PORTS)" || { echo 'usage: make user-channel TOUCHSTONE=FILE PORTS="a b c d" [CHANNEL_NAME=name]'; exit 2; }
+	PYTHONPATH=python $(VPY) -m makeflat.user_channel $(TOUCHSTONE) --ports "$(PORTS)" $(if $(CHANNEL_NAME),--name $(CHANNEL_NAME))
+
+# the link budget of the same file with the code table of the extracted CTLE at tt
+user-budget: venv
+	@test -n "$(TOUCHSTONE)" -a -n "$(PORTS)" || { echo 'usage: make user-budget TOUCHSTONE=FILE PORTS="a b c d"'; exit 2; }
+	PYTHONPATH=python $(VPY) -m makeflat.budget $(TOUCHSTONE) --ports "$(PORTS)" --codes tests/cases/ctle_codes_tt.csv
+
+# model and lane benches at CORNER on a fitted user channel, outside CI
+CORNER ?= tt
+USER_RUN = build/user_channel/runs/$(notdir $(basename $(USER_CHANNEL)))_$(CORNER)
+.PHONY: user-model user-lane
+user-model: all layout
+	@test -f $(USER_CHANNEL) || { echo "no $(USER_CHANNEL): run make user-channel first"; exit 2; }
+	USER_CHANNEL=$(abspath $(USER_CHANNEL)) signoff sim benches/user/user.toml user_model --corner $(CORNER) \
+	  --samples 0 --out $(USER_RUN)/model
+
+user-lane: all layout
+	@test -f $(USER_CHANNEL) || { echo "no $(USER_CHANNEL): run make user-channel first"; exit 2; }
+	USER_CHANNEL=$(abspath $(USER_CHANNEL)) signoff sim benches/user/user.toml user_lane --corner $(CORNER) \
+	  --samples 0 --out $(USER_RUN)/lane

@@ -210,7 +210,8 @@ bus is APB on that clock, so the integrating chip must synchronise its bus to cl
    * - pready
      - output
      - 1
-     - Held high, so no transfer waits.
+     - Low while the synchronised reset holds the registers, high otherwise, so a transfer issued
+       at reset release waits.
    * - word
      - output
      - 16
@@ -251,7 +252,9 @@ bus is APB on that clock, so the integrating chip must synchronise its bus to cl
 Registers
 ---------
 
-The address is the value of paddr, and trims and the tap are held in sign and magnitude.
+The address is the value of paddr, and trims and the tap are held in sign and magnitude. A transfer
+waits, with pready low, while the logic's synchronised reset still holds the registers, which is
+until the second rising edge of clk100 after rst_n rises.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +331,14 @@ The address is the value of paddr, and trims and the tap are held in sign and ma
      - rw
      - 0
      - [5:0] trim_e_even, [13:8] trim_e_odd in forced mode.
+   * - 0x0D
+     - TAP_RATIO
+     - rw
+     - 138
+     - [7:0] tap step over level step, in units of 1/256. A code is not eligible in the CTLE
+       search when its tap is negative and the tap's magnitude times TAP_RATIO exceeds 32 times
+       its level. The reset value is the ratio of the tables characterised at tt (3.371 mV over
+       6.249 mV).
    * - 0x10
      - CODES
      - ro
@@ -364,8 +375,9 @@ The address is the value of paddr, and trims and the tap are held in sign and ma
      - EYE_CODE
      - rw
      - 0
-     - Write [2:0] to select code k. Reads [2:0] k and [14:8] the latest inner eye of code k (127
-       for no result or not yet measured, which is also the reset value).
+     - Write [2:0] to select code k. Reads [2:0] k, [14:8] the latest inner eye of code k (127
+       for no result or not yet measured, which is also the reset value) and [15] set when code k
+       was not eligible for its negative tap.
 
 The behaviour of the registers is described in Training logic, Registers.
 
@@ -394,6 +406,10 @@ The mode is written to CTRL[1:0] and takes effect at the next word.
    * - 3
      - tracking
      - Training runs as in auto-train, and the tap and the level keep adapting once trained is set.
+
+In auto-train and tracking the CTLE search keeps the eligible code with the widest inner eye. A code
+is not eligible when its trained tap is negative by more than one eighth of its trained level, so
+that a code which over-equalises the channel is not kept, and EYE_CODE[15] marks such a code.
 
 Training sequence
 -----------------
@@ -429,7 +445,7 @@ cause of 3. Each time-out register counts in units of 16 clk100 cycles.
      - 20.5 us
    * - CTLE
      - 3
-     - Adapts tap and level at each code and keeps the code of the widest inner eye.
+     - Adapts tap and level at each code and keeps the eligible code of the widest inner eye.
      - TIMEOUT_CTLE
      - 384 us
    * - OFFSET2
@@ -875,6 +891,57 @@ the 17 dB channel training also ends on code 7, with taps of 0, -2, 0 and +1 at 
 and ff_cold. On the 14 dB channel the inner eye by which the logic ranks the codes still grows up to
 code 7, and the negative tap shows that code 7 over-equalises the first post-cursor (an h1 of
 -45.6 mV at tt).
+
+Bringing your own channel
+-------------------------
+
+A measured or simulated backplane enters as a four-port Touchstone file. The fit takes the bulk
+delay out of the transfer terms only and returns it as a lossless line on each transmitter-side
+leg, so the reflection terms keep their measured timing and SDD22, which the receiver sees, is
+fitted as measured. The whole four-port is vector-fitted with scikit-rf into a SPICE subcircuit with
+the ports of the project's own channels (tx_p, tx_n, rx_p, rx_n). The file must cover 50 MHz to
+3.2 GHz at least and be referred to 50 ohm.
+
+.. code-block:: sh
+
+   make user-channel TOUCHSTONE=backplane.s4p PORTS="1 3 2 4"
+   make user-budget TOUCHSTONE=backplane.s4p PORTS="1 3 2 4"
+   make user-model TOUCHSTONE=backplane.s4p CORNER=ss_hot
+   make user-lane TOUCHSTONE=backplane.s4p CORNER=ss_hot
+
+PORTS gives the file's port numbers of tx_p, tx_n, rx_p and rx_n, in that order. The outputs go to
+build/user_channel/user_NAME/, where NAME is the file's stem: the subcircuit, the fitted network as
+a Touchstone file in the project's port order, the fitted pulse beside the file's own and a report.
+user-model characterises the blocks at the corner, trains the logic on the model over the fitted
+channel and prints the trained codes, the margin and the budget's code. user-lane then runs the
+transistor lane on those codes. Both run outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - check
+     - limit
+   * - file passivity, largest singular value over the file's band
+     - at most 1.02, which allows for measurement error; the fit is then made passive
+   * - passivity of the fit, tested before any enforcement, to 100 GHz
+     - at most 1, enforced only where the test fails
+   * - fitted SDD21 against the file, 10 MHz to 3.2 GHz
+     - within 0.5 dB
+   * - fitted SDD22 against the file, 10 MHz to 3.2 GHz
+     - within 0.02, magnitude of the complex difference
+   * - pulse of the subcircuit in ngspice against an inverse FFT of the file's SDD21 (1.0 Vppd,
+       50 ohm per side, 60 ps edges), peak and cursors -2 to +20
+     - within 1 mV or 1% of the peak, whichever is larger
+
+A file that cannot be read, is not four-port, is not passive within the tolerance, or whose largest
+transfer terms do not pair the ports as PORTS says, is refused with one line that names the fault
+(for a wrong port order, the order that the magnitudes suggest). A fitted channel whose checks fail
+is renamed with the suffix .rejected and is not used. The 17 dB channel's own Touchstone file goes
+through the whole path in make check. On it the fit follows SDD21 within 0.073 dB and SDD22 within
+0.006, the largest singular value of the fit before enforcement is 1.008 (between DC and the
+file's first point), and the pulse peak agrees within 0.14 mV (run of make user-channel on the
+17 dB channel's file, in the working tree before the commit that added the path).
 
 Plots
 -----

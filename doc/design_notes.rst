@@ -451,3 +451,74 @@ it took 10.4 minutes alone and printed the same figures, so it now runs with eig
 eight minutes after the lanes. Neither a
 lower placement density (0.35 at 30% utilisation) nor synthesis with ABC shortened pin access,
 which took 8 CPU minutes in global routing in both trials.
+
+Short ladders off the line near 3.2 GHz
+---------------------------------------
+The ladder's segments round to even section counts, and at the count nearest 55 ps a section the
+8 dB member followed the distributed line only within 0.535 dB, against 0.5 dB. The generator now
+takes the nearest count (107, then 109, 105 and so on) at which the ladder follows the line within
+0.5 dB, and 109 sections give 0.294 dB. The 14, 17 and 30 dB channels keep their counts and their
+files.
+
+Replay errors on a short channel
+--------------------------------
+On a 7 dB member at tt (code 7, tap -35, outside signoff with pulse-response codes) the transistor
+lane received 304 bits without error, but the replay of its rx_data lines through the logic
+counted 6 errors in 288 bits. The replay testbench releases rst_n 1 ns after the third rising edge
+of clk100, rx_logic's reset synchroniser takes two more edges, and the demultiplexer loads its first
+word on the edge after that, so three words that still hold the reset value 0000 were written,
+while the replay skipped only two. The compare window opened early on the short channel, so the
+third reset word (written at 51.11 ns, against a replay start of 46.20 ns) was compared against the
+sent bits and gave all 6 errors. On the 14 dB channel the same word fell 85 ps before the replay
+start, which is why it passed. A second weakness was that the replay started one byte period after
+the window opened, on a clk100 edge, so a clk100 that lagged its word instant would compare a byte
+from before the window. The replay testbench now writes words only from the first one that the
+demultiplexer loads after rx_logic's own reset, and the lane starts the replay 1.5 byte periods
+after the window opens. The same lines then replayed with 0 errors in 288 bits.
+
+Baseline of a fitted channel
+----------------------------
+The lane bench took the differential voltage across the coupling capacitors as the pad baseline. A
+fitted measured channel whose legs differ slightly at DC holds a constant 16 mV across them at the
+operating point while the pad sits at 0.1 mV, and the bench refused such a run. The baseline is now
+taken at the pad itself. The pad voltage is fitted once a UI to a constant plus its linear response
+to the last 96 levels sent, and what is left, averaged over the PRBS7 period before each word
+instant, is the baseline. A plain average would not serve, because the data's own mean over a PRBS7
+period is about 4.4 mV and reached -90 mV over part of one on the 7 dB member.
+
+Range of the gain stage and the summer
+--------------------------------------
+The gain stage's and the summer's limiters and ranges came from one DC sweep driven from the pad,
+which cannot exceed what the transmitter delivers at DC, so the strong codes that the search visits
+on short members drove the model past both ranges (up to 0.87 V into the gain stage and, linearly,
+1.8 V into the summer on the 2 dB member at tt) and its range assertions stopped the training. Each
+stage is now swept from its own source, through the measured output resistance of the stage before
+(451 ohm for the CTLE and 627 ohm for the gain stage at tt) at its common mode, until its
+incremental gain at each end is below 5% of a0. The tanh limiter fitted with the slope fixed at a0
+then missed the saturated output by 155 to 197 mV while it fitted the region that the 14 dB
+channel uses within 10 to 13 mV (characterisation at tt and ss_cold in the working tree before the
+commit that took the sweeps).
+
+Over-equalised codes in compression
+-----------------------------------
+On short members the summer and the gain stage compress, and compression shrinks the first
+post-cursor that the DFE sees. At ss_cold the 5 dB member trained on code 1 with a tap of -15
+(-50 mV) against a level of 81 (535 mV), eligible under the one-eighth rule, while the model's
+linear pulse at that code has h1 over h0 of -0.164. The rule acts on the trained tap and level, so
+the family's over-equalisation row reads the same trained values, and the datasheet lists the
+linear ratio beside them.
+
+Code choice on the shortest member
+----------------------------------
+With the eligibility rule the trained code rises with the loss at tt, ss_cold and ff_cold, but at
+ss_hot the 2 dB member trained on code 3 while the 5 dB member trained on code 1 (model bench at
+each corner before the commit that took the family rows). On the 2 dB member the summer and the
+gain stage compress at every code above 0, so the inner eyes of codes 1 to 7 lie within four level
+codes of each other (91, 91, 92, 90, 90, 89 and 88 at ss_hot) and the trained tap of code 3 (-19
+against a level of 95) stays inside an eighth of the level, although the model's linear pulse at
+that code has h1 over h0 of -0.475. A tolerance on the inner eye that sends near ties to the lower
+code was worked through on the same eye tables and rejected, because at tt it moves the 8 dB member
+to code 1 and leaves only three distinct codes over the family. The fix is the front end's gain
+setting that the plan foresees where the summer's range cannot follow, so that short members stay
+out of compression while the search ranks the codes. It is not built, and row family_code_falls
+stands in signoff/pending at ss_hot.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation. A second reading of the
 plan and the specification added two cases (R2-1 and R2-2), a review of the first lane added
-R3-1 to R3-5, and a review of the changed plan added R4-1 to R4-6. Each finding is listed with its failing
+R3-1 to R3-5, a review of the changed plan added R4-1 to R4-6, a review of the first release added
+R5-1 to R5-8, and a review of the plan for the channel family added C1 to C3. Each finding is listed with its failing
 case, its severity, the fix taken into the plan and the test or run that covers it. Where the part
 that covers a finding is not built yet, the finding says so and the part stands in signoff/pending.
 
@@ -197,3 +198,92 @@ that covers a finding is not built yet, the finding says so and the part stands 
      - A best inner eye below MIN_EYE repeats the search until the CTLE time-out, and the cause is
        recorded.
      - Logic bench case beyond_30db (train_fail, cause CTLE, codes unchanged after the failure).
+   * - R5-1
+     - On the model at tt, channels of 7, 10 and 14 dB all trained on code 7. At 7 dB that code
+       leaves h1 of -261 mV, beyond the tap's 212 mV, and drives the gain stage and summer past their
+       characterised ranges, so the model stops on range assertions.
+     - serious
+     - A code whose trained tap is negative by more than one eighth of its trained level is not
+       eligible. The characterisation covers the family's largest signal, and a model assertion fails
+       every bench that runs the model.
+     - The model bench trains the family (2, 5, 8, 11, 14 and 17 dB) at every corner, with rows
+       family_untrained, family_code_falls, family_code_span, family_margin and family_overequalised.
+       The lane_short bench runs the transistor lane on the 2 dB member. Logic bench cases family_5db,
+       inner_eye_rank and ineligible_code, and the planted fault eligible_tap_magnitude. At ss_hot
+       the 2 dB member still trains on a higher code than the 5 dB member, because compression hides
+       its over-equalisation, and row family_code_falls stands in signoff/pending there until the
+       front end's gain setting is built.
+   * - R5-2
+     - On the noiseless model sign-sign LMS stopped at a tap of -9 on the 14 dB channel, where -13
+       cancels h1.
+     - moderate
+     - The sampled model adds seeded noise (2 mV rms at the input times the front end's peak gain)
+       and 8 ps rms of seeded jitter during training.
+     - Logic bench case tap_cancels_h1 (trained tap within two codes of the tap that cancels h1, at
+       the committed tt parameters) and the model bench's training at every corner.
+   * - R5-3
+     - The integration model ran only from the project's root and took no user channel.
+     - moderate
+     - The parameter files are found by a path set at compile time, and a user's channel enters as
+       a pulse file written by the characterisation.
+     - make integration, run by make check from a temporary folder and again on the pulse of a
+       fitted Touchstone channel.
+   * - R5-4
+     - A write at the first clk100 edge after reset release was acknowledged while the synchronised
+       reset still held the registers, and was lost.
+     - minor
+     - pready is low while the internal reset holds.
+     - The reset testbench writes at each of the first four cycles after release, through the logic
+       bench's case reset_write.
+   * - R5-5
+     - The trim's full scale covers only 3.3 sigma of the 21 mV rms path offset.
+     - serious
+     - Not fixed in this release. The trim is to cover five sigma at every corner.
+     - Not covered yet. It waits for the release that draws the summer and the slicer, and stands
+       in signoff/pending.
+   * - R5-6
+     - The DFE loop slack is measured with an ideal clock and a full-scale tap, and is -64 ps under
+       the lane's own conditions at ss_hot.
+     - serious
+     - Not fixed in this release. The loop is to be measured under the lane's conditions with the
+       tap swept over the trained codes.
+     - Not covered yet. It waits for the release that draws the summer and the slicer, and stands
+       in signoff/pending.
+   * - R5-7
+     - vcm_settle is judged at ss_cold, but ss_hot settles later, and a transmitter starting from
+       0 V lengthens settling to about 310 us.
+     - moderate
+     - Not fixed in this release. The row is to be judged at every corner from a transmitter at 0 V.
+     - Not covered yet. It waits for the release with the centre-tap start-up path, and stands in
+       signoff/pending.
+   * - R5-8
+     - The sampling phase is placed by the bench from the model's pulse peak, and nothing in the lane
+       or the logic can move it.
+     - moderate
+     - A sampling-phase adjust under the training logic.
+     - Not covered yet. It waits for the sampling-phase adjust, and the datasheet states that the
+       phase is set by the bench.
+   * - C1
+     - Charging a code for its negative tap still keeps code 7 on the 7 dB member, because the
+       scores of codes 1 to 7 lie within three level codes.
+     - serious
+     - Over-equalisation disqualifies a code (the eligibility rule of R5-1), and the family rows
+       require several distinct trained codes.
+     - Row family_code_span at every corner and logic bench case family_5db.
+   * - C2
+     - On the 7 dB member the summer's input sum reaches 0.756 to 0.935 V at codes 4 to 7 against a
+       characterised reach of 0.805 V, because the sweeps were driven from the pad.
+     - serious
+     - The gain stage and the summer are each swept from their own source, through the output
+       resistance of the stage before, to full saturation.
+     - The model bench training the 2 dB member at every corner with no range assertion, and the
+       lane_short bench.
+   * - C3
+     - Taking the bulk delay out of every term of a four-port moves a reflection 12.6 ns ahead of
+       time zero, which no stable fit can follow.
+     - serious
+     - The delay comes out of the transfer terms only and goes back as T lines on the
+       transmitter-side legs. Passivity is tested before enforcement, and SDD22 is checked as well
+       as SDD21.
+     - tests/test_user_channel.py in make check, which fits the 17 dB channel's own Touchstone file
+       and compares its pulse with the ladder's.

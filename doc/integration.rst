@@ -125,7 +125,11 @@ parameter of every lane in the simulation.
    * - CORNER
      - +rnm_corner=NAME
      - tt
-     - Reads model/params/params_NAME.txt (tt, ss_hot, ss_cold or ff_cold).
+     - Reads params_NAME.txt (tt, ss_hot, ss_cold or ff_cold) in the parameter folder.
+   * - none
+     - +rnm_params_dir=DIR
+     - RNM_PARAMS_DIR
+     - Takes DIR as the parameter folder.
    * - none
      - +rnm_params=FILE
      - none
@@ -133,10 +137,25 @@ parameter of every lane in the simulation.
    * - CHANNEL
      - +rnm_channel=NAME
      - pulse_14db
-     - pulse_14db, pulse_17db or pulse_30db.
+     - pulse_02db, pulse_05db, pulse_08db, pulse_11db, pulse_14db, pulse_17db or pulse_30db, or
+       pulse_user with +rnm_pulse.
+   * - none
+     - +rnm_pulse=FILE
+     - none
+     - Reads a user's pulse file into the user slot and selects it.
+   * - none
+     - +rnm_seed=N
+     - 1
+     - Seed of the noise and jitter.
+   * - none
+     - +rnm_noiseless
+     - off
+     - Turns the noise and jitter off.
 
-Paths are relative to the directory in which vvp runs, so simulations are run from the repository
-root or given +rnm_params with a full path. Only one parameter file can be loaded in a simulation.
+The parameter folder is fixed when the model is compiled, by the macro RNM_PARAMS_DIR that holds
+its full path in quotes, so a simulation finds its corner from any working folder. Without the
+macro it is model/params, relative to the folder in which vvp runs. Other paths, FILE among them,
+are relative to that folder or full. Only one parameter file can be loaded in a simulation.
 CORNER and CHANNEL are untyped parameters that hold a string (``-Pmakeflat_rx_tb.CORNER=\"ss_hot\"``
 on the iverilog command line), because Icarus 13 passes a parent's parameter on to a string parameter
 only as a literal. The other plusargs of rnm_lane (Real-number model, rnm_lane) apply as well.
@@ -146,12 +165,37 @@ The 30 dB channel lies beyond the CTLE's reach. Training over it ends with train
 cause 3, the CTLE time-out (Training logic, Time-outs and defaults), so the example testbench fails
 on it.
 
-The sources are compiled with the package first::
+The sources are compiled with the package first, here from the project's root::
 
-   iverilog -g2012 -s TOP -o sim.vvp model/rnm_params.sv model/rnm_channel.sv model/rnm_ctle.sv \
-     model/rnm_gain.sv model/rnm_summer.sv model/rnm_slicer.sv model/rnm_lane.sv \
-     model/makeflat_rx.sv rtl/*.sv TESTBENCH.sv
+   iverilog -g2012 -DRNM_PARAMS_DIR="\"$PWD/model/params\"" -s TOP -o sim.vvp model/rnm_params.sv \
+     model/rnm_channel.sv model/rnm_ctle.sv model/rnm_gain.sv model/rnm_summer.sv \
+     model/rnm_slicer.sv model/rnm_lane.sv model/makeflat_rx.sv rtl/*.sv TESTBENCH.sv
    vvp -n sim.vvp +rnm_corner=ss_hot
+
+Noise and jitter
+----------------
+
+The lane model adds seeded Gaussian noise at each slicer input, 2 mV rms at the receiver input
+times the front end's peak gain at the present CTLE code, and 8 ps rms of seeded Gaussian jitter on
+each sampling instant (Real-number model, Noise and jitter). The training logic then adapts on a
+spread of samples, as on silicon, and not in a gap between clusters of noiseless ones. The seed is
+fixed, so a run repeats exactly, and +rnm_seed=N gives another sequence. The noise at the slicer
+is 2.3 mV at code 0 and 6.9 mV at code 7 with the tt parameters.
+
+A user's channel
+----------------
+
+A chip team's own channel enters as a pulse file. The characterisation writes it from a SPICE
+netlist of the channel, whose subcircuit has the ports tx_p, tx_n, rx_p and rx_n in that order,
+with the project's transmitter, pad, termination and CTLE input at a corner::
+
+   PYTHONPATH=python build/venv/bin/python -m makeflat.characterise --corner tt --pulse-only \
+     --channel backplane.spice --out build/backplane
+
+This writes build/backplane/pulse_user_tt.txt in about 12 s of CPU, and the model reads it with
+``+rnm_pulse=build/backplane/pulse_user_tt.txt``. A pulse file holds its corner, and the model
+stops when that is not the corner of the parameter file. A pulse file is therefore made for each
+corner that is simulated. Real-number model, User's pulse file, gives the format.
 
 Parameter files
 ---------------
@@ -220,11 +264,18 @@ train_fail rises, it reads STATUS, CODES, LEVEL, TRIM_D, TRIM_E and the error co
 8192 words and reads the error count and STATUS again. The run passes when trained is set,
 train_fail is clear, the error count is zero at both reads and the checker holds lock at the end.
 Otherwise it ends with ``$fatal`` and exit status 1, as it does when training has not ended 1 ms after
-reset release.
+reset release. A model assertion fails the run as well. The testbench stops at the first one,
+because the model's results no longer stand for the lane beyond it, and prints FAIL with the
+count, never PASS.
 
-``make integration`` compiles and runs it at tt into build/integration/, and ``make check`` runs it
-first. The testbench takes the corner from its CORNER parameter or from +rnm_corner=NAME, and the
-channel from CHANNEL or +rnm_channel=NAME.
+``make integration`` compiles it with the parameter folder fixed and runs it at tt twice, each
+time from a new temporary folder that is removed afterwards. The first run is on the 14 dB
+channel, the second on the pulse file that USER_PULSE names, by default the 17 dB channel's pulse
+that the characterisation writes into build/integration/user_pulse/. MODEL_PARAMS names another
+parameter folder. The logs are build/integration/makeflat_rx_tb_14db.log and
+makeflat_rx_tb_user.log, and ``make check`` runs the target first. The testbench takes the corner
+from its CORNER parameter or from +rnm_corner=NAME, and the channel from CHANNEL or
++rnm_channel=NAME.
 
 ``make integration`` on commit 023b0b5, with the files of the integration model added to the
 checkout, printed::
@@ -307,7 +358,8 @@ for the run at ff_cold. The wall times of these runs are for vvp alone, two runs
 
 The trained time is counted from reset release. The four trims were equal in every run. Errors are
 those counted over the 8192 words (131,072 bits) after training, and the count at the end of
-training was zero as well. A model run proves no low error rate, because the model adds no noise.
+training was zero as well. These runs came before the model added noise and jitter. A model run
+proves no low error rate in any case, because 131,072 bits are far too few for one.
 
 Over pulse_30db at tt the example ended as expected for a channel beyond the CTLE's reach. It
 printed train_fail set 692.94 us after reset release, cause 3 and 124,655 errors, and exited with
@@ -343,8 +395,13 @@ assertions (Real-number model, Assertions) apply as well.
      - vdd or ibias is out of range at a rising edge of clk100 or when either changes, counted once
        for each excursion.
 
-tests/test_model.py compiles makeflat_rx under a small testbench of its own and runs it for 3 us
-with the logic held in reset. A run with correct clocks and pads must pass and show known rx_data.
-Runs with ck_p at a 1300 ps period, ck_p at a 1251 ps period, ck_n in phase with ck_p, one pad bit
-without its complement, or vdd at 1.65 V must each fail with the expected message, and the last one
-must show rx_data unknown.
+tests/test_model.py compiles makeflat_rx under a small testbench of its own, with the parameter
+folder fixed to a temporary folder that holds the test parameters as the tt set, and runs it for
+3 us from another folder with the logic held in reset. A run with correct clocks and pads must pass,
+read the tt set from the fixed folder and show known rx_data, and +rnm_params_dir must move it to
+another folder. Runs with ck_p at a 1300 ps period, ck_p at a 1251 ps period, ck_n in phase with
+ck_p, one pad bit without its complement, or vdd at 1.65 V must each fail with the expected
+message, and the last one must show rx_data unknown. A run at ss_hot must fail because the folder
+holds no such set. The example testbench, compiled the same way on parameters whose summer range
+is cut to 0.2 V, must exit non-zero with FAIL and the count of model assertions, and must not
+print PASS.

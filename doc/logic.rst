@@ -60,7 +60,7 @@ the data slicers. The inputs are switched back in for CTLE, LMS and CHECK.
      - After the fourth slicer, 890 cycles.
    * - 3
      - CTLE
-     - Measures the inner eye of codes 0 to 7 and keeps the widest.
+     - Measures the inner eye of codes 0 to 7 and keeps the widest eligible one.
      - After a pass whose best inner eye is at least MIN_EYE.
    * - 4
      - OFFSET2
@@ -104,9 +104,27 @@ settling words both adapt with the vote counters until they pass the dither test
 not passed it after 4096 words is measured as it stands. The tap and level at that point are stored
 for the code. The tap then holds while the level alone runs down with unequal steps for 512 words,
 and the final level is the inner eye of code k. If the level reaches full scale (127) at any point,
-code k has no result and its inner eye reads 127. The code with the highest inner eye is kept, and
-of equal eyes the lower code. When the best inner eye of a pass is below MIN_EYE, or no code has a
-result, the pass starts again at code 0.
+code k has no result and its inner eye reads 127.
+
+A code that over-equalises leaves a negative first post-cursor, which the DFE then cancels with a
+negative tap. Such a code is not eligible when its stored tap is negative by more than one eighth of
+its stored level, both taken in volts, where the level is the LMS estimate of the main cursor
+before the run-down. The two DACs have different steps, so
+TAP_RATIO holds the tap step over the level step in units of 1/256, and a code is not eligible
+when::
+
+   tap < 0 and |tap| x TAP_RATIO > 32 x level
+
+Its reset value of 138 comes from the tables characterised at tt, a tap step of 3.371 mV (212.4 mV
+at code 63) over a level step of 6.249 mV (793.6 mV at code 127). The tables of the other corners
+give 129.6 to 136.9, so the rule moves by at most 6% over the corners. A positive tap costs nothing,
+because the DFE cancels a positive post-cursor without boosting noise or crosstalk. The test uses
+the values stored for the code, which hold through the run-down, and is registered.
+
+An ineligible code is still measured, and its inner eye stands in the eye table with EYE_CODE[15]
+set, so a reader can see that it lost on the rule and not on its eye. The eligible code with the
+highest inner eye is kept, and of equal eyes the lower code. When the best eligible inner eye of a
+pass is below MIN_EYE, or no eligible code has a result, the pass starts again at code 0.
 
 Adaptation
 ----------
@@ -223,8 +241,9 @@ Registers
 ---------
 
 paddr is the register number. Reads of unused numbers return 0, and writes to them or to read-only
-registers have no effect. pready is always 1. Trims and the tap are in sign and magnitude, as at the
-ports.
+registers have no effect. pready is low while the synchronised reset holds the registers and high
+otherwise, so a transfer issued at reset release waits and is not lost. Trims and the tap are in
+sign and magnitude, as at the ports.
 
 The register map, with the fields and reset value of every register, is given in the datasheet,
 Registers.
@@ -275,7 +294,7 @@ Ports
    * - pready
      - out
      - 1
-     - Always 1.
+     - Low while the synchronised reset holds the registers, high otherwise.
    * - word
      - out
      - 16
@@ -322,7 +341,9 @@ testbenches in tests/rtl/.
      - cases
    * - reset_tb
      - No output is x or z during 20 cycles of reset and 600 cycles after it, with every register
-       number read over APB.
+       number read over APB. Four more resets each take a write of WAIT_CYCLES whose access phase
+       starts at rising edge 1, 2, 3 or 4 after rst_n rises, from an APB master that waits for
+       pready. Each write must read back, after 2, 1, 0 and 0 wait states.
    * - demux_tb
      - 24 words equal {newer byte, older byte} of the lines, bit 0 the oldest.
    * - prbs_checker_tb
@@ -339,8 +360,9 @@ testbenches in tests/rtl/.
        alternating sign, fed from the counter into the dither test, settle it on the 64th hold.
    * - sequencer_tb
      - Training on an ideal front end written in the testbench (not the real-number model), then
-       tracking, holding, forced codes, frozen in LMS, a CHECK failure, a CTLE time-out, and
-       training without noise, in which LMS passes the dither test on holds without a step.
+       tracking, holding, forced codes, frozen in LMS, a CHECK failure, a CTLE time-out,
+       training without noise, in which LMS passes the dither test on holds without a step, and a
+       search in which the two widest eyes need too negative a tap.
 
 The ideal front end of sequencer_tb sends PRBS7 through a pulse of one main cursor, a first
 post-cursor of -30 mV and a second post-cursor of 20 mV times (k - 5) at code k, adds triangular
@@ -382,8 +404,13 @@ the default registers gave the cycle counts below.
 
 The inner eyes of codes 0 to 7 read 49, 53, 56, 60, 64, 69, 63 and 56 level codes.
 
-The last case removes the noise and sets the second post-cursor to 20 mV at every code and the first
-to -32 mV. The ones then form four clusters, and with the level in the gap at the main cursor every
-tap and level vote of a PRBS7 period cancels. Code 0 was chosen with
-tap -9 and level 77, and LMS made no step and passed the dither test on holds after 518 cycles. A
-counter without the hold never updates in this case, so LMS ends in its time-out.
+The noiseless case sets the second post-cursor to 20 mV at every code and the first to -32 mV. The
+ones then form four clusters, and with the level in the gap at the main cursor every tap and level
+vote of a PRBS7 period cancels. Code 0 was chosen with tap -9 and level 77, and LMS made no step and
+passed the dither test on holds after 518 cycles. A counter without the hold never updates in this
+case, so LMS ends in its time-out.
+
+The last case writes TAP_RATIO = 205, the testbench's 3.2 mV tap step over its 4 mV level step. The
+main cursor rises from 240 mV at code 0 by 10 mV a code, the second post-cursor is zero, and the
+first is -20 mV at codes 0 to 5 and -50 mV at codes 6 and 7. The inner eyes read 53, 56, 59, 61,
+63, 65, 68 and 70, EYE_CODE[15] marked codes 6 and 7 alone, and code 5 was kept.

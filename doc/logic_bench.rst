@@ -25,6 +25,13 @@ of every code over APB and writes the result file. If the limit is reached first
 is written with status timeout and the run exits with status 1. A model assertion also makes the
 run exit with status 1, and the result file then gives the count in model_failures.
 
+The logic bench compiles tests/rtl/search_monitor.sv beside train_tb as a second top level. The
+monitor reads the sequencer's own signals and, given +search_log=FILE, writes one row for each code
+that the CTLE search finishes, under the condition that writes the eye table. A row holds the pass,
+the code, the tap and level stored for the code, its inner eye (127 for no result) and 1 when the
+code was not eligible, the bit that EYE_CODE[15] reads. The bench passes the option to every run as
+NAME_search.txt.
+
 Plusargs
 ~~~~~~~~
 
@@ -95,6 +102,9 @@ Plusargs
    * - +result=FILE, +trace=FILE, +lines=FILE
      - train_result.txt, train_trace.txt, none
      - output files. The lines file holds every change of clk100 and rx_data, time in ps.
+   * - +search_log=FILE
+     - none
+     - one row for each code that the CTLE search finishes (read by search_monitor)
 
 Result file
 ~~~~~~~~~~~
@@ -177,6 +187,9 @@ non-zero, and when the result file has a missing, repeated, unknown or garbled k
    * - plot_trace(trace, png, title)
      - a PNG of codes and state against time
 
+The logic bench compiles the same sources with the search monitor added, through its own
+compile_bench, and runs them with makeflat.train.
+
 Running the bench
 -----------------
 
@@ -243,8 +256,11 @@ offset2_tap_held is +20, -15, +25 and -10 mV on data even, data odd, error even 
        second-pass trim is within one code of the first
    * - inner_eye_rank
      - auto_14db
-     - the kept code has the largest inner eye of EYE_CODE (the lower code on a tie), LEVEL[14:8]
-       equals it, and the model's own inner eye of the kept code is at least 90% of the best code's
+     - the search log's eyes equal EYE_CODE, the kept code has the largest inner eye among the
+       eligible codes (the lower code on a tie), LEVEL[14:8] equals it, the model's reference finds
+       the kept code eligible or near the limit, its reference eye is at least 90% of the best
+       eligible code's, and every code away from the limit is judged eligible or not as the
+       reference judges it
    * - level_no_result
      - 14 dB, level table scaled, stop at OFFSET2
      - every code whose main cursor is over the level's full scale by 5% reads 127 in EYE_CODE, and
@@ -271,15 +287,44 @@ offset2_tap_held is +20, -15, +25 and -10 mV on data even, data odd, error even 
      - --replay
      - the transistor lane's lines, replayed, give zero errors at one offset over at least 254
        bits. Without a file the case fails with "no transistor replay file".
+   * - family_5db
+     - 5 dB member, short wait
+     - trained, no train_fail, CTLE code 2 or lower. The case fails when the parameter file holds
+       no pulse_05db.
+   * - tap_cancels_h1
+     - auto_14db
+     - the trained tap is within two codes of the reference tap of the kept code, from the run's
+       own cursor dump
+   * - reset_write
+     - tests/rtl/reset_tb.sv
+     - writes whose access phase starts at edges 1 to 4 after rst_n rises all read back, after 2,
+       1, 0 and 0 wait states
+   * - ineligible_code
+     - 14 dB, TAP_RATIO = 255, stop at OFFSET2
+     - at least one code is marked, the mark of every code equals the rule applied to its logged
+       tap and level with the written ratio, and the kept code has the largest inner eye among the
+       unmarked ones
 
-The forced runs of single_error and replay_model take the code with the widest inner eye of the
-model's cursors, the tap nearest to its compressed first post-cursor, level 0 and trims 0. The
-first words of a run follow a history of -1 in the sampled model and can hold a decision error, so
-single_error counts the errors from the moment the bit is sent.
+The forced runs of single_error and replay_model take the eligible code with the widest reference
+eye, its reference tap, level 0 and trims 0. The first words of a run follow a history of -1 in the
+sampled model and can hold a decision error, so single_error counts the errors from the moment the
+bit is sent.
 
-The model's inner eye of a code is the lowest one over a PRBS7 period, from the 64 cursors that
-+rnm_cursors writes, with h1 removed (cancelled by the tap) and the model's three limiters applied
-to the sum. It ignores the limiters' effect on the tap and is a ranking aid, not a figure.
+Reference of the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ranks the codes itself from the 64 cursors that +rnm_cursors writes for each code,
+through the model's three limiters. Over a PRBS7 period it takes h1 at the summer output as half the
+difference of the mean ones after a one and after a zero. The tap is added after the limiters, so
+this h1 is smaller than the cursor dump's own, 34.9 against 45.6 mV at code 7 of the 14 dB channel.
+The model's samples in a forced run at that code, with the tap at zero, gave 34.8 mV. The reference
+tap is the entry of the tap table nearest to h1, so it keeps to the DAC's range and codes, and the
+reference eye is the lowest one over the period with that tap in place. A code whose h1 is below
+minus one eighth of its main cursor after the limiters is not eligible. LMS settles within about
+two codes of the cancelling tap, so a code whose h1 lies within two tap steps of that limit is
+marked as near it, and either verdict of the logic is accepted there. The reference is a ranking aid
+and not a figure. tests/test_rtl.py checks it on hand-made cursors with known taps, eyes and
+verdicts, and checks the reader of the search log on good and garbled files.
 
 Derived parameter files
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -324,10 +369,13 @@ bits, bit 0 first, with the sent bits at one global offset and the same polarity
    * - synthesise(digital, path, vdd, edge)
      - a line file with 100 ps edges from the testbench's +lines dump
 
-The rx_err lines are tied low in the replay, and the first two words after reset are skipped. Words
-before the lane's compare window carry the settling baseline, so the lane bench writes the first
-word time to compare in a ``# start_s =`` line of its file, one word period after the window
-opens, and the replay compares from there (--replay-start overrides it). The lane bench replays its
+The rx_err lines are tied low in the replay, and words are written only from the first one that
+the demultiplexer loads after rx_logic's own reset synchroniser releases, so no count of reset words
+is assumed. Words before the lane's compare window carry the settling baseline, so the lane bench
+writes the first word time to compare in a ``# start_s =`` line of its file, 1.5 byte periods after
+the window opens, so that the first word's older byte lies inside the window for either sign of the
+skew between clk100 and the word instants, and the replay compares from there (--replay-start
+overrides it). The lane bench replays its
 own lines at every corner (row lane_replay), and the case replay_lane replays the file that the lane
 bench wrote at tt in the CI run on commit c9ca13b, committed as tests/cases/lane_replay_tt.txt
 (``python -m makeflat.lane --replay-case FILE`` writes the same file). That file keeps only the time
@@ -336,9 +384,10 @@ points on either side of a change of a line.
 Results
 -------
 
-The bench's run in the CI run on commit c9ca13b (``signoff run signoff/makeflat.toml``, command
-bench logic, parameters model/params/params_tt.txt from the extracted CTLE) printed
-``failures = 0`` and ``cases = 17``, and its twelve simulations took 126 s of CPU time.
+The figures below come from one run of ``python -m makeflat.logic_bench --jobs 2`` in the folder
+build/helpers/logic/run1, with the logic and the bench of this text and the model and parameters of
+commit 1c62bc3 (model/params/params_tt.txt, which holds the 14, 17 and 30 dB channels only). It
+printed ``failures = 1`` and ``cases = 21``, and its thirteen simulations took 115 s of CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -353,7 +402,8 @@ bench logic, parameters model/params/params_tt.txt from the extracted CTLE) prin
        every slicer, zero errors after CHECK
    * - auto_17db
      - pass
-     - trained, code 7, tap 0, level 43, LMS ended after 518 cycles
+     - trained, code 7, tap 0, level 43, LMS ended after 518 cycles. Inner eyes 8, 15, 19, 23, 25,
+       29, 30, 33 for codes 0 to 7, none marked.
    * - beyond_30db
      - pass
      - cause 3 after 38,402 cycles in CTLE (time-out 38,400), 5 passes, no code change afterwards
@@ -374,8 +424,9 @@ bench logic, parameters model/params/params_tt.txt from the extracted CTLE) prin
      - tap -18 at the end of CTLE, trims -7, +8, -9, +6 in both passes
    * - inner_eye_rank
      - pass
-     - inner eyes 17, 28, 30, 34, 36, 40, 42, 45 for codes 0 to 7, code 7 kept, and the model also
-       ranks code 7 best
+     - inner eyes 17, 28, 30, 34, 36, 40, 42, 45 for codes 0 to 7, none marked, code 7 kept, and the
+       reference also ranks code 7 best. Code 7 is near the limit, and no code is judged otherwise
+       than by the reference.
    * - level_no_result
      - pass
      - full scale 229 mV, codes 1 to 7 read 127 and code 0 reads 60
@@ -393,13 +444,84 @@ bench logic, parameters model/params/params_tt.txt from the extracted CTLE) prin
      - one error counted
    * - reset
      - pass
-     - no unknown output
+     - no unknown output in 2478 samples
    * - replay_model
      - pass
      - 0 errors in 7408 bits
    * - replay_lane
      - pass
      - 0 errors in 288 bits of tests/cases/lane_replay_tt.txt
+   * - family_5db
+     - fail
+     - params_tt.txt holds no pulse_05db
+   * - tap_cancels_h1
+     - pass
+     - code 7, trained tap -9, h1 of -34.9 mV after the limiters, cancelled by tap -10
+   * - reset_write
+     - pass
+     - every write read back, after 2, 1, 0 and 0 wait states
+   * - ineligible_code
+     - pass
+     - codes 6 and 7 marked (stored taps -7 and -9, levels 51 and 54), code 5 kept with an inner
+       eye of 40 against 42 and 45 for the marked codes
+
+The stored taps and levels of the 14 dB run are below, with the reference's tap. The first tap that
+would make a code ineligible at the reset value of TAP_RATIO is the one in the last row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 9 9 9 9 9 9 9
+
+   * - code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - stored tap
+     - 17
+     - 7
+     - 5
+     - 0
+     - -1
+     - -4
+     - -7
+     - -9
+   * - reference tap
+     - 19
+     - 9
+     - 6
+     - 3
+     - -1
+     - -4
+     - -8
+     - -10
+   * - stored level
+     - 34
+     - 42
+     - 43
+     - 46
+     - 47
+     - 50
+     - 51
+     - 54
+   * - first ineligible tap
+     - -8
+     - -10
+     - -10
+     - -11
+     - -11
+     - -12
+     - -12
+     - -13
+
+On the 17 dB channel the stored taps are 17, 9, 10, 6, 3, 1, 0 and 0, none negative. The rule
+therefore keeps the codes of both channels as before, and the present parameter set exercises it
+only through ineligible_code. The reference finds h1 of code 7 on the 14 dB channel at 0.109 of its
+main cursor, 1.5 tap steps inside the limit, so that code stands near it.
 
 On the 14 dB channel the inner eye rises with the code, and so does the main cursor after the
 limiters, so this channel does not separate the inner-eye rule from the largest-level rule of DR-3.

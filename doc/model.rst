@@ -42,22 +42,23 @@ Blocks
      - assertion
    * - rnm_channel
      - v[k] = sum over n of a[n] p[k - 16 n], one symbol a[n] a UI
-     - select known and below 3
+     - select known, and its slot holds a pulse
    * - rnm_ctle
-     - L_c tanh(y / L_c), where y is the input through a0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2))
+     - lim(y; L_c, p_c), where y is the input through a0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2))
      - code known, abs(in) <= ctle_range
    * - rnm_gain
-     - pole(L_g tanh(a0_g x / L_g))
+     - pole(lim(a0_g x; L_g, p_g))
      - abs(in) <= gain_range
    * - rnm_summer
-     - pole(L_s tanh(a0_s x / L_s) - tap[code] d)
+     - pole(lim(a0_s x; L_s, p_s) - tap[code] d)
      - code and dfb known, abs(in) <= summer_range
    * - rnm_slicer
      - q = in > slicer_offset + trim[trim] + level[level] + mismatch, taken on the clock's rising
        edge and valid clock_to_q later
      - codes known
 
-In the summer, d is +1 when the other half's previous data decision (dfb) is 1 and -1 otherwise. The
+Each limiter is lim(x; L, p) = L sign(x) tanh(|x / L|^p)^(1/p), described under Limiters below. In
+the summer, d is +1 when the other half's previous data decision (dfb) is 1 and -1 otherwise. The
 tap current shares the summer's load, so the tap step passes through the output pole as well. Once
 settled this equals the characterised form lin(x) - tap[code] d. The data slicers have no level DAC,
 so rnm_slicer adds the level only when its parameter ERROR_SLICER is 1.
@@ -83,9 +84,10 @@ Parameters
 
 The file holds one record a line, a key followed by numbers, in any order. Lines that start with #
 are comments. The package rnm_params reads it with ``load(path)`` and stops the run with ``$fatal``
-and a message that names the key and the file when the file cannot be opened, when a key is
-missing, unknown or repeated, when a record is short, when a counted record has the wrong count, or
-when samples_per_ui is not 16. Units are SI and voltages are differential.
+and a message that names the key and the file when the file cannot be opened, when a key is missing,
+unknown or repeated, when a record is short, when a counted record has the wrong count, when
+samples_per_ui is not 16, or when a limiter's amplitude or exponent is not positive. Units are SI
+and voltages are differential.
 
 .. list-table::
    :header-rows: 1
@@ -100,17 +102,20 @@ when samples_per_ui is not 16. Units are SI and voltages are differential.
    * - samples_per_ui
      - 1, must be 16
      - reader
-   * - pulse_14db, pulse_17db, pulse_30db
+   * - pulse_02db, pulse_05db, pulse_08db, pulse_11db, pulse_14db, pulse_17db, pulse_30db
      - N, then N samples at UI/16 from t = 0
      - rnm_channel
    * - ctle
      - 8, then a0, fz, fp1 and fp2 for codes 0 to 7
      - rnm_ctle
-   * - ctle_limit, ctle_range
+   * - ctle_limit, ctle_exponent, ctle_range
      - 1 each
      - rnm_ctle
    * - gain, summer
      - a0, fp, limit
+     - rnm_gain, rnm_summer
+   * - gain_exponent, summer_exponent
+     - 1 each
      - rnm_gain, rnm_summer
    * - gain_range, summer_range
      - 1 each
@@ -130,6 +135,97 @@ when samples_per_ui is not 16. Units are SI and voltages are differential.
 
 Only one parameter set can be loaded in a simulation. A second rnm_lane with the same file reuses
 it, and one with another file stops the run.
+
+The pulse keys are the channels that makeflat.channel writes, the training family from 2 dB to
+17 dB and the 30 dB channel beyond the CTLE's reach. Each is the differential voltage at the
+receiver input for a +1 bit of the bench transmitter. The model holds them in slots 0 to 6 of
+rnm_channel, in the order of the table, and keeps slot 7 (pulse_user) for a user's channel.
+
+User's pulse file
+~~~~~~~~~~~~~~~~~
+
+A user's channel enters as a pulse file, which the characterisation writes from a SPICE netlist
+that defines ``.subckt NAME tx_p tx_n rx_p rx_n``. The netlist runs in the channel deck between
+the bench transmitter and the receiver input, exactly like the family, at the chosen corner::
+
+   PYTHONPATH=python build/venv/bin/python -m makeflat.characterise --corner tt --pulse-only \
+     --channel FILE.spice --out DIR
+
+This runs the channel deck alone, about 12 s of CPU at tt, and writes DIR/pulse_user_tt.txt.
+Without ``--pulse-only`` the whole characterisation runs with the user's channel in its channel
+deck, and the pulse file is written beside the parameter file. A netlist with no subcircuit of
+those four ports, or with two, or one that takes the name of a family channel from another file,
+is refused before anything is simulated.
+
+The file has comment lines, then three records in the parameter file's form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - key
+     - numbers
+   * - corner_index
+     - 1, the corner of the characterisation
+   * - samples_per_ui
+     - 1, must be 16
+   * - pulse_user
+     - N, then N samples at UI/16 from t = 0
+
+``+rnm_pulse=FILE`` loads it into the user slot and selects that slot. The reader stops the run
+with ``$fatal`` on the same faults as the parameter reader, and also when the file's corner_index
+differs from that of the parameter set, because the pulse includes the pad, the termination and
+the CTLE input at its own corner.
+
+Limiters
+--------
+
+Every limiter of the model has the shape
+
+   lim(x; L, p) = L sign(x) tanh(|x / L|^p)^(1/p)
+
+with the stage's own amplitude L and exponent p. Its slope at zero is 1, so the stage's gain is
+a0 at small signals, and it approaches L for large inputs. At p = 1 it is L tanh(x / L), and a
+larger p keeps it linear further and bends it more sharply, up to a hard clip at L. Its inverse
+is L sign(y) atanh(|y / L|^p)^(1/p). The package rnm_params holds the shape, its inverse and its
+slope, and logic_bench.limiters and makeflat.characterise compute the same shape in Python.
+
+Tanh cannot follow the gain stage and the summer into full saturation. With the slope fixed at the
+ac gain, the best single L missed their sweeps at tt and ss_cold by 161 to 197 mV and put the
+saturated outputs 25 to 50% high, while the shape above follows them within about 5 mV over the
+whole sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - limiter
+     - L
+     - p
+   * - rnm_ctle
+     - twice the drop across one load of the CTLE at rest, from the operating point of the DC
+       deck
+     - minimax fit to the DC transfer from the pad at code 4, with that L and the slope fixed at
+       code 4's a0
+   * - rnm_gain
+     - minimax fit to the gain stage's own sweep, with the slope fixed at its ac a0
+     - fitted with L
+   * - rnm_summer
+     - minimax fit to the summer's own sweep, with the slope fixed at its ac a0
+     - fitted with L
+
+The CTLE's limit is not taken from a DC sweep, because Rs degenerates the pair at DC and no sweep
+that the pad can deliver switches its tails. At high frequency Cs bypasses Rs and a strong signal
+steers the whole current of both tails into one load, so that load drops twice its share at rest
+and the other none. The saturated differential output is therefore twice the drop at rest,
+whatever the code. The exponent then keeps the model's CTLE as linear as the DC transfer over the
+pad's reach. The characterisation fails when a stage saturates beyond the range of the stage after
+it (the CTLE beyond gain_range, the gain stage beyond summer_range), so the limiters alone keep the
+model's signals within the characterised sweeps.
+
+The characterisation prints L and p of each limiter and its largest error (ctle_limit_error_mv over
+the pad's sweep, and for the gain stage and the summer the errors inside the pad's reach and over
+the whole sweep).
 
 Assertions
 ----------
@@ -181,11 +277,16 @@ A plusarg, when given, overrides the parameter of every rnm_lane in the simulati
 ===================  =======================  ===========================  =========================
 parameter            plusarg                  default                      meaning
 ===================  =======================  ===========================  =========================
-PARAMS               +rnm_params=FILE         model/params/params_tt.txt   parameter file
-CORNER               +rnm_corner=NAME         none                         model/params/params_NAME.txt
-                                                                           unless a file is given
-CHANNEL              +rnm_channel=NAME        pulse_14db                   pulse_14db, pulse_17db or
-                                                                           pulse_30db
+PARAMS               +rnm_params=FILE         DIR/params_tt.txt            parameter file
+CORNER               +rnm_corner=NAME         none                         DIR/params_NAME.txt unless a
+                                                                           file is given
+none                 +rnm_params_dir=DIR      RNM_PARAMS_DIR               parameter folder DIR
+CHANNEL              +rnm_channel=NAME        pulse_14db                   any pulse key of the file,
+                                                                           or pulse_user
+none                 +rnm_pulse=FILE          none                         user's pulse file, selects
+                                                                           pulse_user
+none                 +rnm_seed=N              1                            seed of noise and jitter
+none                 +rnm_noiseless           off                          no noise or jitter
 MODE                 +rnm_mode=NAME           sampled                      sampled or waveform
 MISMATCH_D_EVEN and  +rnm_mismatch_d_even=V   0.0                          injected slicer offset
 the three others     and the three others                                  (V), per slicer
@@ -196,7 +297,11 @@ none                 +rnm_pulses=FILE         not written                  pulse
 none                 +rnm_cursors=FILE        not written                  phase and cursors per code
 ===================  =======================  ===========================  =========================
 
-Paths are relative to the directory in which vvp runs. CORNER and CHANNEL are untyped parameters
+The parameter folder is the macro RNM_PARAMS_DIR, a quoted full path given at compile time
+(``iverilog -DRNM_PARAMS_DIR='"/full/path/model/params"'``), so that a corner is found from any
+working folder. Without the macro it is model/params, relative to the folder in which vvp runs, as
+are all other paths. A channel other than pulse_user given together with +rnm_pulse stops the
+run. CORNER and CHANNEL are untyped parameters
 holding a string, because Icarus 13 passes a parent's parameter on to a string parameter only as a
 literal.
 
@@ -225,19 +330,53 @@ tables indexed by eight bits each. The three limiters are then applied in turn, 
 through the gains that follow it, which treats the poles of the gain stage and the summer as fast
 beside the pulse::
 
-   c = L_c tanh(s / (a0_g a0_s L_c))
-   g = L_g tanh(a0_g c / L_g)
-   y = L_s tanh(a0_s g / L_s) - tap[dfe_tap] d
+   c = lim(s / (a0_g a0_s); L_c, p_c)
+   g = lim(a0_g c; L_g, p_g)
+   y = lim(a0_s g; L_s, p_s) - tap[dfe_tap] d
 
 The slicers' thresholds are read from the four rnm_slicer instances once a word, and the data and
 error bits are y compared with them. With cal set the sum s is zero. Bits sent before the first
 word count as -1 in sampled mode and as 0 (the transmitter at its midpoint) in waveform mode, so
 the two modes differ over the first pulse length.
 
+Noise and jitter
+~~~~~~~~~~~~~~~~
+
+Sampled mode adds seeded Gaussian noise at each slicer input and seeded Gaussian jitter on each
+sampling instant, so that sign-sign LMS sees a spread of samples and not only the gaps between
+clusters of noiseless ones. Training still repeats exactly for a given seed.
+
+The noise is 2 mV rms referred to the receiver input times the front end's peak gain at the
+present CTLE code, which is what the statistical eye (makeflat.stateye) puts at the data-slicer
+input. The peak gain is the largest magnitude, DC included, of
+
+   H(f) = a0 (1 + jf/fz) / ((1 + jf/fp1)(1 + jf/fp2)) x a0_g / (1 + jf/fp_g) x a0_s / (1 + jf/fp_s)
+
+from the CTLE input to the summer output, searched like the statistical eye on 200 points a
+decade from four decades below the lowest corner to four decades above the highest, and refined
+by golden section between the neighbours of the best point. The start-up prints the resulting
+noise for each code in mV. Each of the four slicers draws its own noise. With cal set the summer output is
+zero and the slicers see the noise alone.
+
+The jitter is 8 ps rms, one draw for each bit, shared by the data and the error slicer of the
+half that samples it. It moves the linear sum s by its slope at the sampling instant, the sum of
+the slopes of h-1 to h6 signed by the bits like the cursors, and the move is carried through the
+limiters by their slope at s. Each cursor's slope is the central difference of the pulse response
+around it. Later cursors are left out because their slopes are a few uV/ps, 0.005 mV/ps rms in
+sum on the 14 dB channel at tt against 0.35 mV/ps for h-1 to h6.
+
+The draws come from ``$dist_normal`` on one seed, which +rnm_seed sets (1 by default). To keep the
+run time, a bit draws its jitter and noise only when the summer output lies within eight standard
+deviations of the combined noise and worst-case jitter of either threshold. Farther out no draw
+can change a decision. The samples file and sample_value hold the summer output at the nominal
+instant, without noise or jitter. +rnm_noiseless turns both off.
+
 Waveform mode
 ~~~~~~~~~~~~~
 
-The signal chain runs at 16 points a UI from the first sample after start-up. The slicer clock of
+Waveform mode stays free of noise and jitter, because the transistor lane that it is compared
+with is simulated without them. The signal chain runs at 16 points a UI from the first sample
+after start-up. The slicer clock of
 bit n rises half a sample after sample 16 n + D of the present code, and the two summers take dfb
 from the other half's data slicer, so the DFE runs on the model's own decisions. Each summer output
 is written at every sample to the waveform file. A decision is read when its slicer next clocks,
@@ -294,17 +433,20 @@ Testbenches and results
 -----------------------
 
 The testbenches are in tests/model/ and use the hand-made parameters of
-tests/cases/model_params.txt, whose pulses are the three channel models of the project with a
+tests/cases/model_params.txt, whose pulses are the seven channel models of the project with a
 60 ps edge and a pad pole and whose other values are typical sizes, not a characterisation.
 tests/test_model.py compiles and runs them with pytest and fails when iverilog or vvp is missing.
 
 =================  ===============================================================================
 testbench          checks
 =================  ===============================================================================
-tb_params          values read from the file. pytest also feeds it a missing key, a short record,
-                   a wrong count, a repeated key, an unknown key, samples_per_ui of 8 and a
-                   missing file, each of which must fail with its message
-tb_channel         a lone +1 bit returns the pulse, and two shifted symbols superpose
+tb_params          values read from the file, and a user's pulse file that copies pulse_14db.
+                   pytest also feeds it a missing key (a family pulse among them), a short
+                   record, a wrong count, a repeated key, an unknown key, samples_per_ui of 8 and
+                   a missing file, and pulse files with the same faults, each of which must fail
+                   with its message
+tb_channel         a lone +1 bit returns the pulse, two shifted symbols superpose, and an empty
+                   slot fails
 tb_ctle            DC gain a0 on the flat code, the limiter, a code change while running, and
                    magnitude within 0.05 dB and phase within 1 degree of the analytic response
                    at 100 MHz, 800 MHz and 1.6 GHz for every code
@@ -317,6 +459,10 @@ tb_lane_modes      both modes on PRBS7 at code 5 with tap -8 agree within 3% of 
                    the summer outputs fall to zero
 tb_lane_sampled    PRBS15 error-free over 2,000 cycles at code 5, every one above level code 0
                    and none above level code 127
+tb_lane_noise      ones counted at each slicer with tap 0 on a repeated word or with cal set,
+                   for the noise and jitter checks below
+tb_limiter         the shape, its inverse and its slope at four exponents, and the gain stage's
+                   and summer's DC outputs, which pytest compares with the Python shape
 =================  ===============================================================================
 
 pytest also makes the range and unknown-code assertions fire (CTLE and summer over range, unknown
@@ -324,6 +470,19 @@ tap code, trim and channel select) and checks that each run exits non-zero. It r
 pulse_30db, where errors are expected, checks the columns of every output file, and checks that
 the sum of each code's pulse response over 16 equals the channel pulse's area times the chain's
 DC gain of 1 within 0.5%.
+
+A user's pulse file that copies pulse_14db must give the lane the same cursors as pulse_14db,
+with +rnm_pulse alone and with +rnm_channel=pulse_user beside it. A pulse file of another corner,
+a missing one, pulse_user without a file and an unknown channel must each stop the run. The noise
+that the start-up prints must be 2.000 mV on the flat code 0, whose DC gain is 0.5 x 2 x 1, and
+equal the statistical eye's noise at every code within 0.1%. With cal set and each slicer's
+threshold moved by a multiple of the noise (1, -1, 0 and 2 standard deviations), the share of
+ones at each slicer must be the Gaussian tail within 0.02, and a data one beside an error zero
+must come as often as independent slicers give. On the repeated word 0011 at code 0, where each
+even one sits on the steep edges of h-1 and h1, a threshold one combined deviation above the ones
+(noise and jitter through the slope and the limiters, 1.45 times the noise alone) must pass half
+of 15.9% of the even bits within 0.015. The same seed must repeat the counts, another seed must
+change them, and +rnm_noiseless must remove them.
 
 The figures below were measured on this machine with the test parameters.
 
@@ -333,20 +492,22 @@ result                                                   figure
 sampled minus waveform at 528 sampling instants, code 5  5.0 mV worst, 2.6 mV rms
 (h0 = 364 mV, PRBS7, tap -8)
 same with only the summer's limiter in sampled mode      55.6 mV worst, 37.4 mV rms
-start-up (pulse measurement of 8 codes)                  1.0 s (pulse_14db), 1.5 s
+start-up (pulse measurement of 8 codes)                  1.3 s (pulse_14db), 2.1 s
                                                          (pulse_30db)
-1 ms of sampled mode (100,000 cycles, 1.6 million UI),   44 s CPU
-PRBS15 source and checker included
+1 ms of sampled mode (100,000 cycles, 1.6 million UI),   53.9 s CPU, 51.3 s without noise
+PRBS15 source and checker included                       and jitter
 =======================================================  ===============================
 
-The 1 ms figure comes from ``tb_lane_sampled`` with ``+cycles=100000`` while other jobs shared the
-machine. The pytest run of every testbench takes about 15 s.
+The start-up and 1 ms figures come from ``tb_lane_sampled`` with ``+cycles=40`` and
+``+cycles=100000`` while other jobs loaded all eight cores, which makes them larger than on an idle
+machine. The pytest run of every testbench takes about 45 s.
 
 Limits of the model
 -------------------
 
 Sampled mode is linear superposition with static limiters applied at the sampling instant, so it
 departs from waveform mode where a limiter compresses fast edges. Only one pre-cursor is kept, and
-the tail past h62 is dropped (1 mV in sum on the 14 dB test channel). The model has no noise,
-jitter or slicer metastability, and its sampling phase follows the pulse peak of each code, where
-the transistor lane's clock phase is fixed by its bench.
+the tail past h62 is dropped (1 mV in sum on the 14 dB test channel). The noise of sampled mode is
+independent from bit to bit, the jitter is random only, and the model has no slicer metastability.
+Its sampling phase follows the pulse peak of each code, where the transistor lane's clock phase is
+fixed by its bench.

@@ -105,8 +105,10 @@ module makeflat_rx_tb #(
     rst_n = 1'b1;
     release_time = $realtime;
 
+    // a model assertion ends the run early, because its results no longer stand for the lane
     fork
       wait (trained === 1'b1 || train_fail === 1'b1);
+      wait (rnm_params::failures != 0);
       #(TRAIN_LIMIT_PS);
     join_any
     disable fork;
@@ -119,13 +121,17 @@ module makeflat_rx_tb #(
     apb_read(TRIM_E, trim_e);
     read_errors(errors_trained);
 
-    if (trained === 1'b1 && train_fail === 1'b0) begin
+    if (trained === 1'b1 && train_fail === 1'b0 && rnm_params::failures == 0) begin
       repeat (CHECK_WORDS) @(posedge clk100);
       read_errors(errors_after);
       apb_read(STATUS, final_status);
     end
 
-    $display("makeflat_rx_tb: %s, %s", dut.lane.params_path, dut.lane.channel_name);
+    if (dut.lane.pulse_path != "")
+      $display("makeflat_rx_tb: %s, %s from %s", dut.lane.params_path, dut.lane.channel_name,
+               dut.lane.pulse_path);
+    else
+      $display("makeflat_rx_tb: %s, %s", dut.lane.params_path, dut.lane.channel_name);
     $display("makeflat_rx_tb: trained %b, train_fail %b, %.2f us after reset release", trained, train_fail,
              train_time * 1e-6);
     $display("makeflat_rx_tb: ctle_code %0d, dfe_tap %0d, dlev %0d, best inner eye %0d", codes[2:0],
@@ -139,7 +145,7 @@ module makeflat_rx_tb #(
     if (train_fail !== 1'b0 || status[1] !== 1'b0)
       problems = {problems, $sformatf(" train_fail set (cause %0d),", status[10:8])};
 
-    if (problems == "") begin
+    if (problems == "" && rnm_params::failures == 0) begin
       $display("makeflat_rx_tb: %0d PRBS7 errors at the end of training, %0d after %0d more words (%0d bits)",
                errors_trained, errors_after, CHECK_WORDS, 16 * CHECK_WORDS);
       if (errors_trained !== 32'd0 || errors_after !== 32'd0) problems = {problems, " PRBS errors,"};
@@ -149,6 +155,8 @@ module makeflat_rx_tb #(
                errors_trained);
     end
 
+    if (rnm_params::failures != 0)
+      problems = {problems, $sformatf(" %0d model assertion failures,", rnm_params::failures)};
     if (problems != "") $fatal(1, "makeflat_rx_tb: FAIL,%s", problems.substr(0, problems.len() - 2));
     $display("makeflat_rx_tb: PASS");
     $finish;

@@ -4,7 +4,7 @@ module rnm_channel
   import rnm_params::*;
 (
   input  logic       clk,
-  input  logic [1:0] select,
+  input  logic [2:0] select,
   input  logic [3:0] phase,
   input  real        symbol,
   output real        out
@@ -30,8 +30,8 @@ module rnm_channel
   // v(t) = sum of a[n] p(t - n UI) over the symbols a[n], one a UI. The sum skips the ages
   // outside the newest and oldest non-zero symbols, which makes a lone probe pulse cheap.
   always @(posedge clk) begin
-    if (^{select, phase} === 1'bx || select >= CHANNELS) begin
-      fail($sformatf("%m"), $sformatf("channel select %b or phase %b unknown or out of range",
+    if (^{select, phase} === 1'bx || pulse_length[select] == 0) begin
+      fail($sformatf("%m"), $sformatf("channel select %b or phase %b unknown, or no pulse in that slot",
                                        select, phase));
     end else begin
       offset = phase;

@@ -44,7 +44,7 @@ module rnm_ctle
                - zero_a1[active] * shaped;
       filtered = pole_b0[active] * shaped + pole_b1[active] * shaped_last - pole_a1[active] * filtered;
       in_last = in;
-      out <= ctle_limit * $tanh(filtered / ctle_limit);
+      out <= limiter(filtered, ctle_limit, ctle_exponent);
     end
   end
 

@@ -23,7 +23,7 @@ module rnm_gain
     if (in > gain_range || in < -gain_range)
       fail($sformatf("%m"), $sformatf("input %.4f V beyond gain_range %.4f V", in, gain_range));
     limited_last = limited;
-    limited = gain_limit * $tanh(gain_a0 * in / gain_limit);
+    limited = limiter(gain_a0 * in, gain_limit, gain_exponent);
     filtered = b0 * limited + b1 * limited_last - a1 * filtered;
     out <= filtered;
   end

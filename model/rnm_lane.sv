@@ -5,7 +5,7 @@ module rnm_lane
 #(
   // CORNER and CHANNEL are untyped because Icarus 13 passes a parent's parameter on to a string
   // parameter only as a literal
-  parameter string PARAMS = "model/params/params_tt.txt",
+  parameter string PARAMS = "",
   parameter CORNER = "",
   parameter CHANNEL = "pulse_14db",
   parameter string MODE = "sampled",
@@ -31,26 +31,37 @@ module rnm_lane
   localparam real SAMPLE_PS = UI_PS / SAMPLES_PER_UI;
   localparam int CYCLE = 16 * SAMPLES_PER_UI;
   localparam int CURSORS = 64;
+  localparam int SLOPES = 8;
   localparam int TABLE = 8 * 256;
   localparam int RECORD_MAX = PULSE_MAX + 2048;
   localparam int RING = 4096;
   localparam int WORDS = RING / 16;
   localparam int FIRST_BIT = 32;
   localparam real PROBE_AMPLITUDE = 1e-3;
+  localparam real INPUT_NOISE = 2e-3;
+  localparam real JITTER = 8e-12;
+  localparam int DEFAULT_SEED = 1;
+  localparam int NORMAL_SCALE = 1000000;
+  localparam real STANDARD_DEVIATIONS = 8.0;
 
-  string params_path, corner_name, channel_name, mode_name;
+  string params_path, params_folder, corner_name, channel_name, mode_name, pulse_path;
   string wave_path, samples_path, pulses_path, cursors_path;
   int wave_file, samples_file;
-  bit waveform, ready;
-  logic [1:0] channel_select;
+  bit waveform, ready, noisy;
+  logic [2:0] channel_select;
   real mismatch_d_even, mismatch_d_odd, mismatch_e_even, mismatch_e_odd;
+  int seed, first_seed;
 
   // per-code pulse response at the summer output, for a +1 bit launched at sample 0
   int record_length;
   real response [0:7][0:RECORD_MAX-1];
   int delay [0:7];
   real cursor [0:7][0:CURSORS-1];
+  real slope [0:7][0:SLOPES-1];
+  real noise_rms [0:7];
+  real steepest [0:8];
   real table_sum [0:9*TABLE-1];
+  real table_slope [0:9*256-1];
   int latency;
 
   // bits by index, and the model's view of each bit
@@ -134,8 +145,15 @@ module rnm_lane
     if (!loaded) load(params_path);
     else if (params_path != source)
       $fatal(1, "%m: parameters already loaded from %s, not %s", source, params_path);
+    if (pulse_path != "") begin
+      if (!pulse_loaded) load_pulse(pulse_path);
+      else if (pulse_path != pulse_source)
+        $fatal(1, "%m: user pulse already loaded from %s, not %s", pulse_source, pulse_path);
+    end
     if (channel_index(channel_name) < 0)
-      $fatal(1, "%m: unknown channel '%s' (pulse_14db, pulse_17db or pulse_30db)", channel_name);
+      $fatal(1, "%m: unknown channel '%s' (%s)", channel_name, channel_list());
+    if (channel_index(channel_name) == USER && pulse_path == "")
+      $fatal(1, "%m: %s needs a pulse file, given with +rnm_pulse=FILE", channel_name);
     channel_select = channel_index(channel_name);
 
     measure_pulses();
@@ -153,15 +171,30 @@ module rnm_lane
       if (samples_file == 0) $fatal(1, "%m: cannot write %s", samples_path);
       $fwrite(samples_file, "# bit half summer_v data error\n");
     end
-    $display("%m: %s mode, %s, %s, latency %0d cycles", mode_name, channel_name, params_path, latency);
+    if (channel_select == USER)
+      $display("%m: %s mode, %s from %s, %s, latency %0d cycles", mode_name, channel_name, pulse_path,
+               params_path, latency);
+    else
+      $display("%m: %s mode, %s, %s, latency %0d cycles", mode_name, channel_name, params_path, latency);
+    if (waveform)
+      $display("%m: no noise or jitter in waveform mode");
+    else if (noisy)
+      $display("%m: noise %.1f mV rms at the input times the peak gain, jitter %.1f ps rms, seed %0d",
+               INPUT_NOISE * 1e3, JITTER * 1e12, first_seed);
+    else
+      $display("%m: noise and jitter off");
     ready = 1'b1;
   end
 
   task automatic read_options();
+    string given_channel;
     params_path = PARAMS;
+    params_folder = PARAMS_DIR;
     corner_name = CORNER;
     channel_name = CHANNEL;
     mode_name = MODE;
+    pulse_path = "";
+    first_seed = DEFAULT_SEED;
     wave_path = "rnm_wave.txt";
     samples_path = "";
     pulses_path = "";
@@ -170,10 +203,22 @@ module rnm_lane
     mismatch_d_odd = MISMATCH_D_ODD;
     mismatch_e_even = MISMATCH_E_EVEN;
     mismatch_e_odd = MISMATCH_E_ODD;
+    void'($value$plusargs("rnm_params_dir=%s", params_folder));
     void'($value$plusargs("rnm_corner=%s", corner_name));
-    if (corner_name != "") params_path = {"model/params/params_", corner_name, ".txt"};
+    if (corner_name != "") params_path = {params_folder, "/params_", corner_name, ".txt"};
+    else if (params_path == "") params_path = {params_folder, "/params_tt.txt"};
     void'($value$plusargs("rnm_params=%s", params_path));
-    void'($value$plusargs("rnm_channel=%s", channel_name));
+
+    // a pulse file selects the user slot, and no other channel may be named with it
+    void'($value$plusargs("rnm_pulse=%s", pulse_path));
+    if ($value$plusargs("rnm_channel=%s", given_channel)) channel_name = given_channel;
+    else if (pulse_path != "") channel_name = channel_key(USER);
+    if (pulse_path != "" && channel_name != channel_key(USER))
+      $fatal(1, "%m: +rnm_pulse=%s given with channel %s", pulse_path, channel_name);
+
+    void'($value$plusargs("rnm_seed=%d", first_seed));
+    noisy = !$test$plusargs("rnm_noiseless");
+    seed = first_seed;
     void'($value$plusargs("rnm_mode=%s", mode_name));
     void'($value$plusargs("rnm_wave=%s", wave_path));
     void'($value$plusargs("rnm_samples=%s", samples_path));
@@ -222,6 +267,10 @@ module rnm_lane
     return worst;
   endfunction
 
+  function automatic real response_at(input int code, input int index);
+    return index >= 0 && index < record_length ? response[code][index] : 0.0;
+  endfunction
+
   task automatic measure_pulses();
     int settle, peak, index, longest;
     real baseline, largest;
@@ -259,13 +308,20 @@ module rnm_lane
         index = peak + SAMPLES_PER_UI * (position - 1);
         cursor[code][position] = index < record_length ? response[code][index] : 0.0;
       end
+      for (int position = 0; position < SLOPES; position++) begin
+        index = peak + SAMPLES_PER_UI * (position - 1);
+        slope[code][position] = (response_at(code, index + 1) - response_at(code, index - 1))
+                                / (2.0 * SAMPLE_PERIOD);
+      end
+      noise_rms[code] = INPUT_NOISE * peak_gain(code);
 
       channel_worst = worst_case(0);
       gain_worst = worst_case(1);
       summer_worst = worst_case(2);
-      $display("%m: code %0d phase %0d/16 delay %.3f ns h-1 %.1f h0 %.1f h1 %.1f h2 %.1f mV",
+      $display("%m: code %0d phase %0d/16 delay %.3f ns h-1 %.1f h0 %.1f h1 %.1f h2 %.1f mV, noise %.3f mV",
                code, peak % SAMPLES_PER_UI, peak * SAMPLE_PERIOD * 1e9, cursor[code][0] * 1e3,
-               cursor[code][1] * 1e3, cursor[code][2] * 1e3, cursor[code][3] * 1e3);
+               cursor[code][1] * 1e3, cursor[code][2] * 1e3, cursor[code][3] * 1e3,
+               noise_rms[code] * 1e3);
       if (channel_worst > ctle_range || gain_worst > gain_range || summer_worst > summer_range)
         $display("%m: code %0d worst-case ctle, gain, summer inputs %.3f, %.3f, %.3f V, ranges %.3f, %.3f, %.3f V",
                  code, channel_worst, gain_worst, summer_worst, ctle_range, gain_range, summer_range);
@@ -276,7 +332,9 @@ module rnm_lane
   endtask
 
   // table_sum[(code * 8 + group) * 256 + byte] sums eight cursors signed by the bits of byte.
-  // Block 8 is all zero and stands in for every code while cal is set.
+  // table_slope[code * 256 + byte] does the same for the slopes of h-1 to h6 only, because those
+  // of the later cursors are a few uV/ps. Block 8 is all zero and stands in for every code while
+  // cal is set.
   task automatic build_tables();
     int base, half;
     for (int code = 0; code <= 8; code++)
@@ -293,6 +351,23 @@ module rnm_lane
                                              + (code < 8 ? 2.0 * cursor[code][8 * group + position] : 0.0);
         end
       end
+
+    for (int code = 0; code <= 8; code++) begin
+      base = code * 256;
+      table_slope[base] = 0.0;
+      steepest[code] = 0.0;
+      if (code < 8)
+        for (int position = 0; position < SLOPES; position++) begin
+          table_slope[base] -= slope[code][position];
+          steepest[code] += slope[code][position] < 0.0 ? -slope[code][position] : slope[code][position];
+        end
+      for (int position = 0; position < SLOPES; position++) begin
+        half = 1 << position;
+        for (int value = 0; value < half; value++)
+          table_slope[base + half + value] = table_slope[base + value]
+                                             + (code < 8 ? 2.0 * slope[code][position] : 0.0);
+      end
+    end
   endtask
 
   task automatic write_pulses();
@@ -377,27 +452,25 @@ module rnm_lane
   bit [63:0] history;
   bit [31:0] word_pair;
   bit last_data;
-  int base, bit_index;
-  real tap_value, summed, chained, output_value;
-  real ctle_scale, gain_scale, summer_scale, reach;
+  int base, slope_base, bit_index;
+  real tap_value, summed, output_value;
+  real ctle_value, gain_value, summer_value, data_margin, error_margin, shift;
+  real referred, reach;
+  real noise_scale, draw_reach;
   real threshold_data [0:1];
   real threshold_error [0:1];
 
-  // largest |x| for which |limit tanh(scale x)| stays within amplitude
-  function automatic real inverse_limit(input real amplitude, input real limit, input real scale);
-    if (amplitude >= limit) return 1e30;
-    return $atanh(amplitude / limit) / (scale < 0.0 ? -scale : scale);
-  endfunction
-
+  // reach is the largest linear sum that keeps the gain stage and the summer within their ranges
   task automatic prepare_limiters();
+    real chained;
     if (gain_a0 == 0.0 || summer_a0 == 0.0)
       $fatal(1, "%m: gain and summer a0 must not be zero");
-    ctle_scale = 1.0 / (gain_a0 * summer_a0 * ctle_limit);
-    gain_scale = gain_a0 / gain_limit;
-    summer_scale = summer_a0 / summer_limit;
-    reach = inverse_limit(gain_range, ctle_limit, ctle_scale);
-    chained = inverse_limit(inverse_limit(summer_range, gain_limit, gain_scale), ctle_limit, ctle_scale);
+    referred = 1.0 / (gain_a0 * summer_a0);
+    reach = limiter_inverse(gain_range, ctle_limit, ctle_exponent);
+    chained = limiter_inverse(limiter_inverse(summer_range, gain_limit, gain_exponent)
+                              / (gain_a0 < 0.0 ? -gain_a0 : gain_a0), ctle_limit, ctle_exponent);
     if (chained < reach) reach = chained;
+    reach = reach / (referred < 0.0 ? -referred : referred);
   endtask
 
   // The cursors give the linear summer output at the sampling instant. The three limiters are
@@ -411,11 +484,17 @@ module rnm_lane
     if (^{ctle_code, dfe_tap, dlev, trim_d_even, trim_d_odd, trim_e_even, trim_e_odd, cal} === 1'bx) begin
       fail($sformatf("%m"), "a code or cal is unknown");
       base = 8 * TABLE;
+      slope_base = 8 * 256;
       tap_value = 0.0;
+      noise_scale = 0.0;
     end else begin
       base = (cal ? 8 : ctle_code) * TABLE;
+      slope_base = (cal ? 8 : ctle_code) * 256;
       tap_value = tap[dfe_tap];
+      noise_scale = noise_rms[ctle_code] / NORMAL_SCALE;
     end
+    draw_reach = STANDARD_DEVIATIONS * $sqrt((noise_scale * NORMAL_SCALE) ** 2
+                                             + (JITTER * steepest[base / TABLE]) ** 2);
     threshold_data[0] = slicer_d_even.threshold;
     threshold_data[1] = slicer_d_odd.threshold;
     threshold_error[0] = slicer_e_even.threshold;
@@ -428,15 +507,31 @@ module rnm_lane
                + table_sum[base + 512 + history[23:16]] + table_sum[base + 768 + history[31:24]]
                + table_sum[base + 1024 + history[39:32]] + table_sum[base + 1280 + history[47:40]]
                + table_sum[base + 1536 + history[55:48]] + table_sum[base + 1792 + history[63:56]];
-      chained = ctle_limit * $tanh(ctle_scale * summed);
+      ctle_value = limiter(referred * summed, ctle_limit, ctle_exponent);
+      gain_value = limiter(gain_a0 * ctle_value, gain_limit, gain_exponent);
       if (summed > reach || summed < -reach)
         fail($sformatf("%m"), $sformatf("bit %0d puts %.4f V into the gain stage and %.4f V into the summer",
-                                         bit_index, chained, gain_limit * $tanh(gain_scale * chained)));
-      chained = gain_limit * $tanh(gain_scale * chained);
-      output_value = summer_limit * $tanh(summer_scale * chained) - (last_data ? tap_value : -tap_value);
-      last_data = output_value > threshold_data[position & 1];
+                                         bit_index, ctle_value, gain_value));
+      summer_value = limiter(summer_a0 * gain_value, summer_limit, summer_exponent);
+      output_value = summer_value - (last_data ? tap_value : -tap_value);
+      data_margin = output_value - threshold_data[position & 1];
+      error_margin = output_value - threshold_error[position & 1];
+
+      // Noise and jitter are drawn only near a threshold, since farther out they cannot change a
+      // decision. The jitter moves the linear sum by its slope, carried through the limiters.
+      if (noisy && (data_margin < draw_reach && data_margin > -draw_reach
+                    || error_margin < draw_reach && error_margin > -draw_reach)) begin
+        shift = JITTER / NORMAL_SCALE * $dist_normal(seed, 0, NORMAL_SCALE)
+                * table_slope[slope_base + history[7:0]]
+                * limiter_slope(referred * summed, ctle_limit, ctle_exponent)
+                * limiter_slope(gain_a0 * ctle_value, gain_limit, gain_exponent)
+                * limiter_slope(summer_a0 * gain_value, summer_limit, summer_exponent);
+        data_margin += shift + noise_scale * $dist_normal(seed, 0, NORMAL_SCALE);
+        error_margin += shift + noise_scale * $dist_normal(seed, 0, NORMAL_SCALE);
+      end
+      last_data = data_margin > 0.0;
       pending_data[position] = last_data;
-      pending_error[position] = output_value > threshold_error[position & 1];
+      pending_error[position] = error_margin > 0.0;
       sample_value[bit_index & (RING - 1)] = output_value;
     end
 

@@ -29,7 +29,7 @@ module rnm_summer
       if (in > summer_range || in < -summer_range)
         fail($sformatf("%m"), $sformatf("input %.4f V beyond summer_range %.4f V", in, summer_range));
       summed_last = summed;
-      summed = summer_limit * $tanh(summer_a0 * in / summer_limit) - (dfb ? tap[tap_code] : -tap[tap_code]);
+      summed = limiter(summer_a0 * in, summer_limit, summer_exponent) - (dfb ? tap[tap_code] : -tap[tap_code]);
       filtered = b0 * summed + b1 * summed_last - a1 * filtered;
       out <= filtered;
     end

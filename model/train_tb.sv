@@ -59,8 +59,6 @@ module train_tb;
   string trace_path = "train_trace.txt";
   string lines_path = "";
   string mode_name = "auto";
-  string params_name = "model/params/params_tt.txt";
-  string channel_name = "pulse_14db";
   string text;
   int limit = 200000;
   int hold = 100;
@@ -107,8 +105,6 @@ module train_tb;
     void'($value$plusargs("trace=%s", trace_path));
     void'($value$plusargs("lines=%s", lines_path));
     void'($value$plusargs("mode=%s", mode_name));
-    void'($value$plusargs("rnm_params=%s", params_name));
-    void'($value$plusargs("rnm_channel=%s", channel_name));
     void'($value$plusargs("limit=%d", limit));
     void'($value$plusargs("hold=%d", hold));
     void'($value$plusargs("trace_every=%d", trace_every));
@@ -354,6 +350,7 @@ module train_tb;
     logic [31:0] errors;
     int eye [0:7];
     int file;
+    string source;
 
     // both halves are live, so the high half is read on either side of the low one
     apb_read(ERRORS_HIGH, high);
@@ -369,7 +366,11 @@ module train_tb;
 
     file = $fopen(result_path, "w");
     if (file == 0) $fatal(1, "train_tb: cannot write %s", result_path);
-    $fwrite(file, "# train_tb, %s, %s, mode %s\n", params_name, channel_name, mode_name);
+    source = lane.channel_name;
+    if (lane.pulse_path != "") source = {source, " from ", lane.pulse_path};
+    if (lane.noisy) source = {source, $sformatf(", seed %0d", lane.first_seed)};
+    else source = {source, ", noiseless"};
+    $fwrite(file, "# train_tb, %s, %s, mode %s\n", lane.params_path, source, mode_name);
     $fwrite(file, "status = %s\n", status);
     $fwrite(file, "model_failures = %0d\n", rnm_params::failures);
     $fwrite(file, "cycles = %0d\n", cycle);

@@ -36,6 +36,7 @@ module rx_logic (
   logic [15:0]       timeout_lms;
   logic [15:0]       timeout_check;
   logic [6:0]        min_eye;
+  logic [7:0]        tap_ratio;
   logic [2:0]        force_ctle;
   logic [6:0]        force_tap;
   logic [6:0]        force_level;
@@ -57,6 +58,7 @@ module rx_logic (
   logic [2:0]        cause;
   logic [6:0]        best_eye;
   logic [6:0]        eye_selected;
+  logic              eye_ineligible;
   logic signed [6:0] force_tap_value;
   logic signed [5:0] force_de;
   logic signed [5:0] force_do;
@@ -110,6 +112,7 @@ module rx_logic (
     .timeout_lms   (timeout_lms),
     .timeout_check (timeout_check),
     .min_eye       (min_eye),
+    .tap_ratio     (tap_ratio),
     .force_ctle    (force_ctle),
     .force_tap     (force_tap),
     .force_level   (force_level),
@@ -130,7 +133,8 @@ module rx_logic (
     .trim_e_even   (trim_e_even),
     .trim_e_odd    (trim_e_odd),
     .error_count   (error_count),
-    .eye_selected  (eye_selected)
+    .eye_selected  (eye_selected),
+    .eye_ineligible(eye_ineligible)
   );
 
   rx_sequencer sequencer (
@@ -146,6 +150,7 @@ module rx_logic (
     .timeout_lms    (timeout_lms),
     .timeout_check  (timeout_check),
     .min_eye        (min_eye),
+    .tap_ratio      (tap_ratio),
     .force_ctle     (force_ctle),
     .force_tap      (force_tap_value),
     .force_level    (force_level),
@@ -170,7 +175,8 @@ module rx_logic (
     .state          (state),
     .cause          (cause),
     .best_eye       (best_eye),
-    .eye_selected   (eye_selected)
+    .eye_selected   (eye_selected),
+    .eye_ineligible (eye_ineligible)
   );
 
   // sign and magnitude at the ports, two's complement inside
@@ -186,6 +192,7 @@ module rx_logic (
   from_sign_magnitude #(.WIDTH(6)) force_ee_code (.code(force_trim_e[5:0]), .value(force_ee));
   from_sign_magnitude #(.WIDTH(6)) force_eo_code (.code(force_trim_e[11:6]), .value(force_eo));
 
-  assign pready = 1'b1;
+  // a transfer waits while the synchronised reset still holds the registers
+  assign pready = reset_n;
 
 endmodule

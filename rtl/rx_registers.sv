@@ -17,6 +17,7 @@ module rx_registers (
   output logic [15:0] timeout_lms,
   output logic [15:0] timeout_check,
   output logic [6:0]  min_eye,
+  output logic [7:0]  tap_ratio,
   output logic [2:0]  force_ctle,
   output logic [6:0]  force_tap,
   output logic [6:0]  force_level,
@@ -38,7 +39,8 @@ module rx_registers (
   input  logic [5:0]  trim_e_even,
   input  logic [5:0]  trim_e_odd,
   input  logic [31:0] error_count,
-  input  logic [6:0]  eye_selected
+  input  logic [6:0]  eye_selected,
+  input  logic        eye_ineligible
 );
 
   localparam logic [5:0] CTRL           = 6'h00;
@@ -54,6 +56,7 @@ module rx_registers (
   localparam logic [5:0] FORCE_LEVEL    = 6'h0a;
   localparam logic [5:0] FORCE_TRIM_D   = 6'h0b;
   localparam logic [5:0] FORCE_TRIM_E   = 6'h0c;
+  localparam logic [5:0] TAP_RATIO      = 6'h0d;
   localparam logic [5:0] CODES          = 6'h10;
   localparam logic [5:0] LEVEL          = 6'h11;
   localparam logic [5:0] TRIM_D         = 6'h12;
@@ -77,6 +80,9 @@ module rx_registers (
   // 8 codes of about 4 mV, a 31 mV inner half eye, so the accepted eye is
   // no smaller than the 60 mV vertical eye of the specification
   localparam logic [6:0]  MIN_EYE_DEFAULT        = 7'd8;
+  // 138/256, the tt tap step of 3.371 mV (212.4 mV at code 63) over the
+  // level step of 6.249 mV (793.6 mV at code 127)
+  localparam logic [7:0]  TAP_RATIO_DEFAULT      = 8'd138;
 
   logic write;
 
@@ -93,6 +99,7 @@ module rx_registers (
       timeout_lms    <= TIMEOUT_LMS_DEFAULT;
       timeout_check  <= TIMEOUT_CHECK_DEFAULT;
       min_eye        <= MIN_EYE_DEFAULT;
+      tap_ratio      <= TAP_RATIO_DEFAULT;
       force_ctle     <= '0;
       force_tap      <= '0;
       force_level    <= '0;
@@ -113,6 +120,7 @@ module rx_registers (
           TIMEOUT_LMS:    timeout_lms    <= pwdata;
           TIMEOUT_CHECK:  timeout_check  <= pwdata;
           MIN_EYE:        min_eye        <= pwdata[6:0];
+          TAP_RATIO:      tap_ratio      <= pwdata[7:0];
           FORCE_CTLE:     force_ctle     <= pwdata[2:0];
           FORCE_TAP:      force_tap      <= pwdata[6:0];
           FORCE_LEVEL:    force_level    <= pwdata[6:0];
@@ -134,6 +142,7 @@ module rx_registers (
       TIMEOUT_LMS:    prdata = timeout_lms;
       TIMEOUT_CHECK:  prdata = timeout_check;
       MIN_EYE:        prdata = {9'd0, min_eye};
+      TAP_RATIO:      prdata = {8'd0, tap_ratio};
       FORCE_CTLE:     prdata = {13'd0, force_ctle};
       FORCE_TAP:      prdata = {9'd0, force_tap};
       FORCE_LEVEL:    prdata = {9'd0, force_level};
@@ -145,7 +154,7 @@ module rx_registers (
       TRIM_E:         prdata = {2'd0, trim_e_odd, 2'd0, trim_e_even};
       ERRORS_LOW:     prdata = error_count[15:0];
       ERRORS_HIGH:    prdata = error_count[31:16];
-      EYE_CODE:       prdata = {1'b0, eye_selected, 5'd0, eye_select};
+      EYE_CODE:       prdata = {eye_ineligible, eye_selected, 5'd0, eye_select};
       default: ;
     endcase
   end

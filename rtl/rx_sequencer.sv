@@ -12,6 +12,7 @@ module rx_sequencer (
   input  logic [15:0]       timeout_lms,
   input  logic [15:0]       timeout_check,
   input  logic [6:0]        min_eye,
+  input  logic [7:0]        tap_ratio,
   input  logic [2:0]        force_ctle,
   input  logic signed [6:0] force_tap,
   input  logic [6:0]        force_level,
@@ -38,7 +39,8 @@ module rx_sequencer (
   output logic [2:0]        state,
   output logic [2:0]        cause,
   output logic [6:0]        best_eye,
-  output logic [6:0]        eye_selected
+  output logic [6:0]        eye_selected,
+  output logic              eye_ineligible
 );
 
   localparam logic [1:0] FORCED   = 2'd1;
@@ -86,6 +88,10 @@ module rx_sequencer (
   logic [6:0]         best_level;
   logic [6:0]         pass_best_eye;
   logic [7:0][6:0]    eye_table;
+  logic [7:0]         ineligible_table;
+  logic [5:0]         tap_magnitude;
+  logic [13:0]        tap_weight;
+  logic               code_eligible;
 
   logic               forced;
   logic               frozen;
@@ -152,6 +158,21 @@ module rx_sequencer (
 
   assign timed_out = expired && state_cycles != 0;
 
+  // tap_ratio is the tap step over the level step in 1/256, so a tap more
+  // negative than an eighth of the level gives magnitude x ratio > 32 x level.
+  // the product and the compare take a cycle each, which the stored tap and
+  // level allow because they hold through the run-down
+  assign tap_magnitude = code_tap[6] ? 6'(-code_tap) : code_tap[5:0];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      tap_weight    <= '0;
+      code_eligible <= 1'b1;
+    end else begin
+      tap_weight    <= tap_magnitude * tap_ratio;
+      code_eligible <= !(code_tap[6] && tap_weight > {2'd0, code_level, 5'd0});
+    end
+
   // end of one CTLE code and its inner eye
   always_comb begin
     level_full    = level == NO_RESULT;
@@ -159,7 +180,7 @@ module rx_sequencer (
                     && !level_full;
     code_finished = (state == CTLE && phase != SETTLE && level_full) || code_measured;
     code_eye      = code_measured ? level : NO_RESULT;
-    new_best      = code_measured && (!best_valid || level > best_eye_running);
+    new_best      = code_measured && code_eligible && (!best_valid || level > best_eye_running);
     pass_ends     = code_finished && code == 3'd7;
     pass_accepted = (new_best && level >= min_eye) || (best_valid && best_eye_running >= min_eye);
   end
@@ -304,6 +325,7 @@ module rx_sequencer (
       best_level       <= '0;
       pass_best_eye    <= '0;
       eye_table        <= {8{NO_RESULT}};
+      ineligible_table <= '0;
     end else if (forced) begin
       state         <= IDLE;
       state_cycles  <= '0;
@@ -362,7 +384,8 @@ module rx_sequencer (
 
         CTLE:
           if (code_finished) begin
-            eye_table[code] <= code_eye;
+            eye_table[code]        <= code_eye;
+            ineligible_table[code] <= code_measured && !code_eligible;
             if (new_best) begin
               best_valid       <= 1'b1;
               best_eye_running <= code_eye;
@@ -453,8 +476,9 @@ module rx_sequencer (
 
   // the calibration switches close once tap and level hold zero, one cycle
   // into each offset pass
-  assign cal          = cal_set && !search_fresh;
-  assign best_eye     = pass_best_eye;
-  assign eye_selected = eye_table[eye_select];
+  assign cal            = cal_set && !search_fresh;
+  assign best_eye       = pass_best_eye;
+  assign eye_selected   = eye_table[eye_select];
+  assign eye_ineligible = ineligible_table[eye_select];
 
 endmodule

@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 import pytest
+import skrf
 
 from makeflat import budget, channel, ctle_fit
 
@@ -220,3 +221,22 @@ def test_code_comparison_of_one_code_and_bad_figures():
         budget.code_comparison(5, 4, {5: FIGURES[5], 4: {"h0": 0.4, "h1": 0.0}})
     with pytest.raises(budget.BudgetError, match="positive h0"):
         budget.code_comparison(5, 4, {5: FIGURES[5], 4: {"h0": 0.0, "h1": 0.0, "inner_eye": 0.1}})
+
+
+def test_port_order(tmp_path, capsys):
+    # file ports 1 tx_p, 2 rx_p, 3 tx_n, 4 rx_n
+    network = skrf.Network(STEEP)
+    order = [0, 2, 1, 3]
+    path = tmp_path / "crossed.s4p"
+    path.write_text(channel.touchstone_text(network.f, network.s[:, order][:, :, order], ["test file"]))
+    _, sdd21 = budget.read_sdd21(STEEP)
+    assert np.array_equal(budget.read_sdd21(str(path), "1 3 2 4")[1], sdd21)
+    assert np.max(np.abs(budget.read_sdd21(str(path))[1])) < 1e-6
+    with pytest.raises(budget.BudgetError, match="the order 1 3 2 4 would pair"):
+        budget.read_sdd21(str(path), "1 2 3 4")
+    with pytest.raises(budget.BudgetError, match="four distinct port numbers"):
+        budget.read_sdd21(str(path), "1 3 2")
+    assert budget.main([str(path), "--ports", "1 3 2 4", "--codes", CODES]) == 0
+    assert "CTLE code                 5 " in capsys.readouterr().out
+    assert budget.main([str(path), "--ports", "1 2 3 4", "--codes", CODES]) == 2
+    assert "would pair" in capsys.readouterr().err

@@ -224,10 +224,74 @@ def test_deck_template_with_a_field_left_fails():
 
 
 def test_every_deck_template_is_complete():
-    for name in ("channel.sp", "frontend_ac.sp", "frontend_dc.sp"):
+    for name in ("frontend_ac.sp", "frontend_dc.sp"):
         characterise.fill_deck((characterise.DECKS / name).read_text(), [])
     characterise.fill_deck((characterise.DECKS / "slicer.sp").read_text(), [],
                            cases=characterise.slicer_cases())
+    characterise.channel_deck([], characterise.family_channels())
+
+
+# channels
+
+def test_channel_list_follows_the_generator():
+    assert characterise.CHANNELS == ("02db", "05db", "08db", "11db", "14db", "17db", "30db")
+    assert [f"pulse_{loss}" for loss in characterise.CHANNELS] == [
+        key for key in characterise.RECORDS if key.startswith("pulse_")]
+
+
+def test_channel_deck_has_one_block_a_channel():
+    channels = characterise.family_channels() + [characterise.user_channel(
+        characterise.ROOT / "channel" / "chan_17db.spice", characterise.family_channels())]
+    deck = characterise.channel_deck(["/header.spice"], channels)
+    lines = deck.splitlines()
+    assert lines[1] == ".include /header.spice"
+    # the user's netlist is the family's 17 dB file, so it is read once
+    assert sum(line.startswith(".include") for line in lines) == 1 + 7
+    for suffix, subckt in [*((loss, f"chan_{loss}") for loss in characterise.CHANNELS),
+                           ("user", "chan_17db")]:
+        assert f"xchannel_{suffix} tx_p_{suffix} tx_n_{suffix} rx_p_{suffix} rx_n_{suffix} {subckt}" in lines
+        assert f"let pad_{suffix} = v(pad_p_{suffix}) - v(pad_n_{suffix})" in lines
+    vectors = " ".join(f"pad_{suffix}" for suffix in (*characterise.CHANNELS, "user"))
+    assert lines.count(f"write channel.raw {vectors}") == 1
+    assert lines.count(f"write channel_low.raw {vectors}") == 1
+
+
+def write_netlist(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_user_channel_names_its_subcircuit(tmp_path):
+    netlist = write_netlist(tmp_path / "backplane.spice",
+                            "* fitted\n.subckt pole a b\nr1 a b 1\n.ends\n"
+                            ".SUBCKT Backplane_A tx_p tx_n\n+ rx_p rx_n\nr1 tx_p rx_p 50\n.ends\n")
+    assert characterise.user_channel(netlist, characterise.family_channels()) == (
+        "user", "Backplane_A", netlist.resolve())
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt backplane tx_p tx_n rx_n rx_p\n.ends\n", "0 subcircuits with the ports"),
+    (".subckt one tx_p tx_n rx_p rx_n\n.ends\n.subckt two tx_p tx_n rx_p rx_n\n.ends\n",
+     "2 subcircuits with the ports"),
+    ("r1 a b 50\n", "subcircuits: none"),
+    (".subckt chan_14db tx_p tx_n rx_p rx_n\n.ends\n", "has the name of the family's chan_14db.spice"),
+])
+def test_user_channel_refuses_a_wrong_netlist(tmp_path, text, message):
+    netlist = write_netlist(tmp_path / "backplane.spice", text)
+    with pytest.raises(characterise.CharacterisationError, match=message):
+        characterise.user_channel(netlist, characterise.family_channels())
+
+
+def test_missing_user_channel_fails(tmp_path):
+    with pytest.raises(characterise.CharacterisationError, match="no such channel netlist"):
+        characterise.user_channel(tmp_path / "absent.spice")
+
+
+def test_pulse_only_refuses_a_wrong_netlist_before_simulating(tmp_path, monkeypatch):
+    netlist = write_netlist(tmp_path / "backplane.spice", ".subckt backplane a b c d\n.ends\n")
+    monkeypatch.setattr(characterise.ngspice, "run", lambda *args: pytest.fail("ngspice ran"))
+    with pytest.raises(characterise.CharacterisationError, match="0 subcircuits"):
+        characterise.characterise_pulse(tmp_path / "run", "tt", False, netlist)
 
 
 def test_ngspice_error_is_a_failure(tmp_path):
@@ -251,12 +315,13 @@ def example_params():
     rng = np.random.default_rng(7)
     return {
         "corner_index": 2, "vdd": 1.71, "samples_per_ui": 16,
-        "pulse_14db": rng.normal(size=2048), "pulse_17db": rng.normal(size=2048),
-        "pulse_30db": rng.normal(size=1024),
+        **{f"pulse_{loss}": rng.normal(size=2048 if loss != "30db" else 1024)
+           for loss in characterise.CHANNELS},
         "ctle": np.column_stack([np.full(8, -0.47), np.linspace(2e8, 1.4e8, 8),
                                  np.linspace(8e8, 6e8, 8), np.full(8, 3e9)]),
-        "ctle_limit": 3.75, "ctle_range": 0.8, "gain": [2.18, 5.65e9, 0.92], "gain_range": 0.375,
-        "summer": [1.0, 1.05e10, 0.95], "summer_range": 0.65, "tap": 0.0035 * np.arange(128),
+        "ctle_limit": 0.69, "ctle_exponent": 3.1, "ctle_range": 0.8, "gain": [2.18, 5.65e9, 0.72],
+        "gain_exponent": 1.63, "gain_range": 0.8, "summer": [1.0, 1.05e10, 0.63],
+        "summer_exponent": 2.19, "summer_range": 1.2, "tap": 0.0035 * np.arange(128),
         "slicer_offset": -0.0022, "trim": np.linspace(-0.07, 0.07, 64),
         "level": np.linspace(0, 0.79, 128), "clock_to_q": 2.05e-10,
     }
@@ -268,7 +333,8 @@ def test_parameter_file_round_trip(tmp_path):
     characterise.write_params(path, params, ["generated here", "second line"])
     text = path.read_text().splitlines()
     assert text[0] == "# generated here"
-    assert text[5].startswith("pulse_14db 2048 ")
+    assert text[5].startswith("pulse_02db 2048 ")
+    assert text[9].startswith("pulse_14db 2048 ")
     back = characterise.read_params(path)
     assert set(back) == set(characterise.RECORDS)
     for key, value in params.items():
@@ -303,6 +369,15 @@ def test_short_or_garbled_record_fails(tmp_path, key, change):
         lines.append(" ".join(change(fields)) if fields[0] == key else line)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(characterise.CharacterisationError, match=key):
+        characterise.read_params(path)
+
+
+def test_missing_family_pulse_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    characterise.write_params(path, example_params())
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("pulse_08db")))
+    with pytest.raises(characterise.CharacterisationError, match="missing pulse_08db"):
         characterise.read_params(path)
 
 
@@ -346,6 +421,49 @@ def test_writer_refuses_a_value_that_is_not_finite(tmp_path):
         characterise.write_params(tmp_path / "params.txt", params)
 
 
+# user pulse file
+
+def test_pulse_file_round_trip(tmp_path):
+    pulse = np.random.default_rng(3).normal(size=1200) * 0.1
+    path = tmp_path / "pulse_user_ss_hot.txt"
+    characterise.write_pulse(path, pulse, "ss_hot", ["made here"])
+    lines = path.read_text().splitlines()
+    assert lines[:3] == ["# made here", "corner_index 1", "samples_per_ui 16"]
+    assert lines[3].startswith("pulse_user 1200 ")
+    corner, back = characterise.read_pulse(path)
+    assert corner == "ss_hot"
+    assert np.allclose(back, pulse, rtol=1e-6, atol=0)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("samples_per_ui 16", "samples_per_ui 8", "samples_per_ui is 8"),
+    ("corner_index 1", "corner_index 9", "names no corner"),
+    ("corner_index 1", "", "missing corner_index"),
+    ("pulse_user 1200 ", "pulse_user 1201 ", "pulse_user holds 1200 values, 1201 expected"),
+    ("pulse_user 1200 ", "pulse_user 1200 x", "not a number"),
+    ("samples_per_ui 16", "samples_per_ui 16\nvdd 1.8", "unknown key vdd"),
+    ("samples_per_ui 16", "samples_per_ui 16\nsamples_per_ui 16", "twice"),
+])
+def test_garbled_pulse_file_fails(tmp_path, old, new, message):
+    path = tmp_path / "pulse.txt"
+    characterise.write_pulse(path, np.ones(1200), "ss_hot")
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(characterise.CharacterisationError, match=message):
+        characterise.read_pulse(path)
+
+
+def test_missing_pulse_file_fails(tmp_path):
+    with pytest.raises(characterise.CharacterisationError, match="no such pulse file"):
+        characterise.read_pulse(tmp_path / "pulse_user_tt.txt")
+
+
+def test_pulse_file_of_an_unknown_corner_is_not_written(tmp_path):
+    with pytest.raises(characterise.CharacterisationError, match="corner"):
+        characterise.write_pulse(tmp_path / "pulse.txt", np.ones(64), "tt_nokit")
+
+
 def test_committed_parameter_set_reads():
     path = characterise.ROOT / "model" / "params" / "params_tt.txt"
     params = characterise.read_params(path)
@@ -364,13 +482,14 @@ def made_up_results():
     trims = [int(line.split()[-1]) for line in cases.splitlines() if line.startswith("let case_trim[")]
     levels = [int(line.split()[-1]) for line in cases.splitlines() if line.startswith("let case_level[")]
     threshold = -0.002 + 0.0023 * np.array(trims) + 0.0062 * np.array(levels)
-    pad = {f"pad_{loss}": rc_gain(FREQUENCY, corner, delay, 0.4)
-           for loss, corner, delay in (("14db", 1e9, 10e-9), ("17db", 0.8e9, 12e-9),
-                                       ("30db", 0.4e9, 20e-9))}
+    delays = {"02db": 2e-9, "05db": 4e-9, "08db": 6e-9, "11db": 8e-9, "14db": 10e-9, "17db": 12e-9,
+              "30db": 20e-9, "user": 12e-9}
+    corners = {"02db": 3e9, "05db": 2e9, "08db": 1.5e9, "11db": 1.2e9, "14db": 1e9, "17db": 0.8e9,
+               "30db": 0.4e9, "user": 0.8e9}
+    pad = {f"pad_{name}": rc_gain(FREQUENCY, corners[name], delay, 0.4) for name, delay in delays.items()}
     return {
         "channel": {"channel.raw": {"frequency": FREQUENCY + 0j, **pad},
-                    "channel_low.raw": {f"pad_{loss}": np.array([0.4 + 0j]) for loss in
-                                        characterise.CHANNELS}},
+                    "channel_low.raw": {f"pad_{name}": np.array([0.4 + 0j]) for name in delays}},
         "frontend_ac": {"frontend_ac.raw": {
             "frequency": logf + 0j,
             **{f"ctle_{code}": -0.47 * (1 + 1j * logf / (400e6 - 30e6 * code))
@@ -379,11 +498,14 @@ def made_up_results():
             "gain_code4": 2.2 / (1 + 1j * logf / 5.6e9),
             "summer_code4": 1.0 / (1 + 1j * logf / 10e9)}},
         "frontend_dc": {
-            "transfer.raw": {"pad": sweep, "ctle": 0.47 * sweep,
+            "transfer.raw": {"pad": sweep, "ctle": characterise.limited(sweep, -0.47, 0.64, 3.0),
                              "gain": 0.7 * np.tanh(2.2 * 0.47 * sweep / 0.7),
                              "summer": 0.6 * np.tanh(0.7 * np.tanh(2.2 * 0.47 * sweep / 0.7) / 0.6)},
             "tap_positive.raw": {"code": np.arange(64.0), "summer": -0.0035 * np.arange(64)},
-            "tap_negative.raw": {"code": MIRROR_CODES, "summer": mirror_outputs(0.0035, 0)}},
+            "tap_negative.raw": {"code": MIRROR_CODES, "summer": mirror_outputs(0.0035, 0)},
+            "ctle_rest.raw": {"supply": np.array([1.8]), "ctle_common": np.array([1.48])},
+            "gain_alone.raw": stage_waves(np.linspace(-0.8, 0.8, 81), 2.2, 0.7),
+            "summer_alone.raw": stage_waves(np.linspace(-1.6, 1.6, 81), 1.0, 0.6)},
         "slicer": {"slicer.raw": {"case_kind": np.array(kinds, float),
                                   "case_trim": np.array(trims, float),
                                   "case_level": np.array(levels, float),
@@ -408,5 +530,215 @@ def test_whole_step_on_made_up_responses(tmp_path):
     assert back["trim"][32 + 20] == pytest.approx(-0.0023 * 20)
     assert back["level"][100] == pytest.approx(0.0062 * 100)
     assert len(back["pulse_14db"]) == 2048
-    assert figures["pulse_peak_ns_30db"] > figures["pulse_peak_ns_14db"]
+    assert figures["pulse_peak_ns_30db"] > figures["pulse_peak_ns_14db"] > figures["pulse_peak_ns_02db"]
+    # a 1 GHz pole behind 10 ns peaks where the 1 UI pulse ends
+    assert figures["pulse_peak_ns_14db"] == pytest.approx(10.0 + 0.625, abs=0.04)
     assert figures["gain_db"] == pytest.approx(20 * np.log10(2.2), abs=0.01)
+
+
+def test_user_pulse_on_made_up_responses(tmp_path):
+    figures = {}
+    channel = ("user", "backplane", tmp_path / "backplane.spice")
+    path = characterise.write_user_pulse(made_up_results(), tmp_path, "ff_cold", False, channel, figures)
+    assert path == tmp_path / "pulse_user_ff_cold.txt"
+    corner, pulse = characterise.read_pulse(path)
+    assert corner == "ff_cold"
+    time = np.arange(len(pulse)) * SAMPLE
+    exact = 0.4 * rc_pulse(time, 1 / (2 * np.pi * 0.8e9), 12e-9)
+    assert np.max(np.abs(pulse - exact)) < 0.005 * np.max(exact)
+    assert figures["pulse_peak_mv_user"] == pytest.approx(np.max(exact) * 1e3, rel=0.01)
+    assert "pulse of backplane in" in path.read_text().splitlines()[1]
+
+
+# stage sweeps
+
+def stage_waves(x, a0, limit, common=1.45, resistance=451.0):
+    x = np.asarray(x, dtype=float)
+    return {"input": x, "output": limit * np.tanh(a0 * x / limit),
+            "common": np.full(len(x), common), "resistance": np.full(len(x), resistance)}
+
+
+def test_stage_sweep_of_a_saturated_stage():
+    waves = stage_waves(np.linspace(-0.8, 0.8, 81), 2.2, 0.7)
+    x, y, slope, end, common, resistance = characterise.stage_sweep(waves, "the gain stage", 2.2)
+    assert len(x) == len(y) == 81
+    assert slope == pytest.approx(2.2, rel=2e-3)
+    # mean slope over the last tenth of the span
+    tail = 0.7 * (np.tanh(2.2 * 0.8 / 0.7) - np.tanh(2.2 * 0.72 / 0.7)) / 0.08
+    assert end == pytest.approx(tail / 2.2, rel=1e-6)
+    assert (common, resistance) == pytest.approx((1.45, 451.0))
+
+
+def test_stage_sweep_short_of_saturation_fails():
+    waves = stage_waves(np.linspace(-0.3, 0.3, 31), 2.2, 0.7)
+    with pytest.raises(characterise.CharacterisationError, match="before full saturation"):
+        characterise.stage_sweep(waves, "the gain stage", 2.2)
+
+
+@pytest.mark.parametrize("a0", [4.4, 1.1, -2.2])
+def test_stage_sweep_off_its_ac_gain_fails(a0):
+    waves = stage_waves(np.linspace(-0.8, 0.8, 81), 2.2, 0.7)
+    with pytest.raises(characterise.CharacterisationError, match="is not its ac gain"):
+        characterise.stage_sweep(waves, "the gain stage", a0)
+
+
+def test_inverting_stage_sweep_passes():
+    waves = stage_waves(np.linspace(-0.8, 0.8, 81), -2.2, 0.7)
+    _, _, slope, end, _, _ = characterise.stage_sweep(waves, "the gain stage", -2.2)
+    assert slope == pytest.approx(-2.2, rel=2e-3)
+    assert 0 < end < characterise.SATURATION_SLOPE
+
+
+def garbled(change):
+    waves = stage_waves(np.linspace(-0.8, 0.8, 81), 2.2, 0.7)
+    change(waves)
+    return waves
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda waves: waves.pop("output"), "holds no output"),
+    (lambda waves: waves["input"].__setitem__([40, 41], waves["input"][[41, 40]]), "does not rise"),
+    (lambda waves: waves["output"].__setitem__(7, np.nan), "not finite"),
+    (lambda waves: waves.update(input=np.linspace(-0.4, 0.8, 81)), "not symmetric"),
+    (lambda waves: waves["resistance"].__setitem__(3, 0.0), "one positive value"),
+    (lambda waves: waves.update({key: value[:10] for key, value in waves.items()}), "16 points"),
+])
+def test_garbled_stage_sweep_fails(change, message):
+    with pytest.raises(characterise.CharacterisationError, match=message):
+        characterise.stage_sweep(garbled(change), "the summer", 2.2)
+
+
+def test_stage_limiter_recovers_a_known_limit_and_exponent():
+    x = np.linspace(-0.8, 0.8, 81)
+    for a0 in (2.18, -2.18):
+        for exponent in (1.0, 1.65, 2.2):
+            y = characterise.limited(x, a0, 0.72, exponent)
+            limit, fitted, inside, overall = characterise.stage_limiter(x, y, a0, 0.37)
+            assert limit == pytest.approx(0.72, rel=1e-3)
+            assert fitted == pytest.approx(exponent, rel=1e-3)
+            assert inside < 1e-4 and overall < 1e-4
+
+
+def test_stage_limiter_reports_errors_inside_and_beyond_the_reach():
+    # a clip at 0.6 V that no exponent follows exactly, worst at the knee beyond the reach
+    x = np.linspace(-0.8, 0.8, 81)
+    y = np.clip(2.0 * x, -0.6, 0.6)
+    limit, exponent, inside, overall = characterise.stage_limiter(x, y, 2.0, 0.1)
+    assert exponent > 4
+    assert inside < overall
+    assert overall < 0.05
+    # the same sweep with the reach over the whole of it takes the overall error
+    assert characterise.stage_limiter(x, y, 2.0, 0.8)[2] == pytest.approx(overall)
+
+
+def test_stage_limiter_without_points_inside_the_reach_fails():
+    x = np.linspace(-0.8, 0.8, 9)
+    with pytest.raises(characterise.CharacterisationError, match="fewer than 3"):
+        characterise.stage_limiter(x, 0.7 * np.tanh(2 * x / 0.7), 2.0, 0.1)
+
+
+# limiter shape
+
+def test_limiter_of_exponent_one_is_tanh():
+    u = np.linspace(-3, 3, 61)
+    assert characterise.limiter(u, 1.0) == pytest.approx(np.tanh(u), abs=1e-15)
+    assert characterise.limited(u, -2.0, 0.5, 1.0) == pytest.approx(0.5 * np.tanh(-4.0 * u), abs=1e-15)
+
+
+def test_limiter_of_a_large_exponent_is_a_hard_clip():
+    u = np.array([-3, -1.2, -0.5, 0, 0.3, 0.9, 1.5])
+    assert characterise.limiter(u, 60.0) == pytest.approx(np.clip(u, -1, 1), abs=0.01)
+    # a larger exponent bends later, and the knee sits at 2^(-1/p) of the clip for p = 1 to 8
+    assert characterise.limiter(0.8, 4.0) > characterise.limiter(0.8, 2.0) > characterise.limiter(0.8, 1.0)
+    for exponent in (1.0, 2.0, 8.0):
+        assert characterise.limiter(1.0, exponent) == pytest.approx(np.tanh(1.0) ** (1 / exponent))
+
+
+def test_limiter_inverse_inverts_it():
+    u = np.array([-1.2, -0.7, -0.01, 0.0, 0.2, 1.1])
+    for exponent in (0.7, 1.0, 1.65, 2.2, 5.0):
+        assert characterise.limiter_inverse(characterise.limiter(u, exponent), exponent) == pytest.approx(u, rel=1e-9, abs=1e-12)
+    with pytest.raises(characterise.CharacterisationError, match="cannot reach"):
+        characterise.limiter_inverse(1.0, 2.0)
+
+
+def test_exponent_fit_recovers_a_known_exponent():
+    x = np.linspace(-0.8, 0.8, 41)
+    for exponent in (1.0, 2.0, 3.5):
+        y = characterise.limited(x, -0.46, 0.64, exponent)
+        fitted, error = characterise.exponent_fit(x, y, -0.46, 0.64)
+        assert fitted == pytest.approx(exponent, rel=1e-3)
+        assert error < 1e-5
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda x, y: (x[:5], y[:5]), "at least 8"),
+    (lambda x, y: (x, np.where(x > 0.5, np.nan, y)), "not finite"),
+    (lambda x, y: (x, -y), "differs in sign"),
+    (lambda x, y: (x, 2 * y), "not above"),
+])
+def test_garbled_exponent_fit_fails(change, message):
+    x = np.linspace(-0.8, 0.8, 41)
+    with pytest.raises(characterise.CharacterisationError, match=message):
+        characterise.exponent_fit(*change(x, characterise.limited(x, 0.46, 0.64, 3.0)), 0.46, 0.5)
+
+
+def test_ctle_saturation_is_twice_the_drop_at_rest():
+    assert characterise.ctle_saturation({"supply": np.array([1.8]), "ctle_common": np.array([1.48])}) == pytest.approx(0.64)
+    assert characterise.ctle_saturation({"supply": np.array([1.71]), "ctle_common": np.array([1.31])}) == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("waves, message", [
+    ({"supply": np.array([1.8])}, "no ctle_common"),
+    ({"supply": np.array([1.8]), "ctle_common": np.array([np.nan])}, "not finite"),
+    ({"supply": np.array([1.8]), "ctle_common": np.array([1.85])}, "drop"),
+    ({"supply": np.array([1.8]), "ctle_common": np.array([0.5])}, "drop"),
+])
+def test_garbled_ctle_rest_fails(waves, message):
+    with pytest.raises(characterise.CharacterisationError, match=message):
+        characterise.ctle_saturation(waves)
+
+
+def test_whole_step_fits_the_ctle_from_its_rest():
+    params, figures = characterise.characterise(made_up_results(), "tt", 1.8)
+    assert params["ctle_limit"] == pytest.approx(0.64)
+    assert params["ctle_exponent"] == pytest.approx(3.0, rel=2e-3)
+    assert figures["ctle_limit_error_mv"] < 0.1
+
+
+def test_ctle_that_saturates_beyond_the_gain_sweep_fails():
+    results = made_up_results()
+    results["frontend_dc"]["ctle_rest.raw"]["ctle_common"] = np.array([1.3])
+    with pytest.raises(characterise.CharacterisationError, match="beyond gain_range"):
+        characterise.characterise(results, "tt", 1.8)
+
+
+def test_whole_step_takes_the_stage_sweeps():
+    params, figures = characterise.characterise(made_up_results(), "tt", 1.8)
+    assert params["gain"][2] == pytest.approx(0.7, rel=1e-3)
+    assert params["summer"][2] == pytest.approx(0.6, rel=1e-3)
+    assert params["gain_exponent"] == pytest.approx(1.0, rel=1e-3)
+    assert params["summer_exponent"] == pytest.approx(1.0, rel=1e-3)
+    assert params["gain_range"] == pytest.approx(0.8)
+    assert params["summer_range"] == pytest.approx(1.6)
+    # the reach from the pad is the ctle's and the gain stage's largest output there
+    assert figures["gain_pad_reach_mv"] == pytest.approx(characterise.limited(0.8, 0.47, 0.64, 3.0) * 1e3)
+    assert figures["summer_pad_reach_mv"] == pytest.approx(0.7e3 * np.tanh(2.2 * 0.47 * 0.8 / 0.7))
+    assert figures["gain_source_ohm"] == 451.0
+    assert figures["summer_limit_error_mv"] < 0.1
+
+
+def test_whole_step_with_a_garbled_stage_sweep_fails():
+    results = made_up_results()
+    del results["frontend_dc"]["summer_alone.raw"]["output"]
+    with pytest.raises(characterise.CharacterisationError, match="the summer holds no output"):
+        characterise.characterise(results, "tt", 1.8)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_stage_sweep_saturated_on_one_side_only_fails(side):
+    waves = stage_waves(np.linspace(-0.8, 0.8, 81), 2.2, 0.7)
+    x = waves["input"]
+    waves["output"] = np.where(side * x > 0, 0.7 * np.tanh(2.2 * x / 0.7), 2.2 * x)
+    with pytest.raises(characterise.CharacterisationError, match="before full saturation"):
+        characterise.stage_sweep(waves, "the gain stage", 2.2)

@@ -118,3 +118,79 @@ def test_standins_refused_under_signoff(tmp_path, monkeypatch):
 def test_missing_code_table_fails(tmp_path):
     with pytest.raises(lane.LaneError):
         lane.ctle_code_from_budget(tmp_path / "chan.spice", tmp_path / "codes.csv")
+
+
+def pad_wave(baseline, bits=400, gain=0.45, flight=5e-9, tau=150e-12, step=2e-12):
+    """Pad voltage of a PRBS7 through a delayed single pole, plus baseline(time)."""
+    levels = 2.0 * prbs.prbs7(bits) - 1
+    time = np.arange(0, lane.HOLD + (bits + 4) * UI, step)
+    index = np.floor((time - lane.HOLD - flight) / UI).astype(int)
+    source = np.where((index >= 0) & (index < bits), levels[np.clip(index, 0, bits - 1)], 0.0)
+    weight = step / (tau + step)
+    pad = np.zeros_like(time)
+    for k in range(1, len(time)):
+        pad[k] = pad[k - 1] + weight * (gain * source[k] - pad[k - 1])
+    return time, pad + baseline(time), levels
+
+
+# the pad alone counts, so a channel that holds a constant voltage across the coupling
+# capacitors at the operating point (0.1 mV at the pad) opens the window at once
+@pytest.mark.parametrize("offset", [3e-3, -3e-3, 0.1e-3])
+def test_pad_baseline_known_offset(offset):
+    time, pad, levels = pad_wave(lambda time: np.full_like(time, offset))
+    instants = lane.HOLD + np.arange(60, 380, 8) * UI
+    baselines = lane.pad_baseline(time, pad, levels, lane.HOLD, instants)
+    assert baselines == pytest.approx(offset, abs=0.2e-3)
+    window, worst = lane.compare_window(instants, baselines, 30)
+    assert window[0] == instants[0]
+
+    # the data's own mean over a window is larger than the limit, so a plain average fails
+    plain = [np.mean(pad[(time > instant - 127 * UI) & (time <= instant)]) for instant in instants]
+    assert np.max(np.abs(np.array(plain) - offset)) > 2e-3
+
+
+def test_pad_baseline_that_never_settles_fails():
+    time, pad, levels = pad_wave(lambda time: np.full_like(time, -12e-3))
+    instants = lane.HOLD + np.arange(60, 380, 8) * UI
+    baselines = lane.pad_baseline(time, pad, levels, lane.HOLD, instants)
+    assert baselines == pytest.approx(-12e-3, abs=0.2e-3)
+    with pytest.raises(lane.LaneError, match="never settles"):
+        lane.compare_window(instants, baselines, 30)
+
+
+def test_window_opens_when_the_baseline_settles():
+    time, pad, levels = pad_wave(lambda time: 40e-3 * np.exp(-time / 40e-9))
+    instants = lane.HOLD + np.arange(60, 380, 8) * UI
+    baselines = lane.pad_baseline(time, pad, levels, lane.HOLD, instants)
+    window, worst = lane.compare_window(instants, baselines, 20)
+    opening = int(np.flatnonzero(instants == window[0])[0])
+    assert abs(baselines[opening]) <= 5e-3 < abs(baselines[opening - 1])
+    assert 2e-3 < worst <= 5e-3
+
+
+@pytest.mark.parametrize("baselines", [[9e-3, 2e-3, -4e-3, 3e-3], [9e-3, 2e-3, 3e-3, -4e-3],
+                                       [9e-3, 2e-3, 4e-3, -3e-3]])
+def test_worst_baseline_in_the_window_in_either_order(baselines):
+    window, worst = lane.compare_window(np.arange(4.0), baselines, 3)
+    assert window.tolist() == [1.0, 2.0, 3.0]
+    assert worst == pytest.approx(4e-3)
+
+
+def test_pad_record_too_short_fails():
+    time, pad, levels = pad_wave(lambda time: np.zeros_like(time), bits=120)
+    with pytest.raises(lane.LaneError, match="needed for its baseline"):
+        lane.pad_baseline(time, pad, levels, lane.HOLD, [lane.HOLD + 100 * UI])
+
+
+def test_window_without_enough_words_fails():
+    with pytest.raises(lane.LaneError, match="only 2 words"):
+        lane.compare_window(np.arange(4.0), [9e-3, 9e-3, 1e-3, 1e-3], 3)
+
+
+def test_family_member_only_for_the_project_channels(tmp_path):
+    assert lane.family_member(lane.ROOT / "channel" / "chan_14db.spice") == "14db"
+    copy = tmp_path / "chan_14db.spice"
+    copy.write_text((lane.ROOT / "channel" / "chan_14db.spice").read_text())
+    assert lane.family_member(copy) is None
+    assert lane.family_member(lane.ROOT / "channel" / "chan_02db.spice") == "02db"
+    assert lane.family_member(lane.ROOT / "channel" / "chan_07db.spice") is None

@@ -3,8 +3,9 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
+import pytest
 
-from makeflat import prbs
+from makeflat import logic_bench, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
@@ -57,6 +58,11 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     assert "pass  no unknown output" in output
 
 
+def test_writes_at_reset_release_wait_for_pready_and_land(tmp_path):
+    output = simulate("reset_tb", tmp_path)
+    assert "pass  writes at edges 1 to 4 after release landed after 2, 1, 0 and 0 waits" in output
+
+
 def test_demux_word_map(tmp_path):
     output = simulate("demux_tb", tmp_path)
     assert "pass  24 words equal {newer byte, older byte}" in output
@@ -86,3 +92,84 @@ def test_synthesis_check():
         capture_output=True, text=True, timeout=600, cwd=ROOT,
     )
     assert run.returncode == 0, run.stdout + run.stderr
+
+
+# reference of the logic bench
+
+STEP = 0.003375
+
+
+def linear_params():
+    """Limiters far above every signal and a tap DAC of 3.375 mV codes."""
+    taps = [code * STEP for code in range(64)] + [-code * STEP for code in range(64)]
+    return {"ctle_limit": [1e3], "gain": [1.0, 1e9, 1e3], "summer": [1.0, 1e10, 1e3],
+            "ctle_exponent": [1.0], "gain_exponent": [1.0], "summer_exponent": [1.0],
+            "tap": [128] + taps, "level": [128] + [code * 0.00625 for code in range(128)]}
+
+
+def cursors_of(pulses):
+    cursors = {}
+    for code, (h0, h1, h2) in enumerate(pulses):
+        weights = np.zeros(64)
+        weights[1:4] = h0, h1, h2
+        cursors[code] = weights
+    return cursors
+
+
+def test_reference_quantises_and_limits_the_tap_and_applies_the_eighth():
+    pulses = [(0.3, 0.08, 0.0), (0.3, -0.02, 0.0), (0.3, -0.06, 0.0), (0.3, -0.036, 0.0),
+              (0.3, -0.3, 0.0), (0.2, 0.0, 0.0), (0.2, 0.0, 0.0), (0.25, 0.0, 0.0)]
+    reference = logic_bench.model_reference(cursors_of(pulses), linear_params())
+    assert list(reference["tap"]) == [24, -6, -18, -11, -63, 0, 0, 0]
+    assert list(reference["tap_index"][:3]) == [24, 70, 82]
+    assert list(reference["eligible"]) == [True, True, False, True, False, True, True, True]
+    assert list(reference["marginal"]) == [False, False, False, True, False, False, False, False]
+    assert reference["h1"][2] == pytest.approx(-0.06, abs=1e-6)
+    assert reference["main"][7] == pytest.approx(0.25, abs=1e-6)
+    # the eye keeps the quantisation error and what lies beyond the tap's range
+    assert reference["eye"][1] == pytest.approx(0.3 - 0.00025, abs=1e-6)
+    assert reference["eye"][4] == pytest.approx(0.3 - (0.3 - 63 * STEP), abs=1e-6)
+
+
+def test_reference_eye_counts_a_second_post_cursor_of_either_sign():
+    for h2 in (0.05, -0.05):
+        reference = logic_bench.model_reference(cursors_of([(0.3, 0.0, h2)] * 8), linear_params())
+        assert reference["eye"][0] == pytest.approx(0.25, abs=1e-6)
+        assert reference["tap"][0] == 0
+
+
+def test_best_code_takes_the_widest_allowed_eye_and_the_lower_code_on_a_tie():
+    assert logic_bench.best_code([3, 5], [True, True]) == 1
+    assert logic_bench.best_code([5, 3], [True, True]) == 0
+    assert logic_bench.best_code([4, 4], [True, True]) == 0
+    assert logic_bench.best_code([3, 5], [True, False]) == 0
+    assert logic_bench.best_code([3, 5], [False, False]) is None
+
+
+def test_search_log_keeps_the_latest_row_of_each_code(tmp_path):
+    path = tmp_path / "search.txt"
+    rows = ["# pass code tap level eye ineligible"]
+    rows += [f"1 {code} -{code} 40 {20 + code} 0" for code in range(8)]
+    rows += ["2 0 5 41 22 0", "2 1 -12 40 30 1"]
+    path.write_text("\n".join(rows) + "\n")
+    table = logic_bench.search_table(logic_bench.read_search(path))
+    assert [row["eye"] for row in table] == [22, 30, 22, 23, 24, 25, 26, 27]
+    assert [row["ineligible"] for row in table] == [0, 1, 0, 0, 0, 0, 0, 0]
+    assert table[1]["tap"] == -12
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1 0 -3 40 20\n", "5 columns, 6 expected"),
+    ("1 0 -3 40 2x 0\n", "garbled row"),
+    ("1 0 -3 40 20 0\n", "codes \\[0\\], 0 to 7 expected"),
+])
+def test_bad_search_log_fails(tmp_path, text, message):
+    path = tmp_path / "search.txt"
+    path.write_text(text)
+    with pytest.raises(logic_bench.BenchError, match=message):
+        logic_bench.search_table(logic_bench.read_search(path))
+
+
+def test_missing_search_log_fails(tmp_path):
+    with pytest.raises(logic_bench.BenchError, match="no search log"):
+        logic_bench.read_search(tmp_path / "absent.txt")

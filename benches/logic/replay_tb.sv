@@ -35,6 +35,7 @@ module replay_tb;
   logic event_clock;
   logic [7:0] event_data;
   bit finished;
+  bit loaded;
 
   initial begin
     void'($value$plusargs("events=%s", events_path));
@@ -68,7 +69,12 @@ module replay_tb;
     #(release_ps) rst_n = 1'b1;
   end
 
+  // the logic's own reset releases two clk100 edges after rst_n, so words are written only from
+  // the first one that the demultiplexer loads after it
+  always @(posedge clk100)
+    loaded <= logic_dut.reset_n;
+
   always @(negedge clk100)
-    if (rst_n && !finished) $fwrite(words_file, "%0d %h\n", $realtime, word);
+    if (loaded && !finished) $fwrite(words_file, "%0d %h\n", $realtime, word);
 
 endmodule

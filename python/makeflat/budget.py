@@ -56,7 +56,9 @@ class RatioBound:
     source: str
 
 
-def read_sdd21(path):
+def read_sdd21(path, ports=None):
+    """Frequencies and SDD21 of a four-port file, whose ports are given as the file's port numbers of
+    tx_p, tx_n, rx_p and rx_n (1 2 3 4 when not given)."""
     import skrf
 
     if not os.path.isfile(path):
@@ -73,8 +75,18 @@ def read_sdd21(path):
     if freq[-1] < FIT_LIMIT:
         raise BudgetError(f"channel file {path} ends at {freq[-1] / 1e6:.0f} MHz, below the "
                           f"{FIT_LIMIT / 1e6:.0f} MHz fit limit")
-    # ports 1 tx_p, 2 tx_n, 3 rx_p, 4 rx_n, which is the pairing that se2gmm expects
     mixed = network.copy()
+    if ports is not None:
+        from makeflat import user_channel
+
+        try:
+            ports = user_channel.parse_ports(ports)
+            user_channel.check_pairing(freq, network.s, ports)
+        except user_channel.UserChannelError as error:
+            raise BudgetError(f"channel file {path}: {error}") from None
+        mixed.renumber([port - 1 for port in ports], list(range(4)))
+
+    # ports 1 tx_p, 2 tx_n, 3 rx_p, 4 rx_n, which is the pairing that se2gmm expects
     mixed.se2gmm(p=2)
     return freq, mixed.s[:, 1, 0]
 
@@ -217,10 +229,10 @@ def loss_at(freq, sdd21, at):
     return float(np.interp(at, freq, loss))
 
 
-def report(path, codes=None, bound=None):
+def report(path, codes=None, bound=None, ports=None):
     """Fit, chosen code and printout of one channel. The fit is bounded by bound, else by the codes' ratio."""
     bound = bound or ratio_bound(codes)
-    freq, sdd21 = read_sdd21(path)
+    freq, sdd21 = read_sdd21(path, ports)
     fit = fit_channel(freq, sdd21, bound.value)
     chosen = choose_code(fit, codes) if codes else None
     dc_loss = loss_at(freq, sdd21, freq[0])
@@ -282,7 +294,8 @@ def code_comparison(budget_code, trained_code, figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="makeflat.budget",
                                      description="fit a CTLE zero and two poles to a channel's insertion loss")
-    parser.add_argument("channel", help="4-port Touchstone file, ports tx_p tx_n rx_p rx_n")
+    parser.add_argument("channel", help="4-port Touchstone file, ports tx_p tx_n rx_p rx_n unless --ports says")
+    parser.add_argument("--ports", help="the file's port numbers of tx_p, tx_n, rx_p and rx_n, e.g. '1 3 2 4'")
     parser.add_argument("--codes", help="CSV of code, fz (Hz), boost at 800 MHz (dB) and optionally fp1 (Hz)")
     parser.add_argument("--parameters", help="model parameter file whose ctle record bounds fp1/fz at its corner "
                                              "and serves as the code table when --codes is not given")
@@ -299,7 +312,7 @@ def main(argv=None):
             bound = ratio_bound(codes, args.codes)
         if args.ratio_limit is not None:
             bound = RatioBound(args.ratio_limit, "command line")
-        _, _, text = report(args.channel, codes, bound)
+        _, _, text = report(args.channel, codes, bound, args.ports)
     except BudgetError as error:
         print(f"makeflat.budget: {error}", file=sys.stderr)
         return 2

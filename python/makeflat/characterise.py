@@ -9,14 +9,17 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize, minimize_scalar
 
-from makeflat import ctle_fit, ngspice, spiceio
+from makeflat import channel, ctle_fit, ngspice, spiceio
 
 ROOT = ngspice.ROOT
 DECKS = ROOT / "benches" / "model"
 CELLS = ["rx_pad", "rx_term", "ctle", "gain_stage", "summer", "slicer", "bias"]
-CHANNELS = ("14db", "17db", "30db")
+CHANNEL_CELLS = ["rx_pad", "rx_term", "ctle", "gain_stage", "bias"]
+CHANNELS = tuple(name.removeprefix("chan_") for name in channel.CHANNELS)
+USER = "user"
+CHANNEL_PORTS = ("tx_p", "tx_n", "rx_p", "rx_n")
 CORNER_INDEX = {"tt": 0, "ss_hot": 1, "ss_cold": 2, "ff_cold": 3}
 
 UI = 625e-12
@@ -42,13 +45,15 @@ MIRROR_TOLERANCE = 0.2e-3
 # count (None for any length); the ctle record holds four values for each of its count
 RECORDS = {
     "corner_index": 1, "vdd": 1, "samples_per_ui": 1,
-    "pulse_14db": ("count", None), "pulse_17db": ("count", None), "pulse_30db": ("count", None),
-    "ctle": ("count", CTLE_CODES), "ctle_limit": 1, "ctle_range": 1,
-    "gain": 3, "gain_range": 1, "summer": 3, "summer_range": 1,
+    **{f"pulse_{loss}": ("count", None) for loss in CHANNELS},
+    "ctle": ("count", CTLE_CODES), "ctle_limit": 1, "ctle_exponent": 1, "ctle_range": 1,
+    "gain": 3, "gain_exponent": 1, "gain_range": 1, "summer": 3, "summer_exponent": 1,
+    "summer_range": 1,
     "tap": ("count", TAP_CODES), "slicer_offset": 1, "trim": ("count", TRIM_CODES),
     "level": ("count", LEVEL_CODES), "clock_to_q": 1,
 }
 INTEGER_KEYS = ("corner_index", "samples_per_ui")
+PULSE_RECORDS = {"corner_index": 1, "samples_per_ui": 1, f"pulse_{USER}": ("count", None)}
 
 
 class CharacterisationError(RuntimeError):
@@ -157,6 +162,159 @@ def limiter_fit(x, y):
     return float(result.x[0]), float(np.exp(result.x[1])), error
 
 
+# a stage's own sweep must end with an incremental gain, over the last tenth of each side, below
+# this fraction of its ac gain, and its slope at zero must match the ac gain within the tolerance
+SATURATION_SLOPE = 0.05
+SLOPE_TOLERANCE = 0.03
+END_FRACTION = 0.1
+EXPONENT_BOUNDS = (0.5, 8.0)
+# the code of the ctle in the dc deck
+CTLE_SWEEP_CODE = 4
+
+
+# limiter shape
+
+def limiter(u, exponent):
+    """sign(u) tanh(|u|^p)^(1/p): tanh at p = 1, a hard clip at 1 as p grows."""
+    u = np.asarray(u, dtype=float)
+    return np.sign(u) * np.tanh(np.abs(u) ** exponent) ** (1.0 / exponent)
+
+
+def limiter_inverse(v, exponent):
+    """The u of limiter(u, exponent) = v, for |v| < 1."""
+    v = np.asarray(v, dtype=float)
+    if np.any(np.abs(v) >= 1):
+        raise CharacterisationError("a limiter cannot reach its own amplitude")
+    return np.sign(v) * np.arctanh(np.abs(v) ** exponent) ** (1.0 / exponent)
+
+
+def limited(x, a0, limit, exponent):
+    """A stage's output L limiter(a0 x / L, p) for the input x."""
+    return limit * limiter(a0 * np.asarray(x, dtype=float) / limit, exponent)
+
+
+def check_transfer(x, y, what):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 8 or len(x) != len(y):
+        raise CharacterisationError(f"{what} needs at least 8 points of input and output")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise CharacterisationError(f"{what} holds values that are not finite")
+    return x, y
+
+
+def limiter_errors(x, y, a0, limit, exponent, reach):
+    """Largest errors (V) of the limiter inside |x| <= reach and over the whole sweep."""
+    error = np.abs(limited(x, a0, limit, exponent) - y)
+    inside = np.abs(x) <= reach
+    if np.count_nonzero(inside) < 3:
+        raise CharacterisationError(f"a reach of {reach:g} V holds fewer than 3 points of the sweep")
+    return float(np.max(error[inside])), float(np.max(error))
+
+
+def stage_limiter(x, y, a0, reach):
+    """Limit L and exponent p of a stage at its ac gain a0, by minimax over its sweep.
+
+    Returns L, p and the largest errors (V) inside |x| <= reach and over the whole sweep.
+    """
+    x, y = check_transfer(x, y, "a stage's sweep")
+    largest = np.max(np.abs(y))
+    if largest == 0:
+        raise CharacterisationError("a stage's sweep has no output")
+    low, high = EXPONENT_BOUNDS
+
+    def worst(parameters):
+        limit, exponent = largest * np.exp(parameters[0]), np.clip(parameters[1], low, high)
+        return np.max(np.abs(limited(x, a0, limit, exponent) - y))
+
+    starts = [(np.log(scale), exponent) for scale in (1.0, 1.3) for exponent in (1.0, 2.0, 4.0)]
+    best = min((minimize(worst, start, method="Nelder-Mead",
+                         options={"xatol": 1e-7, "fatol": 1e-8, "maxiter": 4000})
+                for start in starts), key=lambda result: result.fun)
+    limit = float(largest * np.exp(best.x[0]))
+    exponent = float(np.clip(best.x[1], low, high))
+    return (limit, exponent) + limiter_errors(x, y, a0, limit, exponent, reach)
+
+
+def exponent_fit(x, y, a0, limit):
+    """Exponent p of a limiter with a given L at the gain a0, by minimax; p and its error (V)."""
+    x, y = check_transfer(x, y, "a transfer sweep")
+    centre = np.argsort(np.abs(x))[:3]
+    if np.polyfit(x[centre], y[centre], 1)[0] * a0 <= 0:
+        raise CharacterisationError(f"the transfer sweep's slope at zero differs in sign from {a0:g}")
+    if not limit > np.max(np.abs(y)):
+        raise CharacterisationError(f"a limit of {limit:g} V is not above the sweep's largest "
+                                    f"output {np.max(np.abs(y)):g} V")
+
+    def worst(exponent):
+        return np.max(np.abs(limited(x, a0, limit, exponent) - y))
+
+    grid = np.geomspace(*EXPONENT_BOUNDS, 200)
+    best = int(np.argmin([worst(exponent) for exponent in grid]))
+    bounds = (grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)])
+    exponent = float(minimize_scalar(worst, bounds=bounds, method="bounded").x)
+    return exponent, float(worst(exponent))
+
+
+def ctle_saturation(waves):
+    """The ctle's saturated differential output, twice the drop across one load at rest.
+
+    With the whole current of both tails steered into one load, that load drops twice its share
+    at rest and the other none.
+    """
+    try:
+        supply, common = (float(np.real(np.atleast_1d(waves[name])[0]))
+                          for name in ("supply", "ctle_common"))
+    except KeyError as name:
+        raise CharacterisationError(f"the ctle's operating point holds no {name.args[0]}") from None
+    if not (np.isfinite(supply) and np.isfinite(common)):
+        raise CharacterisationError("the ctle's operating point holds values that are not finite")
+    drop = supply - common
+    if not 0 < drop < supply / 2:
+        raise CharacterisationError(f"the ctle's loads drop {drop:g} V at rest from a {supply:g} V "
+                                    "supply")
+    return 2 * drop
+
+
+def stage_sweep(waves, stage, a0):
+    """A stage's own dc sweep after its checks.
+
+    Returns the input and output, the slope at zero, the larger end slope as a fraction of a0,
+    and the common mode and differential resistance of the source that drove the stage.
+    """
+    try:
+        x, y, common, resistance = (np.asarray(waves[name], dtype=float)
+                                    for name in ("input", "output", "common", "resistance"))
+    except KeyError as name:
+        raise CharacterisationError(f"the sweep of {stage} holds no {name.args[0]}") from None
+    if len(x) < 16 or not len(x) == len(y) == len(common) == len(resistance):
+        raise CharacterisationError(f"the sweep of {stage} needs at least 16 points of each vector")
+    if not all(np.all(np.isfinite(vector)) for vector in (x, y, common, resistance)):
+        raise CharacterisationError(f"the sweep of {stage} holds values that are not finite")
+    if not np.all(np.diff(x) > 0):
+        raise CharacterisationError(f"the input of {stage} does not rise through its sweep")
+    if not (x[0] < 0 < x[-1] and abs(x[0] + x[-1]) <= 0.01 * x[-1]):
+        raise CharacterisationError(f"the sweep of {stage} is not symmetric about zero")
+    if np.min(resistance) <= 0 or np.ptp(resistance) > 1e-6 * np.max(resistance):
+        raise CharacterisationError(f"the source resistance of {stage} is not one positive value")
+
+    centre = np.argsort(np.abs(x))[:3]
+    slope = float(np.polyfit(x[centre], y[centre], 1)[0])
+    if abs(slope / a0 - 1) > SLOPE_TOLERANCE:
+        raise CharacterisationError(f"the slope of {stage} at zero, {slope:.4g}, is not its ac "
+                                    f"gain {a0:.4g}")
+
+    span = END_FRACTION * x[-1]
+    upper = np.flatnonzero(x >= x[-1] - span)[0]
+    lower = np.flatnonzero(x <= x[0] + span)[-1]
+    ends = ((y[-1] - y[upper]) / (x[-1] - x[upper]), (y[lower] - y[0]) / (x[lower] - x[0]))
+    end_slope = max(end / a0 for end in ends)
+    if end_slope > SATURATION_SLOPE or y[-1] * a0 <= 0 or y[0] * a0 >= 0:
+        raise CharacterisationError(f"the sweep of {stage} ends before full saturation (end slope "
+                                    f"{end_slope * 100:.1f}% of its ac gain)")
+    return x, y, slope, float(end_slope), float(np.mean(common)), float(resistance[0])
+
+
 def ctle_parameters(frequency, gain):
     """a0 (signed), fz, fp1 and fp2 of one code; a flat code gets fz = fp1 = its pole."""
     fit = ctle_fit.fit(np.asarray(frequency, dtype=float), np.asarray(gain))
@@ -225,10 +383,10 @@ def tap_table(codes, outputs, mirror_codes, mirror_outputs):
 
 # parameter file
 
-def write_params(path, params, comments=()):
+def write_params(path, params, comments=(), records=RECORDS):
     """Write a parameter file: comment lines, then one record a key."""
     lines = [f"# {comment}" for comment in comments]
-    for key, size in RECORDS.items():
+    for key, size in records.items():
         if key not in params:
             raise CharacterisationError(f"no value for {key}")
         values = np.asarray(params[key], dtype=float)
@@ -252,11 +410,11 @@ def write_params(path, params, comments=()):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_params(path):
+def read_params(path, records=RECORDS, kind="parameter file"):
     """Read a parameter file back; fail on a missing, repeated, short or garbled record."""
     path = Path(path)
     if not path.is_file():
-        raise CharacterisationError(f"{path}: no such parameter file")
+        raise CharacterisationError(f"{path}: no such {kind}")
     params = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
@@ -266,7 +424,7 @@ def read_params(path):
         where = f"{path}:{number}"
         if key in params:
             raise CharacterisationError(f"{where}: {key} given twice")
-        if key not in RECORDS:
+        if key not in records:
             raise CharacterisationError(f"{where}: unknown key {key}")
         try:
             values = [float(field) for field in fields]
@@ -274,7 +432,7 @@ def read_params(path):
             raise CharacterisationError(f"{where}: {key} holds a field that is not a number") from None
         if not np.all(np.isfinite(values)):
             raise CharacterisationError(f"{where}: {key} holds a value that is not finite")
-        size = RECORDS[key]
+        size = records[key]
         if not isinstance(size, tuple):
             if len(values) != size:
                 raise CharacterisationError(f"{where}: {key} has {len(values)} values, {size} expected")
@@ -292,10 +450,35 @@ def read_params(path):
                 f"{where}: {key} holds {len(values) - 1} values, {count * width} expected")
         table = np.array(values[1:])
         params[key] = table.reshape(count, 4) if key == "ctle" else table
-    missing = [key for key in RECORDS if key not in params]
+    missing = [key for key in records if key not in params]
     if missing:
         raise CharacterisationError(f"{path}: missing {' '.join(missing)}")
     return params
+
+
+def write_pulse(path, pulse, corner, comments=()):
+    """A user's pulse file: comment lines, the corner, the sample rate and the pulse_user record."""
+    if corner not in CORNER_INDEX:
+        raise CharacterisationError(f"unknown corner {corner}")
+    values = {"corner_index": CORNER_INDEX[corner], "samples_per_ui": SAMPLES_PER_UI,
+              f"pulse_{USER}": pulse}
+    write_params(path, values, comments, PULSE_RECORDS)
+
+
+def read_pulse(path):
+    """The corner name and the samples of a user's pulse file."""
+    records = read_params(path, PULSE_RECORDS, "pulse file")
+    if records["samples_per_ui"] != SAMPLES_PER_UI:
+        raise CharacterisationError(f"{path}: samples_per_ui is {records['samples_per_ui']:g}, "
+                                    f"{SAMPLES_PER_UI} expected")
+    corners = [name for name, index in CORNER_INDEX.items() if index == records["corner_index"]]
+    if not corners:
+        raise CharacterisationError(f"{path}: corner_index {records['corner_index']:g} names no corner")
+    return corners[0], records[f"pulse_{USER}"]
+
+
+def user_pulse_path(run_dir, corner):
+    return Path(run_dir) / f"pulse_{USER}_{corner}.txt"
 
 
 # decks
@@ -312,6 +495,60 @@ def fill_deck(template, includes, **fields):
     if left:
         raise CharacterisationError(f"the template leaves {' '.join(sorted(set(left)))} unfilled")
     return text
+
+
+def channel_subckt(netlist):
+    """Name of the one .subckt in a channel netlist whose ports are tx_p tx_n rx_p rx_n."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacterisationError(f"{netlist}: no such channel netlist")
+    text = re.sub(r"\n\+", " ", netlist.read_text(errors="replace"))
+    names, fitting = [], []
+    for match in re.finditer(r"^\s*\.subckt\s+(\S+)([^\n]*)", text, re.I | re.M):
+        ports = [token.lower() for token in match.group(2).split() if "=" not in token]
+        names.append(match.group(1))
+        if tuple(ports) == CHANNEL_PORTS:
+            fitting.append(match.group(1))
+    if len(fitting) != 1:
+        found = ", ".join(names) if names else "none"
+        raise CharacterisationError(
+            f"{netlist}: {len(fitting)} subcircuits with the ports {' '.join(CHANNEL_PORTS)}, one "
+            f"needed (subcircuits: {found})")
+    return fitting[0]
+
+
+def family_channels():
+    """(suffix, subcircuit, netlist) of every channel that the parameter file carries."""
+    members = [(loss, f"chan_{loss}", ROOT / "channel" / f"chan_{loss}.spice") for loss in CHANNELS]
+    absent = [str(path) for _, _, path in members if not path.is_file()]
+    if absent:
+        raise CharacterisationError("no channel netlist " + " ".join(absent))
+    return members
+
+
+def user_channel(netlist, family=()):
+    """(suffix, subcircuit, netlist) of a user's channel; its name must not hide a family member."""
+    netlist = Path(netlist).resolve()
+    subckt = channel_subckt(netlist)
+    for _, name, path in family:
+        if subckt.lower() == name.lower() and Path(path).resolve() != netlist:
+            raise CharacterisationError(f"{netlist}: subcircuit {subckt} has the name of the family's "
+                                        f"{path.name}")
+    return USER, subckt, netlist
+
+
+def channel_deck(includes, channels):
+    """The channel deck with one receiver input for each (suffix, subcircuit, netlist)."""
+    block = (DECKS / "channel_block.sp").read_text()
+    blocks = [fill_deck(block, [], name=suffix, subckt=subckt) for suffix, subckt, _ in channels]
+    netlists = []
+    for _, _, netlist in channels:
+        if Path(netlist).resolve() not in netlists:
+            netlists.append(Path(netlist).resolve())
+    differences = [f"let pad_{suffix} = v(pad_p_{suffix}) - v(pad_n_{suffix})" for suffix, _, _ in channels]
+    vectors = " ".join(f"pad_{suffix}" for suffix, _, _ in channels)
+    return fill_deck((DECKS / "channel.sp").read_text(), [*includes, *netlists],
+                     blocks="\n".join(blocks), differences="\n".join(differences), vectors=vectors)
 
 
 def slicer_cases(trims=TRIM_CASES, levels=LEVEL_CASES):
@@ -342,16 +579,19 @@ def thresholds(waves):
     return trims, levels
 
 
+CHANNEL_RAWS = ["channel.raw", "channel_low.raw"]
+
+
 def run_decks(run_dir, includes, channels, jobs):
     """Run the four decks, at most jobs at once; return their raws and CPU seconds by deck."""
     read = lambda name: (DECKS / name).read_text()
     decks = [
         ("slicer.sp", fill_deck(read("slicer.sp"), includes, cases=slicer_cases()), ["slicer.raw"]),
-        ("channel.sp", fill_deck(read("channel.sp"), includes + channels),
-         ["channel.raw", "channel_low.raw"]),
+        ("channel.sp", channel_deck(includes, channels), CHANNEL_RAWS),
         ("frontend_ac.sp", fill_deck(read("frontend_ac.sp"), includes), ["frontend_ac.raw"]),
         ("frontend_dc.sp", fill_deck(read("frontend_dc.sp"), includes),
-         ["transfer.raw", "tap_positive.raw", "tap_negative.raw"]),
+         ["transfer.raw", "tap_positive.raw", "tap_negative.raw", "ctle_rest.raw",
+          "gain_alone.raw", "summer_alone.raw"]),
     ]
 
     def one(deck):
@@ -378,27 +618,32 @@ def run_decks(run_dir, includes, channels, jobs):
 
 # characterisation
 
+def channel_pulse(results, suffix, figures):
+    """One channel's pulse from the channel deck, with its peak and tail added to figures."""
+    # the zero bin takes the gain at 1 MHz, below the skin effect's lowest corner, because
+    # the coupling capacitors' 10 us time constant spreads their share far beyond the period
+    waves = results["channel"]["channel.raw"]
+    low = results["channel"]["channel_low.raw"]
+    frequency = np.real(waves["frequency"])
+    pulse = pulse_response(frequency, waves[f"pad_{suffix}"], signed_dc_gain(low[f"pad_{suffix}"]))
+    tail = tail_fraction(pulse)
+    if tail >= TAIL_LIMIT:
+        raise CharacterisationError(f"the {suffix} pulse has not decayed within its window "
+                                    f"({tail * 100:.2f}% of the peak)")
+    figures[f"pulse_peak_mv_{suffix}"] = np.max(pulse) * 1e3
+    figures[f"pulse_peak_ns_{suffix}"] = np.argmax(pulse) * UI / SAMPLES_PER_UI * 1e9
+    figures[f"pulse_tail_pct_{suffix}"] = tail * 100
+    return pulse
+
+
 def characterise(results, corner, vdd):
     """Parameters and printed figures from the decks' raw files."""
     params = {"corner_index": CORNER_INDEX[corner], "vdd": vdd, "samples_per_ui": SAMPLES_PER_UI}
     figures = {}
 
     # channels
-    # the zero bin takes the gain at 1 MHz, below the skin effect's lowest corner, because
-    # the coupling capacitors' 10 us time constant spreads their share far beyond the period
-    waves = results["channel"]["channel.raw"]
-    low = results["channel"]["channel_low.raw"]
-    frequency = np.real(waves["frequency"])
     for loss in CHANNELS:
-        pulse = pulse_response(frequency, waves[f"pad_{loss}"], signed_dc_gain(low[f"pad_{loss}"]))
-        tail = tail_fraction(pulse)
-        if tail >= TAIL_LIMIT:
-            raise CharacterisationError(f"the {loss} pulse has not decayed within its window "
-                                        f"({tail * 100:.2f}% of the peak)")
-        params[f"pulse_{loss}"] = pulse
-        figures[f"pulse_peak_mv_{loss}"] = np.max(pulse) * 1e3
-        figures[f"pulse_peak_ns_{loss}"] = np.argmax(pulse) * UI / SAMPLES_PER_UI * 1e9
-        figures[f"pulse_tail_pct_{loss}"] = tail * 100
+        params[f"pulse_{loss}"] = channel_pulse(results, loss, figures)
 
     # ctle codes
     waves = results["frontend_ac"]["frontend_ac.raw"]
@@ -419,27 +664,51 @@ def characterise(results, corner, vdd):
     summer_a0, summer_pole = single_pole(frequency, waves["summer_code4"])
 
     # transfers
+    # the gain stage and the summer are each swept from its own source, since the pad cannot
+    # drive them to saturation. the pad cannot saturate the ctle at dc either, because Rs
+    # degenerates it there, so its limit comes from its operating point at rest and only its
+    # exponent from the pad sweep.
     transfer = results["frontend_dc"]["transfer.raw"]
-    ctle_slope, ctle_limit, ctle_error = limiter_fit(transfer["pad"], transfer["ctle"])
-    gain_slope, gain_limit, gain_error = limiter_fit(transfer["ctle"], transfer["gain"])
-    summer_slope, summer_limit, summer_error = limiter_fit(transfer["gain"], transfer["summer"])
+    pad, ctle_out = (np.real(np.asarray(transfer[name])) for name in ("pad", "ctle"))
+    ctle_a0 = params["ctle"][CTLE_SWEEP_CODE][0]
+    ctle_slope = limiter_fit(pad, ctle_out)[0]
+    ctle_limit = ctle_saturation(results["frontend_dc"]["ctle_rest.raw"])
+    ctle_exponent, ctle_error = exponent_fit(pad, ctle_out, ctle_a0, ctle_limit)
     params["ctle_limit"] = ctle_limit
-    params["ctle_range"] = float(np.max(np.abs(transfer["pad"])))
-    params["gain"] = [gain_a0, gain_pole, gain_limit]
-    params["gain_range"] = float(np.max(np.abs(transfer["ctle"])))
-    params["summer"] = [summer_a0, summer_pole, summer_limit]
-    params["summer_range"] = float(np.max(np.abs(transfer["gain"])))
+    params["ctle_exponent"] = ctle_exponent
+    params["ctle_range"] = float(np.max(np.abs(pad)))
     figures.update({
-        "ctle_limit_mv": ctle_limit * 1e3, "ctle_range_mv": params["ctle_range"] * 1e3,
-        "ctle_dc_slope": ctle_slope, "ctle_limit_error_mv": ctle_error * 1e3,
-        "gain_db": 20 * np.log10(abs(gain_a0)), "gain_a0": gain_a0, "gain_fp_ghz": gain_pole / 1e9,
-        "gain_dc_slope": gain_slope, "gain_limit_mv": gain_limit * 1e3,
-        "gain_limit_error_mv": gain_error * 1e3, "gain_range_mv": params["gain_range"] * 1e3,
-        "summer_db": 20 * np.log10(abs(summer_a0)), "summer_a0": summer_a0,
-        "summer_fp_ghz": summer_pole / 1e9, "summer_dc_slope": summer_slope,
-        "summer_limit_mv": summer_limit * 1e3, "summer_limit_error_mv": summer_error * 1e3,
-        "summer_range_mv": params["summer_range"] * 1e3,
+        "ctle_limit_mv": ctle_limit * 1e3, "ctle_exponent": ctle_exponent,
+        "ctle_range_mv": params["ctle_range"] * 1e3, "ctle_dc_slope": ctle_slope,
+        "ctle_limit_error_mv": ctle_error * 1e3,
     })
+    stages = (("gain", "the gain stage", gain_a0, gain_pole, "ctle"),
+              ("summer", "the summer", summer_a0, summer_pole, "gain"))
+    for name, stage, a0, pole, before in stages:
+        x, y, slope, end_slope, common, resistance = stage_sweep(
+            results["frontend_dc"][f"{name}_alone.raw"], stage, a0)
+        reach = float(np.max(np.abs(transfer[before])))
+        limit, exponent, error_reach, error = stage_limiter(x, y, a0, reach)
+        params[name] = [a0, pole, limit]
+        params[f"{name}_exponent"] = exponent
+        params[f"{name}_range"] = float(np.max(np.abs(x)))
+        figures.update({
+            f"{name}_db": 20 * np.log10(abs(a0)), f"{name}_a0": a0, f"{name}_fp_ghz": pole / 1e9,
+            f"{name}_dc_slope": slope, f"{name}_limit_mv": limit * 1e3,
+            f"{name}_exponent": exponent,
+            f"{name}_limit_error_mv": error * 1e3, f"{name}_limit_error_pad_mv": error_reach * 1e3,
+            f"{name}_pad_reach_mv": reach * 1e3, f"{name}_range_mv": params[f"{name}_range"] * 1e3,
+            f"{name}_end_slope_pct": end_slope * 100, f"{name}_source_ohm": resistance,
+            f"{name}_source_common_v": common,
+        })
+
+    # the model clips each stage at its limit, which the next stage's sweep must cover
+    for limit, stage, following in ((ctle_limit, "the ctle", "gain"),
+                                    (params["gain"][2], "the gain stage", "summer")):
+        if limit >= params[f"{following}_range"]:
+            raise CharacterisationError(
+                f"{stage} saturates at {limit * 1e3:.0f} mV, beyond {following}_range "
+                f"{params[f'{following}_range'] * 1e3:.0f} mV")
 
     # tap
     positive = results["frontend_dc"]["tap_positive.raw"]
@@ -486,27 +755,53 @@ def comments(corner, signoff):
     ]
 
 
-def characterise_corner(run_dir, corner, signoff, jobs=3):
-    """Run the decks at a corner in run_dir; return the parameter file, parameters and figures."""
+def pulse_comments(corner, signoff, subckt, netlist):
+    source = "the signoff netlist" if signoff else "the schematic netlists"
+    return [
+        f"generated by makeflat.characterise at {corner} from {source}, do not edit",
+        f"pulse of {subckt} in {netlist}, at the receiver input, for a +1 bit of the bench "
+        "transmitter, sampled at UI/16 from t = 0",
+    ]
+
+
+def write_user_pulse(results, run_dir, corner, signoff, channel, figures):
+    _, subckt, netlist = channel
+    pulse = channel_pulse(results, USER, figures)
+    path = user_pulse_path(run_dir, corner)
+    write_pulse(path, pulse, corner, pulse_comments(corner, signoff, subckt, netlist))
+    read_pulse(path)
+    return path
+
+
+def prepare(run_dir, corner, signoff, cells):
     if corner not in CORNER_INDEX:
         raise CharacterisationError(f"unknown corner {corner}")
-    before = resource.getrusage(resource.RUSAGE_SELF)
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-
-    includes, vdd, missing = ngspice.netlist_includes(run_dir, CELLS, corner, signoff)
+    includes, vdd, missing = ngspice.netlist_includes(run_dir, cells, corner, signoff)
     if missing:
         raise CharacterisationError("no netlist for " + " ".join(missing))
-    channels = [ROOT / "channel" / f"chan_{loss}.spice" for loss in CHANNELS]
-    absent = [str(path) for path in channels if not path.is_file()]
-    if absent:
-        raise CharacterisationError("no channel netlist " + " ".join(absent))
+    return run_dir, includes, vdd
 
-    results, simulation_cpu = run_decks(run_dir, includes, channels, jobs)
+
+def characterise_corner(run_dir, corner, signoff, jobs=3, netlist=None):
+    """Run the decks at a corner in run_dir; return the parameter file, parameters and figures.
+
+    A user's channel netlist, when given, joins the channel deck, and its pulse is written to
+    user_pulse_path(run_dir, corner).
+    """
+    before = resource.getrusage(resource.RUSAGE_SELF)
+    run_dir, includes, vdd = prepare(run_dir, corner, signoff, CELLS)
+    channels = family_channels()
+    user = user_channel(netlist, channels) if netlist is not None else None
+
+    results, simulation_cpu = run_decks(run_dir, includes, channels + ([user] if user else []), jobs)
     params, figures = characterise(results, corner, vdd)
     path = run_dir / f"params_{corner}.txt"
     write_params(path, params, comments(corner, signoff))
     read_params(path)
+    if user:
+        write_user_pulse(results, run_dir, corner, signoff, user, figures)
 
     after = resource.getrusage(resource.RUSAGE_SELF)
     own = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -516,6 +811,22 @@ def characterise_corner(run_dir, corner, signoff, jobs=3):
     return path, params, figures
 
 
+def characterise_pulse(run_dir, corner, signoff, netlist):
+    """The channel deck alone on a user's netlist; return the pulse file and figures."""
+    before = resource.getrusage(resource.RUSAGE_SELF)
+    run_dir, includes, _ = prepare(run_dir, corner, signoff, CHANNEL_CELLS)
+    user = user_channel(netlist)
+    folder = run_dir / "channel"
+    folder.mkdir(parents=True, exist_ok=True)
+    raws, simulation_cpu = ngspice.run(folder, "channel.sp", channel_deck(includes, [user]), CHANNEL_RAWS)
+    figures = {}
+    path = write_user_pulse({"channel": raws}, run_dir, corner, signoff, user, figures)
+    after = resource.getrusage(resource.RUSAGE_SELF)
+    own = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    figures["cpu_s"] = simulation_cpu + own
+    return path, figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="makeflat.characterise",
                                      description=__doc__.splitlines()[0])
@@ -523,7 +834,13 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, help="run folder (SIGNOFF_DIR under signoff)")
     parser.add_argument("--jobs", type=int, default=3, choices=(1, 2, 3),
                         help="decks run at once")
+    parser.add_argument("--channel", type=Path,
+                        help="a user's channel netlist, whose pulse goes to pulse_user_CORNER.txt")
+    parser.add_argument("--pulse-only", action="store_true",
+                        help="run the channel deck alone, on the --channel netlist")
     options = parser.parse_args(argv)
+    if options.pulse_only and options.channel is None:
+        parser.error("--pulse-only needs --channel")
 
     signoff = ngspice.under_signoff()
     try:
@@ -539,10 +856,16 @@ def _run(options, signoff):
     run_dir = Path(os.environ["SIGNOFF_DIR"]) if signoff else options.out
     if run_dir is None:
         run_dir = ROOT / "build" / "characterise" / corner
-    path, _, figures = characterise_corner(run_dir, corner, signoff, options.jobs)
+    if options.pulse_only:
+        path, figures = characterise_pulse(run_dir, corner, signoff, options.channel)
+    else:
+        path, _, figures = characterise_corner(run_dir, corner, signoff, options.jobs, options.channel)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"parameters: {path}")
+    if not options.pulse_only:
+        print(f"parameters: {path}")
+    if options.channel is not None:
+        print(f"pulse: {user_pulse_path(Path(run_dir).resolve(), corner)}")
     return 0
 
 

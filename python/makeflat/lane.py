@@ -1,7 +1,8 @@
-"""Transistor lane bench: PRBS7 through the 14 dB channel into rx_lane, compared with what was sent."""
+"""Transistor lane bench: PRBS7 through a channel into rx_lane, compared with what was sent."""
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -26,6 +27,8 @@ TX_COMMON = 0.9
 CLOCK_EDGE = 50e-12
 RESET_END = 3e-9
 BASELINE_LIMIT = 5e-3
+BASELINE_TAPS = 96
+BASELINE_SPAN = 127 * UI
 PULSE_START = 5e-9
 PULSE_WINDOW = 20e-9
 LATENCY_WORDS = 3
@@ -143,6 +146,90 @@ def align_half(decisions, sent):
     return best[0]
 
 
+# model channel
+
+def family_member(channel):
+    """Member name (02db) of a family netlist in channel/ whose pulse the model holds, else None."""
+    path = Path(channel).resolve()
+    match = re.fullmatch(r"chan_(\d\d)db\.spice", path.name)
+    if match is None or path.parent != (ROOT / "channel").resolve():
+        return None
+    member = f"{match.group(1)}db"
+    return member if member in characterise.CHANNELS else None
+
+
+def train_on_channel(model_dir, corner, signoff, channel):
+    """Characterise and train on the lane's channel, a family member or a user's netlist.
+
+    Returns the parameter file, the parameters, the block figures, the training result and the
+    plusargs that select the same pulse in the model's waveform run.
+    """
+    member = family_member(channel)
+    if member is not None:
+        params_path, params, figures, results = model_bench.train_at_corner(
+            model_dir, corner, signoff, losses=(member,))
+        return params_path, params, figures, results[member], [f"+rnm_channel=pulse_{member}"]
+    params_path, params, figures, results = model_bench.train_at_corner(
+        model_dir, corner, signoff, losses=(), netlist=channel)
+    pulse = characterise.user_pulse_path(params_path.parent, corner).resolve()
+    return params_path, params, figures, results[characterise.USER], [f"+rnm_pulse={pulse}"]
+
+
+# pad baseline
+
+def pad_baseline(time, pad, levels, start, instants, taps=BASELINE_TAPS, span=BASELINE_SPAN):
+    """Offset of the pad's differential voltage from its response to the data, at each instant.
+
+    The pad is sampled once a UI and fitted by a constant and its linear response to the last
+    taps levels sent (each level held for a UI from start, the midpoint before it). The residual
+    without the constant, averaged over the span before an instant, is the baseline there. A plain
+    average would keep the data's own mean, about 4 mV over a PRBS7 period and far more over part
+    of one.
+    """
+    time = np.asarray(time, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    first = int(np.ceil((time[0] - start) / UI - 0.5))
+    last = min(int(np.floor((time[-1] - start) / UI - 0.5)), len(levels) - 1)
+    if last - first < 2 * (taps + 1):
+        raise LaneError(f"the pad holds {max(last - first + 1, 0)} UI of data, "
+                        f"{2 * (taps + 1)} needed for its baseline")
+    bits = np.arange(first, last + 1)
+    moments = start + (bits + 0.5) * UI
+    samples = np.interp(moments, time, pad)
+    history = bits[:, None] - np.arange(taps)[None, :]
+    inside = (history >= 0) & (history < len(levels))
+    recent = np.where(inside, levels[np.clip(history, 0, len(levels) - 1)], 0.0)
+    matrix = np.hstack([np.ones((len(bits), 1)), recent])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, samples, rcond=None)
+    if rank < matrix.shape[1]:
+        raise LaneError("the data sent cannot separate the pad baseline from the pad's response")
+    residual = samples - recent @ solution[1:]
+
+    baselines = []
+    for instant in np.asarray(instants, dtype=float):
+        chosen = (moments > instant - span) & (moments <= instant)
+        if not chosen.any():
+            raise LaneError(f"no pad sample before {instant * 1e9:.2f} ns for its baseline")
+        baselines.append(float(np.mean(residual[chosen])))
+    return np.array(baselines)
+
+
+def compare_window(instants, baselines, words):
+    """The first words instants from the first whose baseline is settled, and the worst baseline."""
+    baselines = np.asarray(baselines, dtype=float)
+    if not len(baselines):
+        raise LaneError("no word instant after the data reaches the slicers")
+    settled = np.flatnonzero(np.abs(baselines) <= BASELINE_LIMIT)
+    if not len(settled):
+        raise LaneError(f"the pad baseline never settles within {BASELINE_LIMIT * 1e3:g} mV "
+                        f"(smallest {np.min(np.abs(baselines)) * 1e3:.1f} mV)")
+    opening = settled[0]
+    window = np.asarray(instants)[opening:opening + words]
+    if len(window) < words:
+        raise LaneError(f"only {len(window)} words after the window opens, {words} needed")
+    return window, float(np.max(np.abs(baselines[opening:opening + words])))
+
+
 # bench decks
 
 def transmitter_pwl(levels, start, sign):
@@ -209,7 +296,7 @@ PROBES = {
 }
 
 
-def bench_deck(title, includes, vdd, levels, start, clock_delay, codes, stop, raw_name):
+def bench_deck(title, includes, vdd, levels, start, clock_delay, codes, stop, raw_name, channel):
     includes_text = "\n".join(f".include {path}" for path in includes)
     probes = " ".join(PROBES.values())
     loads = "\n".join(f"c_logic_{net} {net} 0 5f"
@@ -228,7 +315,7 @@ r_tx_p tx_source_p tx_p 50
 r_tx_n tx_source_n tx_n 50
 c_tx_pad_p tx_p 0 200f
 c_tx_pad_n tx_n 0 200f
-xchannel tx_p tx_n rx_p rx_n chan_14db
+xchannel tx_p tx_n rx_p rx_n {channel}
 c_couple_p rx_p pad_p 100n
 c_couple_n rx_n pad_n 100n
 
@@ -331,10 +418,10 @@ def buffer_delay(time, clock, vdd, clock_delay):
     return float(np.median((edges - source) % CLOCK_PERIOD))
 
 
-def pulse_run(run_dir, includes, vdd, ctle_code):
+def pulse_run(run_dir, includes, vdd, ctle_code, channel):
     codes = {"ctle": ctle_code, "tap": 0, "level": 0}
     deck = bench_deck("* makeflat lane pulse response", includes, vdd, [1, 0], PULSE_START, 0.0,
-                      codes, PULSE_START + PULSE_WINDOW, "pulse.raw")
+                      codes, PULSE_START + PULSE_WINDOW, "pulse.raw", channel)
     waves, cpu = run_ngspice(run_dir, "pulse.sp", deck, "pulse.raw")
     time = waves["time"]
     summed = waves["sum_even_p"] - waves["sum_even_n"]
@@ -349,14 +436,14 @@ def pulse_run(run_dir, includes, vdd, ctle_code):
     return grid, response, delay, cpu
 
 
-def lane_run(run_dir, includes, vdd, codes, clock_delay, bit_count, arrival):
+def lane_run(run_dir, includes, vdd, codes, clock_delay, bit_count, arrival, channel):
     words = -(-bit_count // 8)
     stop = HOLD + arrival + (LATENCY_WORDS + words + 1) * WORD_PERIOD
     sent_count = int((stop - HOLD) / UI) + 2
     sent = prbs.prbs7(sent_count)
     levels = [1 if bit else -1 for bit in sent]
     deck = bench_deck("* makeflat lane prbs7", includes, vdd, levels, HOLD, clock_delay, codes,
-                      stop, "lane.raw")
+                      stop, "lane.raw", channel)
     waves, cpu = run_ngspice(run_dir, "lane.sp", deck, "lane.raw")
     return waves, sent, cpu, stop
 
@@ -365,22 +452,13 @@ def analyse(waves, sent, vdd, bit_count, arrival):
     time = waves["time"]
 
     # window
-    coupling = (waves["rx_p"] - waves["pad_p"]) - (waves["rx_n"] - waves["pad_n"])
-    # half of the coupling capacitors' differential charge reaches the pad between the
-    # matched 50 ohm source and termination
-    baseline = 0.5 * coupling
     word_instants = eye.crossings(time, waves["clk200"], vdd / 2, rising=False)
     words = -(-bit_count // 8)
     candidates = word_instants[word_instants >= HOLD + arrival + LATENCY_WORDS * WORD_PERIOD]
-    settled = [moment for moment in candidates
-               if abs(np.interp(moment, time, baseline)) <= BASELINE_LIMIT]
-    if not settled:
-        raise LaneError("the pad baseline never settles within 5 mV")
-    opening = settled[0]
-    window = candidates[candidates >= opening][:words]
-    if len(window) < words:
-        raise LaneError(f"only {len(window)} words after the window opens, {words} needed")
-    closing = window[-1]
+    levels = 2 * np.asarray(sent, dtype=float) - 1
+    baselines = pad_baseline(time, waves["pad_p"] - waves["pad_n"], levels, HOLD, candidates)
+    window, baseline = compare_window(candidates, baselines, words)
+    opening, closing = window[0], window[-1]
 
     # compare
     lines = [waves[f"rx_data{bit}"] for bit in range(8)]
@@ -401,8 +479,9 @@ def analyse(waves, sent, vdd, bit_count, arrival):
         halves.append((values, labels, edges, summed, offset))
     worst, each = eye.worst_eye([half[:2] for half in halves])
 
-    # supply
+    # supply and summer swing
     inside = (time >= opening) & (time <= closing)
+    swing = max(float(np.max(np.abs(summed[inside]))) for _, _, _, summed, _ in halves)
     span = time[inside][-1] - time[inside][0]
     current = -np.trapezoid(waves["supply"][inside], time[inside]) / span
     energy = current * vdd / RATE
@@ -410,24 +489,24 @@ def analyse(waves, sent, vdd, bit_count, arrival):
     return {
         "errors": result["errors"], "bits": result["bits"], "inverted": result["inverted"],
         "offset": result["offset"], "eye": worst, "eye_halves": each,
-        "baseline": abs(float(np.interp(opening, time, baseline))), "energy": energy,
+        "baseline": baseline, "swing": swing, "energy": energy,
         "current": current, "opening": opening, "closing": closing, "halves": halves,
     }
 
 
-def clock_run(run_dir, includes, vdd, codes):
+def clock_run(run_dir, includes, vdd, codes, channel):
     """Delay of the clock buffers at the slicers, from a short run of the lane with no data."""
     deck = bench_deck("* makeflat lane clock delay", includes, vdd, [], HOLD, 0.0, codes, CLOCK_RUN,
-                      "clock.raw")
+                      "clock.raw", channel)
     waves, cpu = run_ngspice(run_dir, "clock.sp", deck, "clock.raw")
     return buffer_delay(waves["time"], waves["clk_even"], vdd, 0.0), cpu
 
 
-def model_wave_run(image, folder, params_path, codes):
+def model_wave_run(image, folder, params_path, codes, channel_plusargs):
     """The model's summer outputs at 16 points a UI on PRBS7 with the trained codes held."""
     trims = codes["trims"]
     magnitude = lambda value, width: (1 << (width - 1) if value < 0 else 0) | abs(value)
-    plusargs = [f"+rnm_params={params_path}", "+rnm_channel=pulse_14db", "+rnm_mode=waveform",
+    plusargs = [f"+rnm_params={params_path}", *channel_plusargs, "+rnm_mode=waveform",
                 "+rnm_wave=model_wave.txt", "+rnm_samples=model_samples.txt",
                 f"+limit={MODEL_CYCLES}", "+mode=forced", "+run_to_limit",
                 f"+reg_08={codes['ctle']}", f"+reg_09={magnitude(codes['tap'], 7)}",
@@ -477,6 +556,36 @@ def model_eye(wave, samples, halves, sent, lane_delays):
     return min(eyes), eyes
 
 
+def replay_start(opening):
+    """First instant of the replay's words, for a compare window opening at a word instant.
+
+    A word written on a falling clk100 edge holds the bytes of the two edges before it, and these
+    edges fall within a few hundred ps of the word instants. Starting halfway between two instants
+    makes the first word's older byte the window's first byte (its second where clk100 rises at
+    the opening), never one before the window, whether clk100 leads or lags.
+    """
+    return opening + 1.5 * WORD_PERIOD
+
+
+def replay_run(run_dir, waves, sent, vdd, opening, label, case=None):
+    """The lane's rx_data lines and clk100 from the compare window on, through the real logic."""
+    time = waves["time"]
+    lines = [waves[f"rx_data{bit}"] for bit in range(8)]
+    keep = time >= opening - REPLAY_LEAD
+    replay_path = run_dir / "replay_lines.txt"
+    replay.write_lines(replay_path, *decimated_lines(time[keep], waves["clk100"][keep],
+                                                     [line[keep] for line in lines], vdd))
+    start = replay_start(opening)
+    body = replay_path.read_text()
+    replay_path.write_text(
+        f"# generated by makeflat.lane at {label}: rx_data and clk100 of the transistor lane, "
+        f"at the changes only\n# start_s = {start:.6e}\n" + body)
+    replayed = replay.replay(replay_path, sent, run_dir / "replay", vdd=vdd, start=start)
+    if case is not None:
+        case.write_text(replay_path.read_text())
+    return replayed
+
+
 def decimated_lines(time, clk100, lines, vdd):
     """Only the time points on either side of a change of any digitised line."""
     signals = np.vstack([clk100, *lines]) > vdd / 2
@@ -515,7 +624,9 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"),
                         choices=sorted(CORNERS))
     parser.add_argument("--out", type=Path, help="run folder (SIGNOFF_DIR under signoff)")
-    parser.add_argument("--channel", type=Path, default=ROOT / "channel" / "chan_14db.spice")
+    parser.add_argument("--channel", type=Path, default=ROOT / "channel" / "chan_14db.spice",
+                        help="channel netlist; the model trains on a family member's own pulse "
+                        "and on any other netlist as a user channel")
     parser.add_argument("--bits", type=int, default=304, help="bits to compare")
     parser.add_argument("--ctle-code", type=int,
                         help="with --pulse-codes, the CTLE code (default: the budget's choice with --codes, "
@@ -568,18 +679,20 @@ def _run(options, signoff):
                                                options.allow_standins or (not signoff),
                                                options.corner)
     includes.append(channel)
+    channel_name = characterise.channel_subckt(channel)
     print("stand-ins: " + (" ".join(standins) if standins else "none"))
 
     if options.pulse_codes:
         if signoff:
             raise LaneError("pulse-response codes are a design aid and are refused under signoff")
-        return _run_on_pulse_codes(options, run_dir, includes, vdd, channel)
+        return _run_on_pulse_codes(options, run_dir, includes, vdd, channel, channel_name)
 
-    # training on the model at this corner
+    # training on the model at this corner, over the same channel
     model_dir = run_dir / "model"
-    params_path, params, block_figures, results = model_bench.train_at_corner(
-        model_dir, options.corner if not signoff else os.environ["SIGNOFF_CORNER"], signoff)
-    trained = results["14db"]
+    corner = os.environ["SIGNOFF_CORNER"] if signoff else options.corner
+    params_path, params, block_figures, trained, channel_plusargs = train_on_channel(
+        model_dir, corner, signoff, channel)
+    print(f"model channel: {' '.join(channel_plusargs)}")
     if not trained["trained"]:
         raise LaneError(f"training on the model failed (cause {trained['fail_cause']}), "
                         "so there are no trained codes")
@@ -589,12 +702,12 @@ def _run(options, signoff):
     arrival = peak_delay - MODEL_PIPELINE * UI / MODEL_SAMPLES_PER_UI
 
     # sampling phase
-    delay, clock_cpu = clock_run(run_dir, includes, vdd, codes)
+    delay, clock_cpu = clock_run(run_dir, includes, vdd, codes, channel_name)
     clock_delay = sampling_delay(arrival, delay)
 
     # transistor lane
     waves, sent, lane_cpu, stop = lane_run(run_dir, includes, vdd, codes, clock_delay, options.bits,
-                                           arrival)
+                                           arrival, channel_name)
     result = analyse(waves, sent, vdd, options.bits, arrival)
     plot_eye(options.plot or run_dir / "eye.png", waves["time"], result["halves"],
              f"summer output at {options.corner}, {result['bits']} bits, trained codes")
@@ -603,28 +716,13 @@ def _run(options, signoff):
     lane_delays = [edges - (HOLD + (first + 2 * np.arange(len(edges))) * UI)
                    for _, _, edges, _, first in result["halves"]]
     image = train.compile_bench(model_dir / "wave")
-    wave, samples = model_wave_run(image, model_dir / "wave", params_path, codes)
+    wave, samples = model_wave_run(image, model_dir / "wave", params_path, codes, channel_plusargs)
     model_worst, model_halves = model_eye(wave, samples, result["halves"], sent, lane_delays)
     model_error = abs(model_worst - result["eye"]) / result["eye"] * 100 if result["eye"] > 0 else 100.0
 
     # replay of the lines through the logic
-    time = waves["time"]
-    lines = [waves[f"rx_data{bit}"] for bit in range(8)]
-    keep = time >= result["opening"] - REPLAY_LEAD
-    replay_path = run_dir / "replay_lines.txt"
-    replay.write_lines(replay_path, *decimated_lines(time[keep], waves["clk100"][keep],
-                                                     [line[keep] for line in lines], vdd))
-    # a word holds the byte captured half a word period before it, so the first word compared is
-    # the one whose older byte falls inside the compare window
-    replay_start = result["opening"] + WORD_PERIOD
-    with open(replay_path) as handle:
-        body = handle.read()
-    replay_path.write_text(
-        f"# generated by makeflat.lane at {options.corner}: rx_data and clk100 of the transistor "
-        f"lane on trained codes, at the changes only\n# start_s = {replay_start:.6e}\n" + body)
-    replayed = replay.replay(replay_path, sent, run_dir / "replay", vdd=vdd, start=replay_start)
-    if options.replay_case is not None:
-        options.replay_case.write_text(replay_path.read_text())
+    replayed = replay_run(run_dir, waves, sent, vdd, result["opening"],
+                          f"{options.corner} on trained codes", options.replay_case)
 
     figures = {
         "ctle_code": codes["ctle"], "dfe_tap": codes["tap"], "dlev": codes["level"],
@@ -639,7 +737,7 @@ def _run(options, signoff):
         "eye_even_mv": result["eye_halves"][0] * 1e3, "eye_odd_mv": result["eye_halves"][1] * 1e3,
         "model_eye_mv": model_worst * 1e3,
         "model_eye_even_mv": model_halves[0] * 1e3, "model_eye_odd_mv": model_halves[1] * 1e3,
-        "model_eye_error_pct": model_error,
+        "model_eye_error_pct": model_error, "summer_swing_mv": result["swing"] * 1e3,
         "replay_errors": replayed["errors"], "replay_bits": replayed["bits"],
         "energy_pj_per_bit": result["energy"] * 1e12,
         "supply_ma": result["current"] * 1e3,
@@ -678,7 +776,7 @@ def block_gains(params, block_figures, code):
     }
 
 
-def _run_on_pulse_codes(options, run_dir, includes, vdd, channel):
+def _run_on_pulse_codes(options, run_dir, includes, vdd, channel, channel_name):
     ctle_code = options.ctle_code
     if ctle_code is None and options.codes is not None:
         ctle_code = ctle_code_from_budget(channel, options.codes)
@@ -686,7 +784,7 @@ def _run_on_pulse_codes(options, run_dir, includes, vdd, channel):
         ctle_code = DEFAULT_CTLE_CODE
         print(f"note: no CTLE code table, code {ctle_code} is assumed", file=sys.stderr)
 
-    grid, response, delay, pulse_cpu = pulse_run(run_dir, includes, vdd, ctle_code)
+    grid, response, delay, pulse_cpu = pulse_run(run_dir, includes, vdd, ctle_code, channel_name)
     np.savetxt(run_dir / "pulse.txt", np.column_stack([grid, response]),
                header="time response_at_summer")
     found = codes_from_pulse(grid, response, PULSE_START, options.tap_lsb_mv * 1e-3,
@@ -702,16 +800,20 @@ def _run_on_pulse_codes(options, run_dir, includes, vdd, channel):
         clock_delay = options.phase_ps * 1e-12
 
     waves, sent, lane_cpu, stop = lane_run(run_dir, includes, vdd, codes, clock_delay, options.bits,
-                                           found["delay"])
+                                           found["delay"], channel_name)
     result = analyse(waves, sent, vdd, options.bits, found["delay"])
     plot_eye(options.plot or run_dir / "eye.png", waves["time"], result["halves"],
              f"summer output at {options.corner}, {result['bits']} bits, pulse-response codes")
+    replayed = replay_run(run_dir, waves, sent, vdd, result["opening"],
+                          f"{options.corner} on pulse-response codes", options.replay_case)
 
     figures = {
         "ctle_code": ctle_code, "dfe_tap": codes["tap"], "dlev": codes["level"],
         "pulse_h0_mv": found["h0"] * 1e3, "pulse_h1_mv": found["h1"] * 1e3,
         "clock_delay_ps": clock_delay * 1e12, "buffer_delay_ps": delay * 1e12,
         "errors": result["errors"], "bits": result["bits"], "eye_mv": result["eye"] * 1e3,
+        "summer_swing_mv": result["swing"] * 1e3,
+        "replay_errors": replayed["errors"], "replay_bits": replayed["bits"],
         "energy_pj_per_bit": result["energy"] * 1e12, "baseline_mv": result["baseline"] * 1e3,
         "cpu_s_per_bit": lane_cpu / (stop / UI), "cpu_s": lane_cpu + pulse_cpu,
     }

@@ -17,6 +17,7 @@ ROOT = train.ROOT
 PARAMS = ROOT / "model" / "params" / "params_tt.txt"
 LANE_REPLAY = ROOT / "tests" / "cases" / "lane_replay_tt.txt"
 RESET_BENCH = ROOT / "tests" / "rtl" / "reset_tb.sv"
+SEARCH_MONITOR = ROOT / "tests" / "rtl" / "search_monitor.sv"
 
 LIMIT = 150000
 SHORT_WAIT = 200
@@ -33,6 +34,15 @@ REPLAY_CYCLES = 400
 REPLAY_START = 200e-9
 MODEL_EYE_SHARE = 0.9
 NO_RESULT = 127
+# a code whose h1 after the limiters is below this share of its main cursor is not eligible
+POST_LIMIT = -1 / 8
+# LMS settles within this many tap codes of the tap that cancels h1, so a code this close to the
+# limit may go either way
+TAP_MARGIN = 2
+STRICT_RATIO = 255
+FAMILY_CHANNEL = "pulse_05db"
+FAMILY_CODE_MAX = 2
+SEARCH_COLUMNS = ("pass", "code", "tap", "level", "eye", "ineligible")
 
 
 class BenchError(RuntimeError):
@@ -86,36 +96,104 @@ def read_cursors(path):
     return cursors
 
 
+def limiter(x, limit, exponent):
+    """L sign(x) tanh(|x / L|^p)^(1/p), the model's limiter."""
+    x = np.asarray(x, dtype=float)
+    return limit * np.sign(x) * np.tanh(np.abs(x / limit) ** exponent) ** (1.0 / exponent)
+
+
 def limiters(params):
     """The sampled model's three limiters, as a function of the linear summer output."""
-    ctle_limit = params["ctle_limit"][0]
+    shapes = {"ctle_limit": 1, "ctle_exponent": 1, "gain": 3, "gain_exponent": 1, "summer": 3,
+              "summer_exponent": 1}
+    for key, count in shapes.items():
+        if key not in params or len(params[key]) != count:
+            raise BenchError(f"record '{key}' missing or not {count} numbers")
+    ctle_limit, ctle_exponent = params["ctle_limit"][0], params["ctle_exponent"][0]
     gain_a0, _, gain_limit = params["gain"]
     summer_a0, _, summer_limit = params["summer"]
+    gain_exponent, summer_exponent = params["gain_exponent"][0], params["summer_exponent"][0]
 
     def chain(linear):
-        ctle = ctle_limit * np.tanh(linear / (gain_a0 * summer_a0 * ctle_limit))
-        gain = gain_limit * np.tanh(gain_a0 * ctle / gain_limit)
-        return summer_limit * np.tanh(summer_a0 * gain / summer_limit)
+        ctle = limiter(np.asarray(linear, dtype=float) / (gain_a0 * summer_a0), ctle_limit, ctle_exponent)
+        gain = limiter(gain_a0 * ctle, gain_limit, gain_exponent)
+        return limiter(summer_a0 * gain, summer_limit, summer_exponent)
 
     return chain
 
 
-def model_eyes(cursors, params):
-    """Lowest one of a PRBS7 period at each code with h1 cancelled, and the main cursor (V)."""
+def signed_tap(index):
+    """Signed tap code of a tap table index, which is the sign and magnitude code."""
+    return -(index - 64) if index >= 64 else index
+
+
+def model_reference(cursors, params):
+    """Inner eye, main cursor, h1, tap and eligibility of each code over a PRBS7 period (V)."""
     chain = limiters(params)
+    taps = np.array(params["tap"][1:])
+    step = taps[63] / 63
     bits = 2.0 * prbs.prbs7(127 * 3).astype(float) - 1.0
-    eyes, mains, posts = [], [], []
+    present, previous = bits[127:254], bits[126:253]
+    ones = present > 0
+    reference = {name: [] for name in ("eye", "main", "post", "h1", "tap", "tap_index", "eligible",
+                                       "marginal")}
     for code in range(8):
-        weights = cursors[code].copy()
-        posts.append(weights[2])
-        weights[2] = 0.0
+        weights = cursors[code]
         # cursor j multiplies the bit j - 1 UI before the one sampled
-        sums = [sum(weights[j] * bits[n - (j - 1)] for j in range(64)) for n in range(127, 254)]
-        sums = np.array(sums)
-        ones = chain(sums[bits[127:254] > 0])
-        eyes.append(float(ones.min()))
-        mains.append(float(chain(weights[1])))
-    return np.array(eyes), np.array(mains), np.array(posts)
+        sums = np.array([weights @ bits[n + 1 - np.arange(64)] for n in range(127, 254)])
+        output = chain(sums)
+
+        # the tap is added after the limiters, so it meets h1 as they compress it (0.77 of the
+        # linear h1 on the 14 dB channel at code 7), and the nearest table entry keeps it within
+        # the DAC's range
+        h1 = (output[ones & (previous > 0)].mean() - output[ones & (previous < 0)].mean()) / 2
+        index = int(np.argmin(np.abs(taps - h1)))
+        main = float(chain(weights[1]))
+        limit = POST_LIMIT * main
+        reference["eye"].append(float((output[ones] - taps[index] * previous[ones]).min()))
+        reference["main"].append(main)
+        reference["post"].append(float(weights[2]))
+        reference["h1"].append(float(h1))
+        reference["tap"].append(signed_tap(index))
+        reference["tap_index"].append(index)
+        reference["eligible"].append(bool(h1 >= limit))
+        reference["marginal"].append(bool(abs(h1 - limit) <= TAP_MARGIN * step))
+    return {name: np.array(values) for name, values in reference.items()}
+
+
+def best_code(eyes, allowed):
+    """Code of the widest eye among those allowed, the lower code on a tie."""
+    codes = [code for code in range(len(eyes)) if allowed[code]]
+    if not codes:
+        return None
+    return max(codes, key=lambda code: (eyes[code], -code))
+
+
+def read_search(path):
+    """Rows of the search monitor, one for each code that the search finished."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no search log {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != len(SEARCH_COLUMNS):
+            raise BenchError(f"{path}:{number}: {len(fields)} columns, {len(SEARCH_COLUMNS)} expected")
+        try:
+            rows.append(dict(zip(SEARCH_COLUMNS, (int(field) for field in fields))))
+        except ValueError:
+            raise BenchError(f"{path}:{number}: garbled row '{line.strip()}'") from None
+    return rows
+
+
+def search_table(rows):
+    """The latest row of each code, as the logic's eye table holds them."""
+    latest = {row["code"]: row for row in rows}
+    if sorted(latest) != list(range(8)):
+        raise BenchError(f"the search finished codes {sorted(latest)}, 0 to 7 expected")
+    return [latest[code] for code in range(8)]
 
 
 def trace_entry(trace_path, state):
@@ -139,8 +217,11 @@ class Bench:
         self.notes = {}
 
     def run(self, name, plusargs):
+        search = self.folder / f"{name}_search.txt"
         try:
-            self.results[name] = train.run(self.image, self.folder, plusargs, name)
+            self.results[name] = train.run(self.image, self.folder,
+                                           [*plusargs, f"+search_log={search.name}"], name)
+            self.results[name]["search"] = search
         except train.TrainError as failure:
             self.failures[name] = str(failure).splitlines()[0]
         return self.results.get(name)
@@ -157,15 +238,15 @@ class Bench:
             raise BenchError(f"cursor probe failed: {self.failures['probe']}")
         self.cursors = read_cursors(cursors_path)
         self.table = read_params(self.params)
-        self.model_eye, self.model_main, self.model_post = model_eyes(self.cursors, self.table)
+        self.reference = model_reference(self.cursors, self.table)
+        self.model_main = self.reference["main"]
 
     def forced_codes(self):
-        """Best model code with its h1 cancelled, level and trims at zero."""
-        code = int(np.argmax(self.model_eye))
-        ratio = self.model_main[code] / self.cursors[code][1]
-        taps = np.array(self.table["tap"][1:])
-        index = int(np.argmin(np.abs(taps - self.model_post[code] * ratio)))
-        return code, index
+        """Best eligible model code with its reference tap, level and trims at zero."""
+        code = best_code(self.reference["eye"], self.reference["eligible"])
+        if code is None:
+            raise BenchError("the model finds no eligible code on the 14 dB channel")
+        return code, int(self.reference["tap_index"][code])
 
     def runs(self):
         mismatch = [f"+rnm_mismatch_{name}={value}" for name, value in MISMATCH.items()]
@@ -199,6 +280,7 @@ class Bench:
                                                 "+freeze2_delay=3000", "+freeze2_cycles=2000",
                                                 "+hold=10"],
             "fine_tap": self.common(params=fine_tap) + [short, "+stop_state=5", *mismatch],
+            "strict_ratio": self.common() + [short, f"+reg_0d={STRICT_RATIO}", "+stop_state=4"],
             "zero_stream": self.common() + [short, "+tx_zero", f"+reg_04={ZERO_TIMEOUT_CTLE}"],
             "inverted_stream": self.common() + [short, "+tx_invert"],
             "single_error": self.common(limit=2 * FLIP_WORD) + forced_mode + [
@@ -210,6 +292,8 @@ class Bench:
             short_level = scaled_params(self.params, self.folder / "params_short_level.txt", "level",
                                         level_scale, f"level table times {level_scale:.4f}")
             plan["short_level"] = self.common(params=short_level) + [short, "+stop_state=4"]
+        if FAMILY_CHANNEL in self.table:
+            plan["family_5db"] = self.common(channel=FAMILY_CHANNEL) + [short]
         return plan
 
     def short_level(self):
@@ -223,20 +307,19 @@ class Bench:
         return full_scale / self.table["level"][128], full_scale
 
     def reset_test(self):
+        """Output of reset_tb, whose pass lines the reset cases look for."""
         image = self.folder / "reset_tb.vvp"
         logic = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
         compiled = subprocess.run([train.tool("iverilog"), "-g2012", "-s", "reset_tb", "-o", str(image),
                                    *logic, str(RESET_BENCH)], capture_output=True, text=True)
         if compiled.returncode != 0:
-            return False, f"reset_tb does not compile: {compiled.stderr.strip().splitlines()[-1:]}"
+            last = compiled.stderr.strip().splitlines()[-1:]
+            raise BenchError(f"reset_tb does not compile: {last}")
         completed = subprocess.run([train.tool("vvp"), "-n", str(image)], capture_output=True,
                                    text=True, cwd=self.folder)
         output = completed.stdout + completed.stderr
         (self.folder / "reset.log").write_text(output)
-        if completed.returncode != 0 or "pass  no unknown output" not in output:
-            lines = [line for line in output.splitlines() if line.strip()]
-            return False, f"reset_tb: {lines[-1] if lines else 'no output'}"
-        return True, "no unknown output during and after reset"
+        return output
 
     def replay_model(self):
         if "replay_source" not in self.results:
@@ -259,7 +342,7 @@ class Bench:
         return ok, f"{result['errors']} errors in {result['bits']} bits at offset {result['offset']}"
 
     def execute(self):
-        self.image = train.compile_bench(self.folder)
+        self.image = compile_bench(self.folder)
         self.probe()
         plan = self.runs()
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
@@ -267,7 +350,27 @@ class Bench:
             reset = pool.submit(self.reset_test)
             for future in futures:
                 future.result()
-            self.reset_outcome = reset.result()
+            try:
+                self.reset_output = reset.result()
+            except (BenchError, train.TrainError, OSError) as failure:
+                self.reset_output = None
+                self.failures["reset_tb"] = str(failure).splitlines()[0]
+
+
+def compile_bench(folder):
+    """train_tb with the search monitor beside it as a second top level."""
+    image = Path(folder) / "train_tb.vvp"
+    if not SEARCH_MONITOR.is_file():
+        raise BenchError(f"no search monitor {SEARCH_MONITOR}")
+    command = [train.tool("iverilog"), "-g2012", "-s", "train_tb", "-s", "search_monitor", "-o",
+               str(image), *[str(path) for path in train.sources()], str(SEARCH_MONITOR)]
+    train.tool("vvp")
+    compiled = subprocess.run(command, capture_output=True, text=True)
+    log = compiled.stdout + compiled.stderr
+    (Path(folder) / "compile.log").write_text(log)
+    if compiled.returncode != 0 or not image.is_file():
+        raise train.TrainError(f"iverilog failed on the training testbench:\n{log[-4000:]}")
+    return image
 
 
 def replay_start(path):
@@ -303,7 +406,8 @@ def check_auto_17db(bench):
     result = need(bench, "auto_17db")
     ok = result["trained"] == 1 and result["train_fail"] == 0 and result["errors"] == 0
     return ok, (f"trained {result['trained']}, train_fail {result['train_fail']}, cause "
-                f"{result['fail_cause']}, lms_cycles {result['lms_cycles']}, codes {codes_text(result)}")
+                f"{result['fail_cause']}, lms_cycles {result['lms_cycles']}, "
+                f"codes {codes_text(result)}, {search_text(result)}")
 
 
 def check_beyond_30db(bench):
@@ -376,17 +480,31 @@ def check_offset2(bench):
 def check_inner_eye(bench):
     result = need(bench, "auto_14db")
     eyes = result["eyes"]
-    valid = [code for code in range(8) if eyes[code] != NO_RESULT]
-    if not valid:
-        return False, "no code has a result"
-    widest = max(valid, key=lambda code: (eyes[code], -code))
+    table = search_table(read_search(result["search"]))
+    logged = [row["eye"] for row in table]
+    if logged != eyes:
+        return False, f"the search log's eyes {logged} differ from EYE_CODE {eyes}"
+    flagged = [bool(row["ineligible"]) for row in table]
+    widest = best_code(eyes, [eyes[code] != NO_RESULT and not flagged[code] for code in range(8)])
+    if widest is None:
+        return False, "no eligible code has a result"
     kept = result["ctle_code"]
-    model_best = int(np.argmax(bench.model_eye))
-    share = bench.model_eye[kept] / bench.model_eye[model_best]
-    largest_level = int(np.argmax(bench.model_main))
-    ok = kept == widest and result["best_eye"] == eyes[kept] and share >= MODEL_EYE_SHARE
-    return ok, (f"kept code {kept}, eyes {eyes}, model ranks code {model_best} best and the kept "
-                f"code at {share * 100:.0f}% of it, largest main cursor at code {largest_level}")
+    reference = bench.reference
+    model_best = best_code(reference["eye"], reference["eligible"])
+    if model_best is None:
+        return False, "the model finds no eligible code"
+    share = reference["eye"][kept] / reference["eye"][model_best]
+    # a code near the limit may go either way, any other must be judged as the model judges it
+    disagree = [code for code in range(8) if eyes[code] != NO_RESULT and not reference["marginal"][code]
+                and flagged[code] == reference["eligible"][code]]
+    allowed = reference["eligible"][kept] or reference["marginal"][kept]
+    ok = (kept == widest and result["best_eye"] == eyes[kept] and share >= MODEL_EYE_SHARE
+          and allowed and not disagree)
+    taps = [int(tap) for tap in reference["tap"]]
+    return ok, (f"kept code {kept}, {search_text(result)}, model ranks code {model_best} best and the "
+                f"kept code at {share * 100:.0f}% of it, model taps {taps}, not eligible in the model "
+                f"{codes_where(~reference['eligible'])}, near the limit "
+                f"{codes_where(reference['marginal'])}, judged otherwise by the logic {disagree}")
 
 
 def check_level_no_result(bench):
@@ -409,6 +527,54 @@ def check_negative_tap(bench):
         return False, f"kept code {kept} has h1 of {post * 1e3:.1f} mV, not an over-equalising code"
     ok = result["dfe_tap"] < 0 and result["trained"] == 1
     return ok, f"code {kept}, h1 {post * 1e3:.1f} mV, tap {result['dfe_tap']}"
+
+
+def check_ineligible_code(bench):
+    result = need(bench, "strict_ratio")
+    table = search_table(read_search(result["search"]))
+    eyes = [row["eye"] for row in table]
+    flagged = [bool(row["ineligible"]) for row in table]
+    expected = [row["eye"] != NO_RESULT and row["tap"] < 0
+                and -row["tap"] * STRICT_RATIO > 32 * row["level"] for row in table]
+    widest = best_code(eyes, [eyes[code] != NO_RESULT and not flagged[code] for code in range(8)])
+    kept = result["ctle_code"]
+    ok = any(flagged) and flagged == expected and kept == widest and result["state"] == 4
+    return ok, (f"TAP_RATIO {STRICT_RATIO}, kept code {kept} in state {result['state']}, "
+                f"{search_text(result)}, marks expected at {codes_where(expected)}")
+
+
+def check_family_5db(bench):
+    if FAMILY_CHANNEL not in bench.table:
+        return False, f"{bench.params.name} holds no {FAMILY_CHANNEL} pulse"
+    result = need(bench, "family_5db")
+    ok = result["trained"] == 1 and result["train_fail"] == 0 and result["ctle_code"] <= FAMILY_CODE_MAX
+    return ok, (f"trained {result['trained']}, train_fail {result['train_fail']}, cause "
+                f"{result['fail_cause']}, codes {codes_text(result)}, {search_text(result)}")
+
+
+def check_tap_cancels_h1(bench):
+    result = need(bench, "auto_14db")
+    if result["trained"] != 1:
+        return False, f"not trained (cause {result['fail_cause']})"
+    kept = result["ctle_code"]
+    cursors = read_cursors(bench.folder / "cursors_auto_14db.txt")
+    reference = model_reference(cursors, bench.table)
+    target = int(reference["tap"][kept])
+    ok = abs(result["dfe_tap"] - target) <= TAP_MARGIN
+    return ok, (f"code {kept}, trained tap {result['dfe_tap']}, h1 after the limiters "
+                f"{reference['h1'][kept] * 1e3:.1f} mV (before them "
+                f"{reference['post'][kept] * 1e3:.1f} mV), cancelled by tap {target}")
+
+
+def reset_case(bench, line):
+    output = bench.reset_output
+    if output is None:
+        raise BenchError(f"reset_tb did not run: {bench.failures.get('reset_tb', 'not run')}")
+    found = [text for text in output.splitlines() if text.startswith(line)]
+    if found:
+        return True, found[0][len("pass  "):]
+    lines = [text for text in output.splitlines() if text.startswith("FAIL") or "FATAL" in text]
+    return False, f"reset_tb: {lines[0] if lines else 'no pass line'}"
 
 
 def check_zero_stream(bench):
@@ -436,6 +602,17 @@ def check_single_error(bench):
                 f"{result['prbs_lock']}")
 
 
+def codes_where(flags):
+    return [code for code in range(len(flags)) if flags[code]]
+
+
+def search_text(result):
+    table = search_table(read_search(result["search"]))
+    column = {name: [row[name] for row in table] for name in SEARCH_COLUMNS}
+    return (f"eyes {column['eye']}, not eligible {codes_where(column['ineligible'])}, "
+            f"stored taps {column['tap']}, levels {column['level']}")
+
+
 def codes_text(result):
     trims = " ".join(str(result[name]) for name in ("trim_d_even", "trim_d_odd", "trim_e_even", "trim_e_odd"))
     return f"ctle {result['ctle_code']} tap {result['dfe_tap']} level {result['dlev']} trims {trims}"
@@ -456,9 +633,13 @@ CASES = [
     ("zero_stream", check_zero_stream),
     ("inverted_stream", check_inverted_stream),
     ("single_error", check_single_error),
-    ("reset", lambda bench: bench.reset_outcome),
+    ("reset", lambda bench: reset_case(bench, "pass  no unknown output")),
     ("replay_model", lambda bench: bench.replay_model()),
     ("replay_lane", lambda bench: bench.replay_lane()),
+    ("family_5db", check_family_5db),
+    ("tap_cancels_h1", check_tap_cancels_h1),
+    ("reset_write", lambda bench: reset_case(bench, "pass  writes at edges")),
+    ("ineligible_code", check_ineligible_code),
 ]
 
 

@@ -147,8 +147,7 @@ def replay(lines_path, sent, folder, vdd=1.8, start=0.0, count=None):
             continue
         moment, value = line.split()
         captured.append((float(moment) * 1e-12, int(value, 16)))
-    # the first two edges after release still show the reset value of the capture registers
-    captured = [(moment, value) for moment, value in captured[2:] if moment >= start]
+    captured = [(moment, value) for moment, value in captured if moment >= start]
     if count is not None:
         if len(captured) < count:
             raise ReplayError(f"only {len(captured)} words captured after {start:.3e} s, {count} needed")

@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ["rnm_params", "rnm_channel", "rnm_ctle", "rnm_gain", "rnm_summer", "rnm_slicer", "rnm_lane"]
 BENCH = ROOT / "model" / "train_tb.sv"
+PARAMS_DIR = ROOT / "model" / "params"
 CYCLE_NS = 10.0
 
 INTEGER = "integer"
@@ -97,8 +98,8 @@ def compile_bench(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "train_tb.vvp"
-    command = [tool("iverilog"), "-g2012", "-s", "train_tb", "-o", str(image),
-               *[str(path) for path in sources()]]
+    command = [tool("iverilog"), "-g2012", f'-DRNM_PARAMS_DIR="{PARAMS_DIR}"', "-s", "train_tb",
+               "-o", str(image), *[str(path) for path in sources()]]
     tool("vvp")
     result = subprocess.run(command, capture_output=True, text=True)
     log = result.stdout + result.stderr

@@ -2,8 +2,11 @@
 
 module reset_tb;
 
-  localparam int RESET_CYCLES = 20;
-  localparam int RUN_CYCLES   = 600;
+  localparam int RESET_CYCLES   = 20;
+  localparam int RUN_CYCLES     = 600;
+  localparam int RELEASE_WRITES = 4;
+  localparam int WAIT_LIMIT     = 8;
+  localparam logic [5:0] WAIT_CYCLES = 6'h02;
 
   logic        clk100 = 1'b1;
   logic        rst_n = 1'b1;
@@ -33,6 +36,11 @@ module reset_tb;
   int          samples = 0;
   bit          checking = 1'b0;
   logic [77:0] outputs;
+  int          unknowns_seen;
+  int          samples_seen;
+  int          write_failures = 0;
+  int          waits [RELEASE_WRITES];
+  logic [15:0] value;
 
   rx_logic dut (
     .clk100     (clk100),
@@ -93,6 +101,67 @@ module reset_tb;
       end
     end
 
+  // an APB master that holds the access phase until pready is high at a rising edge. pready
+  // and prdata are taken at the falling edge before it, because a read at the rising edge
+  // itself races with the registers that change there
+  task automatic apb_transfer(input logic write, input logic [5:0] address, input logic [15:0] data,
+                              output logic [15:0] read_data, output int wait_states);
+    logic ready;
+    psel    = 1'b1;
+    penable = 1'b0;
+    pwrite  = write;
+    paddr   = address;
+    pwdata  = data;
+    @(posedge clk100);
+    #1 penable = 1'b1;
+    wait_states = 0;
+    forever begin
+      @(negedge clk100);
+      ready = pready;
+      read_data = prdata;
+      @(posedge clk100);
+      if (ready === 1'b1 || wait_states == WAIT_LIMIT) break;
+      wait_states++;
+    end
+    #1;
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
+
+  // a write of WAIT_CYCLES whose access phase starts at rising edge k after rst_n rises, then a
+  // read of it. the setup phase of the first one lies in reset, and the two synchroniser cycles
+  // cost the first two writes 2 and 1 wait states
+  task automatic write_after_release(input int edge_number);
+    logic [15:0] written;
+    logic [15:0] unused;
+    int          write_waits;
+    int          read_waits;
+    int          expected_waits;
+    written = 16'd1000 + 16'(edge_number);
+    expected_waits = edge_number < 3 ? 3 - edge_number : 0;
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk100);
+    fork
+      begin
+        @(posedge clk100);
+        #3 rst_n = 1'b1;
+      end
+      begin
+        repeat (edge_number - 1) @(posedge clk100);
+        #1 apb_transfer(1'b1, WAIT_CYCLES, written, unused, write_waits);
+      end
+    join
+    // Icarus 13 drops an output argument bound to an array element inside a fork
+    waits[edge_number - 1] = write_waits;
+    apb_transfer(1'b0, WAIT_CYCLES, 16'h0000, value, read_waits);
+    if (value !== written || waits[edge_number - 1] != expected_waits || read_waits != 0) begin
+      write_failures++;
+      $display("FAIL  write at edge %0d after release: WAIT_CYCLES reads %0d of %0d, %0d wait states of %0d",
+               edge_number, value, written, waits[edge_number - 1], expected_waits);
+    end
+  endtask
+
   initial begin
     // a real falling edge of rst_n, then checks from the next instant on
     #1 rst_n = 1'b0;
@@ -110,12 +179,25 @@ module reset_tb;
       pwdata  = 16'h0000;
     end
 
-    if (samples < 4 * (RESET_CYCLES + RUN_CYCLES) - 8)
-      $fatal(1, "only %0d samples taken", samples);
-    if (unknowns != 0)
-      $fatal(1, "%0d of %0d samples had an unknown output", unknowns, samples);
-    $display("pass  no unknown output in %0d samples over %0d cycles of reset and %0d after it",
-             samples, RESET_CYCLES, RUN_CYCLES);
+    unknowns_seen = unknowns;
+    samples_seen  = samples;
+    checking      = 1'b0;
+
+    for (int edge_number = 1; edge_number <= RELEASE_WRITES; edge_number++)
+      write_after_release(edge_number);
+
+    if (samples_seen < 4 * (RESET_CYCLES + RUN_CYCLES) - 8)
+      $fatal(1, "only %0d samples taken", samples_seen);
+    if (unknowns_seen != 0)
+      $display("FAIL  %0d of %0d samples had an unknown output", unknowns_seen, samples_seen);
+    else
+      $display("pass  no unknown output in %0d samples over %0d cycles of reset and %0d after it",
+               samples_seen, RESET_CYCLES, RUN_CYCLES);
+    if (write_failures == 0)
+      $display("pass  writes at edges 1 to %0d after release landed after %0d, %0d, %0d and %0d waits",
+               RELEASE_WRITES, waits[0], waits[1], waits[2], waits[3]);
+    if (unknowns_seen != 0 || write_failures != 0)
+      $fatal(1, "reset_tb: %0d unknown samples, %0d failed writes", unknowns_seen, write_failures);
     $finish;
   end
 

@@ -15,6 +15,7 @@ module sequencer_tb;
   localparam logic [5:0] FORCE_LEVEL  = 6'h0a;
   localparam logic [5:0] FORCE_TRIM_D = 6'h0b;
   localparam logic [5:0] FORCE_TRIM_E = 6'h0c;
+  localparam logic [5:0] TAP_RATIO    = 6'h0d;
   localparam logic [5:0] LEVEL        = 6'h11;
   localparam logic [5:0] ERRORS_LOW   = 6'h14;
   localparam logic [5:0] EYE_CODE     = 6'h16;
@@ -82,7 +83,7 @@ module sequencer_tb;
   // a fixed pulse for each CTLE code, triangular noise and four slicers
   // with fixed offsets
   real         main_cursor [8];
-  real         post_cursor;
+  real         post_cursor [8];
   real         second_cursor [8];
   real         noise_mv;
   real         offset_mv [4];
@@ -92,6 +93,11 @@ module sequencer_tb;
   real         previous_symbol;
   real         older_symbol;
   logic        last_decision;
+
+  task automatic set_post_cursor(input real value);
+    for (int code = 0; code < 8; code++)
+      post_cursor[code] = value;
+  endtask
 
   function automatic real tap_mv(input logic [6:0] code);
     return (code[6] ? -1.0 : 1.0) * code[5:0] * TAP_MV;
@@ -116,7 +122,7 @@ module sequencer_tb;
       symbol  = source[0] ? 1.0 : -1.0;
       sample  = noise_mv * (uniform() + uniform());
       if (!cal)
-        sample += main_cursor[ctle_code] * symbol + post_cursor * previous_symbol
+        sample += main_cursor[ctle_code] * symbol + post_cursor[ctle_code] * previous_symbol
                   + second_cursor[ctle_code] * older_symbol;
       sample -= tap_mv(dfe_tap) * (last_decision ? 1.0 : -1.0);
       slicer = k % 2;
@@ -253,6 +259,8 @@ module sequencer_tb;
   logic [23:0] held_trims;
   logic [2:0]  held_state;
   int          cycles;
+  int          eyes [8];
+  logic [7:0]  marks;
 
   initial begin
     // the main cursor falls with the code while the uncancelled second
@@ -262,7 +270,7 @@ module sequencer_tb;
       main_cursor[code]   = 320.0 - 4.0 * code;
       second_cursor[code] = 20.0 * (code - 5);
     end
-    post_cursor = -30.0;
+    set_post_cursor(-30.0);
     noise_mv    = 24.0;
     offset_mv   = '{7.0, -11.0, 23.0, -40.0};
 
@@ -305,13 +313,13 @@ module sequencer_tb;
 
     $display("tracking follows a change of the post-cursor");
     apb_write(CTRL, 16'h0003);
-    post_cursor = -15.0;
+    set_post_cursor(-15.0);
     repeat (3000) @(posedge clk100);
     expect_true(trained && dfe_tap[6] && near(dfe_tap[5:0], 5, 1), "tracking moves the tap to about -15 mV");
 
     $display("auto-train holds the codes after training");
     apb_write(CTRL, 16'h0000);
-    post_cursor = -30.0;
+    set_post_cursor(-30.0);
     held_codes[0] = dfe_tap;
     repeat (3000) @(posedge clk100);
     expect_true(trained && dfe_tap == held_codes[0], "the tap holds in auto-train");
@@ -383,7 +391,7 @@ module sequencer_tb;
       main_cursor[code]   = 320.0 - 4.0 * code;
       second_cursor[code] = 20.0;
     end
-    post_cursor = -32.0;
+    set_post_cursor(-32.0);
     noise_mv    = 0.0;
     restart(16'h0000);
     show_states = 1'b1;
@@ -396,6 +404,30 @@ module sequencer_tb;
                 "LMS passes the dither test on holds alone, before its time-out");
     apb_read(ERRORS_LOW, value);
     expect_true(value == 0, "no PRBS error since CHECK began");
+
+    // codes 6 and 7 have the widest eyes but need a tap of about -50 mV against a level near
+    // 300 mV, over the eighth that the rule allows, so code 5 is kept
+    $display("a code whose tap is negative by more than an eighth of its level is not kept");
+    for (int code = 0; code < 8; code++) begin
+      main_cursor[code]   = 240.0 + 10.0 * code;
+      second_cursor[code] = 0.0;
+      post_cursor[code]   = code >= 6 ? -50.0 : -20.0;
+    end
+    noise_mv = 24.0;
+    apb_write(TAP_RATIO, 16'($rtoi(256.0 * TAP_MV / LEVEL_MV + 0.5)));
+    restart(16'h0000);
+    wait_flags(ONE_MS, cycles);
+    expect_true(trained && !train_fail && ctle_code == 3'd5, "code 5, the widest eligible eye, is kept");
+    for (int code = 0; code < 8; code++) begin
+      apb_write(EYE_CODE, code);
+      apb_read(EYE_CODE, value);
+      eyes[code] = value[14:8];
+      marks[code] = value[15];
+    end
+    $display("      inner eyes %0d %0d %0d %0d %0d %0d %0d %0d, marks %b", eyes[0], eyes[1], eyes[2],
+             eyes[3], eyes[4], eyes[5], eyes[6], eyes[7], marks);
+    expect_true(marks == 8'b1100_0000, "EYE_CODE[15] marks codes 6 and 7 and no other");
+    expect_true(eyes[6] > eyes[5] && eyes[7] > eyes[5], "the marked codes have wider eyes than code 5");
 
     if (failures != 0)
       $fatal(1, "%0d sequencer cases failed", failures);

@@ -36,7 +36,13 @@ The lane trains itself. At each corner the blocks are characterised from their t
 logic in rtl/ is closed around the model in Icarus. The logic trims the four slicers with the CTLE's
 calibration switches on, ranks the CTLE codes by the inner eye that it measures with the error
 slicers, trims again at the chosen code, adapts the DFE tap and the error level by sign-sign LMS,
-and checks PRBS lock with zero errors over 4096 words. The transistor lane then runs on the codes
+and checks PRBS lock with zero errors over 4096 words. A code whose trained tap is negative by more
+than an eighth of its trained level over-equalises the channel and is not eligible, so the code that
+training keeps follows the channel's length. The sampled model adds seeded noise (2 mV rms at the
+input, scaled by the front end's peak gain) and 8 ps rms of seeded jitter during training, so a run
+repeats exactly and sign-sign LMS does not stop in a gap between clusters of samples. The model
+bench trains over a family of channels of the 14 dB construction at 2, 5, 8, 11, 14 and 17 dB at
+every corner. The transistor lane then runs on the codes
 and trims that the logic found, with its sampling phase at the model's pulse peak for the chosen
 code. The model's eye is compared with the transistor eye on the same bits and sampling instants,
 and the lane's rx_data lines and clk100 are replayed through the real logic, whose words must equal
@@ -145,9 +151,25 @@ real-number lane model in sampled mode to the RTL of rx_logic. The pads carry th
 transmitter's bit as logic, one bit on each edge of the 800 MHz ck_p, because the model works on
 pulse responses at the sampling instants. The corner is chosen with the CORNER parameter or
 +rnm_corner=NAME from the parameter files that `make model-params` writes at tt, ss_hot, ss_cold and
-ff_cold, and the channel with CHANNEL or +rnm_channel. `make integration` runs the example
-testbench at tt, which trains over the 14 dB channel and checks 8192 words free of errors, and
+ff_cold, which the model finds from any working folder through a path set at compile time. The
+channel is chosen with CHANNEL or +rnm_channel among the family, and a user's channel enters as a
+pulse file with +rnm_pulse=FILE, written at the corner by the characterisation from a fitted
+netlist. A model range assertion fails the run. `make integration` runs the example testbench at tt
+from a temporary folder, once over the 14 dB channel and once on the pulse of the 17 dB channel's
+own Touchstone file fitted by the user-channel path, and checks 8192 words free of errors each time.
 `make check` runs it. doc/integration.rst is the guide.
+
+## A user's channel
+
+A chip team's own backplane comes in as a four-port Touchstone file. `make user-channel
+TOUCHSTONE=FILE PORTS="a b c d"` vector-fits it with scikit-rf into a SPICE subcircuit with the ports
+of the project's channels, with the bulk delay taken out of the transfer terms only and put back as
+lossless lines on the transmitter-side legs, and prints its checks (SDD21 within 0.5 dB and SDD22
+within 0.02 of the file to 3.2 GHz, the pulse against an inverse FFT of the file's SDD21). A
+garbled file, a non-passive one and a port order whose thru terms are not the largest are refused
+with a plain message. `make user-budget`, `make user-model` and `make user-lane` then run the
+budget, the model bench and the lane bench at CORNER on the fitted channel. The datasheet's section
+on bringing your own channel gives the tolerances.
 
 ## Tools
 
@@ -166,7 +188,10 @@ pinned there, into build/venv.
 | `make logic` | the logic bench around the model's committed tt parameters |
 | `make flow` | the flow bench: the logic through the stock OpenROAD flow on sky130hd, timed again at the slow and fast corners (about 11 minutes on 8 cores) |
 | `make flow-delays` | regenerates flow/io_delays.tcl from the demux bench at every corner |
-| `make integration` | the integration model's example testbench at tt |
+| `make integration` | the integration model's example testbench at tt from a temporary folder, on the 14 dB channel and on a fitted user channel's pulse |
+| `make user-channel` | fits a four-port Touchstone file (TOUCHSTONE, PORTS) into build/user_channel/ |
+| `make user-budget` | the link budget of the same file |
+| `make user-model`, `make user-lane` | the model bench and the lane bench at CORNER on the fitted channel, outside CI |
 | `make check` | the tests as CI runs them, with the synthesis check of the logic and the integration example |
 | `make rtl-check` | Yosys reads the logic with read_slang and fails on a latch, a multiple driver or an unknown port |
 | `make model-params` | regenerates model/params/params_CORNER.txt from the model bench at each corner (the tt set is the logic bench's) |
