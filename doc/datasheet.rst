@@ -472,12 +472,12 @@ cause of 3. Each time-out register counts in units of 16 clk100 cycles.
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from one run of ``.ci/run`` on commit 51e9eb4, in a clean clone
-with an empty HOME, which took 38 minutes on 8 cores. In that run ``signoff run`` ended SIGNOFF PASS
-on the CTLE's own configuration and on the lane's, with every planted fault caught and no row in
-signoff/pending. Every figure that the earlier CI run on c9ca13b printed came out the same. The run
-column gives the commit and the bench that printed the figure. A worst figure is given with the
-corner at which it fell.
+Every figure in this section comes from one run of ``.ci/run`` on commit c71c213, in a clean clone
+with an empty HOME. In that run ``signoff run`` ended SIGNOFF PASS on the CTLE's own configuration.
+On the lane's configuration its spec check passed 38 of 39 items and stood OPEN, and the only open
+item is family_code_falls at ss_hot, which stands in signoff/pending. The run column gives the
+commit and the bench that printed the figure. A worst figure is given with the corner at which it
+fell.
 
 The CTLE is simulated from its layout, drawn in Magic and extracted with capacitance only, and every
 other block from its schematic netlist. Model figures come from the real-number model with its
@@ -507,157 +507,157 @@ Rows of the specification
      - 0 in 304 bits
      - tt
      - transistors, extracted CTLE, other blocks schematic
-     - 51e9eb4, lane
+     - c71c213, lane
    * - prbs_corners
      - PRBS7 bit errors as above, every corner
      - at most 0 bits
      - 0 in 304 bits at each corner
      - all four
      - transistors, extracted CTLE, other blocks schematic
-     - 51e9eb4, lane
+     - c71c213, lane
    * - prbs_bits
      - bits compared with those sent
      - at least 254
      - 304 at each corner
      - all four
      - transistors, extracted CTLE, other blocks schematic
-     - 51e9eb4, lane
+     - c71c213, lane
    * - eye_height
      - vertical eye, differential, at the data-slicer input
      - at least 60 mV
-     - 711.8 mV
+     - 708.6 mV
      - ss_hot
      - transistors, extracted CTLE, other blocks schematic
-     - 51e9eb4, lane
+     - c71c213, lane
    * - energy
      - receive energy, clock buffers included, logic excluded
      - at most 25 pJ/bit
      - 14.7 pJ/bit
      - tt
      - transistors, extracted CTLE, other blocks schematic
-     - 51e9eb4, lane
+     - c71c213, lane
    * - model_agreement
      - model eye height against the transistor eye height, same codes and bits
      - at most 20%
-     - 8.61% (1.58% to 8.61%)
+     - 16.04% (3.19% to 16.04%)
      - all four, worst ff_cold
      - model against the transistor lane
-     - 51e9eb4, lane
+     - c71c213, lane
    * - ctle_boost_lowest_code
      - CTLE gain at 800 MHz over DC, code 0
      - at most 2 dB
      - 0.68 dB
      - ss_hot
      - extracted CTLE, gain stage load schematic
-     - 51e9eb4, ctle_ac
+     - c71c213, ctle_ac
    * - ctle_boost_highest_code
      - CTLE gain at 800 MHz over DC, code 7
      - at least 6 dB
      - 11.1 dB
      - ss_hot
      - extracted CTLE, gain stage load schematic
-     - 51e9eb4, ctle_ac
+     - c71c213, ctle_ac
    * - return_loss
      - differential return loss at the pad, 10 MHz to 1.6 GHz, untrimmed termination
      - at least 12 dB
      - 17.8 dB (17.8 dB to 20.2 dB)
      - all four, worst ff_cold
      - extracted CTLE, pad and termination schematic
-     - 51e9eb4, rx_input
+     - c71c213, rx_input
    * - slicer_offset_trimmed
      - slicer input-referred offset after trim, worst of the mismatch run
      - at most 12 mV
      - 2.23 mV (sample 19 of 30)
      - tt
      - extracted CTLE, other blocks schematic
-     - 51e9eb4, slicer_trim
+     - c71c213, slicer_trim
    * - slicer_offset_untrimmed
      - slicer input-referred offset before trim (stretch)
      - printed, no limit
      - 0.88 mV to 53.6 mV (worst sample 26 of 30)
      - tt
      - extracted CTLE, other blocks schematic
-     - 51e9eb4, slicer_trim
+     - c71c213, slicer_trim
    * - phase_margin
      - sampling-phase margin at an estimated BER of 1e-12
      - at least 0.25 UI
-     - 0.688 UI (estimate)
+     - 0.673 UI (estimate)
      - ss_hot
      - model
-     - 51e9eb4, model
+     - c71c213, model
    * - training_time
      - auto-train from reset to trained (stretch)
      - at most 1000 us
-     - 466 us (455 us to 466 us)
-     - all four, worst ss_hot
+     - 472 us (460 us to 472 us)
+     - all four, worst tt
      - model
-     - 51e9eb4, model
+     - c71c213, model
    * - margin_17db
      - sampling-phase margin at an estimated BER of 1e-12 over the 17 dB channel (stretch)
      - at least 0.15 UI
-     - 0.458 UI (0.458 UI to 0.641 UI, estimate)
+     - 0.470 UI (0.470 UI to 0.642 UI, estimate)
      - all four, worst ff_cold
      - model
-     - 51e9eb4, model
+     - c71c213, model
    * - logic_bench
      - failed checks of the self-checking logic bench
      - at most 0
      - 0
      - no corner
      - logic around the model, committed tt parameters
-     - 51e9eb4, logic
+     - c71c213, logic
    * - logic_cases
      - cases run by the logic bench
      - at least 6
-     - 17
+     - 21
      - no corner
      - logic around the model, committed tt parameters
-     - 51e9eb4, logic
+     - c71c213, logic
    * - flow_violations
      - routing and DRC violations after the stock OpenROAD flow
      - at most 0
      - 0 (DRC, antenna, slew, capacitance and fanout)
      - no corner
      - logic on sky130hd cells, routed
-     - 51e9eb4, flow
+     - c71c213, flow
    * - setup_slack_slow
      - worst setup slack at 100 MHz with a 5% derate
      - at least 0 ns
-     - 0.187 ns
+     - 0.3514 ns
      - kit's slow corner
      - logic on sky130hd cells, routed
-     - 51e9eb4, flow
+     - c71c213, flow
    * - hold_slack_slow
      - worst hold slack with a 5% derate
      - at least 0 ns
-     - 0.318 ns
+     - 0.2446 ns
      - kit's slow corner
      - logic on sky130hd cells, routed
-     - 51e9eb4, flow
+     - c71c213, flow
    * - setup_slack_fast
      - worst setup slack at 100 MHz with a 5% derate
      - at least 0 ns
-     - 2.022 ns
+     - 2.1027 ns
      - kit's fast corner
      - logic on sky130hd cells, routed
-     - 51e9eb4, flow
+     - c71c213, flow
    * - hold_slack_fast
      - worst hold slack with a 5% derate
      - at least 0 ns
-     - 0.143 ns
+     - 0.1145 ns
      - kit's fast corner
      - logic on sky130hd cells, routed
-     - 51e9eb4, flow
+     - c71c213, flow
    * - flow_derate
      - on-chip variation derate, early and late, in the slack figures
      - at least 5%
      - 5%
      - kit's slow and fast corners
      - logic on sky130hd cells, routed
-     - 51e9eb4, flow
+     - c71c213, flow
 
 Three rows are stretch rows, which are printed and gate nothing. training_time and margin_17db are
-met at every corner, and slicer_offset_untrimmed has no limit. The lane draws 13.1 mA from VDD at
+met at every corner, and slicer_offset_untrimmed has no limit. The lane draws 13.0 mA from VDD at
 tt, clock buffers included.
 
 Rows of the project
@@ -665,7 +665,9 @@ Rows of the project
 
 These rows are the project's own, held as binding rows beside those of the specification. The last
 one belongs to the CTLE's own configuration, which also found no DRC violation, matched 54 devices
-and 12 ports in LVS, and extracted 558 fF of wiring capacitance on a block of 7385 um^2.
+and 12 ports in LVS, and extracted 558 fF of wiring capacitance on a block of 7385 um^2. The
+lane_short bench runs the transistor lane over the 2 dB member of the channel family at ss_cold, on
+code 1, tap -9, level 95 and trims of +1, which training found on the model there.
 
 .. list-table::
    :header-rows: 1
@@ -684,91 +686,157 @@ and 12 ports in LVS, and extracted 558 fF of wiring capacitance on a block of 73
      - 1.64 (1.64 to 2.64)
      - all four, worst ss_cold
      - model parameters from the extracted CTLE and schematics
-     - 51e9eb4, model
+     - c71c213, model
    * - ctle_step_min
      - smallest step of boost at 800 MHz between neighbouring codes 1 to 7
      - at least 0.5 dB
      - 0.64 dB
      - all four, worst ss_hot
      - extracted CTLE
-     - 51e9eb4, ctle_block
+     - c71c213, ctle_block
    * - ctle_step_max
      - largest step of boost at 800 MHz between neighbouring codes 1 to 7
      - at most 1.5 dB
      - 1.24 dB
      - all four, worst ss_cold
      - extracted CTLE
-     - 51e9eb4, ctle_block
+     - c71c213, ctle_block
    * - ctle_a0_spread
      - spread of the DC gain over the eight codes, CTLE alone
      - at most 1.5 dB
      - 1.23 dB
      - all four, worst ss_cold
      - extracted CTLE
-     - 51e9eb4, ctle_block
+     - c71c213, ctle_block
    * - ctle_bank_dc_path
      - largest DC resistance from a selected bank node to VSS
      - at most 100 kohm
      - 4.66 kohm
      - all four, worst ss_hot
      - extracted CTLE
-     - 51e9eb4, ctle_block
+     - c71c213, ctle_block
    * - ctle_switch_ron
      - on-resistance of the code[2] bank switch, all units selected
      - at most 60 ohm
      - 22.3 ohm
      - ss_cold
      - extracted CTLE
-     - 51e9eb4, ctle_block
+     - c71c213, ctle_block
    * - vcm_settle
      - termination centre tap within 5 mV of its final value after power-up
      - at most 300 us
      - 231 us
      - ss_cold
      - extracted CTLE, pad and termination schematic
-     - 51e9eb4, rx_input
+     - c71c213, rx_input
    * - dfe_loop_slack
      - one UI less the DFE loop delay, skew and aperture
      - at least 0 ps
      - 103 ps (103 ps to 289 ps)
      - all four, worst ss_hot
      - schematic
-     - 51e9eb4, dfe_loop
+     - c71c213, dfe_loop
    * - lane_baseline
      - differential pad baseline when the compare window opens
      - at most 5 mV
-     - 0.34 mV
-     - all four, worst ff_cold
+     - 0.79 mV
+     - all four, worst ss_cold
      - transistors, extracted CTLE, other blocks schematic
-     - 51e9eb4, lane
+     - c71c213, lane
    * - demux_order
      - bits out of place after the fixed word map
      - at most 0 bits
      - 0 in 224 bits at each corner
      - all four
      - schematic
-     - 51e9eb4, demux
+     - c71c213, demux
    * - lane_replay
      - lane lines replayed through the logic, word bits against those sent
      - at most 0 bits
      - 0 in 288 bits at each corner
      - all four
      - transistor lane as for prbs_corners, then the logic
-     - 51e9eb4, lane
+     - c71c213, lane
+   * - family_untrained
+     - members of the channel family (2, 5, 8, 11, 14 and 17 dB) on which auto-train did not end
+       trained
+     - at most 0
+     - 0 at each corner
+     - all four
+     - model
+     - c71c213, model
+   * - family_code_falls
+     - times the trained CTLE code falls from one member of the family to the next longer one
+     - at most 0
+     - 1 at ss_hot, 0 at the other corners. Not met at ss_hot, where the row stands in
+       signoff/pending.
+     - all four, worst ss_hot
+     - model
+     - c71c213, model
+   * - family_code_span
+     - distinct CTLE codes trained over the family
+     - at least 4
+     - 4 (4 to 5)
+     - all four, worst tt, ss_cold and ff_cold
+     - model
+     - c71c213, model
+   * - family_margin
+     - smallest sampling-phase margin at an estimated BER of 1e-12 over the members from 2 dB to
+       14 dB, trained codes
+     - at least 0.25 UI
+     - 0.569 UI (0.569 UI to 0.686 UI, estimate)
+     - all four, worst ff_cold
+     - model
+     - c71c213, model
+   * - family_overequalised
+     - members whose h1 over h0 at the summer output, at the trained code, is below -0.15
+     - at most 0
+     - 0 at each corner
+     - all four
+     - model
+     - c71c213, model
+   * - prbs_short
+     - PRBS7 bit errors at 1.6 Gb/s over the 2 dB member of the family, codes trained on the model
+     - at most 0 bits
+     - 0 in 304 bits
+     - ss_cold
+     - transistors over the 2 dB member, extracted CTLE, other blocks schematic
+     - c71c213, lane_short
+   * - prbs_short_bits
+     - bits compared with those sent in the short-channel run
+     - at least 254
+     - 304
+     - ss_cold
+     - transistors over the 2 dB member, extracted CTLE, other blocks schematic
+     - c71c213, lane_short
+   * - model_agreement_short
+     - model eye height against the transistor eye height over the 2 dB member, same codes and bits
+     - at most 20%
+     - 6.25%
+     - ss_cold
+     - model against the short-channel transistor lane
+     - c71c213, lane_short
+   * - lane_replay_short
+     - short-channel lane lines replayed through the logic, word bits against those sent
+     - at most 0 bits
+     - 0 in 288 bits
+     - ss_cold
+     - transistor lane as for prbs_short, then the logic
+     - c71c213, lane_short
    * - ctle_a0_spread (CTLE configuration)
      - spread of the DC gain over the eight codes, CTLE on the gain stage input
      - at most 1.5 dB
      - 1.21 dB (1.18 dB to 1.21 dB)
      - tt, ss_hot, ff_cold, worst tt
      - extracted CTLE
-     - 51e9eb4, ctle_block
+     - c71c213, ctle_block
 
 Interface timing
 ~~~~~~~~~~~~~~~~
 
 rx_data and rx_err change once after each edge of clk100, and the logic captures them on both edges.
 The table gives the earliest and the latest change of any of the 16 lines after the clk100 edge
-before it, at the demultiplexer outputs, from the demux bench of the CI run on 51e9eb4. The flow's
+before it, at the demultiplexer outputs, from the demux bench of the CI run on c71c213. The flow's
 constraints take the latest and the earliest of all corners, each with the 5% derate, as the input
 delays of the logic.
 
@@ -797,14 +865,16 @@ delays of the logic.
      - 2.745 ns
      - 0 of 224
 
-The routed logic has 5,158 cells (53,342 um2 without fill, taps and diodes) on sky130hd. Its worst
+The routed logic has 5,489 cells (56,101 um2 without fill, taps and diodes) on sky130hd. Its worst
 setup path at the slow corner is the combinational APB read from paddr to prdata, which the
 constraints give half the clk100 period, with a quarter of it outside the logic on each side.
 
 Rows not met
 ~~~~~~~~~~~~
 
-None. Every row of the specification is met, and signoff/pending holds no row.
+Every row of the specification is met. One row of the project is not met. family_code_falls counts
+one fall at ss_hot, where the 2 dB member trains on code 3 and the 5 dB member on code 1, and the
+row stands in signoff/pending. The section Training over the channel family gives the cause.
 
 Validity of the figures
 -----------------------
@@ -832,9 +902,10 @@ Trained codes
 -------------
 
 The codes below are those that the training logic found on the model at each corner over the 14 dB
-channel, with which the transistor lane then ran. Trims are listed for data even, data odd, error
-even and error odd. The main cursor is the model's h0 at the summer output, and both eyes are the
-smaller of the two halves at the data-slicer input over the same 304 bits.
+channel, with which the transistor lane then ran, from the lane bench of the CI run on c71c213. The
+training time is that of the lane bench's own training run on the model. Trims are listed for data
+even, data odd, error even and error odd. The main cursor is the model's h0 at the summer output,
+and both eyes are the smaller of the two halves at the data-slicer input over the same 304 bits.
 
 .. list-table::
    :header-rows: 1
@@ -851,46 +922,322 @@ smaller of the two halves at the data-slicer input over the same 304 bits.
      - training time
    * - tt
      - 7
-     - -9
-     - 54
-     - +1, +1, +1, +1
+     - -11
+     - 57
+     - +2, +1, +1, +1
      - 350.8 mV
-     - 544.8 mV
-     - 555.1 mV
-     - 460.9 us
+     - 531.2 mV
+     - 589.0 mV
+     - 472.3 us
    * - ss_hot
      - 7
-     - -11
-     - 66
-     - +1, +1, +1, +1
+     - -14
+     - 70
+     - +1, +1, +1, +2
      - 470.1 mV
-     - 711.8 mV
-     - 700.5 mV
-     - 466.4 us
+     - 708.6 mV
+     - 753.8 mV
+     - 469.4 us
    * - ss_cold
      - 7
-     - -8
-     - 68
+     - -10
+     - 75
      - +1, +1, +1, +1
      - 515.3 mV
-     - 763.4 mV
-     - 729.9 mV
-     - 461.2 us
+     - 777.2 mV
+     - 802.0 mV
+     - 466.5 us
    * - ff_cold
      - 7
-     - -4
-     - 46
-     - +2, +2, +2, +2
+     - -5
+     - 49
+     - +1, +1, +1, +1
      - 283.0 mV
-     - 398.7 mV
-     - 433.0 mV
-     - 455.0 us
+     - 392.6 mV
+     - 455.6 mV
+     - 459.9 us
 
-The budget's fit maps the 14 dB channel to code 7 at every corner, the same code as training. Over
-the 17 dB channel training also ends on code 7, with taps of 0, -2, 0 and +1 at tt, ss_hot, ss_cold
-and ff_cold. On the 14 dB channel the inner eye by which the logic ranks the codes still grows up to
-code 7, and the negative tap shows that code 7 over-equalises the first post-cursor (an h1 of
--45.6 mV at tt).
+The budget's fit maps the 14 dB channel to code 7 at every corner, the same code as training, in the
+model bench of the same run. Over the 17 dB channel training also ends on code 7, with taps of -2,
+-3, -1 and +2 at tt, ss_hot, ss_cold and ff_cold. On the 14 dB channel the inner eye by which the
+logic ranks the codes still grows up to code 7 (logic bench, tt), and the negative tap shows that
+code 7 over-equalises the first post-cursor (an h1 of -45.6 mV at tt).
+
+Training over the channel family
+--------------------------------
+
+The model bench trains the logic on the model over six members of the 14 dB construction, scaled in
+length to 2, 5, 8, 11, 14 and 17 dB of loss at 800 MHz, at every corner. The trained code rises with
+the loss, and a code whose trained tap is negative by more than an eighth of its trained level is
+not eligible. The tap over the level is the ratio of the trained values in volts at the summer
+output, which the row family_overequalised holds above -0.15, and the linear h1 over h0 is that of
+the model's pulse at the trained code before any compression. The margin is the sampling-phase
+margin at an estimated BER of 1e-12 with the assumptions of the phase margin row, and the budget's
+code is the code that the link budget's fit of the member maps to. The table comes from the model
+bench of the CI run on c71c213.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 8 8 8 8 10 10 10 10
+
+   * - member
+     - corner
+     - code
+     - budget's code
+     - tap
+     - level
+     - tap over level
+     - linear h1 over h0
+     - margin
+     - training time
+   * - 2 dB
+     - tt
+     - 1
+     - 1
+     - -19
+     - 85
+     - -0.129
+     - -0.368
+     - 0.766 UI
+     - 465.4 us
+   * - 2 dB
+     - ss_hot
+     - 3
+     - 0
+     - -19
+     - 95
+     - -0.120
+     - -0.475
+     - 0.794 UI
+     - 474.9 us
+   * - 2 dB
+     - ss_cold
+     - 1
+     - 0
+     - -9
+     - 95
+     - -0.052
+     - -0.289
+     - 0.807 UI
+     - 469.6 us
+   * - 2 dB
+     - ff_cold
+     - 1
+     - 1
+     - -16
+     - 80
+     - -0.111
+     - -0.320
+     - 0.760 UI
+     - 462.5 us
+   * - 5 dB
+     - tt
+     - 1
+     - 1
+     - -16
+     - 79
+     - -0.117
+     - -0.202
+     - 0.740 UI
+     - 465.8 us
+   * - 5 dB
+     - ss_hot
+     - 1
+     - 1
+     - -17
+     - 90
+     - -0.114
+     - -0.245
+     - 0.755 UI
+     - 473.4 us
+   * - 5 dB
+     - ss_cold
+     - 2
+     - 1
+     - -10
+     - 91
+     - -0.060
+     - -0.217
+     - 0.784 UI
+     - 466.0 us
+   * - 5 dB
+     - ff_cold
+     - 1
+     - 3
+     - -11
+     - 73
+     - -0.084
+     - -0.157
+     - 0.757 UI
+     - 466.6 us
+   * - 8 dB
+     - tt
+     - 2
+     - 3
+     - -14
+     - 68
+     - -0.120
+     - -0.150
+     - 0.633 UI
+     - 469.7 us
+   * - 8 dB
+     - ss_hot
+     - 2
+     - 2
+     - -17
+     - 80
+     - -0.129
+     - -0.186
+     - 0.687 UI
+     - 476.2 us
+   * - 8 dB
+     - ss_cold
+     - 5
+     - 3
+     - -15
+     - 90
+     - -0.091
+     - -0.251
+     - 0.746 UI
+     - 464.3 us
+   * - 8 dB
+     - ff_cold
+     - 3
+     - 5
+     - -14
+     - 64
+     - -0.122
+     - -0.154
+     - 0.599 UI
+     - 466.4 us
+   * - 11 dB
+     - tt
+     - 4
+     - 6
+     - -12
+     - 62
+     - -0.113
+     - -0.132
+     - 0.610 UI
+     - 468.3 us
+   * - 11 dB
+     - ss_hot
+     - 4
+     - 5
+     - -16
+     - 75
+     - -0.130
+     - -0.174
+     - 0.663 UI
+     - 471.6 us
+   * - 11 dB
+     - ss_cold
+     - 7
+     - 6
+     - -17
+     - 85
+     - -0.110
+     - -0.212
+     - 0.706 UI
+     - 470.1 us
+   * - 11 dB
+     - ff_cold
+     - 6
+     - 7
+     - -13
+     - 57
+     - -0.128
+     - -0.148
+     - 0.587 UI
+     - 470.2 us
+   * - 14 dB
+     - tt
+     - 7
+     - 7
+     - -11
+     - 57
+     - -0.114
+     - -0.130
+     - 0.637 UI
+     - 472.3 us
+   * - 14 dB
+     - ss_hot
+     - 7
+     - 7
+     - -14
+     - 70
+     - -0.122
+     - -0.155
+     - 0.673 UI
+     - 469.4 us
+   * - 14 dB
+     - ss_cold
+     - 7
+     - 7
+     - -10
+     - 75
+     - -0.074
+     - -0.115
+     - 0.686 UI
+     - 466.5 us
+   * - 14 dB
+     - ff_cold
+     - 7
+     - 7
+     - -5
+     - 49
+     - -0.058
+     - -0.060
+     - 0.569 UI
+     - 459.9 us
+   * - 17 dB
+     - tt
+     - 7
+     - 7
+     - -2
+     - 45
+     - -0.026
+     - -0.031
+     - 0.579 UI
+     - 462.3 us
+   * - 17 dB
+     - ss_hot
+     - 7
+     - 7
+     - -3
+     - 58
+     - -0.032
+     - -0.060
+     - 0.642 UI
+     - 465.7 us
+   * - 17 dB
+     - ss_cold
+     - 7
+     - 7
+     - -1
+     - 63
+     - -0.009
+     - -0.021
+     - 0.639 UI
+     - 476.1 us
+   * - 17 dB
+     - ff_cold
+     - 7
+     - 7
+     - 2
+     - 39
+     - 0.030
+     - 0.041
+     - 0.470 UI
+     - 465.8 us
+
+On the shortest members the gain stage and the summer compress at every code above 0, which shrinks
+the first post-cursor that the DFE sees, so the 2 dB member trains on codes 1 to 3 although the
+linear pulse at those codes is over-equalised. At ss_hot this makes the 2 dB member train on code 3
+while the 5 dB member trains on code 1, and row family_code_falls is not met there (it stands in
+signoff/pending). The front end's gain setting that the search is to choose with the code is the
+planned fix. The transistor lane on the 2 dB member at ss_cold, where the front end's gain is
+highest, is the lane_short bench.
 
 Bringing your own channel
 -------------------------
@@ -940,11 +1287,14 @@ transfer terms do not pair the ports as PORTS says, is refused with one line tha
 is renamed with the suffix .rejected and is not used. The 17 dB channel's own Touchstone file goes
 through the whole path in make check. On it the fit follows SDD21 within 0.073 dB and SDD22 within
 0.006, the largest singular value of the fit before enforcement is 1.008 (between DC and the
-file's first point), and the pulse peak agrees within 0.14 mV (run of make user-channel on the
-17 dB channel's file, in the working tree before the commit that added the path).
+file's first point), and the pulse peak agrees within 0.14 mV (make check in the CI run on
+c71c213).
 
 Plots
 -----
+
+The plots were not redrawn for the CI run on c71c213. Each comes from the run that its caption
+names, so an eye or a trace may differ in detail from the figures and codes above.
 
 .. figure:: images/eye_tt.png
 

@@ -502,17 +502,18 @@ commit that took the sweeps).
 Over-equalised codes in compression
 -----------------------------------
 On short members the summer and the gain stage compress, and compression shrinks the first
-post-cursor that the DFE sees. At ss_cold the 5 dB member trained on code 1 with a tap of -15
-(-50 mV) against a level of 81 (535 mV), eligible under the one-eighth rule, while the model's
-linear pulse at that code has h1 over h0 of -0.164. The rule acts on the trained tap and level, so
+post-cursor that the DFE sees. With the first sweeps to saturation and tanh limiters, the 5 dB member
+at ss_cold trained on code 1 with a tap of -15 (-50 mV) against a level of 81 (535 mV), eligible
+under the one-eighth rule, while the model's linear pulse at that code has h1 over h0 of -0.164
+(model bench with signoff sim at ss_cold, in the working tree before c71c213). The rule acts on the trained tap and level, so
 the family's over-equalisation row reads the same trained values, and the datasheet lists the
 linear ratio beside them.
 
 Code choice on the shortest member
 ----------------------------------
 With the eligibility rule the trained code rises with the loss at tt, ss_cold and ff_cold, but at
-ss_hot the 2 dB member trained on code 3 while the 5 dB member trained on code 1 (model bench at
-each corner before the commit that took the family rows). On the 2 dB member the summer and the
+ss_hot the 2 dB member trained on code 3 while the 5 dB member trained on code 1 (model bench of
+the CI run on c71c213, which repeated the figures of a signoff sim run of each corner before it). On the 2 dB member the summer and the
 gain stage compress at every code above 0, so the inner eyes of codes 1 to 7 lie within four level
 codes of each other (91, 91, 92, 90, 90, 89 and 88 at ss_hot) and the trained tap of code 3 (-19
 against a level of 95) stays inside an eighth of the level, although the model's linear pulse at
@@ -522,3 +523,14 @@ to code 1 and leaves only three distinct codes over the family. The fix is the f
 setting that the plan foresees where the summer's range cannot follow, so that short members stay
 out of compression while the search ranks the codes. It is not built, and row family_code_falls
 stands in signoff/pending at ss_hot.
+
+Model eye against the transistor eye after the new limiters
+-----------------------------------------------------------
+With every limiter of the model in the shape L sign(x) tanh(|x/L|^p)^(1/p), fitted on the sweeps
+into full saturation, the model's eye on the 14 dB channel came out above the transistor eye at
+every corner, by 10.9% at tt, 6.4% at ss_hot, 3.2% at ss_cold and 16.0% at ff_cold (lane bench of
+the CI run on c71c213), against 1.6% to 8.6% with the tanh limiters of the first release. The row model_agreement (at most 20%) is still met. The exponents
+above 1 keep the chain more linear than tanh up to the knee, and the slope at zero is held at the
+small-signal a0 of the AC response rather than the DC transfer's slope, so compression at the 14 dB
+channel's levels is smaller in the model than in the circuit. Fitting the exponent on the region
+that the trained channels use, or taking the slope from the transfer itself, was not tried.

@@ -313,18 +313,18 @@ bit is sent.
 Reference of the model
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The bench ranks the codes itself from the 64 cursors that +rnm_cursors writes for each code,
-through the model's three limiters. Over a PRBS7 period it takes h1 at the summer output as half the
+The bench ranks the codes itself from the 64 cursors that +rnm_cursors writes for each code, through
+the model's three limiters. Over a PRBS7 period it takes h1 at the summer output as half the
 difference of the mean ones after a one and after a zero. The tap is added after the limiters, so
-this h1 is smaller than the cursor dump's own, 34.9 against 45.6 mV at code 7 of the 14 dB channel.
-The model's samples in a forced run at that code, with the tap at zero, gave 34.8 mV. The reference
-tap is the entry of the tap table nearest to h1, so it keeps to the DAC's range and codes, and the
-reference eye is the lowest one over the period with that tap in place. A code whose h1 is below
-minus one eighth of its main cursor after the limiters is not eligible. LMS settles within about
-two codes of the cancelling tap, so a code whose h1 lies within two tap steps of that limit is
-marked as near it, and either verdict of the logic is accepted there. The reference is a ranking aid
-and not a figure. tests/test_rtl.py checks it on hand-made cursors with known taps, eyes and
-verdicts, and checks the reader of the search log on good and garbled files.
+this h1 is smaller than the cursor dump's own, 39.4 against 45.6 mV at code 7 of the 14 dB channel
+in the logic bench of the CI run on c71c213. The reference tap is the entry of the tap table nearest
+to h1, so it keeps to the DAC's range and codes, and the reference eye is the lowest one over the
+period with that tap in place. A code whose h1 is below minus one eighth of its main cursor after
+the limiters is not eligible. LMS settles within about two codes of the cancelling tap, so a code
+whose h1 lies within two tap steps of that limit is marked as near it, and either verdict of the
+logic is accepted there. The reference is a ranking aid and not a figure. tests/test_rtl.py checks
+it on hand-made cursors with known taps, eyes and verdicts, and checks the reader of the search log
+on good and garbled files.
 
 Derived parameter files
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -339,7 +339,7 @@ first comment line that says how they were made, so they follow every new charac
    * - file
      - change
    * - params_fine_tap.txt
-     - tap table times 0.5. Code 7 ends CTLE with a tap of about 9 codes at tt, below the 15
+     - tap table times 0.5. Code 7 ends CTLE with a tap of about 11 codes at tt, below the 15
        codes that the second-offset case needs, and a tap DAC of half the step doubles it.
    * - params_short_level.txt
      - level table scaled so that its full scale lies at the geometric mean of the two lowest main
@@ -369,25 +369,25 @@ bits, bit 0 first, with the sent bits at one global offset and the same polarity
    * - synthesise(digital, path, vdd, edge)
      - a line file with 100 ps edges from the testbench's +lines dump
 
-The rx_err lines are tied low in the replay, and words are written only from the first one that
-the demultiplexer loads after rx_logic's own reset synchroniser releases, so no count of reset words
-is assumed. Words before the lane's compare window carry the settling baseline, so the lane bench
+The rx_err lines are tied low in the replay, and words are written only from the first one that the
+demultiplexer loads after rx_logic's own reset synchroniser releases, so no count of reset words is
+assumed. Words before the lane's compare window carry the settling baseline, so the lane bench
 writes the first word time to compare in a ``# start_s =`` line of its file, 1.5 byte periods after
 the window opens, so that the first word's older byte lies inside the window for either sign of the
 skew between clk100 and the word instants, and the replay compares from there (--replay-start
-overrides it). The lane bench replays its
-own lines at every corner (row lane_replay), and the case replay_lane replays the file that the lane
-bench wrote at tt in the CI run on commit c9ca13b, committed as tests/cases/lane_replay_tt.txt
-(``python -m makeflat.lane --replay-case FILE`` writes the same file). That file keeps only the time
+overrides it). The lane bench replays its own lines at every corner (row lane_replay), and the case
+replay_lane replays tests/cases/lane_replay_tt.txt, the file that the lane bench wrote at tt in a
+signoff sim run on the tree committed as c71c213. The command
+``python -m makeflat.lane --replay-case FILE`` writes the same file, which keeps only the time
 points on either side of a change of a line.
 
 Results
 -------
 
-The figures below come from one run of ``python -m makeflat.logic_bench --jobs 2`` in the folder
-build/helpers/logic/run1, with the logic and the bench of this text and the model and parameters of
-commit 1c62bc3 (model/params/params_tt.txt, which holds the 14, 17 and 30 dB channels only). It
-printed ``failures = 1`` and ``cases = 21``, and its thirteen simulations took 115 s of CPU time.
+The figures below come from the logic bench of the CI run on commit c71c213, which signoff ran as
+``python -m makeflat.logic_bench --jobs 2`` with the model's committed parameters at tt. It printed
+``failures = 0`` and ``cases = 21``, and its fourteen simulations took 173 s of CPU time and
+111 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -398,15 +398,15 @@ printed ``failures = 1`` and ``cases = 21``, and its thirteen simulations took 1
      - figures
    * - auto_14db
      - pass
-     - trained 460.9 us after reset release (WAIT 300 us), code 7, tap -9, level 54, trims +1 on
-       every slicer, zero errors after CHECK
+     - trained 472.26 us after reset release (WAIT 300 us), code 7, tap -11, level 57, trims +2, +1,
+       +1 and +1, zero errors after CHECK
    * - auto_17db
      - pass
-     - trained, code 7, tap 0, level 43, LMS ended after 518 cycles. Inner eyes 8, 15, 19, 23, 25,
-       29, 30, 33 for codes 0 to 7, none marked.
+     - trained, code 7, tap -2, level 46, LMS ended after 518 cycles. Inner eyes 9, 16, 18, 22, 25,
+       28, 30, 33 for codes 0 to 7, none marked.
    * - beyond_30db
      - pass
-     - cause 3 after 38,402 cycles in CTLE (time-out 38,400), 5 passes, no code change afterwards
+     - cause 3 after 38,402 cycles in CTLE (time-out 38,400), 4 passes, no code change afterwards
    * - forced
      - pass
      - every code as forced, no change over 19,957 cycles
@@ -415,24 +415,26 @@ printed ``failures = 1`` and ``cases = 21``, and its thirteen simulations took 1
      - no change in 2000 cycles frozen in LMS, nor in 2000 cycles frozen from tracking
    * - tracking
      - pass
-     - level 54 to 49 after the 30 mV step (49 expected), tap held at -9, trained stayed set
+     - level 57 to 51 after the 30 mV step (52 expected), tap within -11 to -10 with 2 tap and 12
+       level moves, trained stayed set
    * - lms_dither
      - pass
      - LMS ended on its dither test after 518 of 8192 cycles
    * - offset2_tap_held
      - pass
-     - tap -18 at the end of CTLE, trims -7, +8, -9, +6 in both passes
+     - tap -22 at the end of CTLE, trims -7, +8, -9, +6 in the first pass and -7, +7, -9, +6 in the
+       second
    * - inner_eye_rank
      - pass
-     - inner eyes 17, 28, 30, 34, 36, 40, 42, 45 for codes 0 to 7, none marked, code 7 kept, and the
+     - inner eyes 17, 26, 30, 34, 37, 41, 42, 48 for codes 0 to 7, none marked, code 7 kept, and the
        reference also ranks code 7 best. Code 7 is near the limit, and no code is judged otherwise
        than by the reference.
    * - level_no_result
      - pass
-     - full scale 229 mV, codes 1 to 7 read 127 and code 0 reads 60
+     - full scale 237 mV, codes 1 to 7 read 127 and code 0 reads 58
    * - negative_tap
      - pass
-     - h1 of code 7 is -45.6 mV, trained tap -9
+     - h1 of code 7 is -45.6 mV, trained tap -11
    * - zero_stream
      - pass
      - no lock, cause 3
@@ -441,7 +443,7 @@ printed ``failures = 1`` and ``cases = 21``, and its thirteen simulations took 1
      - cause 6
    * - single_error
      - pass
-     - one error counted
+     - one error counted, lock held
    * - reset
      - pass
      - no unknown output in 2478 samples
@@ -452,21 +454,24 @@ printed ``failures = 1`` and ``cases = 21``, and its thirteen simulations took 1
      - pass
      - 0 errors in 288 bits of tests/cases/lane_replay_tt.txt
    * - family_5db
-     - fail
-     - params_tt.txt holds no pulse_05db
+     - pass
+     - trained, code 1, tap -16, level 79, trims +1, +1, +1, +2. Codes 2 to 7 marked, with stored
+       taps of -20 to -27.
    * - tap_cancels_h1
      - pass
-     - code 7, trained tap -9, h1 of -34.9 mV after the limiters, cancelled by tap -10
+     - code 7, trained tap -11, h1 of -39.4 mV after the limiters (-45.6 mV before them), cancelled
+       by tap -11
    * - reset_write
      - pass
      - every write read back, after 2, 1, 0 and 0 wait states
    * - ineligible_code
      - pass
-     - codes 6 and 7 marked (stored taps -7 and -9, levels 51 and 54), code 5 kept with an inner
-       eye of 40 against 42 and 45 for the marked codes
+     - codes 6 and 7 marked (stored taps -8 and -11, levels 54 and 57), code 5 kept with an inner
+       eye of 41 against 43 and 47 for the marked codes
 
-The stored taps and levels of the 14 dB run are below, with the reference's tap. The first tap that
-would make a code ineligible at the reset value of TAP_RATIO is the one in the last row.
+The stored taps and levels of the 14 dB run are below, with the reference's tap. The last row is the
+first tap that would make each code ineligible at the reset value of TAP_RATIO, worked out from the
+stored level by the rule of the register.
 
 .. list-table::
    :header-rows: 1
@@ -482,46 +487,46 @@ would make a code ineligible at the reset value of TAP_RATIO is the one in the l
      - 6
      - 7
    * - stored tap
-     - 17
-     - 7
-     - 5
-     - 0
-     - -1
-     - -4
-     - -7
-     - -9
-   * - reference tap
-     - 19
+     - 18
      - 9
-     - 6
+     - 7
+     - 2
+     - -2
+     - -5
+     - -8
+     - -11
+   * - reference tap
+     - 20
+     - 10
+     - 7
      - 3
      - -1
-     - -4
-     - -8
-     - -10
+     - -5
+     - -9
+     - -11
    * - stored level
-     - 34
-     - 42
-     - 43
-     - 46
-     - 47
+     - 36
+     - 45
+     - 45
+     - 48
      - 50
-     - 51
+     - 53
      - 54
+     - 57
    * - first ineligible tap
-     - -8
-     - -10
-     - -10
+     - -9
      - -11
      - -11
      - -12
      - -12
      - -13
+     - -13
+     - -14
 
-On the 17 dB channel the stored taps are 17, 9, 10, 6, 3, 1, 0 and 0, none negative. The rule
-therefore keeps the codes of both channels as before, and the present parameter set exercises it
-only through ineligible_code. The reference finds h1 of code 7 on the 14 dB channel at 0.109 of its
-main cursor, 1.5 tap steps inside the limit, so that code stands near it.
+On the 17 dB channel the stored taps are 19, 13, 11, 8, 4, 2, 0 and -1, so only code 7 has a
+negative tap, far inside the limit, and no code is marked. On the 5 dB member the rule marks codes 2
+to 7 and training keeps code 1, so the present parameter set exercises the rule in family_5db as
+well as in ineligible_code. The reference marks code 7 of the 14 dB channel as near the limit.
 
 On the 14 dB channel the inner eye rises with the code, and so does the main cursor after the
 limiters, so this channel does not separate the inner-eye rule from the largest-level rule of DR-3.

@@ -53,11 +53,9 @@ the logic bench in doc/logic_bench.rst and the crossed corners in doc/crossed_co
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` on commit 51e9eb4 in a clean clone with an empty
-HOME, which took 38 minutes on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/ctle.toml and on
-signoff/makeflat.toml, with signoff/pending empty, and every figure that the earlier CI run on
-c9ca13b printed came out the same. The flow's rows come from the same run. `signoff run --release`
-on both configurations, run afterwards in the same clone, ended SIGNOFF PASS as well. The CTLE is
+Every figure here comes from one run of `.ci/run` on commit c71c213 in a clean clone with an empty
+HOME, which took CI_WALL on 8 cores and CI_CPU CPU minutes in its child processes. `signoff run`
+ended SIGNOFF PASS on signoff/ctle.toml and CI_VERDICT on signoff/makeflat.toml. The CTLE is
 simulated from its extracted layout (capacitance only) and every other block from its schematic
 netlist. Model figures come from the real-number model with parameters characterised from those
 netlists at the same corner. The codes are those that the real logic trained on the model at each
@@ -65,34 +63,43 @@ corner.
 
 The transistor lane received PRBS7 over the 14 dB channel with 0 errors in 304 compared bits at
 every corner, which shows an open eye but proves no low error rate. Its vertical eye at the
-data-slicer input was 712 mV at ss_hot, its receive energy 14.7 pJ/bit at tt and its return loss at
-least 17.8 dB, and the model's eye came within 8.6% of the transistor eye at every corner. The
-sampling-phase margin at ss_hot is 0.688 UI. The margin rows are estimates from the model's
-statistical eye, which assumes 8 ps rms random jitter, 2 mV rms input noise over the front end's own
-noise bandwidth (7.6 mV rms at the slicer at ss_hot) and a fixed slicer offset of 12 mV. The four
-planted faults were each caught by the same run. [The datasheet](doc/datasheet.rst) lists every row
-with its limit, figure, corners and source, and the trained codes. The lane's CPU time was 2.0 to
-2.2 s a simulated bit in this run.
+data-slicer input was 709 mV at ss_hot, its receive energy 14.7 pJ/bit at tt, and the model's eye
+came within 16.0% of the transistor eye at every corner (worst at ff_cold). The replay of its lines
+through the logic gave 0 errors at every corner. The sampling-phase margin at ss_hot is 0.673 UI.
+The margin rows are estimates from the model's statistical eye, which assumes 8 ps rms random
+jitter, 2 mV rms input noise over the front end's own noise bandwidth (7.6 mV rms at the slicer at
+ss_hot) and a fixed slicer offset of 12 mV. [The datasheet](doc/datasheet.rst) lists every row with
+its limit, figure, corners and source, the trained codes and the family. The lane's CPU time was
+2.1 to 2.4 s a simulated bit.
+
+Over the channel family the model trained every member at every corner, the trained code took 4 or
+5 distinct values, the smallest margin from 2 to 14 dB was 0.569 UI (ff_cold) and no member's
+trained tap fell below -0.15 of its level. The trained code never fell as the loss rose at tt,
+ss_cold and ff_cold. At ss_hot the 2 dB member trained on code 3 and the 5 dB member on code 1,
+because compression in the gain stage and the summer hides the short member's over-equalisation,
+so row family_code_falls is not met there and stands in signoff/pending with the fix that is
+planned. The transistor lane on the 2 dB member at ss_cold (lane_short) received 0 errors in 304
+bits on code 1 with an eye of 1146 mV, the model's eye within 6.3% of it and 0 replay errors.
 
 The two stretch rows are printed by the model bench at every corner and gate nothing. Both are met
-in the same run: training ends 455 us to 466 us after reset, within the 1 ms of the stretch row, and
-the margin over the 17 dB channel is at least 0.458 UI against 0.15 UI.
+in the same run: training ends 460 us to 472 us after reset, within the 1 ms of the stretch row, and
+the margin over the 17 dB channel is at least 0.470 UI against 0.15 UI.
 
 The logic's flow rows come from the flow bench of the same run. The routed logic has no violation,
-and its worst slack with the 5% derate is 0.187 ns (setup) and 0.318 ns (hold) at the slow corner
-and 2.022 ns (setup) and 0.143 ns (hold) at the fast corner, in 5,158 logic cells.
+and its worst slack with the 5% derate is 0.351 ns (setup) and 0.245 ns (hold) at the slow corner
+and 2.103 ns (setup) and 0.115 ns (hold) at the fast corner, in 5,489 logic cells.
 
 ![Summer outputs at tt](doc/images/eye_tt.png)
 
 The eye above shows both summer outputs at tt over the 304 compared bits of the same run, plotted by
 the lane bench. The same run's model bench plotted the training trace at tt
-(doc/images/training_tt.png) and the bathtub at ss_hot (doc/images/bathtub_ss_hot.png). The loss of
-the three channel models (14 dB, its 17 dB variant and the 30 dB channel beyond the CTLE's reach) is
-plotted in doc/images/channel_loss.png by `make channels`, and the lane bench of the same CI run
-plotted the eye at ss_hot (doc/images/eye_ss_hot.png).
+(doc/images/training_tt.png) and the bathtub at ss_hot (doc/images/bathtub_ss_hot.png), and its lane
+bench the eye at ss_hot (doc/images/eye_ss_hot.png). The loss of the channel family, from 2 dB to
+17 dB, and of the 30 dB channel beyond the CTLE's reach is plotted in doc/images/channel_loss.png by
+`make channels`.
 
-Open items, including every part of the specification not built yet, stand in signoff/pending,
-which CI prints.
+Open items, including every part of the specification not built yet and the findings of the design
+review that wait for later releases, stand in signoff/pending, which CI prints.
 
 ## Logic ports and registers
 
