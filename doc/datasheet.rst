@@ -473,11 +473,11 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from one run of ``.ci/run`` on commit c71c213, in a clean clone
-with an empty HOME. In that run ``signoff run`` ended SIGNOFF PASS on the CTLE's own configuration.
-On the lane's configuration its spec check passed 38 of 39 items and stood OPEN, and the only open
-item is family_code_falls at ss_hot, which stands in signoff/pending. The run column gives the
-commit and the bench that printed the figure. A worst figure is given with the corner at which it
-fell.
+with an empty HOME, which took 4515 s of wall time and 322.7 CPU minutes on 8 cores. In that run
+``signoff run`` ended SIGNOFF PASS on the CTLE's own configuration and SIGNOFF OPEN on the lane's,
+whose spec check passed 38 of 39 items. The only open item is family_code_falls at ss_hot, which
+stands in signoff/pending, and all five planted faults were caught. The run column gives the commit
+and the bench that printed the figure. A worst figure is given with the corner at which it fell.
 
 The CTLE is simulated from its layout, drawn in Magic and extracted with capacitance only, and every
 other block from its schematic netlist. Model figures come from the real-number model with its
@@ -968,7 +968,7 @@ Training over the channel family
 
 The model bench trains the logic on the model over six members of the 14 dB construction, scaled in
 length to 2, 5, 8, 11, 14 and 17 dB of loss at 800 MHz, at every corner. The trained code rises with
-the loss, and a code whose trained tap is negative by more than an eighth of its trained level is
+the loss at tt, ss_cold and ff_cold (ss_hot is the exception described below), and a code whose trained tap is negative by more than an eighth of its trained level is
 not eligible. The tap over the level is the ratio of the trained values in volts at the summer
 output, which the row family_overequalised holds above -0.15, and the linear h1 over h0 is that of
 the model's pulse at the trained code before any compression. The margin is the sampling-phase
@@ -1293,13 +1293,10 @@ c71c213).
 Plots
 -----
 
-The plots were not redrawn for the CI run on c71c213. Each comes from the run that its caption
-names, so an eye or a trace may differ in detail from the figures and codes above.
-
 .. figure:: images/eye_tt.png
 
    Both summer outputs at tt over the 304 compared bits, plotted by the lane bench of the CI run on
-   51e9eb4.
+   c71c213.
 
 .. figure:: images/eye_ss_hot.png
 
@@ -1309,7 +1306,7 @@ names, so an eye or a trace may differ in detail from the figures and codes abov
 .. figure:: images/bathtub_ss_hot.png
 
    Estimated BER against sampling phase at ss_hot over the 14 dB channel, with the opening at 1e-12
-   shaded, plotted by the model bench of the CI run on 51e9eb4.
+   shaded, plotted by the model bench of the CI run on c71c213.
 
 .. figure:: images/training_tt.png
 

@@ -54,8 +54,11 @@ the logic bench in doc/logic_bench.rst and the crossed corners in doc/crossed_co
 ## Results
 
 Every figure here comes from one run of `.ci/run` on commit c71c213 in a clean clone with an empty
-HOME, which took CI_WALL on 8 cores and CI_CPU CPU minutes in its child processes. `signoff run`
-ended SIGNOFF PASS on signoff/ctle.toml and CI_VERDICT on signoff/makeflat.toml. The CTLE is
+HOME, which took 75 minutes on 8 cores (three lane benches of a design run shared the machine for
+its first 28 minutes) and 322.7 CPU minutes in its child processes. `signoff run`
+ended SIGNOFF PASS on signoff/ctle.toml and SIGNOFF OPEN on signoff/makeflat.toml, whose only
+open item is row family_code_falls at ss_hot, which stands in signoff/pending. The five planted
+faults were each caught by the same run. The CTLE is
 simulated from its extracted layout (capacitance only) and every other block from its schematic
 netlist. Model figures come from the real-number model with parameters characterised from those
 netlists at the same corner. The codes are those that the real logic trained on the model at each
