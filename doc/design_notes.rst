@@ -534,3 +534,12 @@ above 1 keep the chain more linear than tanh up to the knee, and the slope at ze
 small-signal a0 of the AC response rather than the DC transfer's slope, so compression at the 14 dB
 channel's levels is smaller in the model than in the circuit. Fitting the exponent on the region
 that the trained channels use, or taking the slope from the transfer itself, was not tried.
+
+Setup of the eligibility test
+-----------------------------
+The first eligibility test multiplied the stored tap magnitude by TAP_RATIO and compared the
+product with the stored level in one cycle, and the flow bench (signoff sim in the working tree
+before c71c213) reported -0.345 ns of setup slack at the slow corner on that path. The product now
+has its own register and the compare takes the next cycle, which the stored tap and level allow
+because they hold through the run-down. The CI run on c71c213 gave 0.351 ns of setup slack at the
+slow corner, with the APB read from paddr to prdata again the worst path.
