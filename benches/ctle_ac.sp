@@ -21,7 +21,7 @@ xctle inp inn vcm cal code2 code1 code0 outp outn ib vdd 0 ctle
 
 * gain stage outputs carry two summer inputs as a 30 fF estimate
 igs vddg igs 25u
-xgain outp outn gp gn igs vddg 0 gain_stage
+xgain outp outn gp gn igs 0 vddg 0 gain_stage
 cwp gp 0 30f
 cwn gn 0 30f
 

@@ -115,8 +115,9 @@ let tdin = 250e-12
 let k0 = 8
 let nb = 64
 
-* clk_buf delay, so that din follows the buffered clock by exactly tdin
-tran 1p 5n
+* clk_buf delay, so that din follows the buffered clock by exactly tdin. each run reads
+* its edges on a linearize grid, and its steps may grow to twice that grid
+tran 1p 4n 0 2p
 linearize v(ck_p) v(clk_even) v(vdd_buf)
 let dt = 1e-12
 let vh = v(vdd_buf)[0] / 2
@@ -133,7 +134,7 @@ alterparam tbuf = $&tbuf
 set tbuf = $&tbuf
 reset
 
-tran 5p 96n
+tran 5p 96n 0 10p
 linearize v(ck_p) v(ck_n) v(clk_even) v(clk_odd) v(clk400) v(clk200) v(clk100) v(vdd_buf) v(din_de) v(din_do) v(din_ee) v(din_eo) v(de0) v(de1) v(de2) v(de3) v(do0) v(do1) v(do2) v(do3) v(ee0) v(ee1) v(ee2) v(ee3) v(eo0) v(eo1) v(eo2) v(eo3) v(xde.r) v(xdo.r) i(vbuf) i(vdiv) i(vdmx)
 let dt = 5e-12
 let nt = 250

@@ -30,7 +30,7 @@ rtn vcm pad_n 50
 
 * ctle in calibration at code 3
 xctle pad_p pad_n vcm hi lo hi hi ctle_p ctle_n ib_ctle vdd 0 ctle
-xgain ctle_p ctle_n gain_p gain_n ib_gain vdd 0 gain_stage
+xgain ctle_p ctle_n gain_p gain_n ib_gain 0 vdd 0 gain_stage
 
 * even summer at tap 0, odd summer as the second gain stage load
 * with its two slicers as an input estimate
@@ -43,8 +43,9 @@ cwo_n sumo_n 0 20f
 vtp slc_p sum_p dc 0
 vtn sum_n slc_n dc 0
 
-* 800 MHz clock through 50 ohm
-vck ck_src 0 pulse(0 {vdd} {300p-edge/2} {edge} {edge} {625p-edge} 1.25n)
+* 800 MHz clock through 50 ohm. nothing moves before its first edge, so the edge comes
+* early and each run ends 450 ps after it
+vck ck_src 0 pulse(0 {vdd} {100p-edge/2} {edge} {edge} {625p-edge} 1.25n)
 rck ck_src clk 50
 
 * trim code of the data slicer
@@ -89,10 +90,8 @@ let code = 0
 let offset_untrimmed = 0
 let offset_trimmed = 0
 
-op
-let vsup = v(vdd)
-
-* untrimmed offset by bisection on the test voltage
+* untrimmed offset by bisection on the test voltage, whose first step at zero input
+* also gives the sign of the trim
 let lower = -0.1
 let upper = 0.1
 let step = 0
@@ -101,9 +100,14 @@ while step lt 10
   let half = middle / 2
   alter vtp dc = $&half
   alter vtn dc = $&half
-  tran 10p 0.75n
+  tran 10p 0.55n
+  let vsup = v(vdd)[0]
   let qfinal = v(d_even)[length(v(d_even)) - 1]
-  if qfinal gt vsup / 2
+  let decision = qfinal gt vsup / 2
+  if step eq 0
+    let first = decision
+  end
+  if decision gt 0
     let upper = middle
   else
     let lower = middle
@@ -112,12 +116,9 @@ while step lt 10
 end
 let offset_untrimmed = abs(lower + upper) / 2 * 1000
 
-* sign from the decision at zero input, then the magnitude msb first
+* trim magnitude msb first
 alter vtp dc = 0
 alter vtn dc = 0
-tran 10p 0.75n
-let qfinal = v(d_even)[length(v(d_even)) - 1]
-let first = qfinal gt vsup / 2
 if first eq 0
   alter vtr5 dc = $&vsup
 end
@@ -126,7 +127,7 @@ let code = 0
 while bit ge 0
   let weight = 2^bit
   alter vtr$&bit dc = $&vsup
-  tran 10p 0.75n
+  tran 10p 0.55n
   let qfinal = v(d_even)[length(v(d_even)) - 1]
   let decision = qfinal gt vsup / 2
   if decision eq first
@@ -149,7 +150,7 @@ while step lt 8
   let half = middle / 2
   alter vtp dc = $&half
   alter vtn dc = $&half
-  tran 10p 0.75n
+  tran 10p 0.55n
   let qfinal = v(d_even)[length(v(d_even)) - 1]
   if qfinal gt vsup / 2
     let upper = middle

@@ -9,8 +9,9 @@ C {ipin.sym} -400 -160 0 0 {name=p2 lab=in_n}
 C {opin.sym} -400 -120 0 0 {name=p3 lab=out_p}
 C {opin.sym} -400 -80 0 0 {name=p4 lab=out_n}
 C {ipin.sym} -400 -40 0 0 {name=p5 lab=ibias}
-C {iopin.sym} -400 0 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p7 lab=VSS}
+C {ipin.sym} -400 0 0 0 {name=p8 lab=gain_low}
+C {iopin.sym} -400 40 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -400 80 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=2 L=1.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=out_p}
@@ -62,3 +63,39 @@ C {lab_pin.sym} 240 200 0 0 {name=l24 lab=ibias}
 C {lab_pin.sym} 280 230 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 280 200 0 0 {name=l26 lab=VSS}
 T {tail, 81 x diode} 300 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R3 W=6 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 370 0 0 {name=l27 lab=out_p}
+C {lab_pin.sym} 0 430 0 0 {name=l28 lab=shunt_p}
+C {lab_pin.sym} -20 400 0 0 {name=l29 lab=VSS}
+T {shunt half, wide and short to keep the poly heads low} 20 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 400 0 0 {name=R4 W=6 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 260 370 0 0 {name=l30 lab=out_n}
+C {lab_pin.sym} 260 430 0 0 {name=l31 lab=shunt_n}
+C {lab_pin.sym} 240 400 0 0 {name=l32 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=M5 L=0.15 W=14 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 540 370 0 0 {name=l33 lab=shunt_p}
+C {lab_pin.sym} 500 400 0 0 {name=l34 lab=shunt_gate}
+C {lab_pin.sym} 540 430 0 0 {name=l35 lab=shunt_n}
+C {lab_pin.sym} 540 400 0 0 {name=l36 lab=VDD}
+T {switch, -5 dB at ss_cold where it is weakest} 560 440 0 0 0.2 0.2 {}
+T {nf=4 for less diffusion on the outputs} 560 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 800 370 0 0 {name=l37 lab=shunt_gate}
+C {lab_pin.sym} 760 400 0 0 {name=l38 lab=gain_low}
+C {lab_pin.sym} 800 430 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 800 400 0 0 {name=l40 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1060 430 0 0 {name=l41 lab=shunt_gate}
+C {lab_pin.sym} 1020 400 0 0 {name=l42 lab=gain_low}
+C {lab_pin.sym} 1060 370 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 1060 400 0 0 {name=l44 lab=VDD}
+T {gate driver, minimum, static} 820 440 0 0 0.2 0.2 {}

@@ -117,6 +117,10 @@ connect to the logic's ports of the same name.
      - input
      - 1
      - Disconnects the CTLE inputs from the pads and ties them to the centre tap.
+   * - gain_low
+     - input
+     - 1
+     - Low-gain setting of the gain stage, about 6 dB below its normal gain, when high.
    * - ctle_code2 to ctle_code0
      - input
      - 3
@@ -220,6 +224,10 @@ bus is APB on that clock, so the integrating chip must synchronise its bus to cl
      - output
      - 3
      - CTLE code to the lane.
+   * - gain_low
+     - output
+     - 1
+     - Gain setting to the lane, high for low gain.
    * - dfe_tap
      - output
      - 7
@@ -289,7 +297,7 @@ until the second rising edge of clk100 after rst_n rises.
    * - 0x04
      - TIMEOUT_CTLE
      - rw
-     - 2400
+     - 2600
      - Time-out of CTLE over all its passes, in units of 16 cycles.
    * - 0x05
      - TIMEOUT_LMS
@@ -339,11 +347,17 @@ until the second rising edge of clk100 after rst_n rises.
        search when its tap is negative and the tap's magnitude times TAP_RATIO exceeds 32 times
        its level. The reset value is the ratio of the tables characterised at tt (3.371 mV over
        6.249 mV).
+   * - 0x0E
+     - GAIN
+     - rw
+     - 84
+     - [7:0] knee, the level of code 0 at or above which the CTLE search runs at low gain (a value
+       above 127 keeps high gain). [8] gain_low in forced mode.
    * - 0x10
      - CODES
      - ro
      -
-     - [2:0] ctle_code, [14:8] dfe_tap.
+     - [2:0] ctle_code, [7] gain_low, [14:8] dfe_tap.
    * - 0x11
      - LEVEL
      - ro
@@ -445,9 +459,10 @@ cause of 3. Each time-out register counts in units of 16 clk100 cycles.
      - 20.5 us
    * - CTLE
      - 3
-     - Adapts tap and level at each code and keeps the eligible code of the widest inner eye.
+     - Adapts tap and level at each code, at low gain when the level of code 0 reaches the knee,
+       and keeps the eligible code of the widest inner eye.
      - TIMEOUT_CTLE
-     - 384 us
+     - 416 us
    * - OFFSET2
      - 4
      - Trims the slicers again at the chosen code.

@@ -452,6 +452,78 @@ eight minutes after the lanes. Neither a
 lower placement density (0.35 at 30% utilisation) nor synthesis with ABC shortened pin access,
 which took 8 CPU minutes in global routing in both trials.
 
+The CI run on c71c213 spent 68.9 CPU minutes in the flow's steps on eight threads. Pin access ran
+twice with the same result, for 9.3 CPU minutes in global routing and 8.5 in detailed routing,
+global placement took 5.3, and detailed routing needed 27 iterations. From the fifth iteration on
+one marker was left, a met3 spacing between the route to the output trim_e_odd[0] and a VDD via
+stack, and the 23 passes over it cost 22.5 CPU minutes. The core was 352.82 um wide, exactly 13
+pitches of the met4 straps, so the last strap lay on the core's right edge 1 um inside the die. Its
+met3 pads at each rail came within 0.03 um of the pin on the track next to a rail. A core margin of
+5 um now keeps every strap clear of the pins, whatever the core's size.
+
+Given the access points that global routing had stored, the detailed router started from the same
+2240 violations on the global route of that CI run, so it now takes them instead of running pin
+access again. A diode added after detailed routing then has no access point, which stopped two
+trials with DRT-0218, so the flow's own antenna repairs are replaced by two scripts. After global
+routing they add diodes only, since a jumper is a layer change in the global route that the
+detailed router need not keep, and after detailed routing they run pin access again before the
+next pass.
+
+Global routing now leaves 60% of met1 to the detailed router. On the placement of the CI run the
+first iteration then started from 1349 violations instead of 2240, and the first two iterations
+took 7.0 CPU minutes instead of 9.6 on three threads. A full pass costs about 3.5 CPU minutes
+whatever the count of violations. Leaving 90% of met1 gave 1052 violations instead of 1228 on the
+placement of a later run, in the same 3.6 CPU minutes.
+
+On eight threads global placement burned three times the CPU time of a three-thread run in the
+same wall time, because idle OpenMP threads spin. With OMP_WAIT_POLICY set to PASSIVE, on three
+threads and one netlist, global placement took 1.0 CPU minutes instead of 2.2 and pin access 4.2
+instead of 7.4, though the run with PASSIVE also had one site of padding on each side of a cell
+in detailed placement. ABC's area script gave 6099 cells against 5045 with its speed script and
+was dropped. SYNTH_ARGS = -noabc does not stop the flow's own ABC mapping, which ran with the
+speed script in every run, so the earlier trial with ABC did not differ from the others.
+
+The CPU minutes of each step, summed from the step logs, were these. The second column is the
+flow bench run alone with signoff sim on the RTL of the working tree, which met every row.
+
+================  ============================  ===============================
+Step              CI on c71c213, eight threads  Current settings, three threads
+================  ============================  ===============================
+synthesis         0.5                           0.6
+floorplan         0.3                           0.4
+placement         7.2                           1.7
+clock tree        0.5                           0.6
+global routing    12.6                          6.1
+detailed routing  47.0                          10.3
+fill and finish   0.8                           0.8
+total             68.9                          20.3
+================  ============================  ===============================
+
+With these settings on three threads and OR_SEED 17, detailed routing converged in 5 to 7
+iterations on three netlists, and every printed figure met its row. The first two runs took a
+snapshot of the RTL and a copy of it with one more 16-bit register and output port, and the third
+is the signoff sim run on the RTL as it stood later.
+
+===================  ======  =====  =====  =====  =====  ==========  ==========  ===========  =====
+Run                  Cells   Setup  Hold   Setup  Hold   Violations  Iterations  CPU minutes  Wall
+                             slow   slow   fast   fast                                        (min)
+===================  ======  =====  =====  =====  =====  ==========  ==========  ===========  =====
+CI on c71c213        5489    0.351  0.245  2.103  0.115  0           27          68.9         18
+RTL snapshot         5542    0.157  0.271  1.973  0.115  0           7 + 4       30.0         15.0
+extra register       5602    0.278  0.394  2.057  0.128  0           5 + 4       31.7         16.1
+signoff sim          5580    0.237  0.336  2.064  0.155  0           7           20.3         10.9
+===================  ======  =====  =====  =====  =====  ==========  ==========  ===========  =====
+
+Slacks are in ns at the kit's slow and fast corners with the 5% derate, and the bench itself
+reported 21.5 CPU minutes for the signoff sim run. The first two runs, like the three trials before
+them, still met one net that broke the antenna rule only after detailed routing, and the second pin
+access and routing pass cost 6.9 and 8.3 CPU minutes of their totals. In the first run it was the
+net from the trained register to its output buffer, which global routing had put at 18% of the
+met3 side-area limit, so no margin on the global route would have caught it. With jemalloc
+preloaded, the run on the RTL snapshot printed the same figures in 26.7 CPU minutes instead of
+31.1, and pin access in global routing took 3.2 of them instead of 4.9. The bench now runs with
+three threads, the count that every figure here was measured with.
+
 Short ladders off the line near 3.2 GHz
 ---------------------------------------
 The ladder's segments round to even section counts, and at the count nearest 55 ps a section the
@@ -543,3 +615,33 @@ before c71c213) reported -0.345 ns of setup slack at the slow corner on that pat
 has its own register and the compare takes the next cycle, which the stored tap and level allow
 because they hold through the run-down. The CI run on c71c213 gave 0.351 ns of setup slack at the
 slow corner, with the APB read from paddr to prdata again the worst path.
+
+Low-gain setting of the gain stage
+----------------------------------
+The first shunt had halves of W = 2 um and L = 0.6 um around a pfet_01v8 switch of W = 8 um, and it
+lowered the DC gain by only 3.5 dB at tt and 2.9 dB at ss_cold (the gain stage's AC design bench,
+run with ngspice at each corner). At an output common mode of 1.31 V to 1.58 V the switch's gate
+drive is little more than its threshold, so 8 um gave about 600 ohm, and each narrow half added
+about 160 ohm of poly heads to its body. The halves are now 6 um wide and 0.5 um long, and the
+switch is 14 um in four fingers. The step is -6.4 dB at tt, -6.2 dB at ss_hot, -5.3 dB at ss_cold
+and -6.4 dB at ff_cold.
+
+The off switch and the halves load the outputs at high gain. The DC gain and the output common mode
+do not move, but the -3 dB frequency falls by 11% to 13% (7.25 GHz to 6.40 GHz at tt, 6.07 GHz to
+5.29 GHz at ss_hot). The switch's resistance and its junction load scale together, and a switch of
+0.42 um with halves of 2 um cost 2.0% and gave a step of only 0.35 dB at tt. Every sizing tried
+that reached -5 dB at ss_cold lost more than 10%. The high-gain bandwidth stays well above the
+2.0 GHz of the block's budget.
+
+Trained code falling at ss_hot with the gain setting
+----------------------------------------------------
+With the low-gain setting chosen from the level of code 0 (knee 84), the 2 dB member switched to
+low gain at ss_hot and trained on code 0, but the 5 dB member, whose code-0 level of 76 stays under
+the knee, then trained on code 3 at high gain while the 8 dB member trained on code 1. Its inner
+eyes at codes 1 to 3 read 86, 85 and 87 level codes, so one step decided the code where the summer
+compresses. A lower knee cannot help, because the 5 dB member must switch at ss_hot (76) and must
+not at ss_cold (79), where the family's span of codes would otherwise drop to 3. The search now
+treats eyes within one level step as a tie, which is the resolution of the run-down, and a tie
+goes to the lower code. Training on the four committed parameter sets then gave the codes 1 1 2 4 7
+7 at tt, 0 1 1 4 7 7 at ss_hot (the 2 dB member at low gain), 1 1 3 5 6 7 at ss_cold (the 2 dB
+member at low gain) and 1 1 3 5 7 7 at ff_cold, from 2 dB to 17 dB.

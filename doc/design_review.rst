@@ -204,15 +204,15 @@ that covers a finding is not built yet, the finding says so and the part stands 
        characterised ranges, so the model stops on range assertions.
      - serious
      - A code whose trained tap is negative by more than one eighth of its trained level is not
-       eligible. The characterisation covers the family's largest signal, and a model assertion fails
-       every bench that runs the model.
+       eligible, and a later code must beat the kept one by more than one level step. The gain stage
+       has a low-gain setting, chosen by the search from the level of code 0. The characterisation
+       covers the family's largest signal at both settings, and a model assertion fails every bench
+       that runs the model.
      - The model bench trains the family (2, 5, 8, 11, 14 and 17 dB) at every corner, with rows
        family_untrained, family_code_falls, family_code_span, family_margin and family_overequalised.
        The lane_short bench runs the transistor lane on the 2 dB member. Logic bench cases family_5db,
-       inner_eye_rank and ineligible_code, and the planted fault eligible_tap_magnitude. At ss_hot
-       the 2 dB member still trains on a higher code than the 5 dB member, because compression hides
-       its over-equalisation, and row family_code_falls stands in signoff/pending there until the
-       front end's gain setting is built.
+       inner_eye_rank, ineligible_code, gain_high_14db and short_low_gain, and the planted fault
+       eligible_tap_magnitude.
    * - R5-2
      - On the noiseless model sign-sign LMS stopped at a tap of -9 on the 14 dB channel, where -13
        cancels h1.

@@ -60,6 +60,10 @@ Pins and ports
      - out
      - logic
      - Equaliser codes, as driven into the lane.
+   * - gain_low
+     - out
+     - logic
+     - Gain setting, as driven into the lane, high for low gain.
    * - trim_d_even, trim_d_odd, trim_e_even, trim_e_odd [5:0]
      - out
      - logic

@@ -3,7 +3,8 @@ Training logic
 
 The training logic (rtl/, top module rx_logic) runs on clk100 at 100 MHz, one 16-bit word a cycle.
 It completes the last 1:2 demultiplexing of the data and error bits, checks the data against PRBS7
-or PRBS15, and trains the slicer offsets, the CTLE code, the DFE tap and the error-slicer level.
+or PRBS15, and trains the slicer offsets, the CTLE code, the gain stage's setting, the DFE tap and
+the error-slicer level.
 After reset it trains once and then holds the codes. A register block on APB sets the mode, the
 time-outs and forced codes, and reports the result.
 
@@ -60,11 +61,12 @@ the data slicers. The inputs are switched back in for CTLE, LMS and CHECK.
      - After the fourth slicer, 890 cycles.
    * - 3
      - CTLE
-     - Measures the inner eye of codes 0 to 7 and keeps the widest eligible one.
+     - Chooses the gain setting at code 0, measures the inner eye of codes 0 to 7 at that setting
+       and keeps the widest eligible one.
      - After a pass whose best inner eye is at least MIN_EYE.
    * - 4
      - OFFSET2
-     - Trims each slicer again at the chosen code.
+     - Trims each slicer again at the chosen code and gain setting.
      - After the fourth slicer, 890 cycles.
    * - 5
      - LMS
@@ -122,9 +124,87 @@ because the DFE cancels a positive post-cursor without boosting noise or crossta
 the values stored for the code, which hold through the run-down, and is registered.
 
 An ineligible code is still measured, and its inner eye stands in the eye table with EYE_CODE[15]
-set, so a reader can see that it lost on the rule and not on its eye. The eligible code with the
-highest inner eye is kept, and of equal eyes the lower code. When the best eligible inner eye of a
-pass is below MIN_EYE, or no eligible code has a result, the pass starts again at code 0.
+set, so a reader can see that it lost on the rule and not on its eye. The search keeps the first
+eligible code, and a later eligible code replaces it only when its inner eye is wider by more than
+one level step. The run-down ends within one step of the eye's edge, so eyes that differ by one
+step are a tie, and a tie goes to the lower code. When the best eligible inner eye of a pass is
+below MIN_EYE, or no eligible code has a result, the pass starts again at code 0.
+
+The tie of one step matters where the chain compresses. With the new gain stage and a strict
+comparison, the 5 dB member at ss_hot read inner eyes of 86, 85 and 87 at codes 1 to 3 and kept
+code 3, while the 8 dB member kept code 1, so the trained code fell once as the loss rose. With the
+tie of one step the 5 dB member keeps code 1. The 14 dB channel at ss_cold then keeps code 6, whose
+eye of 61 is one step under code 7's 62.
+
+Gain setting
+~~~~~~~~~~~~
+
+The gain stage has a low-gain setting about 6 dB below its normal gain, selected by gain_low. On the
+shortest members of the channel family the chain from the gain stage to the summer is deep in
+compression at high gain. The main cursor then hardly grows with the code, and the eligibility rule
+cannot see that the strong codes over-equalise. At ss_hot the 2 dB member trained on code 3 while
+the 5 dB member trained on code 1 for that reason.
+
+Each pass of the search starts at code 0 with gain_low clear. When code 0 has adapted, its level,
+which follows the main cursor, is compared with the knee in GAIN[7:0]. If the level is at or above
+the knee, the sequencer sets gain_low, loads tap and level with zero and adapts code 0 again before
+its run-down, and the rest of the pass runs at low gain. A level at full scale counts as above the
+knee. If the level is below the knee, the pass stays at high gain and code 0 runs down as it stands.
+All codes of a pass are therefore compared at the same setting, and the eye table holds the low-gain
+result of code 0 when the pass switched. A pass that starts again at code 0 clears gain_low and
+decides again. The setting of the accepted pass holds through OFFSET2, LMS, CHECK and DONE, and
+CODES[7] reads it. The first offset pass trims at high gain, where the search starts. A knee above
+127 keeps every pass at high gain.
+
+The reset value of 84 lies midway between the two code-0 levels that bound it in the table below.
+The 2 dB member must switch at ss_hot and ss_cold, with levels of 88 and 89. The 5 dB member must not
+switch at ss_cold, where it reaches 79, because the family's span of trained codes there would drop
+to 3. No member of 8 dB or more comes near the knee. The levels were read from the first CTLE pass
+of training on the parameter sets committed for the four corners, each member fed as the model bench
+feeds it, at high gain and with the default registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - member
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 2 dB
+     - 78
+     - 88
+     - 89
+     - 73
+   * - 5 dB
+     - 66
+     - 76
+     - 79
+     - 62
+   * - 8 dB
+     - 54
+     - 64
+     - 68
+     - 51
+   * - 11 dB
+     - 44
+     - 52
+     - 57
+     - 42
+   * - 14 dB
+     - 36
+     - 42
+     - 46
+     - 34
+   * - 17 dB
+     - 29
+     - 34
+     - 39
+     - 27
+
+With the reset value only the 2 dB member at ss_hot and ss_cold trains at low gain. Each side of the
+knee keeps a margin of 5 level codes, about 31 mV at tt.
 
 Adaptation
 ----------
@@ -172,18 +252,18 @@ CTRL[1:0] sets the mode, which takes effect on the word after the write.
      - Trains after reset, after a restart and after leaving forced mode, then holds the codes.
    * - 1
      - forced
-     - Every code comes from the FORCE registers and cal is 0. The sequencer sits in IDLE with
-       trained, train_fail and the cause clear. Leaving forced mode for auto-train or tracking
-       starts training from WAIT.
+     - Every code comes from the FORCE registers, gain_low from GAIN[8], and cal is 0. The
+       sequencer sits in IDLE with trained, train_fail and the cause clear. Leaving forced mode for
+       auto-train or tracking starts training from WAIT.
    * - 2
      - frozen
      - The sequencer, its counters and the adaptation stop in whatever state they are in, and every
-       code holds. The PRBS checker keeps running. Returning to auto-train or tracking resumes from
+       code and the gain setting hold. The PRBS checker keeps running. Returning to auto-train or tracking resumes from
        the same point.
    * - 3
      - tracking
      - As auto-train, and in DONE the vote counters keep adapting tap and level while trained stays
-       set.
+       set. The gain setting holds.
 
 Writing 1 to CTRL[2] moves the sequencer to WAIT from any state and clears trained, train_fail, the
 cause and the error count. The codes change only when the following passes change them. In forced
@@ -214,10 +294,11 @@ count.
      - 20.5 us
      - A pass takes 890 cycles.
    * - TIMEOUT_CTLE
-     - 2400
-     - 384 us
-     - One pass with every code at its adaptation limit takes 36,896 cycles, so every channel
-       finishes its first pass, and a channel without an open eye fails about 690 us after reset.
+     - 2600
+     - 416 us
+     - One pass with every code at its adaptation limit and code 0 adapted again at low gain takes
+       40,996 cycles, so every channel finishes its first pass, and a channel without an open eye
+       fails about 725 us after reset.
    * - TIMEOUT_LMS
      - 512
      - 82 us
@@ -234,7 +315,7 @@ count.
        model channel reaches at most 7 codes at any CTLE code.
 
 With these defaults no training, successful or not, lasts longer than WAIT and every time-out
-together, about 88,900 cycles or 889 us after reset. This is within the specification's stretch
+together, about 92,100 cycles or 921 us after reset. This is within the specification's stretch
 row of 1 ms.
 
 Registers
@@ -246,7 +327,29 @@ otherwise, so a transfer issued at reset release waits and is not lost. Trims an
 sign and magnitude, as at the ports.
 
 The register map, with the fields and reset value of every register, is given in the datasheet,
-Registers.
+Registers. The fields of the gain setting are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 10 8 9 64
+
+   * - address
+     - name
+     - access
+     - reset
+     - field
+   * - 0x0E
+     - GAIN
+     - rw
+     - 84
+     - [7:0] knee, the code-0 level at or above which the CTLE search switches to low gain. A value
+       above 127 keeps high gain. [8] gain_low in forced mode.
+   * - 0x10
+     - CODES
+     - ro
+     -
+     - [7] gain_low, the trained gain setting (1 for low gain), beside [2:0] ctle_code and [14:8]
+       dfe_tap.
 
 Ports
 -----
@@ -303,6 +406,10 @@ Ports
      - out
      - 3
      - CTLE code.
+   * - gain_low
+     - out
+     - 1
+     - Gain stage setting, 1 for low gain.
    * - dfe_tap
      - out
      - 7
@@ -361,8 +468,9 @@ testbenches in tests/rtl/.
    * - sequencer_tb
      - Training on an ideal front end written in the testbench (not the real-number model), then
        tracking, holding, forced codes, frozen in LMS, a CHECK failure, a CTLE time-out,
-       training without noise, in which LMS passes the dither test on holds without a step, and a
-       search in which the two widest eyes need too negative a tap.
+       training without noise, in which LMS passes the dither test on holds without a step, a
+       search in which the two widest eyes need too negative a tap, and three cases of the gain
+       setting.
 
 The ideal front end of sequencer_tb sends PRBS7 through a pulse of one main cursor, a first
 post-cursor of -30 mV and a second post-cursor of 20 mV times (k - 5) at code k, adds triangular
@@ -410,7 +518,15 @@ vote of a PRBS7 period cancels. Code 0 was chosen with tap -9 and level 77, and 
 passed the dither test on holds after 518 cycles. A counter without the hold never updates in this
 case, so LMS ends in its time-out.
 
-The last case writes TAP_RATIO = 205, the testbench's 3.2 mV tap step over its 4 mV level step. The
-main cursor rises from 240 mV at code 0 by 10 mV a code, the second post-cursor is zero, and the
-first is -20 mV at codes 0 to 5 and -50 mV at codes 6 and 7. The inner eyes read 53, 56, 59, 61,
-63, 65, 68 and 70, EYE_CODE[15] marked codes 6 and 7 alone, and code 5 was kept.
+The eligibility case writes TAP_RATIO = 205, the testbench's 3.2 mV tap step over its 4 mV level
+step. The main cursor rises from 240 mV at code 0 by 10 mV a code, the second post-cursor is zero,
+and the first is -20 mV at codes 0 to 5 and -50 mV at codes 6 and 7. The inner eyes read 54, 56, 59,
+61, 63, 66, 68 and 71, EYE_CODE[15] marked codes 6 and 7 alone, and code 5 was kept. Its code-0
+level of about 60 codes stays below the default knee, so gain_low stayed clear.
+
+The ideal front end halves every cursor when gain_low is set. The same channel with the knee written
+to 50 set gain_low once, in CTLE at code 0, and trained code 4 at low gain with inner eyes of 24, 24,
+27, 27, 29, 30, 31 and 33 (code 5 is one step wider, a tie), and CODES[7] read 1. With MIN_EYE = 127 no pass is accepted, and over the
+five passes before the CTLE time-out gain_low rose five times, each time at code 0, and fell at each
+new pass. In forced
+mode GAIN[8] reached gain_low at the next word, both set and clear.

@@ -97,8 +97,8 @@ Plusargs
      - count every change of state or code after cycle N
    * - +trace_every=N
      - 256
-     - trace row interval in cycles (a row is also written at each change of state, trained or
-       train_fail)
+     - trace row interval in cycles (a row is also written at each change of state, trained,
+       train_fail or gain_low)
    * - +result=FILE, +trace=FILE, +lines=FILE
      - train_result.txt, train_trace.txt, none
      - output files. The lines file holds every change of clk100 and rx_data, time in ps.
@@ -135,6 +135,8 @@ happened. Trims and taps are signed numbers, cycles count from reset release.
      - cycle at which trained or train_fail first rose, -1 if never
    * - ctle_code, dfe_tap, dlev, trim_d_even, trim_d_odd, trim_e_even, trim_e_odd
      - codes at the end
+   * - gain_low
+     - CODES[7] at the end, 1 for low gain
    * - best_eye, eye_0 to eye_7
      - LEVEL[14:8] and EYE_CODE[14:8] for each code
    * - timeouts, wait_cycles
@@ -161,8 +163,8 @@ happened. Trims and taps are signed numbers, cycles count from reset release.
    * - flip_sent, flip_errors_before
      - whether the bit was flipped, and the error count when it was sent
 
-The trace file has one row of cycle, state, ctle_code, dfe_tap, dlev, the four trims, trained and
-train_fail.
+The trace file has one row of cycle, state, ctle_code, gain_low, dfe_tap, dlev, the four trims,
+trained and train_fail.
 
 Python interface
 ~~~~~~~~~~~~~~~~
@@ -214,7 +216,10 @@ Cases
 -----
 
 Every case with a short wait writes WAIT_CYCLES = 200, because the common-mode wait is not what it
-tests. auto_14db runs with every register at its reset value. The injected mismatch of
+tests. auto_14db runs with every register at its reset value. short_low_gain writes a knee of 64 to
+GAIN, well under the 2 dB member's code-0 level of 78 at tt, so that the member switches to low gain
+at tt. level_no_result writes a knee of 255, because its shortened level table puts code 0 high in
+the level's range and its main cursors are worked out at high gain. The injected mismatch of
 offset2_tap_held is +20, -15, +25 and -10 mV on data even, data odd, error even and error odd.
 
 .. list-table::
@@ -236,8 +241,9 @@ offset2_tap_held is +20, -15, +25 and -10 mV on data even, data odd, error even 
        the minimum-eye rule), and no code changed after train_fail rose
    * - forced
      - forced mode, 20,000 cycles
-     - every code equals its FORCE register (CTLE 4, tap -9, level 40, trims +3, -5, -7, +2),
-       nothing changes after cycle 100, the state stays IDLE and both flags stay clear
+     - every code equals its FORCE register (CTLE 4, tap -9, level 40, trims +3, -5, -7, +2) and
+       gain_low equals GAIN[8] = 1, nothing changes after cycle 100, the state stays IDLE and both
+       flags stay clear
    * - frozen
      - tracking mode, two freezes
      - a freeze 64 cycles into LMS and a freeze 3000 cycles into DONE catch states 5 and 7, and no
@@ -262,7 +268,7 @@ offset2_tap_held is +20, -15, +25 and -10 mV on data even, data odd, error even 
        eligible code's, and every code away from the limit is judged eligible or not as the
        reference judges it
    * - level_no_result
-     - 14 dB, level table scaled, stop at OFFSET2
+     - 14 dB, level table scaled, knee 255, stop at OFFSET2
      - every code whose main cursor is over the level's full scale by 5% reads 127 in EYE_CODE, and
        every code 5% below it has a result
    * - negative_tap
@@ -289,8 +295,8 @@ offset2_tap_held is +20, -15, +25 and -10 mV on data even, data odd, error even 
        bits. Without a file the case fails with "no transistor replay file".
    * - family_5db
      - 5 dB member, short wait
-     - trained, no train_fail, CTLE code 2 or lower. The case fails when the parameter file holds
-       no pulse_05db.
+     - trained at high gain, no train_fail, CTLE code 2 or lower. The case fails when the parameter
+       file holds no pulse_05db.
    * - tap_cancels_h1
      - auto_14db
      - the trained tap is within two codes of the reference tap of the kept code, from the run's
@@ -304,6 +310,14 @@ offset2_tap_held is +20, -15, +25 and -10 mV on data even, data odd, error even 
      - at least one code is marked, the mark of every code equals the rule applied to its logged
        tap and level with the written ratio, and the kept code has the largest inner eye among the
        unmarked ones
+   * - gain_high_14db
+     - auto_14db
+     - trained with gain_low clear
+   * - short_low_gain
+     - 2 dB member, short wait, knee 64
+     - trained, no train_fail, gain_low set, CTLE code 1 or lower, and gain_low first rose in CTLE
+       at code 0. The case fails when the parameter file holds no pulse_02db or no low-gain records
+       (gain_low and gain_low_exponent).
 
 The forced runs of single_error and replay_model take the eligible code with the widest reference
 eye, its reference tap, level 0 and trims 0. The first words of a run follow a history of -1 in the

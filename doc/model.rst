@@ -47,8 +47,8 @@ Blocks
      - lim(y; L_c, p_c), where y is the input through a0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2))
      - code known, abs(in) <= ctle_range
    * - rnm_gain
-     - pole(lim(a0_g x; L_g, p_g))
-     - abs(in) <= gain_range
+     - pole(lim(a0_g x; L_g, p_g)), with the low-gain set while low is 1
+     - low known, abs(in) <= gain_range
    * - rnm_summer
      - pole(lim(a0_s x; L_s, p_s) - tap[code] d)
      - code and dfb known, abs(in) <= summer_range
@@ -117,8 +117,14 @@ and voltages are differential.
    * - gain_exponent, summer_exponent
      - 1 each
      - rnm_gain, rnm_summer
+   * - gain_low
+     - a0, fp, limit of the gain stage at low gain
+     - rnm_gain
+   * - gain_low_exponent
+     - 1
+     - rnm_gain
    * - gain_range, summer_range
-     - 1 each
+     - 1 each, gain_range for both gain settings
      - rnm_gain, rnm_summer
    * - tap
      - 128, then the shift for each code {sign, magnitude}
@@ -208,7 +214,8 @@ whole sweep.
      - minimax fit to the DC transfer from the pad at code 4, with that L and the slope fixed at
        code 4's a0
    * - rnm_gain
-     - minimax fit to the gain stage's own sweep, with the slope fixed at its ac a0
+     - minimax fit to the gain stage's own sweep at each setting, with the slope fixed at that
+       setting's ac a0
      - fitted with L
    * - rnm_summer
      - minimax fit to the summer's own sweep, with the slope fixed at its ac a0
@@ -227,6 +234,31 @@ The characterisation prints L and p of each limiter and its largest error (ctle_
 the pad's sweep, and for the gain stage and the summer the errors inside the pad's reach and over
 the whole sweep).
 
+Gain setting
+------------
+
+The gain stage has a low-gain setting, a switched shunt across its load that its input gain_low
+turns on, so that short channels do not drive the summer into compression. The characterisation
+measures both settings in the same decks. In the AC deck a second gain stage at low gain hangs on
+the outputs of the chain's CTLE at code 4 and drives its own pair of summers, so its a0 and pole
+come from the same source as the high-gain ones. In the DC deck a low-gain copy of the stage
+shares the source of the high-gain stage's own sweep, through the CTLE's output resistance at the
+CTLE's common mode, since the gates draw no DC current. Both settings therefore come from one sweep
+of the same input pair, share gain_range and are fitted like the high-gain stage. The
+characterisation also fails when the low-gain stage saturates beyond summer_range, and it prints
+the step between the settings as gain_low_step_db.
+
+The committed parameter sets hold these values, high gain beside low gain.
+
+=======  =============  ==============  ==============  ===========  ==========
+corner   a0             pole (GHz)      L (mV)          p            step (dB)
+=======  =============  ==============  ==============  ===========  ==========
+tt       2.183, 1.055   5.19, 11.37     723.0, 325.6    1.63, 1.60   -6.32
+ss_hot   2.327, 1.139   4.26, 9.10      822.3, 385.4    1.45, 1.45   -6.20
+ss_cold  2.565, 1.391   4.56, 8.65      769.4, 393.2    1.68, 1.56   -5.32
+ff_cold  2.126, 1.041   6.68, 14.60     627.3, 273.8    1.76, 1.72   -6.20
+=======  =============  ==============  ==============  ===========  ==========
+
 Assertions
 ----------
 
@@ -237,7 +269,8 @@ exits non-zero whichever way it ends.
 
 In sampled mode the CTLE and gain stage run only during the pulse measurement. The lane then checks
 at every sampling instant that the summer output sum, referred back through the limiters, keeps the
-gain stage and the summer within their ranges. At start-up it prints, for each code, any node whose
+gain stage and the summer within their ranges. At start-up it prints, for each code and gain
+setting, any node whose
 worst case over all bit patterns exceeds its range. That note is not a failure, because PRBS data
 rarely reaches the worst case.
 
@@ -258,6 +291,8 @@ dlev                                         in         7      error-slicer leve
 trim_d_even, trim_d_odd,                     in         6      {sign, magnitude} offset trims
 trim_e_even, trim_e_odd
 cal                                          in         1      CTLE input tied to zero
+gain_low                                     in         1      gain stage at low gain, 0 when
+                                                               left unconnected
 clk100                                       out        1      100 MHz, rising edges at 10 ns
                                                                multiples, low until 10 ns
 rx_data                                      out        8      data lines, change on clk200 rising
@@ -308,18 +343,18 @@ literal.
 Start-up and pulse measurement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At start-up the lane loads the parameters and measures the pulse response of every CTLE code
-through a second chain of its own (channel, CTLE, gain stage and a summer at tap 0). That chain has
-a private clock at 1 fs a phase, so the measurement ends within about 60 ps of simulated time and
-leaves the signal chain untouched. The probe symbol is 1e-3 of a bit, which keeps every limiter
-linear. The summer's constant tap term is taken out as a baseline, and the result is scaled back to
-a +1 bit. Because the codes are fixed by the parameter file, the eight responses are kept
-and a change of ctle_code only selects another one.
+At start-up the lane loads the parameters and measures the pulse response of every CTLE code at
+both gain settings through a second chain of its own (channel, CTLE, gain stage and a summer at tap
+0). That chain has a private clock at 1 fs a phase, so the measurement ends within about 120 ps of
+simulated time and leaves the signal chain untouched. The probe symbol is 1e-3 of a bit, which
+keeps every limiter linear. The summer's constant tap term is taken out as a baseline, and the
+result is scaled back to a +1 bit. The sixteen responses are kept, indexed by set = 8 gain_low +
+code, and a change of ctle_code or gain_low only selects another one.
 
 For each code the sampling delay D is the sample of the largest magnitude of the summer output,
 counted from the start of the bit at the channel input. The cursors are the samples D - 16 (h-1),
 D (h0) and D + 16 i for i = 1 to 62. The start-up prints the phase (D mod 16), the delay and
-h-1 to h2 of each code.
+h-1 to h2 of each code, first at high gain with the noise and then at low gain without it.
 
 Sampled mode
 ~~~~~~~~~~~~
@@ -328,7 +363,7 @@ A word is evaluated at the rising edge of clk100 before it is driven. For each b
 summer output is the sum of the 64 cursors times the bits (+1 or -1), read from eight 256-entry
 tables indexed by eight bits each. The three limiters are then applied in turn, each referred back
 through the gains that follow it, which treats the poles of the gain stage and the summer as fast
-beside the pulse::
+beside the pulse. The gain stage's a0_g, L_g and p_g are those of the setting in force::
 
    c = lim(s / (a0_g a0_s); L_c, p_c)
    g = lim(a0_g c; L_g, p_g)
@@ -347,7 +382,7 @@ sampling instant, so that sign-sign LMS sees a spread of samples and not only th
 clusters of noiseless ones. Training still repeats exactly for a given seed.
 
 The noise is 2 mV rms referred to the receiver input times the front end's peak gain at the
-present CTLE code, which is what the statistical eye (makeflat.stateye) puts at the data-slicer
+present CTLE code and gain setting, which is what the statistical eye (makeflat.stateye) puts at the data-slicer
 input. The peak gain is the largest magnitude, DC included, of
 
    H(f) = a0 (1 + jf/fz) / ((1 + jf/fp1)(1 + jf/fp2)) x a0_g / (1 + jf/fp_g) x a0_s / (1 + jf/fp_s)
@@ -385,7 +420,7 @@ two UI later.
 Latency
 ~~~~~~~
 
-With D_max the largest delay over the codes (in samples), the lane's latency is
+With D_max the largest delay over the codes at both settings (in samples), the lane's latency is
 
    L = floor((D_max + 528) / 256) clk100 cycles,
 
@@ -408,8 +443,8 @@ variable                           meaning
 =================================  ==========================================================
 ready                              1 once the pulse measurement is done
 latency                            L in clk100 cycles
-delay[code]                        D in samples
-cursor[code][i]                    h(i - 1) in V, i = 0 to 63
+delay[set]                         D in samples, set = 8 gain_low + code
+cursor[set][i]                     h(i - 1) in V, i = 0 to 63
 sample_value[n % 4096]             summer output of bit n at its sampling instant, V
 =================================  ==========================================================
 
@@ -428,6 +463,10 @@ pulses        time from the start of the bit (s) at UI/16 steps, then the summer
               (V) for a +1 bit at codes 0 to 7
 cursors       code, phase (0 to 15), D (samples), D (s), then h-1, h0, h1 to h62 (V)
 ============  ==========================================================================
+
+The pulses and cursors files hold the eight codes of one gain setting, which their first comment
+line names. They are written at start-up and again whenever gain_low changes, so after a run they
+hold the setting that was last in force, the trained one after training.
 
 Testbenches and results
 -----------------------
@@ -463,6 +502,10 @@ tb_lane_noise      ones counted at each slicer with tap 0 on a repeated word or 
                    for the noise and jitter checks below
 tb_limiter         the shape, its inverse and its slope at four exponents, and the gain stage's
                    and summer's DC outputs, which pytest compares with the Python shape
+tb_gain_low        the gain stage's output for 20 mV at each setting (39.94 and 19.97 mV), its
+                   saturation and pole at low gain, and the return to high gain
+tb_lane_gain_low   the lane on PRBS15 at code 1 with gain_low held or switched, for the cursor
+                   and sample checks of tests/test_characterise_gain_low.py
 =================  ===============================================================================
 
 pytest also makes the range and unknown-code assertions fire (CTLE and summer over range, unknown
@@ -484,6 +527,13 @@ even one sits on the steep edges of h-1 and h1, a threshold one combined deviati
 of 15.9% of the even bits within 0.015. The same seed must repeat the counts, another seed must
 change them, and +rnm_noiseless must remove them.
 
+tests/test_characterise_gain_low.py runs tb_gain_low and tb_lane_gain_low. At every code h0 at low
+gain must lie between 0.48 and 0.56 of h0 at high gain (half the gain and twice the pole of the
+test file), the samples must shrink by the same share, and after a switch to low gain during the
+run the cursors file must equal that of a run held at low gain throughout. A missing gain_low or
+gain_low_exponent key, a short gain_low record, a low-gain limit of zero and an unknown gain_low
+must each stop the run.
+
 The figures below were measured on this machine with the test parameters.
 
 =======================================================  ===============================
@@ -492,8 +542,8 @@ result                                                   figure
 sampled minus waveform at 528 sampling instants, code 5  5.0 mV worst, 2.6 mV rms
 (h0 = 364 mV, PRBS7, tap -8)
 same with only the summer's limiter in sampled mode      55.6 mV worst, 37.4 mV rms
-start-up (pulse measurement of 8 codes)                  1.3 s (pulse_14db), 2.1 s
-                                                         (pulse_30db)
+start-up (pulse measurement of 8 codes at two gain        2.7 s (pulse_14db), 3.6 s
+settings)                                                (pulse_30db)
 1 ms of sampled mode (100,000 cycles, 1.6 million UI),   53.9 s CPU, 51.3 s without noise
 PRBS15 source and checker included                       and jitter
 =======================================================  ===============================

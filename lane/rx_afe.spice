@@ -1,6 +1,6 @@
-.subckt rx_afe pad_p pad_n clk_even clk_odd ibias_in cal ctle_code2 ctle_code1 ctle_code0 dfe_tap6
-+ dfe_tap5 dfe_tap4 dfe_tap3 dfe_tap2 dfe_tap1 dfe_tap0 dlev6 dlev5 dlev4 dlev3 dlev2 dlev1 dlev0
-+ trim_d_even5 trim_d_even4 trim_d_even3 trim_d_even2 trim_d_even1 trim_d_even0 trim_d_odd5
+.subckt rx_afe pad_p pad_n clk_even clk_odd ibias_in cal gain_low ctle_code2 ctle_code1 ctle_code0
++ dfe_tap6 dfe_tap5 dfe_tap4 dfe_tap3 dfe_tap2 dfe_tap1 dfe_tap0 dlev6 dlev5 dlev4 dlev3 dlev2 dlev1
++ dlev0 trim_d_even5 trim_d_even4 trim_d_even3 trim_d_even2 trim_d_even1 trim_d_even0 trim_d_odd5
 + trim_d_odd4 trim_d_odd3 trim_d_odd2 trim_d_odd1 trim_d_odd0 trim_e_even5 trim_e_even4 trim_e_even3
 + trim_e_even2 trim_e_even1 trim_e_even0 trim_e_odd5 trim_e_odd4 trim_e_odd3 trim_e_odd2 trim_e_odd1
 + trim_e_odd0 data_even data_even_b data_odd data_odd_b error_even error_even_b error_odd
@@ -10,7 +10,7 @@
 xpad pad_p pad_n VDD VSS rx_pad
 xterm pad_p pad_n vcm VDD VSS rx_term
 xctle pad_p pad_n vcm cal ctle_code2 ctle_code1 ctle_code0 ctle_p ctle_n ib_ctle VDD VSS ctle
-xgain ctle_p ctle_n gain_p gain_n ib_gain VDD VSS gain_stage
+xgain ctle_p ctle_n gain_p gain_n ib_gain gain_low VDD VSS gain_stage
 
 * half-rate summers, each fed back by the other half's data decision
 xsum_even gain_p gain_n data_odd data_odd_b dfe_tap6 dfe_tap5 dfe_tap4 dfe_tap3 dfe_tap2 dfe_tap1

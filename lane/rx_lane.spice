@@ -1,6 +1,6 @@
-.subckt rx_lane pad_p pad_n ck_p ck_n rst ibias_in cal ctle_code2 ctle_code1 ctle_code0 dfe_tap6
-+ dfe_tap5 dfe_tap4 dfe_tap3 dfe_tap2 dfe_tap1 dfe_tap0 dlev6 dlev5 dlev4 dlev3 dlev2 dlev1 dlev0
-+ trim_d_even5 trim_d_even4 trim_d_even3 trim_d_even2 trim_d_even1 trim_d_even0 trim_d_odd5
+.subckt rx_lane pad_p pad_n ck_p ck_n rst ibias_in cal gain_low ctle_code2 ctle_code1 ctle_code0
++ dfe_tap6 dfe_tap5 dfe_tap4 dfe_tap3 dfe_tap2 dfe_tap1 dfe_tap0 dlev6 dlev5 dlev4 dlev3 dlev2 dlev1
++ dlev0 trim_d_even5 trim_d_even4 trim_d_even3 trim_d_even2 trim_d_even1 trim_d_even0 trim_d_odd5
 + trim_d_odd4 trim_d_odd3 trim_d_odd2 trim_d_odd1 trim_d_odd0 trim_e_even5 trim_e_even4 trim_e_even3
 + trim_e_even2 trim_e_even1 trim_e_even0 trim_e_odd5 trim_e_odd4 trim_e_odd3 trim_e_odd2 trim_e_odd1
 + trim_e_odd0 rx_data7 rx_data6 rx_data5 rx_data4 rx_data3 rx_data2 rx_data1 rx_data0 rx_err7
@@ -10,8 +10,8 @@
 xbuf ck_p ck_n clk_even clk_odd VDD VSS clk_buf
 xdiv clk_even clk400 clk200 clk100 rst VDD VSS clk_div
 
-xafe pad_p pad_n clk_even clk_odd ibias_in cal ctle_code2 ctle_code1 ctle_code0 dfe_tap6 dfe_tap5
-+ dfe_tap4 dfe_tap3 dfe_tap2 dfe_tap1 dfe_tap0 dlev6 dlev5 dlev4 dlev3 dlev2 dlev1 dlev0
+xafe pad_p pad_n clk_even clk_odd ibias_in cal gain_low ctle_code2 ctle_code1 ctle_code0 dfe_tap6
++ dfe_tap5 dfe_tap4 dfe_tap3 dfe_tap2 dfe_tap1 dfe_tap0 dlev6 dlev5 dlev4 dlev3 dlev2 dlev1 dlev0
 + trim_d_even5 trim_d_even4 trim_d_even3 trim_d_even2 trim_d_even1 trim_d_even0 trim_d_odd5
 + trim_d_odd4 trim_d_odd3 trim_d_odd2 trim_d_odd1 trim_d_odd0 trim_e_even5 trim_e_even4 trim_e_even3
 + trim_e_even2 trim_e_even1 trim_e_even0 trim_e_odd5 trim_e_odd4 trim_e_odd3 trim_e_odd2 trim_e_odd1

@@ -50,15 +50,18 @@ b_out_n out_n VSS v=v(VDD,VSS)-0.35-0.35*tanh(v(out,VSS)/0.7)
 b_supply VDD VSS i=3m
 .ends ctle
 
-.subckt gain_stage in_p in_n out_p out_n ibias VDD VSS
+* low gain halves the gain and the output swing, not the input range
+.subckt gain_stage in_p in_n out_p out_n ibias gain_low VDD VSS
 c_in_p in_p VSS 15f
 c_in_n in_n VSS 15f
+c_gain_low gain_low VSS 2f
 r_ibias ibias VSS 30k
-b_gain gained VSS v=2*v(in_p,in_n)
+b_scale scale VSS v=1-0.25*(1+tanh(20*(v(gain_low,VSS)-0.5*v(VDD,VSS))))
+b_gain gained VSS v=2*v(scale,VSS)*v(in_p,in_n)
 r_pole gained out 1k
 c_pole out VSS 64f
-b_out_p out_p VSS v=v(VDD,VSS)-0.35+0.4*tanh(v(out,VSS)/0.8)
-b_out_n out_n VSS v=v(VDD,VSS)-0.35-0.4*tanh(v(out,VSS)/0.8)
+b_out_p out_p VSS v=v(VDD,VSS)-0.35+0.4*v(scale,VSS)*tanh(v(out,VSS)/(0.8*v(scale,VSS)))
+b_out_n out_n VSS v=v(VDD,VSS)-0.35-0.4*v(scale,VSS)*tanh(v(out,VSS)/(0.8*v(scale,VSS)))
 b_supply VDD VSS i=2m
 .ends gain_stage
 

@@ -24,6 +24,7 @@ module makeflat_rx
   output logic        pready,
   output logic [15:0] word,
   output logic [2:0]  ctle_code,
+  output logic        gain_low,
   output logic [6:0]  dfe_tap,
   output logic [6:0]  dlev,
   output logic [5:0]  trim_d_even,
@@ -48,10 +49,7 @@ module makeflat_rx
   logic [7:0]  lane_data, lane_error;
   logic [7:0]  rx_data, rx_err;
 
-  rnm_lane #(.CORNER(CORNER), .CHANNEL(CHANNEL)) lane (
-    .tx_word(tx_word), .ctle_code(ctle_code), .dfe_tap(dfe_tap), .dlev(dlev),
-    .trim_d_even(trim_d_even), .trim_d_odd(trim_d_odd), .trim_e_even(trim_e_even),
-    .trim_e_odd(trim_e_odd), .cal(cal), .clk100(clk100), .rx_data(lane_data), .rx_err(lane_error));
+  rnm_lane #(.CORNER(CORNER), .CHANNEL(CHANNEL)) lane (.rx_data(lane_data), .rx_err(lane_error), .*);
 
   rx_logic control (.*);
 

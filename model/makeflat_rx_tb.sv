@@ -13,7 +13,7 @@ module makeflat_rx_tb #(
   localparam logic [5:0] ERRORS_LOW  = 6'h14;
   localparam logic [5:0] ERRORS_HIGH = 6'h15;
 
-  // every training with the default registers ends within 889 us of reset
+  // every training with the default registers ends within 921 us of reset
   localparam real TRAIN_LIMIT_PS = 1e9;
   localparam int CHECK_WORDS = 8192;
 
@@ -34,6 +34,7 @@ module makeflat_rx_tb #(
   logic        pready;
   logic [15:0] word;
   logic [2:0]  ctle_code;
+  logic        gain_low;
   logic [6:0]  dfe_tap;
   logic [6:0]  dlev;
   logic [5:0]  trim_d_even;
@@ -134,8 +135,8 @@ module makeflat_rx_tb #(
       $display("makeflat_rx_tb: %s, %s", dut.lane.params_path, dut.lane.channel_name);
     $display("makeflat_rx_tb: trained %b, train_fail %b, %.2f us after reset release", trained, train_fail,
              train_time * 1e-6);
-    $display("makeflat_rx_tb: ctle_code %0d, dfe_tap %0d, dlev %0d, best inner eye %0d", codes[2:0],
-             signed_code(codes[14:8], 7), level[6:0], level[14:8]);
+    $display("makeflat_rx_tb: ctle_code %0d, gain_low %0d, dfe_tap %0d, dlev %0d, best inner eye %0d",
+             codes[2:0], codes[7], signed_code(codes[14:8], 7), level[6:0], level[14:8]);
     $display("makeflat_rx_tb: trims d_even %0d, d_odd %0d, e_even %0d, e_odd %0d",
              signed_code(trim_d[5:0], 6), signed_code(trim_d[13:8], 6), signed_code(trim_e[5:0], 6),
              signed_code(trim_e[13:8], 6));

@@ -23,6 +23,7 @@ module rnm_lane
   input  logic [5:0]  trim_e_even,
   input  logic [5:0]  trim_e_odd,
   input  logic        cal,
+  input  logic        gain_low = 1'b0,
   output logic        clk100,
   output logic [7:0]  rx_data,
   output logic [7:0]  rx_err
@@ -33,6 +34,7 @@ module rnm_lane
   localparam int CURSORS = 64;
   localparam int SLOPES = 8;
   localparam int TABLE = 8 * 256;
+  localparam int SETS = 16;
   localparam int RECORD_MAX = PULSE_MAX + 2048;
   localparam int RING = 4096;
   localparam int WORDS = RING / 16;
@@ -52,17 +54,19 @@ module rnm_lane
   real mismatch_d_even, mismatch_d_odd, mismatch_e_even, mismatch_e_odd;
   int seed, first_seed;
 
-  // per-code pulse response at the summer output, for a +1 bit launched at sample 0
+  // pulse response at the summer output for a +1 bit launched at sample 0, one set for each gain
+  // setting and code, indexed {gain_low, ctle_code}
   int record_length;
-  real response [0:7][0:RECORD_MAX-1];
-  int delay [0:7];
-  real cursor [0:7][0:CURSORS-1];
-  real slope [0:7][0:SLOPES-1];
-  real noise_rms [0:7];
-  real steepest [0:8];
-  real table_sum [0:9*TABLE-1];
-  real table_slope [0:9*256-1];
+  real response [0:SETS-1][0:RECORD_MAX-1];
+  int delay [0:SETS-1];
+  real cursor [0:SETS-1][0:CURSORS-1];
+  real slope [0:SETS-1][0:SLOPES-1];
+  real noise_rms [0:SETS-1];
+  real steepest [0:SETS];
+  real table_sum [0:(SETS+1)*TABLE-1];
+  real table_slope [0:(SETS+1)*256-1];
   int latency;
+  int dumped_setting;
 
   // bits by index, and the model's view of each bit
   bit [15:0] tx_words [0:WORDS-1];
@@ -79,13 +83,14 @@ module rnm_lane
   logic probe_clk;
   logic [3:0] probe_phase;
   logic [2:0] probe_code;
+  logic probe_low;
   real probe_symbol;
   real probe_channel_out, probe_ctle_out, probe_gain_out, probe_summer_out;
 
   rnm_channel probe_channel (.clk(probe_clk), .select(channel_select), .phase(probe_phase),
                              .symbol(probe_symbol), .out(probe_channel_out));
   rnm_ctle probe_ctle (.clk(probe_clk), .code(probe_code), .in(probe_channel_out), .out(probe_ctle_out));
-  rnm_gain probe_gain (.clk(probe_clk), .in(probe_ctle_out), .out(probe_gain_out));
+  rnm_gain probe_gain (.clk(probe_clk), .in(probe_ctle_out), .low(probe_low), .out(probe_gain_out));
   rnm_summer probe_summer (.clk(probe_clk), .in(probe_gain_out), .tap_code(7'd0), .dfb(1'b0),
                            .out(probe_summer_out));
 
@@ -106,7 +111,7 @@ module rnm_lane
   rnm_channel channel (.clk(sample_clk), .select(channel_select), .phase(phase), .symbol(symbol),
                        .out(channel_out));
   rnm_ctle ctle (.clk(sample_clk), .code(ctle_code), .in(ctle_in), .out(ctle_out));
-  rnm_gain gain (.clk(sample_clk), .in(ctle_out), .out(gain_out));
+  rnm_gain gain (.clk(sample_clk), .in(ctle_out), .low(gain_low), .out(gain_out));
   rnm_summer summer_even (.clk(sample_clk), .in(gain_out), .tap_code(dfe_tap), .dfb(data_odd),
                           .out(summer_even_out));
   rnm_summer summer_odd (.clk(sample_clk), .in(gain_out), .tap_code(dfe_tap), .dfb(data_even),
@@ -130,6 +135,7 @@ module rnm_lane
     pending_data = 16'd0;
     pending_error = 16'd0;
     probe_clk = 1'b0;
+    probe_low = 1'b0;
     clock_even = 1'b0;
     clock_odd = 1'b0;
     symbol = 0.0;
@@ -159,8 +165,7 @@ module rnm_lane
     measure_pulses();
     build_tables();
     prepare_limiters();
-    if (pulses_path != "") write_pulses();
-    if (cursors_path != "") write_cursors();
+    write_dumps(gain_low === 1'b1);
     if (waveform) begin
       wave_file = $fopen(wave_path, "w");
       if (wave_file == 0) $fatal(1, "%m: cannot write %s", wave_path);
@@ -246,6 +251,7 @@ module rnm_lane
 
   function automatic real slowest_pole();
     real lowest = gain_fp < summer_fp ? gain_fp : summer_fp;
+    if (gain_low_fp < lowest) lowest = gain_low_fp;
     for (int code = 0; code < 8; code++) begin
       if (ctle_fp1[code] < lowest) lowest = ctle_fp1[code];
       if (ctle_fp2[code] < lowest) lowest = ctle_fp2[code];
@@ -267,8 +273,8 @@ module rnm_lane
     return worst;
   endfunction
 
-  function automatic real response_at(input int code, input int index);
-    return index >= 0 && index < record_length ? response[code][index] : 0.0;
+  function automatic real response_at(input int set, input int index);
+    return index >= 0 && index < record_length ? response[set][index] : 0.0;
   endfunction
 
   task automatic measure_pulses();
@@ -282,8 +288,9 @@ module rnm_lane
     if (record_length > RECORD_MAX) record_length = RECORD_MAX;
     longest = 0;
 
-    for (int code = 0; code < 8; code++) begin
-      probe_code = code;
+    for (int set = 0; set < SETS; set++) begin
+      probe_low = set >= 8;
+      probe_code = set % 8;
       for (index = 0; index < settle; index++) probe_tick(0.0, index);
       baseline = probe_summer_out;
       for (index = 0; index < record_length; index++) begin
@@ -291,107 +298,133 @@ module rnm_lane
         trace[0][index] = probe_channel_out / PROBE_AMPLITUDE;
         trace[1][index] = probe_ctle_out / PROBE_AMPLITUDE;
         trace[2][index] = probe_gain_out / PROBE_AMPLITUDE;
-        response[code][index] = (probe_summer_out - baseline) / PROBE_AMPLITUDE;
+        response[set][index] = (probe_summer_out - baseline) / PROBE_AMPLITUDE;
       end
 
       // an inverting chain keeps its sign, so the peak is taken on the magnitude
       peak = SAMPLES_PER_UI;
       largest = 0.0;
       for (index = SAMPLES_PER_UI; index < record_length; index++)
-        if (response[code][index] > largest || -response[code][index] > largest) begin
-          largest = response[code][index] < 0.0 ? -response[code][index] : response[code][index];
+        if (response[set][index] > largest || -response[set][index] > largest) begin
+          largest = response[set][index] < 0.0 ? -response[set][index] : response[set][index];
           peak = index;
         end
-      delay[code] = peak;
+      delay[set] = peak;
       if (peak > longest) longest = peak;
       for (int position = 0; position < CURSORS; position++) begin
         index = peak + SAMPLES_PER_UI * (position - 1);
-        cursor[code][position] = index < record_length ? response[code][index] : 0.0;
+        cursor[set][position] = index < record_length ? response[set][index] : 0.0;
       end
       for (int position = 0; position < SLOPES; position++) begin
         index = peak + SAMPLES_PER_UI * (position - 1);
-        slope[code][position] = (response_at(code, index + 1) - response_at(code, index - 1))
-                                / (2.0 * SAMPLE_PERIOD);
+        slope[set][position] = (response_at(set, index + 1) - response_at(set, index - 1))
+                               / (2.0 * SAMPLE_PERIOD);
       end
-      noise_rms[code] = INPUT_NOISE * peak_gain(code);
+      noise_rms[set] = INPUT_NOISE * peak_gain(set % 8, set >= 8);
 
+      // the low-gain lines leave out the noise, so that a search for "code N ... noise" finds
+      // the high-gain set alone
       channel_worst = worst_case(0);
       gain_worst = worst_case(1);
       summer_worst = worst_case(2);
-      $display("%m: code %0d phase %0d/16 delay %.3f ns h-1 %.1f h0 %.1f h1 %.1f h2 %.1f mV, noise %.3f mV",
-               code, peak % SAMPLES_PER_UI, peak * SAMPLE_PERIOD * 1e9, cursor[code][0] * 1e3,
-               cursor[code][1] * 1e3, cursor[code][2] * 1e3, cursor[code][3] * 1e3,
-               noise_rms[code] * 1e3);
+      if (set < 8)
+        $display("%m: code %0d phase %0d/16 delay %.3f ns h-1 %.1f h0 %.1f h1 %.1f h2 %.1f mV, noise %.3f mV",
+                 set, peak % SAMPLES_PER_UI, peak * SAMPLE_PERIOD * 1e9, cursor[set][0] * 1e3,
+                 cursor[set][1] * 1e3, cursor[set][2] * 1e3, cursor[set][3] * 1e3,
+                 noise_rms[set] * 1e3);
+      else
+        $display("%m: low gain, code %0d phase %0d/16 delay %.3f ns h-1 %.1f h0 %.1f h1 %.1f h2 %.1f mV",
+                 set % 8, peak % SAMPLES_PER_UI, peak * SAMPLE_PERIOD * 1e9, cursor[set][0] * 1e3,
+                 cursor[set][1] * 1e3, cursor[set][2] * 1e3, cursor[set][3] * 1e3);
       if (channel_worst > ctle_range || gain_worst > gain_range || summer_worst > summer_range)
-        $display("%m: code %0d worst-case ctle, gain, summer inputs %.3f, %.3f, %.3f V, ranges %.3f, %.3f, %.3f V",
-                 code, channel_worst, gain_worst, summer_worst, ctle_range, gain_range, summer_range);
+        $display("%m: %scode %0d worst-case ctle, gain, summer inputs %.3f, %.3f, %.3f V, ranges %.3f, %.3f, %.3f V",
+                 set < 8 ? "" : "low gain, ", set % 8, channel_worst, gain_worst, summer_worst,
+                 ctle_range, gain_range, summer_range);
     end
+    probe_low = 1'b0;
 
     // the last bit of a word is read two UI after its sampling instant, half a sample late
     latency = (longest + 17 * SAMPLES_PER_UI + CYCLE) / CYCLE;
   endtask
 
-  // table_sum[(code * 8 + group) * 256 + byte] sums eight cursors signed by the bits of byte.
-  // table_slope[code * 256 + byte] does the same for the slopes of h-1 to h6 only, because those
-  // of the later cursors are a few uV/ps. Block 8 is all zero and stands in for every code while
-  // cal is set.
+  // table_sum[(set * 8 + group) * 256 + byte] sums eight cursors signed by the bits of byte.
+  // table_slope[set * 256 + byte] does the same for the slopes of h-1 to h6 only, because those
+  // of the later cursors are a few uV/ps. Block SETS is all zero and stands in for every set
+  // while cal is set.
   task automatic build_tables();
     int base, half;
-    for (int code = 0; code <= 8; code++)
+    for (int set = 0; set <= SETS; set++)
       for (int group = 0; group < 8; group++) begin
-        base = (code * 8 + group) * 256;
+        base = (set * 8 + group) * 256;
         table_sum[base] = 0.0;
-        if (code < 8)
+        if (set < SETS)
           for (int position = 0; position < 8; position++)
-            table_sum[base] -= cursor[code][8 * group + position];
+            table_sum[base] -= cursor[set][8 * group + position];
         for (int position = 0; position < 8; position++) begin
           half = 1 << position;
           for (int value = 0; value < half; value++)
             table_sum[base + half + value] = table_sum[base + value]
-                                             + (code < 8 ? 2.0 * cursor[code][8 * group + position] : 0.0);
+                                             + (set < SETS ? 2.0 * cursor[set][8 * group + position] : 0.0);
         end
       end
 
-    for (int code = 0; code <= 8; code++) begin
-      base = code * 256;
+    for (int set = 0; set <= SETS; set++) begin
+      base = set * 256;
       table_slope[base] = 0.0;
-      steepest[code] = 0.0;
-      if (code < 8)
+      steepest[set] = 0.0;
+      if (set < SETS)
         for (int position = 0; position < SLOPES; position++) begin
-          table_slope[base] -= slope[code][position];
-          steepest[code] += slope[code][position] < 0.0 ? -slope[code][position] : slope[code][position];
+          table_slope[base] -= slope[set][position];
+          steepest[set] += slope[set][position] < 0.0 ? -slope[set][position] : slope[set][position];
         end
       for (int position = 0; position < SLOPES; position++) begin
         half = 1 << position;
         for (int value = 0; value < half; value++)
           table_slope[base + half + value] = table_slope[base + value]
-                                             + (code < 8 ? 2.0 * slope[code][position] : 0.0);
+                                             + (set < SETS ? 2.0 * slope[set][position] : 0.0);
       end
     end
   endtask
 
-  task automatic write_pulses();
+  // dumps
+
+  // The dumps hold the eight codes of one gain setting and are written again when the setting
+  // changes, so that after a run they hold the setting that training left in force.
+  task automatic write_dumps(input bit setting);
+    dumped_setting = setting;
+    if (pulses_path != "") write_pulses(setting);
+    if (cursors_path != "") write_cursors(setting);
+  endtask
+
+  always @(gain_low)
+    if (ready && ^gain_low !== 1'bx && gain_low != dumped_setting) write_dumps(gain_low);
+
+  task automatic write_pulses(input bit setting);
     int file = $fopen(pulses_path, "w");
     if (file == 0) $fatal(1, "%m: cannot write %s", pulses_path);
-    $fwrite(file, "# summer output (V) for a +1 bit launched at t = 0, %s, %s\n", channel_name, params_path);
+    $fwrite(file, "# summer output (V) for a +1 bit launched at t = 0, %s, %s, gain_low %0d\n",
+            channel_name, params_path, setting);
     $fwrite(file, "# time_s code0 code1 code2 code3 code4 code5 code6 code7\n");
     for (int index = 0; index < record_length; index++) begin
       $fwrite(file, "%.10e", index * SAMPLE_PERIOD);
-      for (int code = 0; code < 8; code++) $fwrite(file, " %.8e", response[code][index]);
+      for (int code = 0; code < 8; code++) $fwrite(file, " %.8e", response[8 * setting + code][index]);
       $fwrite(file, "\n");
     end
     $fclose(file);
   endtask
 
-  task automatic write_cursors();
+  task automatic write_cursors(input bit setting);
     int file = $fopen(cursors_path, "w");
+    int set;
     if (file == 0) $fatal(1, "%m: cannot write %s", cursors_path);
-    $fwrite(file, "# cursors (V) at the summer output, %s, %s\n", channel_name, params_path);
+    $fwrite(file, "# cursors (V) at the summer output, %s, %s, gain_low %0d\n", channel_name, params_path,
+            setting);
     $fwrite(file, "# code phase delay_samples delay_s h-1 h0 h1 ... h%0d\n", CURSORS - 2);
     for (int code = 0; code < 8; code++) begin
-      $fwrite(file, "%0d %0d %0d %.10e", code, delay[code] % SAMPLES_PER_UI, delay[code],
-              delay[code] * SAMPLE_PERIOD);
-      for (int position = 0; position < CURSORS; position++) $fwrite(file, " %.8e", cursor[code][position]);
+      set = 8 * setting + code;
+      $fwrite(file, "%0d %0d %0d %.10e", code, delay[set] % SAMPLES_PER_UI, delay[set],
+              delay[set] * SAMPLE_PERIOD);
+      for (int position = 0; position < CURSORS; position++) $fwrite(file, " %.8e", cursor[set][position]);
       $fwrite(file, "\n");
     end
     $fclose(file);
@@ -455,22 +488,28 @@ module rnm_lane
   int base, slope_base, bit_index;
   real tap_value, summed, output_value;
   real ctle_value, gain_value, summer_value, data_margin, error_margin, shift;
-  real referred, reach;
+  real referred, reach, active_a0, active_limit, active_exponent;
+  real referred_set [0:1];
+  real reach_set [0:1];
+  bit active_setting;
   real noise_scale, draw_reach;
   real threshold_data [0:1];
   real threshold_error [0:1];
 
   // reach is the largest linear sum that keeps the gain stage and the summer within their ranges
   task automatic prepare_limiters();
-    real chained;
-    if (gain_a0 == 0.0 || summer_a0 == 0.0)
-      $fatal(1, "%m: gain and summer a0 must not be zero");
-    referred = 1.0 / (gain_a0 * summer_a0);
-    reach = limiter_inverse(gain_range, ctle_limit, ctle_exponent);
-    chained = limiter_inverse(limiter_inverse(summer_range, gain_limit, gain_exponent)
-                              / (gain_a0 < 0.0 ? -gain_a0 : gain_a0), ctle_limit, ctle_exponent);
-    if (chained < reach) reach = chained;
-    reach = reach / (referred < 0.0 ? -referred : referred);
+    real chained, a0;
+    for (int low = 0; low < 2; low++) begin
+      a0 = stage_a0(low);
+      if (a0 == 0.0 || summer_a0 == 0.0)
+        $fatal(1, "%m: gain and summer a0 must not be zero");
+      referred_set[low] = 1.0 / (a0 * summer_a0);
+      reach_set[low] = limiter_inverse(gain_range, ctle_limit, ctle_exponent);
+      chained = limiter_inverse(limiter_inverse(summer_range, stage_limit(low), stage_exponent(low))
+                                / (a0 < 0.0 ? -a0 : a0), ctle_limit, ctle_exponent);
+      if (chained < reach_set[low]) reach_set[low] = chained;
+      reach_set[low] = reach_set[low] / (referred_set[low] < 0.0 ? -referred_set[low] : referred_set[low]);
+    end
   endtask
 
   // The cursors give the linear summer output at the sampling instant. The three limiters are
@@ -481,18 +520,25 @@ module rnm_lane
   task evaluate_word(input int word_index);
     word_pair = {tx_words[(word_index + 1) % WORDS], tx_words[word_index % WORDS]};
     if (word_index == FIRST_BIT / 16) history = {63'd0, word_pair[0]};
-    if (^{ctle_code, dfe_tap, dlev, trim_d_even, trim_d_odd, trim_e_even, trim_e_odd, cal} === 1'bx) begin
-      fail($sformatf("%m"), "a code or cal is unknown");
-      base = 8 * TABLE;
-      slope_base = 8 * 256;
+    if (^{ctle_code, dfe_tap, dlev, trim_d_even, trim_d_odd, trim_e_even, trim_e_odd, cal, gain_low} === 1'bx) begin
+      fail($sformatf("%m"), "a code, cal or gain_low is unknown");
+      active_setting = 1'b0;
+      base = SETS * TABLE;
+      slope_base = SETS * 256;
       tap_value = 0.0;
       noise_scale = 0.0;
     end else begin
-      base = (cal ? 8 : ctle_code) * TABLE;
-      slope_base = (cal ? 8 : ctle_code) * 256;
+      active_setting = gain_low;
+      base = (cal ? SETS : {gain_low, ctle_code}) * TABLE;
+      slope_base = (cal ? SETS : {gain_low, ctle_code}) * 256;
       tap_value = tap[dfe_tap];
-      noise_scale = noise_rms[ctle_code] / NORMAL_SCALE;
+      noise_scale = noise_rms[{gain_low, ctle_code}] / NORMAL_SCALE;
     end
+    referred = referred_set[active_setting];
+    reach = reach_set[active_setting];
+    active_a0 = stage_a0(active_setting);
+    active_limit = stage_limit(active_setting);
+    active_exponent = stage_exponent(active_setting);
     draw_reach = STANDARD_DEVIATIONS * $sqrt((noise_scale * NORMAL_SCALE) ** 2
                                              + (JITTER * steepest[base / TABLE]) ** 2);
     threshold_data[0] = slicer_d_even.threshold;
@@ -508,7 +554,7 @@ module rnm_lane
                + table_sum[base + 1024 + history[39:32]] + table_sum[base + 1280 + history[47:40]]
                + table_sum[base + 1536 + history[55:48]] + table_sum[base + 1792 + history[63:56]];
       ctle_value = limiter(referred * summed, ctle_limit, ctle_exponent);
-      gain_value = limiter(gain_a0 * ctle_value, gain_limit, gain_exponent);
+      gain_value = limiter(active_a0 * ctle_value, active_limit, active_exponent);
       if (summed > reach || summed < -reach)
         fail($sformatf("%m"), $sformatf("bit %0d puts %.4f V into the gain stage and %.4f V into the summer",
                                          bit_index, ctle_value, gain_value));
@@ -524,7 +570,7 @@ module rnm_lane
         shift = JITTER / NORMAL_SCALE * $dist_normal(seed, 0, NORMAL_SCALE)
                 * table_slope[slope_base + history[7:0]]
                 * limiter_slope(referred * summed, ctle_limit, ctle_exponent)
-                * limiter_slope(gain_a0 * ctle_value, gain_limit, gain_exponent)
+                * limiter_slope(active_a0 * ctle_value, active_limit, active_exponent)
                 * limiter_slope(summer_a0 * gain_value, summer_limit, summer_exponent);
         data_margin += shift + noise_scale * $dist_normal(seed, 0, NORMAL_SCALE);
         error_margin += shift + noise_scale * $dist_normal(seed, 0, NORMAL_SCALE);
@@ -548,7 +594,7 @@ module rnm_lane
     wait (ready);
     if (waveform) begin
       // the chain starts once the logic drives known codes, which is some cycles after reset
-      wait (^{ctle_code, dfe_tap, dlev, trim_d_even, trim_d_odd, trim_e_even, trim_e_odd} !== 1'bx);
+      wait (^{ctle_code, dfe_tap, dlev, trim_d_even, trim_d_odd, trim_e_even, trim_e_odd, gain_low} !== 1'bx);
       sample_index = $rtoi($realtime / SAMPLE_PS) + 1;
       next_bit = sample_index / SAMPLES_PER_UI + 1;
       if (next_bit < FIRST_BIT) next_bit = FIRST_BIT;
@@ -570,7 +616,7 @@ module rnm_lane
 
     clock_even = 1'b0;
     clock_odd = 1'b0;
-    if (^ctle_code !== 1'bx && sample_index >= SAMPLES_PER_UI * next_bit + delay[ctle_code]) begin
+    if (^{gain_low, ctle_code} !== 1'bx && sample_index >= SAMPLES_PER_UI * next_bit + delay[{gain_low, ctle_code}]) begin
       half = next_bit % 2;
       value = half ? summer_odd_out : summer_even_out;
       sample_value[next_bit % RING] = value;

@@ -10,7 +10,7 @@ package rnm_params;
   localparam int CHANNELS = 8;
   localparam int USER = CHANNELS - 1;
   localparam int PULSE_MAX = 8192;
-  localparam int KEYS = 25;
+  localparam int KEYS = 27;
   localparam int PULSE_KEYS = 3;
   localparam int REPORT_LIMIT = 10;
 
@@ -34,6 +34,7 @@ package rnm_params;
   real ctle_fp2 [0:7];
   real ctle_limit, ctle_exponent, ctle_range;
   real gain_a0, gain_fp, gain_limit, gain_exponent, gain_range;
+  real gain_low_a0, gain_low_fp, gain_low_limit, gain_low_exponent;
   real summer_a0, summer_fp, summer_limit, summer_exponent, summer_range;
   real tap [0:127];
   real slicer_offset;
@@ -94,6 +95,8 @@ package rnm_params;
       22: return "ctle_exponent";
       23: return "gain_exponent";
       24: return "summer_exponent";
+      25: return "gain_low";
+      26: return "gain_low_exponent";
       default: return "";
     endcase
   endfunction
@@ -123,27 +126,44 @@ package rnm_params;
     a1 = (1.0 - pole_ratio) / (1.0 + pole_ratio);
   endtask
 
+  // the gain stage's parameters at one setting, low = 1 for low gain
+  function automatic real stage_a0(input bit low);
+    return low ? gain_low_a0 : gain_a0;
+  endfunction
+
+  function automatic real stage_fp(input bit low);
+    return low ? gain_low_fp : gain_fp;
+  endfunction
+
+  function automatic real stage_limit(input bit low);
+    return low ? gain_low_limit : gain_limit;
+  endfunction
+
+  function automatic real stage_exponent(input bit low);
+    return low ? gain_low_exponent : gain_exponent;
+  endfunction
+
   // |H(f)| from the CTLE input to the summer output, as in the statistical eye
-  function automatic real front_end_gain(input int code, input real frequency);
+  function automatic real front_end_gain(input int code, input bit low, input real frequency);
     real magnitude;
-    magnitude = ctle_a0[code] * gain_a0 * summer_a0;
+    magnitude = ctle_a0[code] * stage_a0(low) * summer_a0;
     if (magnitude < 0.0) magnitude = -magnitude;
     return magnitude * $sqrt((1.0 + (frequency / ctle_fz[code]) ** 2)
                              / ((1.0 + (frequency / ctle_fp1[code]) ** 2)
                                 * (1.0 + (frequency / ctle_fp2[code]) ** 2)
-                                * (1.0 + (frequency / gain_fp) ** 2)
+                                * (1.0 + (frequency / stage_fp(low)) ** 2)
                                 * (1.0 + (frequency / summer_fp) ** 2)));
   endfunction
 
   // Largest |H| over 200 points a decade from four decades below the lowest corner to four above
   // the highest, with dc, then refined by golden section between the best point's neighbours.
-  function automatic real peak_gain(input int code);
+  function automatic real peak_gain(input int code, input bit low);
     localparam real GOLDEN = 0.6180339887498949;
     real corners [0:4];
     real lowest, highest, first, span, value, peak, left, right, inner_left, inner_right;
     int points, best;
 
-    corners = '{ctle_fz[code], ctle_fp1[code], ctle_fp2[code], gain_fp, summer_fp};
+    corners = '{ctle_fz[code], ctle_fp1[code], ctle_fp2[code], stage_fp(low), summer_fp};
     lowest = corners[0];
     highest = corners[0];
     foreach (corners[index]) begin
@@ -157,7 +177,7 @@ package rnm_params;
     best = 0;
     peak = 0.0;
     for (int index = 0; index < points; index++) begin
-      value = front_end_gain(code, 10.0 ** (first + span * index / (points - 1)));
+      value = front_end_gain(code, low, 10.0 ** (first + span * index / (points - 1)));
       if (value > peak) begin
         peak = value;
         best = index;
@@ -170,15 +190,15 @@ package rnm_params;
       while (right - left > 1e-7) begin
         inner_left = right - GOLDEN * (right - left);
         inner_right = left + GOLDEN * (right - left);
-        if (front_end_gain(code, 10.0 ** inner_left) > front_end_gain(code, 10.0 ** inner_right))
+        if (front_end_gain(code, low, 10.0 ** inner_left) > front_end_gain(code, low, 10.0 ** inner_right))
           right = inner_right;
         else
           left = inner_left;
       end
-      value = front_end_gain(code, 10.0 ** (0.5 * (left + right)));
+      value = front_end_gain(code, low, 10.0 ** (0.5 * (left + right)));
       if (value > peak) peak = value;
     end
-    value = front_end_gain(code, 0.0);
+    value = front_end_gain(code, low, 0.0);
     return value > peak ? value : peak;
   endfunction
 
@@ -289,12 +309,16 @@ package rnm_params;
           ctle_fp1[code] = record[4 * code + 2];
           ctle_fp2[code] = record[4 * code + 3];
         end
-      end else if (key == "gain" || key == "summer") begin
+      end else if (key == "gain" || key == "gain_low" || key == "summer") begin
         read_numbers(fd, path, key, 3);
         if (key == "gain") begin
           gain_a0 = record[0];
           gain_fp = record[1];
           gain_limit = record[2];
+        end else if (key == "gain_low") begin
+          gain_low_a0 = record[0];
+          gain_low_fp = record[1];
+          gain_low_limit = record[2];
         end else begin
           summer_a0 = record[0];
           summer_fp = record[1];
@@ -320,6 +344,7 @@ package rnm_params;
         else if (key == "ctle_limit") ctle_limit = record[0];
         else if (key == "ctle_exponent") ctle_exponent = record[0];
         else if (key == "gain_exponent") gain_exponent = record[0];
+        else if (key == "gain_low_exponent") gain_low_exponent = record[0];
         else if (key == "summer_exponent") summer_exponent = record[0];
         else if (key == "ctle_range") ctle_range = record[0];
         else if (key == "gain_range") gain_range = record[0];
@@ -333,9 +358,10 @@ package rnm_params;
     for (index = 0; index < KEYS; index++)
       if (!seen[index])
         $fatal(1, "rnm_params: key '%s' missing in %s", key_name(index), path);
-    if (ctle_limit <= 0.0 || gain_limit <= 0.0 || summer_limit <= 0.0)
+    if (ctle_limit <= 0.0 || gain_limit <= 0.0 || gain_low_limit <= 0.0 || summer_limit <= 0.0)
       $fatal(1, "rnm_params: a limiter amplitude in %s is not positive", path);
-    if (ctle_exponent <= 0.0 || gain_exponent <= 0.0 || summer_exponent <= 0.0)
+    if (ctle_exponent <= 0.0 || gain_exponent <= 0.0 || gain_low_exponent <= 0.0
+        || summer_exponent <= 0.0)
       $fatal(1, "rnm_params: a limiter exponent in %s is not positive", path);
 
     source = path;

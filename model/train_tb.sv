@@ -9,6 +9,7 @@ module train_tb;
   localparam logic [5:0] TIMEOUT_CTLE   = 6'h04;
   localparam logic [5:0] TIMEOUT_LMS    = 6'h05;
   localparam logic [5:0] TIMEOUT_CHECK  = 6'h06;
+  localparam logic [5:0] CODES          = 6'h10;
   localparam logic [5:0] LEVEL          = 6'h11;
   localparam logic [5:0] ERRORS_LOW     = 6'h14;
   localparam logic [5:0] ERRORS_HIGH    = 6'h15;
@@ -38,6 +39,7 @@ module train_tb;
   logic        pready;
   logic [15:0] word;
   logic [2:0]  ctle_code;
+  logic        gain_low;
   logic [6:0]  dfe_tap;
   logic [6:0]  dlev;
   logic [5:0]  trim_d_even;
@@ -213,9 +215,9 @@ module train_tb;
   int cycle = -1;
   logic [2:0] state;
   logic [2:0] last_state;
-  logic [41:0] codes;
-  logic [41:0] last_codes;
-  logic last_trained, last_fail;
+  logic [42:0] codes;
+  logic [42:0] last_codes;
+  logic last_trained, last_fail, last_gain;
   int last_tap, last_level, last_ctle;
   int state_entry;
   int train_cycles = -1;
@@ -234,13 +236,13 @@ module train_tb;
   int lms_end_state = -999;
 
   int watch_changes;
-  logic [41:0] fail_codes;
+  logic [42:0] fail_codes;
   int fail_changes = -999;
 
   int freeze_cycle [1:2] = '{-999, -999};
   int freeze_entered [1:2] = '{-999, -999};
   int freeze_changes [1:2] = '{-999, -999};
-  logic [44:0] frozen_codes [1:2];
+  logic [45:0] frozen_codes [1:2];
   bit frozen_now [1:2];
 
   int trained_tap = -999;
@@ -252,7 +254,8 @@ module train_tb;
   bit trained_once;
 
   assign state = logic_dut.state;
-  assign codes = {cal, ctle_code, dfe_tap, dlev, trim_d_even, trim_d_odd, trim_e_even, trim_e_odd};
+  assign codes = {cal, gain_low, ctle_code, dfe_tap, dlev, trim_d_even, trim_d_odd, trim_e_even,
+                  trim_e_odd};
 
   function automatic int trim_value(input int index);
     case (index)
@@ -264,8 +267,8 @@ module train_tb;
   endfunction
 
   task automatic trace_row();
-    $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", cycle, state, ctle_code,
-            signed_code(dfe_tap, 7), dlev, trim_value(0), trim_value(1), trim_value(2),
+    $fwrite(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", cycle, state, ctle_code,
+            gain_low, signed_code(dfe_tap, 7), dlev, trim_value(0), trim_value(1), trim_value(2),
             trim_value(3), trained, train_fail);
   endtask
 
@@ -323,12 +326,13 @@ module train_tb;
       end
 
       if (cycle % trace_every == 0 || state != last_state || trained != last_trained
-          || train_fail != last_fail)
+          || train_fail != last_fail || gain_low != last_gain)
         trace_row();
       last_state = state;
       last_codes = codes;
       last_trained = trained;
       last_fail = train_fail;
+      last_gain = gain_low;
       last_tap = signed_code(dfe_tap, 7);
       last_level = dlev;
       last_ctle = ctle_code;
@@ -385,6 +389,8 @@ module train_tb;
     $fwrite(file, "train_cycles = %0d\n", train_cycles);
     $fwrite(file, "fail_cycles = %0d\n", fail_cycles);
     $fwrite(file, "ctle_code = %0d\n", ctle_code);
+    apb_read(CODES, value);
+    $fwrite(file, "gain_low = %0d\n", value[7]);
     $fwrite(file, "dfe_tap = %0d\n", signed_code(dfe_tap, 7));
     $fwrite(file, "dlev = %0d\n", dlev);
     $fwrite(file, "trim_d_even = %0d\n", signed_code(trim_d_even, 6));
@@ -457,7 +463,7 @@ module train_tb;
     read_options();
     trace_file = $fopen(trace_path, "w");
     if (trace_file == 0) $fatal(1, "train_tb: cannot write %s", trace_path);
-    $fwrite(trace_file, "# cycle state ctle_code dfe_tap dlev trim_d_even trim_d_odd trim_e_even trim_e_odd trained train_fail\n");
+    $fwrite(trace_file, "# cycle state ctle_code gain_low dfe_tap dlev trim_d_even trim_d_odd trim_e_even trim_e_odd trained train_fail\n");
     if (lines_path != "") begin
       lines_file = $fopen(lines_path, "w");
       if (lines_file == 0) $fatal(1, "train_tb: cannot write %s", lines_path);

@@ -12,6 +12,7 @@ module rx_logic (
   output logic        pready,
   output logic [15:0] word,
   output logic [2:0]  ctle_code,
+  output logic        gain_low,
   output logic [6:0]  dfe_tap,
   output logic [6:0]  dlev,
   output logic [5:0]  trim_d_even,
@@ -37,7 +38,9 @@ module rx_logic (
   logic [15:0]       timeout_check;
   logic [6:0]        min_eye;
   logic [7:0]        tap_ratio;
+  logic [7:0]        gain_knee;
   logic [2:0]        force_ctle;
+  logic              force_gain_low;
   logic [6:0]        force_tap;
   logic [6:0]        force_level;
   logic [11:0]       force_trim_d;
@@ -113,7 +116,9 @@ module rx_logic (
     .timeout_check (timeout_check),
     .min_eye       (min_eye),
     .tap_ratio     (tap_ratio),
+    .gain_knee     (gain_knee),
     .force_ctle    (force_ctle),
+    .force_gain_low(force_gain_low),
     .force_tap     (force_tap),
     .force_level   (force_level),
     .force_trim_d  (force_trim_d),
@@ -125,6 +130,7 @@ module rx_logic (
     .state         (state),
     .cause         (cause),
     .ctle_code     (ctle_code),
+    .gain_low      (gain_low),
     .dfe_tap       (dfe_tap),
     .dlev          (dlev),
     .best_eye      (best_eye),
@@ -151,7 +157,9 @@ module rx_logic (
     .timeout_check  (timeout_check),
     .min_eye        (min_eye),
     .tap_ratio      (tap_ratio),
+    .gain_knee      (gain_knee),
     .force_ctle     (force_ctle),
+    .force_gain_low (force_gain_low),
     .force_tap      (force_tap_value),
     .force_level    (force_level),
     .force_d_even   (force_de),
@@ -163,6 +171,7 @@ module rx_logic (
     .prbs_word_error(prbs_word_error),
     .prbs_clear     (prbs_clear),
     .ctle_code      (ctle_code),
+    .gain_low       (gain_low),
     .tap            (tap),
     .level          (dlev),
     .trim_d_even    (trim_de),

@@ -18,7 +18,9 @@ module rx_registers (
   output logic [15:0] timeout_check,
   output logic [6:0]  min_eye,
   output logic [7:0]  tap_ratio,
+  output logic [7:0]  gain_knee,
   output logic [2:0]  force_ctle,
+  output logic        force_gain_low,
   output logic [6:0]  force_tap,
   output logic [6:0]  force_level,
   output logic [11:0] force_trim_d,
@@ -31,6 +33,7 @@ module rx_registers (
   input  logic [2:0]  state,
   input  logic [2:0]  cause,
   input  logic [2:0]  ctle_code,
+  input  logic        gain_low,
   input  logic [6:0]  dfe_tap,
   input  logic [6:0]  dlev,
   input  logic [6:0]  best_eye,
@@ -57,6 +60,7 @@ module rx_registers (
   localparam logic [5:0] FORCE_TRIM_D   = 6'h0b;
   localparam logic [5:0] FORCE_TRIM_E   = 6'h0c;
   localparam logic [5:0] TAP_RATIO      = 6'h0d;
+  localparam logic [5:0] GAIN           = 6'h0e;
   localparam logic [5:0] CODES          = 6'h10;
   localparam logic [5:0] LEVEL          = 6'h11;
   localparam logic [5:0] TRIM_D         = 6'h12;
@@ -69,10 +73,11 @@ module rx_registers (
   localparam logic [15:0] WAIT_DEFAULT           = 16'd30000;
   // 2048 cycles, over twice the 890 cycles of one pass
   localparam logic [15:0] TIMEOUT_OFFSET_DEFAULT = 16'd128;
-  // 384 us, just over one pass with every code at its adaptation limit
-  // (36,896 cycles), so a channel with no open eye fails about 690 us
-  // after reset and a nominal one still finishes within 1 ms
-  localparam logic [15:0] TIMEOUT_CTLE_DEFAULT   = 16'd2400;
+  // 416 us, just over one pass with every code at its adaptation limit and
+  // code 0 adapted again at low gain (40,996 cycles), so a channel with no
+  // open eye fails about 725 us after reset and a nominal one still
+  // finishes within 1 ms
+  localparam logic [15:0] TIMEOUT_CTLE_DEFAULT   = 16'd2600;
   // 82 us, twice the adaptation limit of one CTLE code
   localparam logic [15:0] TIMEOUT_LMS_DEFAULT    = 16'd512;
   // 82 us, the 4096 checked words with as long again to lock
@@ -83,6 +88,10 @@ module rx_registers (
   // 138/256, the tt tap step of 3.371 mV (212.4 mV at code 63) over the
   // level step of 6.249 mV (793.6 mV at code 127)
   localparam logic [7:0]  TAP_RATIO_DEFAULT      = 8'd138;
+  // code-0 level midway between the highest that keeps high gain (5 dB
+  // member at ss_cold, 79) and the lowest that switches (2 dB member at
+  // ss_hot, 88)
+  localparam logic [7:0]  GAIN_KNEE_DEFAULT      = 8'd84;
 
   logic write;
 
@@ -100,7 +109,9 @@ module rx_registers (
       timeout_check  <= TIMEOUT_CHECK_DEFAULT;
       min_eye        <= MIN_EYE_DEFAULT;
       tap_ratio      <= TAP_RATIO_DEFAULT;
+      gain_knee      <= GAIN_KNEE_DEFAULT;
       force_ctle     <= '0;
+      force_gain_low <= 1'b0;
       force_tap      <= '0;
       force_level    <= '0;
       force_trim_d   <= '0;
@@ -121,6 +132,10 @@ module rx_registers (
           TIMEOUT_CHECK:  timeout_check  <= pwdata;
           MIN_EYE:        min_eye        <= pwdata[6:0];
           TAP_RATIO:      tap_ratio      <= pwdata[7:0];
+          GAIN: begin
+            gain_knee      <= pwdata[7:0];
+            force_gain_low <= pwdata[8];
+          end
           FORCE_CTLE:     force_ctle     <= pwdata[2:0];
           FORCE_TAP:      force_tap      <= pwdata[6:0];
           FORCE_LEVEL:    force_level    <= pwdata[6:0];
@@ -143,12 +158,13 @@ module rx_registers (
       TIMEOUT_CHECK:  prdata = timeout_check;
       MIN_EYE:        prdata = {9'd0, min_eye};
       TAP_RATIO:      prdata = {8'd0, tap_ratio};
+      GAIN:           prdata = {7'd0, force_gain_low, gain_knee};
       FORCE_CTLE:     prdata = {13'd0, force_ctle};
       FORCE_TAP:      prdata = {9'd0, force_tap};
       FORCE_LEVEL:    prdata = {9'd0, force_level};
       FORCE_TRIM_D:   prdata = {2'd0, force_trim_d[11:6], 2'd0, force_trim_d[5:0]};
       FORCE_TRIM_E:   prdata = {2'd0, force_trim_e[11:6], 2'd0, force_trim_e[5:0]};
-      CODES:          prdata = {1'b0, dfe_tap, 5'd0, ctle_code};
+      CODES:          prdata = {1'b0, dfe_tap, gain_low, 4'd0, ctle_code};
       LEVEL:          prdata = {1'b0, best_eye, 1'b0, dlev};
       TRIM_D:         prdata = {2'd0, trim_d_odd, 2'd0, trim_d_even};
       TRIM_E:         prdata = {2'd0, trim_e_odd, 2'd0, trim_e_even};

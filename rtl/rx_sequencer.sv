@@ -13,7 +13,9 @@ module rx_sequencer (
   input  logic [15:0]       timeout_check,
   input  logic [6:0]        min_eye,
   input  logic [7:0]        tap_ratio,
+  input  logic [7:0]        gain_knee,
   input  logic [2:0]        force_ctle,
+  input  logic              force_gain_low,
   input  logic signed [6:0] force_tap,
   input  logic [6:0]        force_level,
   input  logic signed [5:0] force_d_even,
@@ -27,6 +29,7 @@ module rx_sequencer (
   output logic              prbs_clear,
 
   output logic [2:0]        ctle_code,
+  output logic              gain_low,
   output logic signed [6:0] tap,
   output logic [6:0]        level,
   output logic signed [5:0] trim_d_even,
@@ -72,6 +75,10 @@ module rx_sequencer (
 
   localparam logic [6:0]  NO_RESULT     = 7'd127;
 
+  // the rundown ends within one level step of the eye's edge, so a later code must beat the
+  // kept one by more than that step
+  localparam logic [7:0]  TIE_STEPS     = 8'd1;
+
   logic [19:0]        state_cycles;
   logic [1:0]         phase;
   logic [11:0]        phase_words;
@@ -92,6 +99,7 @@ module rx_sequencer (
   logic [5:0]         tap_magnitude;
   logic [13:0]        tap_weight;
   logic               code_eligible;
+  logic               gain_decided;
 
   logic               forced;
   logic               frozen;
@@ -101,6 +109,8 @@ module rx_sequencer (
   logic               wait_over;
   logic               timed_out;
   logic               level_full;
+  logic               gain_decision;
+  logic               gain_switch;
   logic               code_measured;
   logic               code_finished;
   logic [6:0]         code_eye;
@@ -173,14 +183,25 @@ module rx_sequencer (
       code_eligible <= !(code_tap[6] && tap_weight > {2'd0, code_level, 5'd0});
     end
 
-  // end of one CTLE code and its inner eye
+  // the gain setting of a pass is chosen once code 0 has adapted at high
+  // gain. a level at full scale counts as above the knee, so a main cursor
+  // beyond the level's range also switches
   always_comb begin
     level_full    = level == NO_RESULT;
+    gain_decision = state == CTLE && phase == ADAPT && code == 3'd0 && !gain_decided
+                    && (eq_settled || phase_words == ADAPT_WORDS || level_full);
+    gain_switch   = gain_decision && {1'b0, level} >= gain_knee;
+  end
+
+  // end of one CTLE code and its inner eye
+  always_comb begin
     code_measured = state == CTLE && phase == RUNDOWN && phase_words == RUNDOWN_WORDS
                     && !level_full;
-    code_finished = (state == CTLE && phase != SETTLE && level_full) || code_measured;
+    code_finished = ((state == CTLE && phase != SETTLE && level_full) || code_measured)
+                    && !gain_switch;
     code_eye      = code_measured ? level : NO_RESULT;
-    new_best      = code_measured && code_eligible && (!best_valid || level > best_eye_running);
+    new_best      = code_measured && code_eligible
+                    && (!best_valid || {1'b0, level} > {1'b0, best_eye_running} + TIE_STEPS);
     pass_ends     = code_finished && code == 3'd7;
     pass_accepted = (new_best && level >= min_eye) || (best_valid && best_eye_running >= min_eye);
   end
@@ -221,7 +242,8 @@ module rx_sequencer (
           if (!fail_now && code_finished) begin
             load_request  = 1'b1;
             start_request = pass_ends && pass_accepted;
-          end
+          end else if (!fail_now && gain_switch)
+            load_request  = 1'b1;
         OFFSET2:
           if (search_finished) begin
             load_request  = 1'b1;
@@ -310,6 +332,8 @@ module rx_sequencer (
       phase_words      <= '0;
       code             <= '0;
       ctle_code        <= '0;
+      gain_low         <= 1'b0;
+      gain_decided     <= 1'b0;
       cal_set          <= 1'b0;
       trained          <= 1'b0;
       train_fail       <= 1'b0;
@@ -330,6 +354,7 @@ module rx_sequencer (
       state         <= IDLE;
       state_cycles  <= '0;
       ctle_code     <= force_ctle;
+      gain_low      <= force_gain_low;
       cal_set       <= 1'b0;
       trained       <= 1'b0;
       train_fail    <= 1'b0;
@@ -362,11 +387,13 @@ module rx_sequencer (
             start_pending <= 1'b0;
           end
 
+        // the first offset pass trims at high gain, where the search starts
         WAIT:
           if (wait_over && state_cycles != 0) begin
             state        <= OFFSET;
             state_cycles <= '0;
             cal_set      <= 1'b1;
+            gain_low     <= 1'b0;
           end
 
         OFFSET:
@@ -376,6 +403,8 @@ module rx_sequencer (
             cal_set          <= 1'b0;
             code             <= '0;
             ctle_code        <= '0;
+            gain_low         <= 1'b0;
+            gain_decided     <= 1'b0;
             phase            <= SETTLE;
             phase_words      <= '0;
             best_valid       <= 1'b0;
@@ -409,9 +438,23 @@ module rx_sequencer (
               end else begin
                 code             <= '0;
                 ctle_code        <= '0;
+                gain_low         <= 1'b0;
+                gain_decided     <= 1'b0;
                 best_valid       <= 1'b0;
                 best_eye_running <= '0;
               end
+            end
+          end else if (gain_decision) begin
+            gain_decided <= 1'b1;
+            if (gain_switch) begin
+              gain_low    <= 1'b1;
+              phase       <= SETTLE;
+              phase_words <= '0;
+            end else begin
+              phase       <= RUNDOWN;
+              phase_words <= '0;
+              code_tap    <= tap;
+              code_level  <= level;
             end
           end else
             case (phase)

@@ -320,7 +320,8 @@ def example_params():
         "ctle": np.column_stack([np.full(8, -0.47), np.linspace(2e8, 1.4e8, 8),
                                  np.linspace(8e8, 6e8, 8), np.full(8, 3e9)]),
         "ctle_limit": 0.69, "ctle_exponent": 3.1, "ctle_range": 0.8, "gain": [2.18, 5.65e9, 0.72],
-        "gain_exponent": 1.63, "gain_range": 0.8, "summer": [1.0, 1.05e10, 0.63],
+        "gain_exponent": 1.63, "gain_range": 0.8, "gain_low": [1.09, 1.1e10, 0.36],
+        "gain_low_exponent": 1.41, "summer": [1.0, 1.05e10, 0.63],
         "summer_exponent": 2.19, "summer_range": 1.2, "tap": 0.0035 * np.arange(128),
         "slicer_offset": -0.0022, "trim": np.linspace(-0.07, 0.07, 64),
         "level": np.linspace(0, 0.79, 128), "clock_to_q": 2.05e-10,
@@ -355,6 +356,8 @@ def test_missing_key_fails(tmp_path):
 @pytest.mark.parametrize("key, change", [
     ("tap", lambda fields: fields[:-1]),
     ("gain", lambda fields: fields[:-1]),
+    ("gain_low", lambda fields: fields[:-1]),
+    ("gain_low_exponent", lambda fields: fields + ["2.0"]),
     ("ctle", lambda fields: fields[:-4]),
     ("level", lambda fields: fields[:5] + ["0.1x"] + fields[6:]),
     ("vdd", lambda fields: fields + fields[1:]),
@@ -496,6 +499,7 @@ def made_up_results():
                / ((1 + 1j * logf / (1.6e9 - 120e6 * code)) * (1 + 1j * logf / 3e9))
                for code in range(8)},
             "gain_code4": 2.2 / (1 + 1j * logf / 5.6e9),
+            "gain_low_code4": 1.1 / (1 + 1j * logf / 11e9),
             "summer_code4": 1.0 / (1 + 1j * logf / 10e9)}},
         "frontend_dc": {
             "transfer.raw": {"pad": sweep, "ctle": characterise.limited(sweep, -0.47, 0.64, 3.0),
@@ -504,7 +508,7 @@ def made_up_results():
             "tap_positive.raw": {"code": np.arange(64.0), "summer": -0.0035 * np.arange(64)},
             "tap_negative.raw": {"code": MIRROR_CODES, "summer": mirror_outputs(0.0035, 0)},
             "ctle_rest.raw": {"supply": np.array([1.8]), "ctle_common": np.array([1.48])},
-            "gain_alone.raw": stage_waves(np.linspace(-0.8, 0.8, 81), 2.2, 0.7),
+            "gain_alone.raw": stage_waves(np.linspace(-0.8, 0.8, 81), 2.2, 0.7, low=(1.1, 0.35)),
             "summer_alone.raw": stage_waves(np.linspace(-1.6, 1.6, 81), 1.0, 0.6)},
         "slicer": {"slicer.raw": {"case_kind": np.array(kinds, float),
                                   "case_trim": np.array(trims, float),
@@ -552,10 +556,13 @@ def test_user_pulse_on_made_up_responses(tmp_path):
 
 # stage sweeps
 
-def stage_waves(x, a0, limit, common=1.45, resistance=451.0):
+def stage_waves(x, a0, limit, common=1.45, resistance=451.0, low=None):
     x = np.asarray(x, dtype=float)
-    return {"input": x, "output": limit * np.tanh(a0 * x / limit),
-            "common": np.full(len(x), common), "resistance": np.full(len(x), resistance)}
+    waves = {"input": x, "output": limit * np.tanh(a0 * x / limit),
+             "common": np.full(len(x), common), "resistance": np.full(len(x), resistance)}
+    if low is not None:
+        waves["output_low"] = low[1] * np.tanh(low[0] * x / low[1])
+    return waves
 
 
 def test_stage_sweep_of_a_saturated_stage():
@@ -742,3 +749,70 @@ def test_stage_sweep_saturated_on_one_side_only_fails(side):
     waves["output"] = np.where(side * x > 0, 0.7 * np.tanh(2.2 * x / 0.7), 2.2 * x)
     with pytest.raises(characterise.CharacterisationError, match="before full saturation"):
         characterise.stage_sweep(waves, "the gain stage", 2.2)
+
+
+# low gain setting
+
+@pytest.mark.parametrize("key", ["gain_low", "gain_low_exponent"])
+def test_missing_gain_low_key_fails(tmp_path, key):
+    path = tmp_path / "params.txt"
+    characterise.write_params(path, example_params())
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if line.split()[0] != key) + "\n")
+    with pytest.raises(characterise.CharacterisationError, match=f"missing {key}$"):
+        characterise.read_params(path)
+
+
+def test_writer_needs_the_low_gain_set(tmp_path):
+    params = example_params()
+    del params["gain_low"]
+    with pytest.raises(characterise.CharacterisationError, match="no value for gain_low"):
+        characterise.write_params(tmp_path / "params.txt", params)
+
+
+def test_whole_step_takes_the_low_gain_set():
+    params, figures = characterise.characterise(made_up_results(), "tt", 1.8)
+    assert params["gain"] == pytest.approx([2.2, 5.6e9, 0.7], rel=0.02)
+    assert params["gain_low"] == pytest.approx([1.1, 11e9, 0.35], rel=0.02)
+    assert params["gain_low"][2] == pytest.approx(0.35, rel=1e-3)
+    assert params["gain_low_exponent"] == pytest.approx(1.0, rel=1e-3)
+    assert params["gain_range"] == pytest.approx(0.8)
+    assert figures["gain_low_step_db"] == pytest.approx(20 * np.log10(0.5), abs=0.01)
+    assert figures["gain_low_range_mv"] == pytest.approx(800)
+    assert figures["gain_low_limit_error_mv"] < 0.1
+
+
+def test_low_gain_sweep_without_its_output_fails():
+    results = made_up_results()
+    del results["frontend_dc"]["gain_alone.raw"]["output_low"]
+    with pytest.raises(characterise.CharacterisationError,
+                       match="the gain stage at low gain holds no output_low"):
+        characterise.characterise(results, "tt", 1.8)
+
+
+def test_low_gain_ac_response_is_required():
+    results = made_up_results()
+    del results["frontend_ac"]["frontend_ac.raw"]["gain_low_code4"]
+    with pytest.raises(KeyError, match="gain_low_code4"):
+        characterise.characterise(results, "tt", 1.8)
+
+
+def test_low_gain_sweep_off_its_ac_gain_fails():
+    # the ac response of the low setting against the sweep of the high one, as if they were swapped
+    results = made_up_results()
+    waves = results["frontend_dc"]["gain_alone.raw"]
+    waves["output"], waves["output_low"] = waves["output_low"], waves["output"]
+    with pytest.raises(characterise.CharacterisationError, match="is not its ac gain"):
+        characterise.characterise(results, "tt", 1.8)
+
+
+def test_low_gain_that_saturates_beyond_the_summer_sweep_fails():
+    results = made_up_results()
+    results["frontend_ac"]["frontend_ac.raw"]["gain_low_code4"] = 6.0 / (1 + 1j * results[
+        "frontend_ac"]["frontend_ac.raw"]["frequency"].real / 11e9)
+    results["frontend_dc"]["gain_alone.raw"] = stage_waves(np.linspace(-0.8, 0.8, 81), 2.2, 0.7,
+                                                           low=(6.0, 1.0))
+    results["frontend_dc"]["summer_alone.raw"] = stage_waves(np.linspace(-0.9, 0.9, 81), 1.0, 0.3)
+    with pytest.raises(characterise.CharacterisationError,
+                       match="the gain stage at low gain saturates at 1000 mV, beyond summer_range 900 mV"):
+        characterise.characterise(results, "tt", 1.8)

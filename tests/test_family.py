@@ -4,10 +4,10 @@ from makeflat import family
 from makeflat.family import Member
 
 
-def member(name, code, trained=True, margin=0.4, h0=0.4, h1=0.01, budget=None):
+def member(name, code, trained=True, margin=0.4, h0=0.4, h1=0.01, budget=None, gain_low=0):
     return Member(name=name, trained=trained, code=code, tap=-3, level=60, h0=0.5, h1=-0.1,
                   trained_h0=h0, trained_h1=h1, margin_ui=margin, train_us=450.0,
-                  budget_code=code if budget is None else budget)
+                  budget_code=code if budget is None else budget, gain_low=gain_low)
 
 
 def members(codes, **changes):
@@ -88,3 +88,15 @@ def test_overequalised_reads_the_trained_values_not_the_linear_pulse():
 def test_table_lists_every_member():
     text = family.table(members([0, 2, 3, 5, 7, 7]), "tt")
     assert all(name in text for name in family.MEMBERS)
+
+
+def test_low_gain_is_counted_over_trained_members_and_shown_in_the_table():
+    given = members([1, 1, 3, 5, 7, 7], **{"02db": {"gain_low": 1}, "05db": {"gain_low": 1,
+                                                                             "trained": False}})
+    result = family.figures(given)
+    assert result["family_low_gain"] == 1
+    assert (result["member_02db_gain_low"], result["member_05db_gain_low"],
+            result["member_08db_gain_low"]) == (1, 1, 0)
+    rows = family.table(given, "ss_hot").splitlines()
+    assert rows[1].split()[3] == "gain"
+    assert [row.split()[3] for row in rows[2:]] == ["low", "low", "high", "high", "high", "high"]

@@ -1,4 +1,5 @@
 import os
+from types import SimpleNamespace
 
 import pytest
 
@@ -106,3 +107,23 @@ def test_make_variables():
 def test_missing_file_raises(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.read(tmp_path / "6_final.sdc")
+
+
+def test_route_iterations_over_both_calls():
+    assert flow.route_iterations(case("flow_route_log.txt")) == 8
+
+
+def test_route_log_without_iterations_raises():
+    text = case("flow_route_log.txt").replace("[INFO DRT-0195] Start", "[INFO DRT-0195] Begin")
+    with pytest.raises(flow.FlowError):
+        flow.route_iterations(text)
+    with pytest.raises(flow.FlowError):
+        flow.route_iterations("")
+
+
+def test_cpu_minutes():
+    before = SimpleNamespace(ru_utime=100.0, ru_stime=20.0)
+    after = SimpleNamespace(ru_utime=1840.0, ru_stime=80.0)
+    assert flow.cpu_minutes(before, after) == pytest.approx(30.0)
+    with pytest.raises(flow.FlowError):
+        flow.cpu_minutes(after, before)

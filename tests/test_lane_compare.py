@@ -194,3 +194,30 @@ def test_family_member_only_for_the_project_channels(tmp_path):
     assert lane.family_member(copy) is None
     assert lane.family_member(lane.ROOT / "channel" / "chan_02db.spice") == "02db"
     assert lane.family_member(lane.ROOT / "channel" / "chan_07db.spice") is None
+
+
+@pytest.mark.parametrize("gain_low, level", [(1, "{vdd}"), (0, "0")])
+def test_gain_low_pin_follows_the_trained_setting(gain_low, level):
+    sources = lane.code_sources({"ctle": 3, "gain_low": gain_low, "tap": -5, "level": 40}).splitlines()
+    assert f"v_gain_low gain_low 0 {level}" in sources
+    assert "v_ctle_code1 ctle_code1 0 {vdd}" in sources and "v_ctle_code2 ctle_code2 0 0" in sources
+
+
+def test_gain_low_pin_sits_after_cal_and_defaults_to_high_gain():
+    ports = lane.LANE_PORTS.split()
+    assert ports[ports.index("cal") + 1] == "gain_low"
+    assert ports.count("gain_low") == 1
+    assert "v_gain_low gain_low 0 0" in lane.code_sources({"ctle": 0, "tap": 0, "level": 0})
+
+
+def test_block_gains_follow_the_gain_setting():
+    params = {"ctle": [[0.5, 1e9, 2e9, 4e9]], "gain": [2.0, 4e9, 0.7], "gain_low": [1.0, 4e9, 0.7],
+              "summer": [1.0, 4e9, 0.7]}
+    figures = {"ctle_a0_db_code0": -6.0, "ctle_boost_db_code0": 1.0, "gain_db": 6.1,
+               "gain_low_db": 0.2, "summer_db": 0.1}
+    high = lane.block_gains(params, figures, 0)
+    low = lane.block_gains(params, figures, 0, gain_low=1)
+    assert high["model_gain_dc_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert low["model_gain_dc_db"] == pytest.approx(0.0, abs=1e-9)
+    assert (high["gain_dc_db"], low["gain_dc_db"]) == (6.1, 0.2)
+    assert low["model_ctle_dc_db"] == high["model_ctle_dc_db"]

@@ -66,8 +66,15 @@ def test_missing_result_file_fails(tmp_path):
 def test_garbled_trace_fails(tmp_path):
     with pytest.raises(train.TrainError, match="columns"):
         train.read_trace(write(tmp_path, "# header\n0 1 2 3\n", "trace.txt"))
+    with pytest.raises(train.TrainError, match="columns"):
+        train.read_trace(write(tmp_path, "0 1 0 0 0 0 0 0 0 0 0\n", "trace.txt"))
     with pytest.raises(train.TrainError, match="garbled row"):
-        train.read_trace(write(tmp_path, "0 1 0 0 0 0 0 0 0 0 z\n", "trace.txt"))
+        train.read_trace(write(tmp_path, "0 1 0 0 0 0 0 0 0 0 0 z\n", "trace.txt"))
+
+
+def test_trace_reads_gain_low_beside_the_ctle_code(tmp_path):
+    trace = train.read_trace(write(tmp_path, "12 3 5 1 -4 40 0 0 0 0 0 0\n", "trace.txt"))
+    assert (trace["ctle_code"][0], trace["gain_low"][0], trace["dfe_tap"][0]) == (5, 1, -4)
 
 
 # replay helpers
@@ -117,8 +124,12 @@ def image(tmp_path_factory):
 def test_forced_codes_reach_the_model_and_the_result(image, tmp_path):
     result = train.run(image, tmp_path, [f"+rnm_params={PARAMS}", "+mode=forced", "+reg_08=5",
                                          "+reg_09=0x48", "+reg_0a=40", "+reg_0b=0x2503",
-                                         "+run_to_limit", "+limit=600", "+watch_from=100"], "forced")
+                                         "+reg_0e=0x154", "+run_to_limit", "+limit=600",
+                                         "+watch_from=100"], "forced")
     assert (result["ctle_code"], result["dfe_tap"], result["dlev"]) == (5, -8, 40)
+    assert result["gain_low"] == 1
+    trace = train.read_trace(result["trace"])
+    assert set(trace["gain_low"][trace["cycle"] > 100]) == {1}
     assert (result["trim_d_even"], result["trim_d_odd"]) == (3, -5)
     assert result["watch_changes"] == 0 and result["state"] == 0
     # the first bits after start-up follow a history of -1 in the model, so only lock is checked

@@ -15,6 +15,7 @@ module replay_tb;
   logic        pready;
   logic [15:0] word;
   logic [2:0]  ctle_code;
+  logic        gain_low;
   logic [6:0]  dfe_tap;
   logic [6:0]  dlev;
   logic [5:0]  trim_d_even;

@@ -15,7 +15,9 @@ ac lin 1024 12.5meg 12.8g
 @differences@
 write channel.raw @vectors@
 
-* the gain near dc for the zero bin
+* the gain near dc for the zero bin. reset first, because the operating point that
+* follows the sweep in the same circuit costs several times as much
+reset
 ac lin 1 1meg 1meg
 @differences@
 write channel_low.raw @vectors@

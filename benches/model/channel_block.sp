@@ -21,7 +21,7 @@ ccouple_n_@name@ rx_n_@name@ pad_n_@name@ 100n
 xpad_@name@ pad_p_@name@ pad_n_@name@ vdd 0 rx_pad
 xterm_@name@ pad_p_@name@ pad_n_@name@ vcm_@name@ vdd 0 rx_term
 xctle_@name@ pad_p_@name@ pad_n_@name@ vcm_@name@ 0 vdd 0 0 ctle_p_@name@ ctle_n_@name@ ib_ctle_@name@ vdd 0 ctle
-xgain_@name@ ctle_p_@name@ ctle_n_@name@ gain_p_@name@ gain_n_@name@ ib_gain_@name@ vdd 0 gain_stage
+xgain_@name@ ctle_p_@name@ ctle_n_@name@ gain_p_@name@ gain_n_@name@ ib_gain_@name@ 0 vdd 0 gain_stage
 cw_pad_p_@name@ pad_p_@name@ 0 10f
 cw_pad_n_@name@ pad_n_@name@ 0 10f
 cw_ctle_p_@name@ ctle_p_@name@ 0 10f

@@ -1,4 +1,4 @@
-front end small-signal responses: ctle at every code, gain stage and summer
+front end small-signal responses: ctle at every code, gain stage at both settings and summer
 @includes@
 
 vdd vdd 0 {vdd}
@@ -18,7 +18,7 @@ vdfb_n dfb_n 0 0
 xpad pad_p pad_n vdd 0 rx_pad
 xterm pad_p pad_n vcm vdd 0 rx_term
 xctle pad_p pad_n vcm 0 vdd 0 0 ctle_p ctle_n ib_ctle vdd 0 ctle
-xgain ctle_p ctle_n gain_p gain_n ib_gain vdd 0 gain_stage
+xgain ctle_p ctle_n gain_p gain_n ib_gain 0 vdd 0 gain_stage
 xsum_even gain_p gain_n dfb_p dfb_n 0 0 0 0 0 0 0 sum_even_p sum_even_n ib_sum_e vdd 0 summer
 xsum_odd gain_p gain_n dfb_p dfb_n 0 0 0 0 0 0 0 sum_odd_p sum_odd_n ib_sum_o vdd 0 summer
 
@@ -33,6 +33,21 @@ cw_sum_even_p sum_even_p 0 10f
 cw_sum_even_n sum_even_n 0 10f
 cw_sum_odd_p sum_odd_p 0 10f
 cw_sum_odd_n sum_odd_n 0 10f
+
+* a second gain stage at low gain on the same ctle outputs, with its own pair of summers. the
+* ratio of its output to its input does not depend on the extra load that it puts on the ctle.
+* it and its summers take spare 25 uA outputs of the code sweep's bias block, and the slicers
+* behind its summers are left out.
+xgain_low ctle_p ctle_n low_p low_n ib_de_c vdd vdd 0 gain_stage
+xsum_low_even low_p low_n dfb_p dfb_n 0 0 0 0 0 0 0 sum_low_even_p sum_low_even_n ib_se_c vdd 0
++ summer
+xsum_low_odd low_p low_n dfb_p dfb_n 0 0 0 0 0 0 0 sum_low_odd_p sum_low_odd_n ib_so_c vdd 0 summer
+cw_low_p low_p 0 20f
+cw_low_n low_n 0 20f
+cw_sum_low_even_p sum_low_even_p 0 10f
+cw_sum_low_even_n sum_low_even_n 0 10f
+cw_sum_low_odd_p sum_low_odd_p 0 10f
+cw_sum_low_odd_n sum_low_odd_n 0 10f
 
 * slicers in reset, clock held low through 50 ohm
 vclock clock_source 0 0
@@ -62,9 +77,6 @@ cw_error_odd error_odd 0 5f
 xbias_c ibias_c ib_ctle_c ib_gain_c ib_se_c ib_so_c ib_de_c ib_do_c
 + ib_ee_c ib_eo_c vdd 0 bias
 iref_c vdd ibias_c 100u
-rload_se_c ib_se_c 0 24k
-rload_so_c ib_so_c 0 24k
-rload_de_c ib_de_c 0 24k
 rload_do_c ib_do_c 0 24k
 rload_ee_c ib_ee_c 0 24k
 rload_eo_c ib_eo_c 0 24k
@@ -77,7 +89,7 @@ vcode2 code2 0 dc 0
 vcode1 code1 0 dc 0
 vcode0 code0 0 dc 0
 xctle_c in_p_c in_n_c vcm_c 0 code2 code1 code0 out_p_c out_n_c ib_ctle_c vdd 0 ctle
-xgain_c out_p_c out_n_c gain_p_c gain_n_c ib_gain_c vdd 0 gain_stage
+xgain_c out_p_c out_n_c gain_p_c gain_n_c ib_gain_c 0 vdd 0 gain_stage
 cw_out_p_c out_p_c 0 10f
 cw_out_n_c out_n_c 0 10f
 cw_gain_p_c gain_p_c 0 50f
@@ -111,8 +123,9 @@ let ctle_4 = ac5.ctle_4
 let ctle_5 = ac6.ctle_5
 let ctle_6 = ac7.ctle_6
 let gain_code4 = (v(gain_p) - v(gain_n)) / (v(ctle_p) - v(ctle_n))
+let gain_low_code4 = (v(low_p) - v(low_n)) / (v(ctle_p) - v(ctle_n))
 let summer_code4 = (v(sum_even_p) - v(sum_even_n)) / (v(gain_p) - v(gain_n))
-write frontend_ac.raw ctle_0 ctle_1 ctle_2 ctle_3 ctle_4 ctle_5 ctle_6 ctle_7 gain_code4 summer_code4
+write frontend_ac.raw ctle_0 ctle_1 ctle_2 ctle_3 ctle_4 ctle_5 ctle_6 ctle_7 gain_code4 gain_low_code4 summer_code4
 quit 0
 .endc
 .end

@@ -35,7 +35,7 @@ vdfb_n dfb_n 0 0
 xpad pad_p pad_n vdd 0 rx_pad
 xterm pad_p pad_n vcm vdd 0 rx_term
 xctle pad_p pad_n vcm 0 ctle_code2 ctle_code1 ctle_code0 ctle_p ctle_n ib_ctle vdd 0 ctle
-xgain ctle_p ctle_n gain_p gain_n ib_gain vdd 0 gain_stage
+xgain ctle_p ctle_n gain_p gain_n ib_gain 0 vdd 0 gain_stage
 xsum_even gain_p gain_n dfb_p dfb_n tap6 tap5 tap4 tap3 tap2 tap1 tap0 sum_even_p sum_even_n ib_sum_e
 + vdd 0 summer
 xsum_odd gain_p gain_n dfb_p dfb_n tap6 tap5 tap4 tap3 tap2 tap1 tap0 sum_odd_p sum_odd_n ib_sum_o
@@ -64,13 +64,13 @@ iprobe_gain gain_p gain_n dc 0 ac 0
 * only one of the chain and the two stages is on at a time, so that none of them pays for the
 * gmin stepping of another.
 
-* gain stage
+* gain stage at both settings. the low-gain copy shares the source, since the gates draw no
+* dc current, and takes the summer's spare 25 uA mirror output of the same bias block.
 vgain_supply gain_vdd 0 0
 igain_reference gain_vdd gain_ibias_in 0
 xbias_gain gain_ibias_in gain_ib_ctle gain_ib_gain gain_ib_sum_e gain_ib_sum_o gain_ib_slc_de
 + gain_ib_slc_do gain_ib_slc_ee gain_ib_slc_eo gain_vdd 0 bias
 rgain_ib_ctle gain_ib_ctle 0 24k
-rgain_ib_sum_e gain_ib_sum_e 0 24k
 rgain_ib_sum_o gain_ib_sum_o 0 24k
 rgain_ib_slc_de gain_ib_slc_de 0 24k
 rgain_ib_slc_do gain_ib_slc_do 0 24k
@@ -82,7 +82,9 @@ egain_source_p gain_source_p gain_common gain_drive 0 0.5
 egain_source_n gain_source_n gain_common gain_drive 0 -0.5
 rgain_source_p gain_source_p gain_in_p 1
 rgain_source_n gain_source_n gain_in_n 1
-xgain_alone gain_in_p gain_in_n gain_out_p gain_out_n gain_ib_gain gain_vdd 0 gain_stage
+xgain_alone gain_in_p gain_in_n gain_out_p gain_out_n gain_ib_gain 0 gain_vdd 0 gain_stage
+xgain_low_alone gain_in_p gain_in_n gain_low_out_p gain_low_out_n gain_ib_sum_e gain_vdd gain_vdd 0
++ gain_stage
 
 * summer at tap 0
 vsummer_supply summer_vdd 0 0
@@ -162,16 +164,17 @@ let half = $gain_resistance / 2
 alter rsummer_source_p = $&half
 alter rsummer_source_n = $&half
 
-* gain stage on, out to full saturation
+* gain stage on at both settings, out to full saturation
 alter vgain_supply dc = $supply
 alter igain_reference dc = 100u
 alter vgain_common dc = $ctle_common
 dc vgain_drive -0.8 0.8 0.02
 let input = v(gain_in_p) - v(gain_in_n)
 let output = v(gain_out_p) - v(gain_out_n)
+let output_low = v(gain_low_out_p) - v(gain_low_out_n)
 let common = (v(gain_in_p) + v(gain_in_n)) / 2
 let resistance = 0 * input + $ctle_resistance
-write gain_alone.raw input output common resistance
+write gain_alone.raw input output output_low common resistance
 
 * summer on instead, out to full saturation
 alter vgain_supply dc = 0

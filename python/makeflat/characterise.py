@@ -47,8 +47,8 @@ RECORDS = {
     "corner_index": 1, "vdd": 1, "samples_per_ui": 1,
     **{f"pulse_{loss}": ("count", None) for loss in CHANNELS},
     "ctle": ("count", CTLE_CODES), "ctle_limit": 1, "ctle_exponent": 1, "ctle_range": 1,
-    "gain": 3, "gain_exponent": 1, "gain_range": 1, "summer": 3, "summer_exponent": 1,
-    "summer_range": 1,
+    "gain": 3, "gain_exponent": 1, "gain_range": 1, "gain_low": 3, "gain_low_exponent": 1,
+    "summer": 3, "summer_exponent": 1, "summer_range": 1,
     "tap": ("count", TAP_CODES), "slicer_offset": 1, "trim": ("count", TRIM_CODES),
     "level": ("count", LEVEL_CODES), "clock_to_q": 1,
 }
@@ -276,15 +276,16 @@ def ctle_saturation(waves):
     return 2 * drop
 
 
-def stage_sweep(waves, stage, a0):
+def stage_sweep(waves, stage, a0, output="output"):
     """A stage's own dc sweep after its checks.
 
-    Returns the input and output, the slope at zero, the larger end slope as a fraction of a0,
-    and the common mode and differential resistance of the source that drove the stage.
+    Returns the input and the output vector named, the slope at zero, the larger end slope as a
+    fraction of a0, and the common mode and differential resistance of the source that drove the
+    stage.
     """
     try:
         x, y, common, resistance = (np.asarray(waves[name], dtype=float)
-                                    for name in ("input", "output", "common", "resistance"))
+                                    for name in ("input", output, "common", "resistance"))
     except KeyError as name:
         raise CharacterisationError(f"the sweep of {stage} holds no {name.args[0]}") from None
     if len(x) < 16 or not len(x) == len(y) == len(common) == len(resistance):
@@ -661,6 +662,7 @@ def characterise(results, corner, vdd):
 
     # gain stage and summer, small signal
     gain_a0, gain_pole = single_pole(frequency, waves["gain_code4"])
+    gain_low_a0, gain_low_pole = single_pole(frequency, waves["gain_low_code4"])
     summer_a0, summer_pole = single_pole(frequency, waves["summer_code4"])
 
     # transfers
@@ -682,29 +684,36 @@ def characterise(results, corner, vdd):
         "ctle_range_mv": params["ctle_range"] * 1e3, "ctle_dc_slope": ctle_slope,
         "ctle_limit_error_mv": ctle_error * 1e3,
     })
-    stages = (("gain", "the gain stage", gain_a0, gain_pole, "ctle"),
-              ("summer", "the summer", summer_a0, summer_pole, "gain"))
-    for name, stage, a0, pole, before in stages:
+    # the two gain settings come from one sweep of one input pair, so they share gain_range
+    stages = (("gain", "the gain stage", gain_a0, gain_pole, "ctle", "output"),
+              ("gain_low", "the gain stage at low gain", gain_low_a0, gain_low_pole, "ctle",
+               "output_low"),
+              ("summer", "the summer", summer_a0, summer_pole, "gain", "output"))
+    for name, stage, a0, pole, before, output in stages:
+        block = name.removesuffix("_low")
         x, y, slope, end_slope, common, resistance = stage_sweep(
-            results["frontend_dc"][f"{name}_alone.raw"], stage, a0)
+            results["frontend_dc"][f"{block}_alone.raw"], stage, a0, output)
         reach = float(np.max(np.abs(transfer[before])))
         limit, exponent, error_reach, error = stage_limiter(x, y, a0, reach)
         params[name] = [a0, pole, limit]
         params[f"{name}_exponent"] = exponent
-        params[f"{name}_range"] = float(np.max(np.abs(x)))
+        params[f"{block}_range"] = float(np.max(np.abs(x)))
         figures.update({
             f"{name}_db": 20 * np.log10(abs(a0)), f"{name}_a0": a0, f"{name}_fp_ghz": pole / 1e9,
             f"{name}_dc_slope": slope, f"{name}_limit_mv": limit * 1e3,
             f"{name}_exponent": exponent,
             f"{name}_limit_error_mv": error * 1e3, f"{name}_limit_error_pad_mv": error_reach * 1e3,
-            f"{name}_pad_reach_mv": reach * 1e3, f"{name}_range_mv": params[f"{name}_range"] * 1e3,
+            f"{name}_pad_reach_mv": reach * 1e3, f"{name}_range_mv": params[f"{block}_range"] * 1e3,
             f"{name}_end_slope_pct": end_slope * 100, f"{name}_source_ohm": resistance,
             f"{name}_source_common_v": common,
         })
 
+    figures["gain_low_step_db"] = 20 * np.log10(abs(gain_low_a0 / gain_a0))
+
     # the model clips each stage at its limit, which the next stage's sweep must cover
     for limit, stage, following in ((ctle_limit, "the ctle", "gain"),
-                                    (params["gain"][2], "the gain stage", "summer")):
+                                    (params["gain"][2], "the gain stage", "summer"),
+                                    (params["gain_low"][2], "the gain stage at low gain", "summer")):
         if limit >= params[f"{following}_range"]:
             raise CharacterisationError(
                 f"{stage} saturates at {limit * 1e3:.0f} mV, beyond {following}_range "

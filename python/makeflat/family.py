@@ -26,6 +26,7 @@ class Member:
     margin_ui: float
     train_us: float
     budget_code: int
+    gain_low: int = 0
 
     @property
     def loss_db(self):
@@ -78,12 +79,14 @@ def figures(members):
         "family_margin_ui": float(min(margins)),
         "family_overequalised": sum(1 for member in trained if member.post_ratio < OVEREQUALISED),
         "family_budget_differs": sum(1 for member in trained if member.code != member.budget_code),
+        "family_low_gain": sum(1 for member in trained if member.gain_low),
     }
     for member in members:
         prefix = f"member_{member.name}_"
         result.update({
             f"{prefix}trained": int(member.trained),
             f"{prefix}code": member.code,
+            f"{prefix}gain_low": member.gain_low,
             f"{prefix}tap": member.tap,
             f"{prefix}level": member.level,
             f"{prefix}h1_over_h0": member.post_ratio,
@@ -98,10 +101,11 @@ def figures(members):
 def table(members, corner):
     """The family as a text table for the bench's log."""
     lines = [f"training over the family at {corner}, model",
-             "member  trained  code  budget  tap  level  h1/h0   linear  margin_ui  train_us"]
+             "member  trained  code  gain  budget  tap  level  h1/h0   linear  margin_ui  train_us"]
     for member in in_order(members):
         margin = f"{member.margin_ui:9.3f}" if member.trained else "        -"
-        lines.append(f"{member.name:>6}  {int(member.trained):7d}  {member.code:4d}  "
+        gain = "low" if member.gain_low else "high"
+        lines.append(f"{member.name:>6}  {int(member.trained):7d}  {member.code:4d}  {gain:>4}  "
                      f"{member.budget_code:6d}  {member.tap:3d}  {member.level:5d}  "
                      f"{member.post_ratio:6.3f}  {member.linear_ratio:6.3f}  {margin}  "
                      f"{member.train_us:8.1f}")

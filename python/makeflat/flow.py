@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -14,7 +15,7 @@ FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
 REPORT_SCRIPT = FLOW / "report.tcl"
 CORNERS = ("slow", "fast")
-CORES = 8
+CORES = 3
 # OpenSTA reports an unconstrained design's slack as about 1e30
 UNCONSTRAINED = 1e29
 
@@ -74,6 +75,23 @@ def drc_violations(text):
     if lines and not markers:
         raise FlowError("the DRC report has lines but no 'violation type' marker")
     return markers
+
+
+def route_iterations(text):
+    """Detailed-routing iterations in the route log, over every detailed_route call."""
+    found = re.findall(r"^\[INFO DRT-0195\] Start \d+(?:st|nd|rd|th) [a-z ]*iteration\.?\s*$",
+                       text, re.M)
+    if not found:
+        raise FlowError("no detailed-routing iteration in the route log")
+    return len(found)
+
+
+def cpu_minutes(before, after):
+    """CPU minutes between two resource usages of the waited-for children."""
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    if seconds < 0:
+        raise FlowError("the child CPU time went backwards")
+    return seconds / 60.0
 
 
 def derate_pct(sdc):
@@ -188,6 +206,9 @@ def run(folder, cores):
     work.mkdir(parents=True, exist_ok=True)
     # yosys's abc writes its temporary files under TMPDIR
     env = dict(os.environ, TMPDIR="/tmp")
+    # Idle OpenMP threads sleep instead of spinning. On eight threads global placement burned three
+    # times the CPU time of a three-thread run in the same wall time.
+    env["OMP_WAIT_POLICY"] = "PASSIVE"
 
     names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES"]
     printed = subprocess.run(flow_command(flow_home, work, cores, *[f"print-{name}" for name in names]),
@@ -197,6 +218,7 @@ def run(folder, cores):
     paths = make_variables(printed.stdout, names)
 
     start = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run_logged(flow_command(flow_home, work, cores, "finish"), work / "flow.log", env, work, "the flow")
     minutes = (time.time() - start) / 60.0
 
@@ -212,11 +234,15 @@ def run(folder, cores):
                     str(REPORT_SCRIPT)], log, corner_env, work, f"the {corner} report")
         reports[corner] = read(log)
 
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
     result = figures(reports,
                      read(Path(paths["REPORTS_DIR"]) / "5_route_drc.rpt"),
                      read(results / "6_final.sdc"),
                      read(Path(paths["REPORTS_DIR"]) / "6_finish.rpt"))
     result["flow_minutes"] = minutes
+    result["flow_cpu_minutes"] = cpu_minutes(before, after)
+    result["route_iterations"] = route_iterations(read(Path(paths["LOG_DIR"]) / "5_2_route.log"))
     return result
 
 

@@ -36,7 +36,8 @@ DECISION_DELAY = 0.7 * CLOCK_PERIOD
 DEFAULT_CTLE_CODE = 5
 REPLAY_LEAD = 60e-9
 SLICERS = ("d_even", "d_odd", "e_even", "e_odd")
-CLOCK_RUN = 8e-9
+# three even clock edges after 2 ns, the fewest that buffer_delay takes, and a margin
+CLOCK_RUN = 6e-9
 
 # the model's channel, CTLE, gain stage and summer each register their output once a sample
 MODEL_PIPELINE = 3
@@ -272,11 +273,12 @@ def code_sources(codes):
         nets += [(f"trim_{slicer}{bit}", value)
                  for bit, value in zip(range(5, -1, -1), trim_bits(trims.get(slicer, 0)))]
     nets.append(("cal", 0))
+    nets.append(("gain_low", codes.get("gain_low", 0)))
     return "\n".join(f"v_{net} {net} 0 {'{vdd}' if value else 0}" for net, value in nets)
 
 
 LANE_PORTS = (
-    "pad_p pad_n ck_p ck_n rst ibias_in cal ctle_code2 ctle_code1 ctle_code0 "
+    "pad_p pad_n ck_p ck_n rst ibias_in cal gain_low ctle_code2 ctle_code1 ctle_code0 "
     + " ".join(f"dfe_tap{bit}" for bit in range(6, -1, -1)) + " "
     + " ".join(f"dlev{bit}" for bit in range(6, -1, -1)) + " "
     + " ".join(f"trim_{slicer}{bit}" for slicer in ("d_even", "d_odd", "e_even", "e_odd")
@@ -510,7 +512,7 @@ def model_wave_run(image, folder, params_path, codes, channel_plusargs):
                 "+rnm_wave=model_wave.txt", "+rnm_samples=model_samples.txt",
                 f"+limit={MODEL_CYCLES}", "+mode=forced", "+run_to_limit",
                 f"+reg_08={codes['ctle']}", f"+reg_09={magnitude(codes['tap'], 7)}",
-                f"+reg_0a={codes['level']}",
+                f"+reg_0a={codes['level']}", f"+reg_0e={codes['gain_low'] << 8}",
                 f"+reg_0b={magnitude(trims['d_even'], 6) | magnitude(trims['d_odd'], 6) << 8}",
                 f"+reg_0c={magnitude(trims['e_even'], 6) | magnitude(trims['e_odd'], 6) << 8}"]
     train.run(image, folder, plusargs, "model_wave")
@@ -696,7 +698,8 @@ def _run(options, signoff):
     if not trained["trained"]:
         raise LaneError(f"training on the model failed (cause {trained['fail_cause']}), "
                         "so there are no trained codes")
-    codes = {"ctle": trained["ctle_code"], "tap": trained["dfe_tap"], "level": trained["dlev"],
+    codes = {"ctle": trained["ctle_code"], "gain_low": trained["gain_low"],
+             "tap": trained["dfe_tap"], "level": trained["dlev"],
              "trims": {slicer: trained[f"trim_{slicer}"] for slicer in SLICERS}}
     peak_delay, _ = trained["cursors"][codes["ctle"]]
     arrival = peak_delay - MODEL_PIPELINE * UI / MODEL_SAMPLES_PER_UI
@@ -725,8 +728,8 @@ def _run(options, signoff):
                           f"{options.corner} on trained codes", options.replay_case)
 
     figures = {
-        "ctle_code": codes["ctle"], "dfe_tap": codes["tap"], "dlev": codes["level"],
-        **{f"trim_{slicer}": codes["trims"][slicer] for slicer in SLICERS},
+        "ctle_code": codes["ctle"], "gain_low": codes["gain_low"], "dfe_tap": codes["tap"],
+        "dlev": codes["level"], **{f"trim_{slicer}": codes["trims"][slicer] for slicer in SLICERS},
         "model_h0_mv": trained["cursors"][codes["ctle"]][1][1] * 1e3,
         "model_h1_mv": trained["cursors"][codes["ctle"]][1][2] * 1e3,
         "arrival_ps": arrival * 1e12,
@@ -742,7 +745,7 @@ def _run(options, signoff):
         "energy_pj_per_bit": result["energy"] * 1e12,
         "supply_ma": result["current"] * 1e3,
         "baseline_mv": result["baseline"] * 1e3,
-        **block_gains(params, block_figures, codes["ctle"]),
+        **block_gains(params, block_figures, codes["ctle"], codes["gain_low"]),
         "cpu_s_per_bit": lane_cpu / (stop / UI),
         "lane_cpu_s": lane_cpu,
         "cpu_s": lane_cpu + clock_cpu + block_figures.get("cpu_s", 0.0) + trained["cpu_s"],
@@ -755,12 +758,13 @@ def _run(options, signoff):
     return 0
 
 
-def block_gains(params, block_figures, code):
+def block_gains(params, block_figures, code, gain_low=0):
     """Each block's DC and 800 MHz gain, from the transistors beside the model's."""
     a0, fz, fp1, fp2 = params["ctle"][code]
     at = 1j * 800e6
     ctle_model = abs(a0 * (1 + at / fz) / ((1 + at / fp1) * (1 + at / fp2)))
-    gain_a0, gain_pole, _ = params["gain"]
+    stage = "gain_low" if gain_low else "gain"
+    gain_a0, gain_pole, _ = params[stage]
     summer_a0, summer_pole, _ = params["summer"]
     db = lambda value: 20 * np.log10(abs(value))
     return {
@@ -768,7 +772,7 @@ def block_gains(params, block_figures, code):
         "ctle_800mhz_db": block_figures[f"ctle_a0_db_code{code}"]
         + block_figures[f"ctle_boost_db_code{code}"],
         "model_ctle_dc_db": db(a0), "model_ctle_800mhz_db": db(ctle_model),
-        "gain_dc_db": block_figures["gain_db"],
+        "gain_dc_db": block_figures[f"{stage}_db"],
         "model_gain_dc_db": db(gain_a0), "model_gain_800mhz_db": db(gain_a0 / (1 + at / gain_pole)),
         "summer_dc_db": block_figures["summer_db"],
         "model_summer_dc_db": db(summer_a0),

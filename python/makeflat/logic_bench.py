@@ -22,7 +22,7 @@ SEARCH_MONITOR = ROOT / "tests" / "rtl" / "search_monitor.sv"
 LIMIT = 150000
 SHORT_WAIT = 200
 MISMATCH = {"d_even": 0.020, "d_odd": -0.015, "e_even": 0.025, "e_odd": -0.010}
-FORCED = {"ctle_code": 4, "dfe_tap": -9, "dlev": 40, "trims": (3, -5, -7, 2)}
+FORCED = {"ctle_code": 4, "gain_low": 1, "dfe_tap": -9, "dlev": 40, "trims": (3, -5, -7, 2)}
 FORCED_CYCLES = 20000
 TRACK_STEP = 0.030
 FINE_TAP_SCALE = 0.5
@@ -42,6 +42,15 @@ TAP_MARGIN = 2
 STRICT_RATIO = 255
 FAMILY_CHANNEL = "pulse_05db"
 FAMILY_CODE_MAX = 2
+SHORT_CHANNEL = "pulse_02db"
+# well under the 2 dB member's code-0 level at tt (78 with the committed parameters), so that it
+# switches to low gain there
+LOW_KNEE = 64
+# the shortened level table puts code 0 high in the level's range, and a knee above full scale keeps
+# that case at high gain, where its main cursors were worked out
+KNEE_OFF = 255
+SHORT_CODE_MAX = 1
+LOW_GAIN_KEYS = ("gain_low", "gain_low_exponent")
 SEARCH_COLUMNS = ("pass", "code", "tap", "level", "eye", "ineligible")
 
 
@@ -161,12 +170,21 @@ def model_reference(cursors, params):
     return {name: np.array(values) for name, values in reference.items()}
 
 
+TIE_STEPS = 1
+
+
+def has_low_gain(params):
+    return all(key in params for key in LOW_GAIN_KEYS)
+
+
 def best_code(eyes, allowed):
-    """Code of the widest eye among those allowed, the lower code on a tie."""
-    codes = [code for code in range(len(eyes)) if allowed[code]]
-    if not codes:
-        return None
-    return max(codes, key=lambda code: (eyes[code], -code))
+    """Code kept by the search among those allowed: a later code replaces the kept one only if its
+    eye is wider by more than TIE_STEPS level steps."""
+    kept = None
+    for code in range(len(eyes)):
+        if allowed[code] and (kept is None or eyes[code] > eyes[kept] + TIE_STEPS):
+            kept = code
+    return kept
 
 
 def read_search(path):
@@ -272,7 +290,8 @@ class Bench:
             "forced": self.common(limit=FORCED_CYCLES) + [
                 short, "+mode=forced", f"+reg_08={FORCED['ctle_code']}",
                 f"+reg_09={sign_magnitude(FORCED['dfe_tap'], 7)}", f"+reg_0a={FORCED['dlev']}",
-                f"+reg_0b={trim_d}", f"+reg_0c={trim_e}", "+run_to_limit", "+watch_from=100"],
+                f"+reg_0b={trim_d}", f"+reg_0c={trim_e}", f"+reg_0e={FORCED['gain_low'] << 8}",
+                "+run_to_limit", "+watch_from=100"],
             "frozen_tracking": self.common() + [short, "+mode=tracking", "+freeze1_state=5",
                                                 "+freeze1_delay=64", "+freeze1_cycles=2000",
                                                 "+freeze1_resume=tracking", f"+step_e={TRACK_STEP}",
@@ -291,9 +310,12 @@ class Bench:
         if level_scale is not None:
             short_level = scaled_params(self.params, self.folder / "params_short_level.txt", "level",
                                         level_scale, f"level table times {level_scale:.4f}")
-            plan["short_level"] = self.common(params=short_level) + [short, "+stop_state=4"]
+            plan["short_level"] = self.common(params=short_level) + [short, "+stop_state=4",
+                                                                     f"+reg_0e={KNEE_OFF}"]
         if FAMILY_CHANNEL in self.table:
             plan["family_5db"] = self.common(channel=FAMILY_CHANNEL) + [short]
+        if SHORT_CHANNEL in self.table and has_low_gain(self.table):
+            plan["short_low_gain"] = self.common(channel=SHORT_CHANNEL) + [short, f"+reg_0e={LOW_KNEE}"]
         return plan
 
     def short_level(self):
@@ -425,7 +447,8 @@ def check_beyond_30db(bench):
 def check_forced(bench):
     result = need(bench, "forced")
     trims = tuple(result[name] for name in ("trim_d_even", "trim_d_odd", "trim_e_even", "trim_e_odd"))
-    ok = (result["ctle_code"] == FORCED["ctle_code"] and result["dfe_tap"] == FORCED["dfe_tap"]
+    ok = (result["ctle_code"] == FORCED["ctle_code"] and result["gain_low"] == FORCED["gain_low"]
+          and result["dfe_tap"] == FORCED["dfe_tap"]
           and result["dlev"] == FORCED["dlev"] and trims == FORCED["trims"]
           and result["watch_changes"] == 0 and result["state"] == 0 and result["trained"] == 0
           and result["train_fail"] == 0)
@@ -547,9 +570,34 @@ def check_family_5db(bench):
     if FAMILY_CHANNEL not in bench.table:
         return False, f"{bench.params.name} holds no {FAMILY_CHANNEL} pulse"
     result = need(bench, "family_5db")
-    ok = result["trained"] == 1 and result["train_fail"] == 0 and result["ctle_code"] <= FAMILY_CODE_MAX
+    ok = (result["trained"] == 1 and result["train_fail"] == 0
+          and result["ctle_code"] <= FAMILY_CODE_MAX and result["gain_low"] == 0)
     return ok, (f"trained {result['trained']}, train_fail {result['train_fail']}, cause "
                 f"{result['fail_cause']}, codes {codes_text(result)}, {search_text(result)}")
+
+
+def check_gain_high_14db(bench):
+    result = need(bench, "auto_14db")
+    ok = result["trained"] == 1 and result["gain_low"] == 0
+    return ok, f"trained {result['trained']}, gain_low {result['gain_low']}, codes {codes_text(result)}"
+
+
+def check_short_low_gain(bench):
+    if SHORT_CHANNEL not in bench.table:
+        return False, f"{bench.params.name} holds no {SHORT_CHANNEL} pulse"
+    if not has_low_gain(bench.table):
+        return False, f"{bench.params.name} holds no low-gain records ({', '.join(LOW_GAIN_KEYS)})"
+    result = need(bench, "short_low_gain")
+    trace = train.read_trace(result["trace"])
+    rows = np.flatnonzero((trace["state"] == 3) & (trace["gain_low"] == 1))
+    if not len(rows):
+        return False, f"the search never set gain_low, codes {codes_text(result)}"
+    switch = rows[0]
+    ok = (result["trained"] == 1 and result["train_fail"] == 0 and result["gain_low"] == 1
+          and result["ctle_code"] <= SHORT_CODE_MAX and trace["ctle_code"][switch] == 0)
+    return ok, (f"knee {LOW_KNEE}, trained {result['trained']}, train_fail {result['train_fail']}, "
+                f"cause {result['fail_cause']}, gain_low set at cycle {trace['cycle'][switch]} on "
+                f"code {trace['ctle_code'][switch]}, codes {codes_text(result)}, {search_text(result)}")
 
 
 def check_tap_cancels_h1(bench):
@@ -615,7 +663,8 @@ def search_text(result):
 
 def codes_text(result):
     trims = " ".join(str(result[name]) for name in ("trim_d_even", "trim_d_odd", "trim_e_even", "trim_e_odd"))
-    return f"ctle {result['ctle_code']} tap {result['dfe_tap']} level {result['dlev']} trims {trims}"
+    return (f"ctle {result['ctle_code']} gain_low {result['gain_low']} tap {result['dfe_tap']} "
+            f"level {result['dlev']} trims {trims}")
 
 
 CASES = [
@@ -640,6 +689,8 @@ CASES = [
     ("tap_cancels_h1", check_tap_cancels_h1),
     ("reset_write", lambda bench: reset_case(bench, "pass  writes at edges")),
     ("ineligible_code", check_ineligible_code),
+    ("gain_high_14db", check_gain_high_14db),
+    ("short_low_gain", check_short_low_gain),
 ]
 
 

@@ -1,6 +1,7 @@
 """Model bench: characterise the blocks, train the real logic on the model, statistical eye."""
 
 import argparse
+import dataclasses
 import os
 import resource
 import sys
@@ -13,6 +14,7 @@ from makeflat import budget, characterise, ctle_fit, family, headroom, ngspice, 
 ROOT = Path(__file__).resolve().parents[2]
 LIMIT_CYCLES = 150000
 LEVEL_NO_RESULT = 127
+LOW_GAIN = "gain_low"
 
 
 class ModelBenchError(RuntimeError):
@@ -67,13 +69,25 @@ def train_channel(image, run_dir, params_path, loss, extra=(), pulse=None):
     return result
 
 
+def front_end(params_path, gain_low):
+    """The front end of the statistical eye at the trained gain setting."""
+    chain = stateye.read_front_end(params_path)
+    if not gain_low:
+        return chain
+    low = stateye.read_parameters(params_path, [LOW_GAIN])[LOW_GAIN]
+    if low.size != 3 or low[1] <= 0:
+        raise ModelBenchError(f"{params_path}: the record {LOW_GAIN} needs a gain, a positive pole "
+                              "and a limit")
+    return dataclasses.replace(chain, gain=tuple(low))
+
+
 def margin(result, params, params_path, plot=None, title=None):
     """Statistical eye at the trained codes; a link that did not train has no margin."""
     code = result["ctle_code"]
     _, pulses = stateye.read_pulses(result["pulses"])
-    front_end = stateye.read_front_end(params_path)
+    chain = front_end(params_path, result["gain_low"])
     tap = float(params["tap"][tap_index(result["dfe_tap"])])
-    eye, noise = stateye.code_margin(pulses[code], front_end, code, tap=tap)
+    eye, noise = stateye.code_margin(pulses[code], chain, code, tap=tap)
     if plot is not None:
         stateye.plot_bathtub(eye, plot, title)
     return eye, noise
@@ -111,13 +125,15 @@ def family_member(name, result, params, params_path):
         trained_h0=float(params["level"][result["dlev"]] - params["level"][0]),
         trained_h1=float(params["tap"][tap_index(result["dfe_tap"])]),
         margin_ui=eye.margin_ui, budget_code=code,
-        train_us=result["train_us"] if result["trained"] else LIMIT_CYCLES * 0.01)
+        train_us=result["train_us"] if result["trained"] else LIMIT_CYCLES * 0.01,
+        gain_low=result["gain_low"])
 
 
 def trained_figures(result, prefix=""):
     return {
         f"{prefix}trained": result["trained"], f"{prefix}train_fail": result["train_fail"],
         f"{prefix}fail_cause": result["fail_cause"], f"{prefix}ctle_code": result["ctle_code"],
+        f"{prefix}gain_low": result["gain_low"],
         f"{prefix}dfe_tap": result["dfe_tap"], f"{prefix}dlev": result["dlev"],
         f"{prefix}trim_d_even": result["trim_d_even"], f"{prefix}trim_d_odd": result["trim_d_odd"],
         f"{prefix}trim_e_even": result["trim_e_even"], f"{prefix}trim_e_odd": result["trim_e_odd"],

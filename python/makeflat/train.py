@@ -32,6 +32,7 @@ KEYS = {
     "train_cycles": (INTEGER, 1),
     "fail_cycles": (INTEGER, 1),
     "ctle_code": (INTEGER, 1),
+    "gain_low": (INTEGER, 1),
     "dfe_tap": (INTEGER, 1),
     "dlev": (INTEGER, 1),
     "trim_d_even": (INTEGER, 1),
@@ -66,8 +67,8 @@ KEYS = {
 }
 STATUSES = ("complete", "timeout")
 
-TRACE_COLUMNS = ["cycle", "state", "ctle_code", "dfe_tap", "dlev", "trim_d_even", "trim_d_odd",
-                 "trim_e_even", "trim_e_odd", "trained", "train_fail"]
+TRACE_COLUMNS = ["cycle", "state", "ctle_code", "gain_low", "dfe_tap", "dlev", "trim_d_even",
+                 "trim_d_odd", "trim_e_even", "trim_e_odd", "trained", "train_fail"]
 STATE_NAMES = ["IDLE", "WAIT", "OFFSET", "CTLE", "OFFSET2", "LMS", "CHECK", "DONE"]
 
 

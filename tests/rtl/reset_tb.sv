@@ -21,6 +21,7 @@ module reset_tb;
   logic        pready;
   logic [15:0] word;
   logic [2:0]  ctle_code;
+  logic        gain_low;
   logic [6:0]  dfe_tap;
   logic [6:0]  dlev;
   logic [5:0]  trim_d_even;
@@ -35,7 +36,7 @@ module reset_tb;
   int          unknowns = 0;
   int          samples = 0;
   bit          checking = 1'b0;
-  logic [77:0] outputs;
+  logic [78:0] outputs;
   int          unknowns_seen;
   int          samples_seen;
   int          write_failures = 0;
@@ -56,6 +57,7 @@ module reset_tb;
     .pready     (pready),
     .word       (word),
     .ctle_code  (ctle_code),
+    .gain_low   (gain_low),
     .dfe_tap    (dfe_tap),
     .dlev       (dlev),
     .trim_d_even(trim_d_even),
@@ -82,8 +84,8 @@ module reset_tb;
     end
   end
 
-  assign outputs = {prdata, pready, word, ctle_code, dfe_tap, dlev, trim_d_even, trim_d_odd,
-                    trim_e_even, trim_e_odd, cal, trained, train_fail};
+  assign outputs = {prdata, pready, word, ctle_code, gain_low, dfe_tap, dlev, trim_d_even,
+                    trim_d_odd, trim_e_even, trim_e_odd, cal, trained, train_fail};
 
   // every output at every quarter cycle; Icarus 13 gave $isunknown of a
   // 67-bit concatenation as 1 with every bit known, so a reduction is used
@@ -94,9 +96,9 @@ module reset_tb;
         unknowns++;
         if (unknowns <= 10) begin
           $display("FAIL  unknown output at %0t ps", $realtime);
-          $display("      prdata %h word %h codes %h %h %h trims %h %h %h %h flags %b%b%b%b", prdata,
-                   word, ctle_code, dfe_tap, dlev, trim_d_even, trim_d_odd, trim_e_even, trim_e_odd,
-                   pready, cal, trained, train_fail);
+          $display("      prdata %h word %h codes %h %b %h %h trims %h %h %h %h flags %b%b%b%b", prdata,
+                   word, ctle_code, gain_low, dfe_tap, dlev, trim_d_even, trim_d_odd, trim_e_even,
+                   trim_e_odd, pready, cal, trained, train_fail);
         end
       end
     end

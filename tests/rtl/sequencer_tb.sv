@@ -5,6 +5,7 @@ module sequencer_tb;
   localparam real TRIM_MV  = 2.0;
   localparam real TAP_MV   = 3.2;
   localparam real LEVEL_MV = 4.0;
+  localparam real LOW_GAIN = 0.5;
   localparam int  ONE_MS   = 100000;
 
   localparam logic [5:0] CTRL         = 6'h00;
@@ -16,6 +17,9 @@ module sequencer_tb;
   localparam logic [5:0] FORCE_TRIM_D = 6'h0b;
   localparam logic [5:0] FORCE_TRIM_E = 6'h0c;
   localparam logic [5:0] TAP_RATIO    = 6'h0d;
+  localparam logic [5:0] GAIN         = 6'h0e;
+  localparam logic [5:0] MIN_EYE      = 6'h07;
+  localparam logic [5:0] CODES        = 6'h10;
   localparam logic [5:0] LEVEL        = 6'h11;
   localparam logic [5:0] ERRORS_LOW   = 6'h14;
   localparam logic [5:0] EYE_CODE     = 6'h16;
@@ -42,6 +46,7 @@ module sequencer_tb;
   logic        pready;
   logic [15:0] word;
   logic [2:0]  ctle_code;
+  logic        gain_low;
   logic [6:0]  dfe_tap;
   logic [6:0]  dlev;
   logic [5:0]  trim_d_even;
@@ -66,6 +71,7 @@ module sequencer_tb;
     .pready     (pready),
     .word       (word),
     .ctle_code  (ctle_code),
+    .gain_low   (gain_low),
     .dfe_tap    (dfe_tap),
     .dlev       (dlev),
     .trim_d_even(trim_d_even),
@@ -122,8 +128,9 @@ module sequencer_tb;
       symbol  = source[0] ? 1.0 : -1.0;
       sample  = noise_mv * (uniform() + uniform());
       if (!cal)
-        sample += main_cursor[ctle_code] * symbol + post_cursor[ctle_code] * previous_symbol
-                  + second_cursor[ctle_code] * older_symbol;
+        sample += (gain_low ? LOW_GAIN : 1.0)
+                  * (main_cursor[ctle_code] * symbol + post_cursor[ctle_code] * previous_symbol
+                     + second_cursor[ctle_code] * older_symbol);
       sample -= tap_mv(dfe_tap) * (last_decision ? 1.0 : -1.0);
       slicer = k % 2;
       threshold = offset_mv[slicer] + TRIM_MV * signed_code(slicer == 0 ? trim_d_even : trim_d_odd);
@@ -162,6 +169,11 @@ module sequencer_tb;
   logic [6:0] last_tap = '0;
   logic [6:0] last_level = '0;
 
+  int         gain_rises = 0;
+  int         gain_falls_in_ctle = 0;
+  int         rises_off_code_0 = 0;
+  logic       last_gain = 1'b0;
+
   int         first_trims [4];
   int         second_trims [4];
   int         cal_violations = 0;
@@ -174,6 +186,14 @@ module sequencer_tb;
     if (dut.sequencer.state == LMS && dut.sequencer.phase == 2'd1
         && (dfe_tap != last_tap || dlev != last_level))
       lms_moves++;
+    if (gain_low && !last_gain) begin
+      gain_rises++;
+      if (dut.sequencer.state != CTLE || ctle_code != 3'd0)
+        rises_off_code_0++;
+    end
+    if (!gain_low && last_gain && dut.sequencer.state == CTLE)
+      gain_falls_in_ctle++;
+    last_gain  = gain_low;
     last_tap   = dfe_tap;
     last_level = dlev;
     if (dut.sequencer.state !== state_seen) begin
@@ -428,6 +448,57 @@ module sequencer_tb;
              eyes[3], eyes[4], eyes[5], eyes[6], eyes[7], marks);
     expect_true(marks == 8'b1100_0000, "EYE_CODE[15] marks codes 6 and 7 and no other");
     expect_true(eyes[6] > eyes[5] && eyes[7] > eyes[5], "the marked codes have wider eyes than code 5");
+    expect_true(!gain_low, "a code-0 level near 60, under the default knee, keeps high gain");
+
+    // the same channel with the knee under its code-0 level of about 60 codes, so the pass goes on
+    // at low gain, where the front end halves every cursor
+    $display("a code-0 level at or above the knee sets gain_low for the rest of the pass");
+    apb_read(GAIN, value);
+    expect_true(value == 16'd84, "GAIN resets to a knee of 84 and high gain in forced mode");
+    apb_write(GAIN, 16'd50);
+    gain_rises = 0;
+    rises_off_code_0 = 0;
+    restart(16'h0000);
+    wait_flags(ONE_MS, cycles);
+    for (int code = 0; code < 8; code++) begin
+      apb_write(EYE_CODE, code);
+      apb_read(EYE_CODE, value);
+      eyes[code] = value[14:8];
+    end
+    apb_read(CODES, value);
+    $display("      inner eyes %0d %0d %0d %0d %0d %0d %0d %0d at low gain", eyes[0], eyes[1], eyes[2],
+             eyes[3], eyes[4], eyes[5], eyes[6], eyes[7]);
+    expect_true(trained && !train_fail && gain_low && value[7] && ctle_code == 3'd4,
+                "training ends on code 4 with gain_low set, and CODES[7] reads it");
+    expect_true(eyes[5] == eyes[4] + 1, "code 5's eye is one step wider than code 4's, a tie");
+    expect_true(gain_rises == 1 && rises_off_code_0 == 0, "gain_low rose once, in CTLE at code 0");
+    expect_true(eyes[0] <= 32 && eyes[5] <= 40,
+                "codes 0 and 5 were measured at low gain, well under their 53 and 65 at high gain");
+
+    $display("a pass that starts again at code 0 decides again");
+    apb_write(MIN_EYE, 16'd127);
+    gain_rises = 0;
+    rises_off_code_0 = 0;
+    gain_falls_in_ctle = 0;
+    restart(16'h0000);
+    wait_flags(ONE_MS, cycles);
+    apb_read(STATUS, value);
+    $display("      %0d rises of gain_low, %0d falls in CTLE", gain_rises, gain_falls_in_ctle);
+    expect_true(train_fail && value[10:8] == CTLE, "no pass reaches MIN_EYE = 127, cause CTLE (3)");
+    expect_true(gain_rises >= 2 && rises_off_code_0 == 0 && gain_falls_in_ctle >= gain_rises - 1,
+                "every pass starts at high gain and sets gain_low again at code 0");
+
+    $display("forced mode takes the gain setting from GAIN[8]");
+    apb_write(MIN_EYE, 16'd8);
+    apb_write(GAIN, 16'h0154);
+    apb_write(CTRL, 16'h0001);
+    @(posedge clk100);
+    #1;
+    expect_true(gain_low, "GAIN[8] = 1 sets gain_low at the next word");
+    apb_write(GAIN, 16'h0054);
+    @(posedge clk100);
+    #1;
+    expect_true(!gain_low, "GAIN[8] = 0 clears it");
 
     if (failures != 0)
       $fatal(1, "%0d sequencer cases failed", failures);
