@@ -505,7 +505,7 @@ tb_limiter         the shape, its inverse and its slope at four exponents, and t
 tb_gain_low        the gain stage's output for 20 mV at each setting (39.94 and 19.97 mV), its
                    saturation and pole at low gain, and the return to high gain
 tb_lane_gain_low   the lane on PRBS15 at code 1 with gain_low held or switched, for the cursor
-                   and sample checks of tests/test_characterise_gain_low.py
+                   and sample checks of tests/test_model.py
 =================  ===============================================================================
 
 pytest also makes the range and unknown-code assertions fire (CTLE and summer over range, unknown
@@ -527,7 +527,7 @@ even one sits on the steep edges of h-1 and h1, a threshold one combined deviati
 of 15.9% of the even bits within 0.015. The same seed must repeat the counts, another seed must
 change them, and +rnm_noiseless must remove them.
 
-tests/test_characterise_gain_low.py runs tb_gain_low and tb_lane_gain_low. At every code h0 at low
+tests/test_model.py runs tb_gain_low and tb_lane_gain_low. At every code h0 at low
 gain must lie between 0.48 and 0.56 of h0 at high gain (half the gain and twice the pole of the
 test file), the samples must shrink by the same share, and after a switch to low gain during the
 run the cursors file must equal that of a run held at low gain throughout. A missing gain_low or

@@ -12,7 +12,7 @@ from makeflat import characterise, stateye
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ["rnm_params", "rnm_channel", "rnm_ctle", "rnm_gain", "rnm_summer", "rnm_slicer", "rnm_lane"]
 BENCHES = ["tb_params", "tb_channel", "tb_ctle", "tb_gain_summer", "tb_slicer", "tb_lane_modes",
-           "tb_lane_sampled", "tb_lane_noise", "tb_limiter"]
+           "tb_lane_sampled", "tb_lane_noise", "tb_limiter", "tb_gain_low", "tb_lane_gain_low"]
 PARAMS = ROOT / "tests" / "cases" / "model_params.txt"
 UI = 625e-12
 JITTER = 8e-12
@@ -46,6 +46,7 @@ def passes(result, bench):
     assert result.returncode == 0, output
     assert f"{bench}: PASS" in result.stdout, output
     assert "ERROR" not in output and "FATAL" not in output, output
+    return output
 
 
 def fails(result, message):
@@ -523,3 +524,78 @@ def test_sampled_mode_reach_follows_the_shape(compiled, tmp_path):
     path.write_text(garble(text, "gain_range", "gain_range 0.1"))
     fails(run(compiled, "tb_lane_sampled", "+cycles=40", f"+rnm_params={path}"), "into the gain stage")
 
+
+def without(tmp_path, key):
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(line for line in PARAMS.read_text().splitlines()
+                              if line.split()[:1] != [key]) + "\n")
+    return path
+
+
+# rnm_gain at low gain
+
+def test_low_gain_halves_the_output_below_the_knee(compiled):
+    output = passes(run(compiled, "tb_gain_low"), "tb_gain_low")
+    # gain 2.0 and limit 0.6 against 1.0 and 0.3 in the test file, 20 mV in
+    assert "gives 39.9408 mV at high gain and 19.9704 mV at low gain" in output
+
+
+def test_unknown_gain_setting_fails_the_run(compiled):
+    fails(run(compiled, "tb_gain_low", "+unknown_low"), "gain setting x unknown")
+
+
+@pytest.mark.parametrize("key", ["gain_low", "gain_low_exponent"])
+def test_missing_gain_low_key_fails_the_model(compiled, tmp_path, key):
+    fails(run(compiled, "tb_gain_low", f"+rnm_params={without(tmp_path, key)}"),
+          f"key '{key}' missing")
+
+
+def test_short_gain_low_record_fails_the_model(compiled, tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(PARAMS.read_text().replace("gain_low 1.0 5e9 0.3\n", "gain_low 1.0 5e9\n"))
+    fails(run(compiled, "tb_gain_low", f"+rnm_params={path}"), "'gain_low'")
+
+
+def test_gain_low_limit_must_be_positive(compiled, tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(PARAMS.read_text().replace("gain_low 1.0 5e9 0.3\n", "gain_low 1.0 5e9 0\n"))
+    fails(run(compiled, "tb_gain_low", f"+rnm_params={path}"), "limiter amplitude")
+
+
+# rnm_lane at low gain
+
+def low_gain_lane(compiled, tmp_path, name, *plusargs):
+    cursors, samples = tmp_path / f"cursors_{name}.txt", tmp_path / f"samples_{name}.txt"
+    result = run(compiled, "tb_lane_gain_low", "+rnm_noiseless", f"+rnm_cursors={cursors}",
+                 f"+rnm_samples={samples}", *plusargs)
+    passes(result, "tb_lane_gain_low")
+    header = cursors.read_text().splitlines()[0]
+    return header, np.loadtxt(cursors), np.loadtxt(samples)
+
+
+def test_lane_cursors_follow_the_setting(compiled, tmp_path):
+    high_header, high, high_samples = low_gain_lane(compiled, tmp_path, "high")
+    low_header, low, low_samples = low_gain_lane(compiled, tmp_path, "low", "+low")
+    assert high_header.endswith("gain_low 0") and low_header.endswith("gain_low 1")
+    assert high.shape == low.shape == (8, 4 + 64)
+    # half the gain and twice the pole: h0 a little above half, at every code
+    ratio = low[:, 5] / high[:, 5]
+    assert np.all((ratio > 0.48) & (ratio < 0.56)), ratio
+    # the sampled mode uses the same set, so the samples shrink with it
+    ratio = np.abs(low_samples[:, 2]).mean() / np.abs(high_samples[:, 2]).mean()
+    assert 0.45 < ratio < 0.6
+
+
+def test_lane_dumps_follow_a_change_of_setting(compiled, tmp_path):
+    _, low, _ = low_gain_lane(compiled, tmp_path, "low", "+low")
+    header, switched, samples = low_gain_lane(compiled, tmp_path, "switched", "+switch=30")
+    assert header.endswith("gain_low 1")
+    assert np.array_equal(switched, low)
+    # the samples of ctle code 1 shrink once the switch has passed the latency
+    before = np.abs(samples[samples[:, 0] < 16 * 25, 2]).mean()
+    after = np.abs(samples[samples[:, 0] > 16 * 35, 2]).mean()
+    assert 0.45 < after / before < 0.6
+
+
+def test_lane_with_an_unknown_setting_fails(compiled):
+    fails(run(compiled, "tb_lane_gain_low", "+unknown_low", "+cycles=40"), "gain_low is unknown")
