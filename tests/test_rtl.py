@@ -144,6 +144,15 @@ def test_best_code_takes_the_widest_allowed_eye_and_the_lower_code_on_a_tie():
     assert logic_bench.best_code([4, 4], [True, True]) == 0
     assert logic_bench.best_code([3, 5], [True, False]) == 0
     assert logic_bench.best_code([3, 5], [False, False]) is None
+    # one level step is a tie, in codes and in volts
+    assert logic_bench.best_code([4, 5], [True, True]) == 0
+    assert logic_bench.best_code([0.100, 0.105], [True, True], tie=0.00625) == 0
+    assert logic_bench.best_code([0.100, 0.107], [True, True], tie=0.00625) == 1
+
+
+def test_level_tie_is_one_step_of_the_level_table():
+    table = {"level": [128.0] + [0.008 * code for code in range(128)]}
+    assert logic_bench.level_tie(table) == pytest.approx(0.008)
 
 
 def test_search_log_keeps_the_latest_row_of_each_code(tmp_path):

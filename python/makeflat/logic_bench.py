@@ -177,14 +177,20 @@ def has_low_gain(params):
     return all(key in params for key in LOW_GAIN_KEYS)
 
 
-def best_code(eyes, allowed):
+def best_code(eyes, allowed, tie=TIE_STEPS):
     """Code kept by the search among those allowed: a later code replaces the kept one only if its
-    eye is wider by more than TIE_STEPS level steps."""
+    eye is wider by more than the tie, TIE_STEPS for eyes in level codes."""
     kept = None
     for code in range(len(eyes)):
-        if allowed[code] and (kept is None or eyes[code] > eyes[kept] + TIE_STEPS):
+        if allowed[code] and (kept is None or eyes[code] > eyes[kept] + tie):
             kept = code
     return kept
+
+
+def level_tie(table):
+    """TIE_STEPS level steps in volts, the tie of the search for the reference's eyes."""
+    levels = table["level"][1:]
+    return TIE_STEPS * (levels[-1] - levels[0]) / (len(levels) - 1)
 
 
 def read_search(path):
@@ -261,7 +267,7 @@ class Bench:
 
     def forced_codes(self):
         """Best eligible model code with its reference tap, level and trims at zero."""
-        code = best_code(self.reference["eye"], self.reference["eligible"])
+        code = best_code(self.reference["eye"], self.reference["eligible"], level_tie(self.table))
         if code is None:
             raise BenchError("the model finds no eligible code on the 14 dB channel")
         return code, int(self.reference["tap_index"][code])
@@ -513,7 +519,7 @@ def check_inner_eye(bench):
         return False, "no eligible code has a result"
     kept = result["ctle_code"]
     reference = bench.reference
-    model_best = best_code(reference["eye"], reference["eligible"])
+    model_best = best_code(reference["eye"], reference["eligible"], level_tie(bench.table))
     if model_best is None:
         return False, "the model finds no eligible code"
     share = reference["eye"][kept] / reference["eye"][model_best]
