@@ -157,6 +157,14 @@ connect to the logic's ports of the same name.
 On rx_data, bit 2k is even bit k and bit 2k+1 the odd bit that follows it, so rx_data0 is the oldest
 bit of the byte.
 
+A high gain_low closes a pfet switch that joins two resistors across the gain stage's outputs. This
+lowers the stage's DC gain by 6.4 dB at tt, 6.2 dB at ss_hot, 5.3 dB at ss_cold and 6.4 dB at
+ff_cold. The open switch still loads the outputs, so the -3 dB frequency at high gain is 6.40 GHz at
+tt and 5.29 GHz at ss_hot, against 7.25 GHz and 6.07 GHz for the stage without the shunt. At tt the
+differential input at 1 dB of compression is 307 mV at high gain and 282 mV at low gain. These
+figures come from the gain stage's AC design bench (benches/design/gain_stage_ac.sp), run with
+ngspice at each corner on the tree committed as 069131a, whose circuits are those of 9a6b92a.
+
 Ports of the logic
 ------------------
 
@@ -421,9 +429,11 @@ The mode is written to CTRL[1:0] and takes effect at the next word.
      - tracking
      - Training runs as in auto-train, and the tap and the level keep adapting once trained is set.
 
-In auto-train and tracking the CTLE search keeps the eligible code with the widest inner eye. A code
-is not eligible when its trained tap is negative by more than one eighth of its trained level, so
-that a code which over-equalises the channel is not kept, and EYE_CODE[15] marks such a code.
+In auto-train and tracking the CTLE search keeps the eligible code with the widest inner eye. A later
+code replaces the kept one only when its inner eye is wider by more than one level step, so a tie
+goes to the lower code. A code is not eligible when its trained tap is negative by more than one
+eighth of its trained level, so that a code which over-equalises the channel is not kept, and
+EYE_CODE[15] marks such a code.
 
 Training sequence
 -----------------
@@ -487,12 +497,13 @@ cause of 3. Each time-out register counts in units of 16 clk100 cycles.
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from one run of ``.ci/run`` on commit c71c213, in a clean clone
-with an empty HOME, which took 4515 s of wall time and 322.7 CPU minutes on 8 cores. In that run
-``signoff run`` ended SIGNOFF PASS on the CTLE's own configuration and SIGNOFF OPEN on the lane's,
-whose spec check passed 38 of 39 items. The only open item is family_code_falls at ss_hot, which
-stands in signoff/pending, and all five planted faults were caught. The run column gives the commit
-and the bench that printed the figure. A worst figure is given with the corner at which it fell.
+Every figure in this section comes from one run of ``.ci/run`` on commit 9a6b92a, in a clean clone
+with an empty HOME, which took 3951 s of wall time and 237.4 CPU minutes on 8 cores. In that run
+``signoff run`` ended SIGNOFF PASS on both the CTLE's own configuration and the lane's, whose spec
+check passed all 39 items, and all five planted faults were caught. What remains open is
+listed in signoff/pending, which holds findings of the design review and the CI time. The run
+column gives the commit and the bench that printed the figure. A worst figure is given with the
+corner at which it fell.
 
 The CTLE is simulated from its layout, drawn in Magic and extracted with capacitance only, and every
 other block from its schematic netlist. Model figures come from the real-number model with its
@@ -522,154 +533,154 @@ Rows of the specification
      - 0 in 304 bits
      - tt
      - transistors, extracted CTLE, other blocks schematic
-     - c71c213, lane
+     - 9a6b92a, lane
    * - prbs_corners
      - PRBS7 bit errors as above, every corner
      - at most 0 bits
      - 0 in 304 bits at each corner
      - all four
      - transistors, extracted CTLE, other blocks schematic
-     - c71c213, lane
+     - 9a6b92a, lane
    * - prbs_bits
      - bits compared with those sent
      - at least 254
      - 304 at each corner
      - all four
      - transistors, extracted CTLE, other blocks schematic
-     - c71c213, lane
+     - 9a6b92a, lane
    * - eye_height
      - vertical eye, differential, at the data-slicer input
      - at least 60 mV
-     - 708.6 mV
+     - 708.9 mV
      - ss_hot
      - transistors, extracted CTLE, other blocks schematic
-     - c71c213, lane
+     - 9a6b92a, lane
    * - energy
      - receive energy, clock buffers included, logic excluded
      - at most 25 pJ/bit
      - 14.7 pJ/bit
      - tt
      - transistors, extracted CTLE, other blocks schematic
-     - c71c213, lane
+     - 9a6b92a, lane
    * - model_agreement
      - model eye height against the transistor eye height, same codes and bits
      - at most 20%
-     - 16.04% (3.19% to 16.04%)
+     - 17.07% (4.92% to 17.07%)
      - all four, worst ff_cold
      - model against the transistor lane
-     - c71c213, lane
+     - 9a6b92a, lane
    * - ctle_boost_lowest_code
      - CTLE gain at 800 MHz over DC, code 0
      - at most 2 dB
      - 0.68 dB
      - ss_hot
      - extracted CTLE, gain stage load schematic
-     - c71c213, ctle_ac
+     - 9a6b92a, ctle_ac
    * - ctle_boost_highest_code
      - CTLE gain at 800 MHz over DC, code 7
      - at least 6 dB
      - 11.1 dB
      - ss_hot
      - extracted CTLE, gain stage load schematic
-     - c71c213, ctle_ac
+     - 9a6b92a, ctle_ac
    * - return_loss
      - differential return loss at the pad, 10 MHz to 1.6 GHz, untrimmed termination
      - at least 12 dB
      - 17.8 dB (17.8 dB to 20.2 dB)
      - all four, worst ff_cold
      - extracted CTLE, pad and termination schematic
-     - c71c213, rx_input
+     - 9a6b92a, rx_input
    * - slicer_offset_trimmed
      - slicer input-referred offset after trim, worst of the mismatch run
      - at most 12 mV
-     - 2.23 mV (sample 19 of 30)
+     - 2.23 mV (samples 4 and 17 of 30)
      - tt
      - extracted CTLE, other blocks schematic
-     - c71c213, slicer_trim
+     - 9a6b92a, slicer_trim
    * - slicer_offset_untrimmed
      - slicer input-referred offset before trim (stretch)
      - printed, no limit
-     - 0.88 mV to 53.6 mV (worst sample 26 of 30)
+     - 0.10 mV to 52.6 mV (worst sample 14 of 30)
      - tt
      - extracted CTLE, other blocks schematic
-     - c71c213, slicer_trim
+     - 9a6b92a, slicer_trim
    * - phase_margin
      - sampling-phase margin at an estimated BER of 1e-12
      - at least 0.25 UI
-     - 0.673 UI (estimate)
+     - 0.678 UI (estimate)
      - ss_hot
      - model
-     - c71c213, model
+     - 9a6b92a, model
    * - training_time
      - auto-train from reset to trained (stretch)
      - at most 1000 us
-     - 472 us (460 us to 472 us)
-     - all four, worst tt
+     - 467 us (459 us to 467 us)
+     - all four, worst ss_cold
      - model
-     - c71c213, model
+     - 9a6b92a, model
    * - margin_17db
      - sampling-phase margin at an estimated BER of 1e-12 over the 17 dB channel (stretch)
      - at least 0.15 UI
-     - 0.470 UI (0.470 UI to 0.642 UI, estimate)
+     - 0.470 UI (0.470 UI to 0.641 UI, estimate)
      - all four, worst ff_cold
      - model
-     - c71c213, model
+     - 9a6b92a, model
    * - logic_bench
      - failed checks of the self-checking logic bench
      - at most 0
      - 0
      - no corner
      - logic around the model, committed tt parameters
-     - c71c213, logic
+     - 9a6b92a, logic
    * - logic_cases
      - cases run by the logic bench
      - at least 6
-     - 21
+     - 23
      - no corner
      - logic around the model, committed tt parameters
-     - c71c213, logic
+     - 9a6b92a, logic
    * - flow_violations
      - routing and DRC violations after the stock OpenROAD flow
      - at most 0
      - 0 (DRC, antenna, slew, capacitance and fanout)
      - no corner
      - logic on sky130hd cells, routed
-     - c71c213, flow
+     - 9a6b92a, flow
    * - setup_slack_slow
      - worst setup slack at 100 MHz with a 5% derate
      - at least 0 ns
-     - 0.3514 ns
+     - 0.2370 ns
      - kit's slow corner
      - logic on sky130hd cells, routed
-     - c71c213, flow
+     - 9a6b92a, flow
    * - hold_slack_slow
      - worst hold slack with a 5% derate
      - at least 0 ns
-     - 0.2446 ns
+     - 0.3355 ns
      - kit's slow corner
      - logic on sky130hd cells, routed
-     - c71c213, flow
+     - 9a6b92a, flow
    * - setup_slack_fast
      - worst setup slack at 100 MHz with a 5% derate
      - at least 0 ns
-     - 2.1027 ns
+     - 2.0638 ns
      - kit's fast corner
      - logic on sky130hd cells, routed
-     - c71c213, flow
+     - 9a6b92a, flow
    * - hold_slack_fast
      - worst hold slack with a 5% derate
      - at least 0 ns
-     - 0.1145 ns
+     - 0.1549 ns
      - kit's fast corner
      - logic on sky130hd cells, routed
-     - c71c213, flow
+     - 9a6b92a, flow
    * - flow_derate
      - on-chip variation derate, early and late, in the slack figures
      - at least 5%
      - 5%
      - kit's slow and fast corners
      - logic on sky130hd cells, routed
-     - c71c213, flow
+     - 9a6b92a, flow
 
 Three rows are stretch rows, which are printed and gate nothing. training_time and margin_17db are
 met at every corner, and slicer_offset_untrimmed has no limit. The lane draws 13.0 mA from VDD at
@@ -682,7 +693,7 @@ These rows are the project's own, held as binding rows beside those of the speci
 one belongs to the CTLE's own configuration, which also found no DRC violation, matched 54 devices
 and 12 ports in LVS, and extracted 558 fF of wiring capacitance on a block of 7385 um^2. The
 lane_short bench runs the transistor lane over the 2 dB member of the channel family at ss_cold, on
-code 1, tap -9, level 95 and trims of +1, which training found on the model there.
+code 1 at low gain, tap -11, level 61 and trims of +1, which training found on the model there.
 
 .. list-table::
    :header-rows: 1
@@ -698,80 +709,80 @@ code 1, tap -9, level 95 and trims of +1, which training found on the model ther
    * - level_headroom
      - error-slicer level full scale over the main cursor at the summer output, trained code
      - at least 1.3
-     - 1.64 (1.64 to 2.64)
+     - 1.75 (1.75 to 2.64)
      - all four, worst ss_cold
      - model parameters from the extracted CTLE and schematics
-     - c71c213, model
+     - 9a6b92a, model
    * - ctle_step_min
      - smallest step of boost at 800 MHz between neighbouring codes 1 to 7
      - at least 0.5 dB
      - 0.64 dB
      - all four, worst ss_hot
      - extracted CTLE
-     - c71c213, ctle_block
+     - 9a6b92a, ctle_block
    * - ctle_step_max
      - largest step of boost at 800 MHz between neighbouring codes 1 to 7
      - at most 1.5 dB
      - 1.24 dB
      - all four, worst ss_cold
      - extracted CTLE
-     - c71c213, ctle_block
+     - 9a6b92a, ctle_block
    * - ctle_a0_spread
      - spread of the DC gain over the eight codes, CTLE alone
      - at most 1.5 dB
      - 1.23 dB
      - all four, worst ss_cold
      - extracted CTLE
-     - c71c213, ctle_block
+     - 9a6b92a, ctle_block
    * - ctle_bank_dc_path
      - largest DC resistance from a selected bank node to VSS
      - at most 100 kohm
      - 4.66 kohm
      - all four, worst ss_hot
      - extracted CTLE
-     - c71c213, ctle_block
+     - 9a6b92a, ctle_block
    * - ctle_switch_ron
      - on-resistance of the code[2] bank switch, all units selected
      - at most 60 ohm
      - 22.3 ohm
      - ss_cold
      - extracted CTLE
-     - c71c213, ctle_block
+     - 9a6b92a, ctle_block
    * - vcm_settle
      - termination centre tap within 5 mV of its final value after power-up
      - at most 300 us
      - 231 us
      - ss_cold
      - extracted CTLE, pad and termination schematic
-     - c71c213, rx_input
+     - 9a6b92a, rx_input
    * - dfe_loop_slack
      - one UI less the DFE loop delay, skew and aperture
      - at least 0 ps
      - 103 ps (103 ps to 289 ps)
      - all four, worst ss_hot
      - schematic
-     - c71c213, dfe_loop
+     - 9a6b92a, dfe_loop
    * - lane_baseline
      - differential pad baseline when the compare window opens
      - at most 5 mV
      - 0.79 mV
      - all four, worst ss_cold
      - transistors, extracted CTLE, other blocks schematic
-     - c71c213, lane
+     - 9a6b92a, lane
    * - demux_order
      - bits out of place after the fixed word map
      - at most 0 bits
      - 0 in 224 bits at each corner
      - all four
      - schematic
-     - c71c213, demux
+     - 9a6b92a, demux
    * - lane_replay
      - lane lines replayed through the logic, word bits against those sent
      - at most 0 bits
      - 0 in 288 bits at each corner
      - all four
      - transistor lane as for prbs_corners, then the logic
-     - c71c213, lane
+     - 9a6b92a, lane
    * - family_untrained
      - members of the channel family (2, 5, 8, 11, 14 and 17 dB) on which auto-train did not end
        trained
@@ -779,79 +790,78 @@ code 1, tap -9, level 95 and trims of +1, which training found on the model ther
      - 0 at each corner
      - all four
      - model
-     - c71c213, model
+     - 9a6b92a, model
    * - family_code_falls
      - times the trained CTLE code falls from one member of the family to the next longer one
      - at most 0
-     - 1 at ss_hot, 0 at the other corners. Not met at ss_hot, where the row stands in
-       signoff/pending.
-     - all four, worst ss_hot
+     - 0 at each corner
+     - all four
      - model
-     - c71c213, model
+     - 9a6b92a, model
    * - family_code_span
      - distinct CTLE codes trained over the family
      - at least 4
      - 4 (4 to 5)
-     - all four, worst tt, ss_cold and ff_cold
+     - all four, worst tt, ss_hot and ff_cold
      - model
-     - c71c213, model
+     - 9a6b92a, model
    * - family_margin
      - smallest sampling-phase margin at an estimated BER of 1e-12 over the members from 2 dB to
        14 dB, trained codes
      - at least 0.25 UI
-     - 0.569 UI (0.569 UI to 0.686 UI, estimate)
+     - 0.569 UI (0.569 UI to 0.685 UI, estimate)
      - all four, worst ff_cold
      - model
-     - c71c213, model
+     - 9a6b92a, model
    * - family_overequalised
      - members whose h1 over h0 at the summer output, at the trained code, is below -0.15
      - at most 0
      - 0 at each corner
      - all four
      - model
-     - c71c213, model
+     - 9a6b92a, model
    * - prbs_short
      - PRBS7 bit errors at 1.6 Gb/s over the 2 dB member of the family, codes trained on the model
      - at most 0 bits
      - 0 in 304 bits
      - ss_cold
      - transistors over the 2 dB member, extracted CTLE, other blocks schematic
-     - c71c213, lane_short
+     - 9a6b92a, lane_short
    * - prbs_short_bits
      - bits compared with those sent in the short-channel run
      - at least 254
      - 304
      - ss_cold
      - transistors over the 2 dB member, extracted CTLE, other blocks schematic
-     - c71c213, lane_short
+     - 9a6b92a, lane_short
    * - model_agreement_short
      - model eye height against the transistor eye height over the 2 dB member, same codes and bits
      - at most 20%
-     - 6.25%
+     - 9.26%
      - ss_cold
      - model against the short-channel transistor lane
-     - c71c213, lane_short
+     - 9a6b92a, lane_short
    * - lane_replay_short
      - short-channel lane lines replayed through the logic, word bits against those sent
      - at most 0 bits
      - 0 in 288 bits
      - ss_cold
      - transistor lane as for prbs_short, then the logic
-     - c71c213, lane_short
+     - 9a6b92a, lane_short
    * - ctle_a0_spread (CTLE configuration)
      - spread of the DC gain over the eight codes, CTLE on the gain stage input
      - at most 1.5 dB
      - 1.21 dB (1.18 dB to 1.21 dB)
      - tt, ss_hot, ff_cold, worst tt
      - extracted CTLE
-     - c71c213, ctle_block
+     - 9a6b92a, ctle_block
 
 Interface timing
 ~~~~~~~~~~~~~~~~
 
 rx_data and rx_err change once after each edge of clk100, and the logic captures them on both edges.
 The table gives the earliest and the latest change of any of the 16 lines after the clk100 edge
-before it, at the demultiplexer outputs, from the demux bench of the CI run on c71c213. The flow's
+before it, at the demultiplexer outputs, from the demux bench of the CI run on 9a6b92a. The flow's
 constraints take the latest and the earliest of all corners, each with the 5% derate, as the input
 delays of the logic.
 
@@ -880,16 +890,18 @@ delays of the logic.
      - 2.745 ns
      - 0 of 224
 
-The routed logic has 5,489 cells (56,101 um2 without fill, taps and diodes) on sky130hd. Its worst
+The routed logic has 5,580 cells (57,612 um2 without fill, taps and diodes) on sky130hd. Its worst
 setup path at the slow corner is the combinational APB read from paddr to prdata, which the
 constraints give half the clk100 period, with a quarter of it outside the logic on each side.
 
 Rows not met
 ~~~~~~~~~~~~
 
-Every row of the specification is met. One row of the project is not met. family_code_falls counts
-one fall at ss_hot, where the 2 dB member trains on code 3 and the 5 dB member on code 1, and the
-row stands in signoff/pending. The section Training over the channel family gives the cause.
+Every row of the specification and every row of the project is met. signoff/pending still lists
+five open findings of the design review. Four of them wait for parts that are not built yet, and the
+fifth notes that the 2 dB member's linear pulse stays over-equalised at its trained code at tt,
+ss_cold and ff_cold. It also lists the CI time, which was 237.4 CPU minutes and 66 minutes of wall
+time in this run against 180 CPU minutes.
 
 Validity of the figures
 -----------------------
@@ -904,7 +916,7 @@ A rate or a margin from the model is an estimate. The sampling-phase margin is t
 phase range whose estimated BER is at most 1e-12 in a statistical eye of the model's pulse response
 at the data-slicer input. It assumes 8 ps rms Gaussian jitter on the sampling phase, 2 mV rms
 Gaussian noise at the receiver input, white over the front end's own noise bandwidth (6.9 mV to
-7.8 mV rms at the slicer over the four corners, 7.6 mV at ss_hot), and a fixed slicer offset of
+7.6 mV rms at the slicer over the four corners, the most at ss_hot), and a fixed slicer offset of
 12 mV. That offset is the specification's bound on the trimmed offset and not the 2.23 mV measured.
 
 The three channels (14 dB at 800 MHz, its 17 dB variant and a 30 dB channel beyond the CTLE's reach)
@@ -917,17 +929,18 @@ Trained codes
 -------------
 
 The codes below are those that the training logic found on the model at each corner over the 14 dB
-channel, with which the transistor lane then ran, from the lane bench of the CI run on c71c213. The
+channel, with which the transistor lane then ran, from the lane bench of the CI run on 9a6b92a. The
 training time is that of the lane bench's own training run on the model. Trims are listed for data
 even, data odd, error even and error odd. The main cursor is the model's h0 at the summer output,
 and both eyes are the smaller of the two halves at the data-slicer input over the same 304 bits.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 8 8 8 16 12 12 12 12
+   :widths: 11 8 7 8 8 15 11 11 11 11
 
    * - corner
      - CTLE code
+     - gain
      - DFE tap
      - level
      - trims
@@ -937,67 +950,78 @@ and both eyes are the smaller of the two halves at the data-slicer input over th
      - training time
    * - tt
      - 7
-     - -11
+     - high
+     - -10
      - 57
      - +2, +1, +1, +1
-     - 350.8 mV
-     - 531.2 mV
-     - 589.0 mV
-     - 472.3 us
+     - 350.3 mV
+     - 534.4 mV
+     - 583.4 mV
+     - 463.6 us
    * - ss_hot
      - 7
-     - -14
-     - 70
-     - +1, +1, +1, +2
-     - 470.1 mV
-     - 708.6 mV
-     - 753.8 mV
-     - 469.4 us
-   * - ss_cold
-     - 7
-     - -10
-     - 75
+     - high
+     - -13
+     - 71
      - +1, +1, +1, +1
-     - 515.3 mV
-     - 777.2 mV
-     - 802.0 mV
-     - 466.5 us
+     - 469.1 mV
+     - 708.9 mV
+     - 748.5 mV
+     - 464.0 us
+   * - ss_cold
+     - 6
+     - high
+     - -8
+     - 72
+     - +1, +1, +1, +1
+     - 483.5 mV
+     - 740.1 mV
+     - 776.5 mV
+     - 467.4 us
    * - ff_cold
      - 7
+     - high
      - -5
-     - 49
-     - +1, +1, +1, +1
-     - 283.0 mV
-     - 392.6 mV
-     - 455.6 mV
-     - 459.9 us
+     - 48
+     - +1, +1, +2, +1
+     - 282.7 mV
+     - 390.1 mV
+     - 456.6 mV
+     - 459.1 us
 
-The budget's fit maps the 14 dB channel to code 7 at every corner, the same code as training, in the
-model bench of the same run. Over the 17 dB channel training also ends on code 7, with taps of -2,
--3, -1 and +2 at tt, ss_hot, ss_cold and ff_cold. On the 14 dB channel the inner eye by which the
-logic ranks the codes still grows up to code 7 (logic bench, tt), and the negative tap shows that
-code 7 over-equalises the first post-cursor (an h1 of -45.6 mV at tt).
+The budget's fit maps the 14 dB channel to code 7 at every corner in the model bench of the same
+run. Training agrees at tt, ss_hot and ff_cold, and keeps code 6 at ss_cold. There the logic
+measured inner eyes of 61 and 62 level codes at codes 6 and 7, and a later code must be wider by
+more than one level step to be kept, so the tie went to code 6. The model bench puts the inner eye
+of code 6 at ss_cold 6.3 mV below that of code 7 (376.3 mV against 382.7 mV). Over the 17 dB
+channel training ends on code 7 at high gain at every corner, with taps of -2, -2, 0 and +2 at tt,
+ss_hot, ss_cold and ff_cold. On the 14 dB channel the inner eye by which the logic ranks the codes
+still grows up to code 7 (logic bench, tt), and the negative tap shows that code 7 over-equalises
+the first post-cursor (an h1 of -44.6 mV at tt).
 
 Training over the channel family
 --------------------------------
 
 The model bench trains the logic on the model over six members of the 14 dB construction, scaled in
-length to 2, 5, 8, 11, 14 and 17 dB of loss at 800 MHz, at every corner. The trained code rises with
-the loss at tt, ss_cold and ff_cold (ss_hot is the exception described below), and a code whose trained tap is negative by more than an eighth of its trained level is
-not eligible. The tap over the level is the ratio of the trained values in volts at the summer
-output, which the row family_overequalised holds above -0.15, and the linear h1 over h0 is that of
-the model's pulse at the trained code before any compression. The margin is the sampling-phase
-margin at an estimated BER of 1e-12 with the assumptions of the phase margin row, and the budget's
-code is the code that the link budget's fit of the member maps to. The table comes from the model
-bench of the CI run on c71c213.
+length to 2, 5, 8, 11, 14 and 17 dB of loss at 800 MHz, at every corner. A code whose trained tap is
+negative by more than an eighth of its trained level is not eligible. The gain column gives the
+setting of the gain stage that the search chose, low when the level of code 0 reached the knee of
+84. In this run the trained code never falls as the loss rises, at any corner. The tap over the
+level is the ratio of the trained values in volts at the summer output, which the row
+family_overequalised holds above -0.15, and the linear h1 over h0 is that of the model's pulse at the
+trained code and gain setting before any compression. The margin is the sampling-phase margin at an
+estimated BER of 1e-12 with the assumptions of the phase margin row, and the budget's code is the
+code that the link budget's fit of the member maps to. The table comes from the model bench of the
+CI run on 9a6b92a.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 8 8 8 8 10 10 10 10
+   :widths: 9 9 7 7 8 7 7 9 10 9 10
 
    * - member
      - corner
      - code
+     - gain
      - budget's code
      - tap
      - level
@@ -1008,251 +1032,277 @@ bench of the CI run on c71c213.
    * - 2 dB
      - tt
      - 1
+     - high
      - 1
-     - -19
-     - 85
-     - -0.129
-     - -0.368
-     - 0.766 UI
-     - 465.4 us
+     - -20
+     - 86
+     - -0.134
+     - -0.365
+     - 0.764 UI
+     - 465.6 us
    * - 2 dB
      - ss_hot
-     - 3
      - 0
-     - -19
-     - 95
-     - -0.120
-     - -0.475
-     - 0.794 UI
-     - 474.9 us
+     - low
+     - 0
+     - -5
+     - 47
+     - -0.067
+     - -0.094
+     - 0.773 UI
+     - 466.4 us
    * - 2 dB
      - ss_cold
      - 1
+     - low
      - 0
-     - -9
-     - 95
-     - -0.052
-     - -0.289
-     - 0.807 UI
-     - 469.6 us
+     - -11
+     - 61
+     - -0.103
+     - -0.296
+     - 0.786 UI
+     - 473.5 us
    * - 2 dB
      - ff_cold
      - 1
+     - high
      - 1
-     - -16
-     - 80
-     - -0.111
-     - -0.320
-     - 0.760 UI
-     - 462.5 us
+     - -15
+     - 79
+     - -0.106
+     - -0.317
+     - 0.762 UI
+     - 463.8 us
    * - 5 dB
      - tt
      - 1
+     - high
      - 1
      - -16
      - 79
      - -0.117
      - -0.202
      - 0.740 UI
-     - 465.8 us
+     - 467.6 us
    * - 5 dB
      - ss_hot
      - 1
+     - high
      - 1
-     - -17
+     - -16
      - 90
-     - -0.114
-     - -0.245
-     - 0.755 UI
-     - 473.4 us
+     - -0.107
+     - -0.231
+     - 0.758 UI
+     - 466.0 us
    * - 5 dB
      - ss_cold
-     - 2
      - 1
-     - -10
+     - high
+     - 1
+     - -9
      - 91
-     - -0.060
-     - -0.217
+     - -0.054
+     - -0.155
      - 0.784 UI
-     - 466.0 us
+     - 466.6 us
    * - 5 dB
      - ff_cold
      - 1
+     - high
      - 3
      - -11
      - 73
      - -0.084
-     - -0.157
-     - 0.757 UI
-     - 466.6 us
+     - -0.156
+     - 0.756 UI
+     - 462.5 us
    * - 8 dB
      - tt
      - 2
+     - high
      - 3
      - -14
      - 68
      - -0.120
-     - -0.150
-     - 0.633 UI
-     - 469.7 us
+     - -0.149
+     - 0.634 UI
+     - 468.1 us
    * - 8 dB
      - ss_hot
+     - 1
+     - high
      - 2
-     - 2
-     - -17
+     - -12
      - 80
-     - -0.129
-     - -0.186
-     - 0.687 UI
-     - 476.2 us
+     - -0.091
+     - -0.126
+     - 0.688 UI
+     - 472.4 us
    * - 8 dB
      - ss_cold
-     - 5
      - 3
-     - -15
-     - 90
-     - -0.091
-     - -0.251
-     - 0.746 UI
-     - 464.3 us
+     - high
+     - 3
+     - -13
+     - 87
+     - -0.082
+     - -0.167
+     - 0.743 UI
+     - 467.4 us
    * - 8 dB
      - ff_cold
      - 3
+     - high
      - 5
      - -14
      - 64
      - -0.122
-     - -0.154
-     - 0.599 UI
-     - 466.4 us
+     - -0.153
+     - 0.600 UI
+     - 463.5 us
    * - 11 dB
      - tt
      - 4
+     - high
      - 6
      - -12
      - 62
      - -0.113
-     - -0.132
+     - -0.130
      - 0.610 UI
-     - 468.3 us
+     - 470.8 us
    * - 11 dB
      - ss_hot
      - 4
+     - high
      - 5
      - -16
      - 75
      - -0.130
-     - -0.174
+     - -0.170
      - 0.663 UI
-     - 471.6 us
+     - 468.9 us
    * - 11 dB
      - ss_cold
-     - 7
+     - 5
+     - high
      - 6
-     - -17
-     - 85
-     - -0.110
-     - -0.212
-     - 0.706 UI
-     - 470.1 us
+     - -13
+     - 83
+     - -0.086
+     - -0.152
+     - 0.713 UI
+     - 464.9 us
    * - 11 dB
      - ff_cold
-     - 6
-     - 7
-     - -13
-     - 57
-     - -0.128
-     - -0.148
-     - 0.587 UI
-     - 470.2 us
-   * - 14 dB
-     - tt
-     - 7
+     - 5
+     - high
      - 7
      - -11
+     - 56
+     - -0.111
+     - -0.122
+     - 0.569 UI
+     - 468.4 us
+   * - 14 dB
+     - tt
+     - 7
+     - high
+     - 7
+     - -10
      - 57
-     - -0.114
-     - -0.130
-     - 0.637 UI
-     - 472.3 us
+     - -0.103
+     - -0.127
+     - 0.644 UI
+     - 463.6 us
    * - 14 dB
      - ss_hot
      - 7
+     - high
      - 7
-     - -14
-     - 70
-     - -0.122
-     - -0.155
-     - 0.673 UI
-     - 469.4 us
+     - -13
+     - 71
+     - -0.112
+     - -0.151
+     - 0.678 UI
+     - 464.0 us
    * - 14 dB
      - ss_cold
+     - 6
+     - high
      - 7
-     - 7
-     - -10
-     - 75
-     - -0.074
-     - -0.115
-     - 0.686 UI
-     - 466.5 us
+     - -8
+     - 72
+     - -0.062
+     - -0.092
+     - 0.685 UI
+     - 467.4 us
    * - 14 dB
      - ff_cold
      - 7
+     - high
      - 7
      - -5
-     - 49
+     - 48
+     - -0.059
      - -0.058
-     - -0.060
      - 0.569 UI
-     - 459.9 us
+     - 459.1 us
    * - 17 dB
      - tt
      - 7
+     - high
      - 7
      - -2
-     - 45
+     - 46
      - -0.026
-     - -0.031
+     - -0.029
      - 0.579 UI
-     - 462.3 us
+     - 464.9 us
    * - 17 dB
      - ss_hot
      - 7
+     - high
      - 7
-     - -3
+     - -2
      - 58
-     - -0.032
-     - -0.060
-     - 0.642 UI
-     - 465.7 us
+     - -0.022
+     - -0.056
+     - 0.641 UI
+     - 467.7 us
    * - 17 dB
      - ss_cold
      - 7
+     - high
      - 7
-     - -1
-     - 63
-     - -0.009
-     - -0.021
+     - 0
+     - 62
+     - 0.000
+     - -0.018
      - 0.639 UI
-     - 476.1 us
+     - 464.4 us
    * - 17 dB
      - ff_cold
      - 7
+     - high
      - 7
      - 2
      - 39
      - 0.030
-     - 0.041
+     - 0.043
      - 0.470 UI
-     - 465.8 us
+     - 467.1 us
 
-On the shortest members the gain stage and the summer compress at every code above 0, which shrinks
-the first post-cursor that the DFE sees, so the 2 dB member trains on codes 1 to 3 although the
-linear pulse at those codes is over-equalised. At ss_hot this makes the 2 dB member train on code 3
-while the 5 dB member trains on code 1, and row family_code_falls is not met there (it stands in
-signoff/pending). The front end's gain setting that the search is to choose with the code is the
-planned fix. The transistor lane on the 2 dB member at ss_cold, where the front end's gain is
-highest, is the lane_short bench.
+On the shortest members the gain stage and the summer compress at high gain at every code above 0,
+which shrinks the first post-cursor that the DFE sees. At ss_hot and ss_cold the level of code 0 on
+the 2 dB member reaches the knee, so its search runs at low gain. It then trains on code 0 at
+ss_hot, where its linear h1 over h0 is -0.094, and on code 1 at ss_cold. At tt and ff_cold the
+member stays at high gain and trains on code 1. At tt, ss_cold and ff_cold the linear pulse at the
+trained code is over-equalised (h1 over h0 of -0.365, -0.296 and -0.317) while the compressed tap
+stays within an eighth of the level. This stands in signoff/pending as an open finding of the design
+review. The transistor lane on the 2 dB member at ss_cold, where the front end's gain is highest, is
+the lane_short bench.
 
 Bringing your own channel
 -------------------------
@@ -1300,10 +1350,57 @@ A file that cannot be read, is not four-port, is not passive within the toleranc
 transfer terms do not pair the ports as PORTS says, is refused with one line that names the fault
 (for a wrong port order, the order that the magnitudes suggest). A fitted channel whose checks fail
 is renamed with the suffix .rejected and is not used. The 17 dB channel's own Touchstone file goes
-through the whole path in make check. On it the fit follows SDD21 within 0.073 dB and SDD22 within
-0.006, the largest singular value of the fit before enforcement is 1.008 (between DC and the
-file's first point), and the pulse peak agrees within 0.14 mV (make check in the CI run on
-c71c213).
+through the fit and its pulse in make check.
+
+The figures below come from ``make user-channel TOUCHSTONE=channel/chan_17db.s4p PORTS="1 2 3 4"``
+followed by ``make user-model`` and ``make user-lane`` at tt, run on the tree committed as 069131a,
+whose circuits are those of 9a6b92a. The fit took out a bulk delay of 11.701 ns and has order 168.
+Its largest singular value before enforcement was 1.008 at 3.3 MHz, between DC and the file's first
+point above it, and 0.9995 after. make check in the CI run on 9a6b92a printed the same fit figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 34 20
+
+   * - figure
+     - value
+     - make target
+   * - fitted SDD21 against the file, largest error
+     - 0.073 dB at 3.12 GHz
+     - user-channel
+   * - fitted SDD22 against the file, largest error
+     - 0.0057 at 10 MHz
+     - user-channel
+   * - pulse peak, subcircuit against the file
+     - 158.43 mV against 158.57 mV
+     - user-channel
+   * - cursors -2 to +20, largest difference
+     - 0.138 mV at cursor +4
+     - user-channel
+   * - trained codes on the model
+     - code 7 at high gain, tap -2, level 45, trims +2, +1, +1, +2
+     - user-model
+   * - budget's code
+     - 7
+     - user-model
+   * - training time from reset release
+     - 463.7 us
+     - user-model
+   * - sampling-phase margin at an estimated BER of 1e-12
+     - 0.583 UI (estimate)
+     - user-model
+   * - PRBS7 bit errors of the transistor lane on those codes
+     - 0 in 304 bits
+     - user-lane
+   * - transistor eye and model eye at the data-slicer input
+     - 414.0 mV and 428.1 mV (3.4% apart)
+     - user-lane
+   * - lane lines replayed through the logic
+     - 0 errors in 304 bits
+     - user-lane
+   * - CPU time of the transistor lane
+     - 1488 s (3.82 s a simulated bit)
+     - user-lane
 
 Plots
 -----
@@ -1311,7 +1408,7 @@ Plots
 .. figure:: images/eye_tt.png
 
    Both summer outputs at tt over the 304 compared bits, plotted by the lane bench of the CI run on
-   c71c213.
+   9a6b92a.
 
 .. figure:: images/eye_ss_hot.png
 
@@ -1321,7 +1418,7 @@ Plots
 .. figure:: images/bathtub_ss_hot.png
 
    Estimated BER against sampling phase at ss_hot over the 14 dB channel, with the opening at 1e-12
-   shaded, plotted by the model bench of the CI run on c71c213.
+   shaded, plotted by the model bench of the CI run on 9a6b92a.
 
 .. figure:: images/training_tt.png
 

@@ -645,3 +645,14 @@ treats eyes within one level step as a tie, which is the resolution of the run-d
 goes to the lower code. Training on the four committed parameter sets then gave the codes 1 1 2 4 7
 7 at tt, 0 1 1 4 7 7 at ss_hot (the 2 dB member at low gain), 1 1 3 5 6 7 at ss_cold (the 2 dB
 member at low gain) and 1 1 3 5 7 7 at ff_cold, from 2 dB to 17 dB.
+
+Tie of the logic bench's reference
+----------------------------------
+When the search began to treat eyes within one level step as a tie, the logic bench's own ranking
+took the same rule, one step added to the kept eye before a later code may win. The reference's
+eyes are in volts, so the step of 1 read as one volt, no later code could beat code 0, and
+inner_eye_rank passed in the CI run on 16f6116 with the model's best code shown as code 0 and the
+kept code at 288% of it, which tested nothing. The forced runs of single_error and replay_model took
+code 0 for the same reason. The reference's tie is now one step of the level table in volts (6.25 mV
+at tt), a known-answer test covers both units, and the bench ranks code 7 best on the 14 dB channel
+again.

@@ -281,19 +281,26 @@ makeflat_rx_tb_user.log, and ``make check`` runs the target first. The testbench
 from its CORNER parameter or from +rnm_corner=NAME, and the channel from CHANNEL or
 +rnm_channel=NAME.
 
-``make integration`` on commit 023b0b5, with the files of the integration model added to the
-checkout, printed::
+``make integration`` in the clean-clone CI run on commit 9a6b92a printed the lines below for the 14 dB
+channel (build/integration/makeflat_rx_tb_14db.log). The first line names the parameter file in the
+clone's own folder::
 
-   makeflat_rx_tb: model/params/params_tt.txt, pulse_14db
-   makeflat_rx_tb: trained 1, train_fail 0, 459.75 us after reset release
-   makeflat_rx_tb: ctle_code 7, dfe_tap -9, dlev 54, best inner eye 45
+   makeflat_rx_tb: /tmp/ci.2uWa/main/model/params/params_tt.txt, pulse_14db
+   makeflat_rx_tb: trained 1, train_fail 0, 464.97 us after reset release
+   makeflat_rx_tb: ctle_code 7, gain_low 0, dfe_tap -11, dlev 57, best inner eye 46
    makeflat_rx_tb: trims d_even 1, d_odd 1, e_even 1, e_odd 1
    makeflat_rx_tb: 0 PRBS7 errors at the end of training, 0 after 8192 more words (131072 bits)
    makeflat_rx_tb: PASS
 
-It took 33 s of wall time, compilation included. The testbench was also run with +rnm_corner at
-ss_hot and ss_cold and with +rnm_channel=pulse_17db at tt, and compiled with CORNER set to ff_cold
-for the run at ff_cold. The wall times of these runs are for vvp alone, two runs at a time.
+On the 17 dB channel's fitted pulse the same run trained 462.88 us after reset release on code 7
+at high gain, with tap -2, level 46, a best inner eye of 33 and trims of +2, +1, +1 and +1, and
+counted no error at either read. The logs give no wall time.
+
+The runs in the table below were made on commit 023b0b5, before the model added noise and jitter
+and before the gain stage had its low-gain setting. ``make integration`` took 33 s of wall time
+there, compilation included. The testbench was also run with +rnm_corner at ss_hot and ss_cold and
+with +rnm_channel=pulse_17db at tt, and compiled with CORNER set to ff_cold for the run at ff_cold.
+The wall times of these runs are for vvp alone, two runs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -362,12 +369,12 @@ for the run at ff_cold. The wall times of these runs are for vvp alone, two runs
 
 The trained time is counted from reset release. The four trims were equal in every run. Errors are
 those counted over the 8192 words (131,072 bits) after training, and the count at the end of
-training was zero as well. These runs came before the model added noise and jitter. A model run
-proves no low error rate in any case, because 131,072 bits are far too few for one.
+training was zero as well. A model run proves no low error rate in any case, because 131,072 bits
+are far too few for one.
 
-Over pulse_30db at tt the example ended as expected for a channel beyond the CTLE's reach. It
-printed train_fail set 692.94 us after reset release, cause 3 and 124,655 errors, and exited with
-status 1 after 53 s.
+On the same commit, over pulse_30db at tt, the example ended as expected for a channel beyond the
+CTLE's reach. It printed train_fail set 692.94 us after reset release, cause 3 and 124,655 errors,
+and exited with status 1 after 53 s.
 
 Assertions
 ----------

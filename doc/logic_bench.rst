@@ -330,11 +330,12 @@ Reference of the model
 The bench ranks the codes itself from the 64 cursors that +rnm_cursors writes for each code, through
 the model's three limiters. Over a PRBS7 period it takes h1 at the summer output as half the
 difference of the mean ones after a one and after a zero. The tap is added after the limiters, so
-this h1 is smaller than the cursor dump's own, 39.4 against 45.6 mV at code 7 of the 14 dB channel
-in the logic bench of the CI run on c71c213. The reference tap is the entry of the tap table nearest
+this h1 is smaller than the cursor dump's own, 38.6 against 44.6 mV at code 7 of the 14 dB channel
+in the logic bench of the CI run on 9a6b92a. The reference tap is the entry of the tap table nearest
 to h1, so it keeps to the DAC's range and codes, and the reference eye is the lowest one over the
 period with that tap in place. A code whose h1 is below minus one eighth of its main cursor after
-the limiters is not eligible. LMS settles within about two codes of the cancelling tap, so a code
+the limiters is not eligible, and the ranking keeps a later code only when its eye is wider by more
+than one level step, the step of the level table in volts, as the search does in level codes. LMS settles within about two codes of the cancelling tap, so a code
 whose h1 lies within two tap steps of that limit is marked as near it, and either verdict of the
 logic is accepted there. The reference is a ranking aid and not a figure. tests/test_rtl.py checks
 it on hand-made cursors with known taps, eyes and verdicts, and checks the reader of the search log
@@ -391,17 +392,17 @@ the window opens, so that the first word's older byte lies inside the window for
 skew between clk100 and the word instants, and the replay compares from there (--replay-start
 overrides it). The lane bench replays its own lines at every corner (row lane_replay), and the case
 replay_lane replays tests/cases/lane_replay_tt.txt, the file that the lane bench wrote at tt in a
-signoff sim run on the tree committed as c71c213. The command
+signoff sim run on the working tree committed as 069131a. The command
 ``python -m makeflat.lane --replay-case FILE`` writes the same file, which keeps only the time
 points on either side of a change of a line.
 
 Results
 -------
 
-The figures below come from the logic bench of the CI run on commit c71c213, which signoff ran as
+The figures below come from the logic bench of the CI run on commit 9a6b92a, which signoff ran as
 ``python -m makeflat.logic_bench --jobs 2`` with the model's committed parameters at tt. It printed
-``failures = 0`` and ``cases = 21``, and its fourteen simulations took 173 s of CPU time and
-111 s of wall time.
+``failures = 0`` and ``cases = 23``, and its fifteen simulations took 180 s of CPU time and
+106 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -412,43 +413,43 @@ The figures below come from the logic bench of the CI run on commit c71c213, whi
      - figures
    * - auto_14db
      - pass
-     - trained 472.26 us after reset release (WAIT 300 us), code 7, tap -11, level 57, trims +2, +1,
-       +1 and +1, zero errors after CHECK
+     - trained 463.61 us after reset release (WAIT 300 us), code 7 at high gain, tap -10, level 57,
+       trims +2, +1, +1 and +1, zero errors after CHECK
    * - auto_17db
      - pass
-     - trained, code 7, tap -2, level 46, LMS ended after 518 cycles. Inner eyes 9, 16, 18, 22, 25,
-       28, 30, 33 for codes 0 to 7, none marked.
+     - trained, code 7 at high gain, tap -1, level 45, LMS ended after 518 cycles. Inner eyes 8, 16,
+       19, 23, 25, 27, 30, 33 for codes 0 to 7, none marked.
    * - beyond_30db
      - pass
-     - cause 3 after 38,402 cycles in CTLE (time-out 38,400), 4 passes, no code change afterwards
+     - cause 3 after 41,602 cycles in CTLE (time-out 41,600), 5 passes, no code change afterwards
    * - forced
      - pass
-     - every code as forced, no change over 19,957 cycles
+     - every code as forced with gain_low set, no change over 19,957 cycles, state IDLE
    * - frozen
      - pass
      - no change in 2000 cycles frozen in LMS, nor in 2000 cycles frozen from tracking
    * - tracking
      - pass
-     - level 57 to 51 after the 30 mV step (52 expected), tap within -11 to -10 with 2 tap and 12
+     - level 57 to 52 after the 30 mV step (52 expected), tap within -11 to -10 with 4 tap and 5
        level moves, trained stayed set
    * - lms_dither
      - pass
      - LMS ended on its dither test after 518 of 8192 cycles
    * - offset2_tap_held
      - pass
-     - tap -22 at the end of CTLE, trims -7, +8, -9, +6 in the first pass and -7, +7, -9, +6 in the
+     - tap -22 at the end of CTLE, trims -7, +8, -9, +6 in the first pass and -7, +7, -9, +5 in the
        second
    * - inner_eye_rank
      - pass
-     - inner eyes 17, 26, 30, 34, 37, 41, 42, 48 for codes 0 to 7, none marked, code 7 kept, and the
-       reference also ranks code 7 best. Code 7 is near the limit, and no code is judged otherwise
-       than by the reference.
+     - inner eyes 17, 28, 29, 34, 36, 42, 43, 47 for codes 0 to 7, none marked, code 7 kept. The
+       model's reference ranks code 7 best as well (the kept code at 100% of it). Code 7 is near the
+       limit, and no code is judged otherwise than by the reference.
    * - level_no_result
      - pass
-     - full scale 237 mV, codes 1 to 7 read 127 and code 0 reads 58
+     - full scale 237 mV, codes 1 to 7 read 127 and code 0 reads 56
    * - negative_tap
      - pass
-     - h1 of code 7 is -45.6 mV, trained tap -11
+     - h1 of code 7 is -44.6 mV, trained tap -10
    * - zero_stream
      - pass
      - no lock, cause 3
@@ -457,95 +458,48 @@ The figures below come from the logic bench of the CI run on commit c71c213, whi
      - cause 6
    * - single_error
      - pass
-     - one error counted, lock held
+     - one error counted for one flipped bit, lock held, on the reference's best code
    * - reset
      - pass
      - no unknown output in 2478 samples
    * - replay_model
      - pass
-     - 0 errors in 7408 bits
+     - 0 errors in 7456 bits, on the reference's best code
    * - replay_lane
      - pass
      - 0 errors in 288 bits of tests/cases/lane_replay_tt.txt
    * - family_5db
      - pass
-     - trained, code 1, tap -16, level 79, trims +1, +1, +1, +2. Codes 2 to 7 marked, with stored
-       taps of -20 to -27.
+     - trained at high gain, code 1, tap -16, level 79, trims +1. Codes 2 to 7 marked, with stored
+       taps of -21 to -28.
    * - tap_cancels_h1
      - pass
-     - code 7, trained tap -11, h1 of -39.4 mV after the limiters (-45.6 mV before them), cancelled
-       by tap -11
+     - code 7, trained tap -10, h1 of -38.6 mV after the limiters (-44.6 mV before them), reference
+       tap -11
    * - reset_write
      - pass
      - every write read back, after 2, 1, 0 and 0 wait states
    * - ineligible_code
      - pass
-     - codes 6 and 7 marked (stored taps -8 and -11, levels 54 and 57), code 5 kept with an inner
-       eye of 41 against 43 and 47 for the marked codes
+     - codes 6 and 7 marked (stored taps -8 and -10, levels 54 and 57), code 5 kept with an inner
+       eye of 42 against 43 and 47 for the marked codes
+   * - gain_high_14db
+     - pass
+     - trained with gain_low clear, code 7, tap -10, level 57
+   * - short_low_gain
+     - pass
+     - gain_low set at cycle 1796 on code 0, trained on code 0 at low gain with tap -4, level 40 and
+       trims +1. Codes 1 to 7 marked, with stored taps of -13 to -17.
 
-The stored taps and levels of the 14 dB run are below, with the reference's tap. The last row is the
-first tap that would make each code ineligible at the reset value of TAP_RATIO, worked out from the
-stored level by the rule of the register.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 9 9 9 9 9 9 9 9
-
-   * - code
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - stored tap
-     - 18
-     - 9
-     - 7
-     - 2
-     - -2
-     - -5
-     - -8
-     - -11
-   * - reference tap
-     - 20
-     - 10
-     - 7
-     - 3
-     - -1
-     - -5
-     - -9
-     - -11
-   * - stored level
-     - 36
-     - 45
-     - 45
-     - 48
-     - 50
-     - 53
-     - 54
-     - 57
-   * - first ineligible tap
-     - -9
-     - -11
-     - -11
-     - -12
-     - -12
-     - -13
-     - -13
-     - -14
-
-On the 17 dB channel the stored taps are 19, 13, 11, 8, 4, 2, 0 and -1, so only code 7 has a
+On the 17 dB channel the stored taps are 17, 11, 11, 8, 4, 2, 0 and -1, so only code 7 has a
 negative tap, far inside the limit, and no code is marked. On the 5 dB member the rule marks codes 2
 to 7 and training keeps code 1, so the present parameter set exercises the rule in family_5db as
 well as in ineligible_code. The reference marks code 7 of the 14 dB channel as near the limit.
 
 On the 14 dB channel the inner eye rises with the code, and so does the main cursor after the
 limiters, so this channel does not separate the inner-eye rule from the largest-level rule of DR-3.
-The case shows that the kept code has the largest measured inner eye and agrees with the model's
-own ranking.
+The case shows that the kept code has the largest measured inner eye, and that the model's
+reference, with the same tie of one level step in volts, ranks the same code best.
 
 An earlier form of the dither test, which counted only code steps, never ended LMS on the 17 dB
 channel, because the votes of a PRBS7 period cancelled exactly and no code stepped. The design

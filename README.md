@@ -53,44 +53,44 @@ the logic bench in doc/logic_bench.rst and the crossed corners in doc/crossed_co
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` on commit c71c213 in a clean clone with an empty
-HOME, which took 75 minutes on 8 cores (three lane benches of a design run shared the machine for
-its first 28 minutes) and 322.7 CPU minutes in its child processes. `signoff run`
-ended SIGNOFF PASS on signoff/ctle.toml and SIGNOFF OPEN on signoff/makeflat.toml, whose only
-open item is row family_code_falls at ss_hot, which stands in signoff/pending. The five planted
-faults were each caught by the same run. The CTLE is
-simulated from its extracted layout (capacitance only) and every other block from its schematic
-netlist. Model figures come from the real-number model with parameters characterised from those
-netlists at the same corner. The codes are those that the real logic trained on the model at each
-corner.
+Every figure here comes from one run of `.ci/run` on commit 9a6b92a in a clean clone with an empty
+HOME, which took 66 minutes on 8 cores and 237.4 CPU minutes in its child processes. `signoff run`
+ended SIGNOFF PASS on both signoff/ctle.toml and signoff/makeflat.toml, whose spec check met all 39
+items, and the five planted faults were each caught by the same run. signoff/pending still lists
+five open findings of the design review and the CI time, which is above its aim of 180 CPU minutes.
+The CTLE is simulated from its extracted layout (capacitance only) and every other block from its
+schematic netlist. Model figures come from the real-number model with parameters characterised from
+those netlists at the same corner. The codes are those that the real logic trained on the model at
+each corner.
 
 The transistor lane received PRBS7 over the 14 dB channel with 0 errors in 304 compared bits at
 every corner, which shows an open eye but proves no low error rate. Its vertical eye at the
 data-slicer input was 709 mV at ss_hot, its receive energy 14.7 pJ/bit at tt, and the model's eye
-came within 16.0% of the transistor eye at every corner (worst at ff_cold). The replay of its lines
-through the logic gave 0 errors at every corner. The sampling-phase margin at ss_hot is 0.673 UI.
+came within 17.1% of the transistor eye at every corner (worst at ff_cold). The replay of its lines
+through the logic gave 0 errors at every corner. The sampling-phase margin at ss_hot is 0.678 UI.
 The margin rows are estimates from the model's statistical eye, which assumes 8 ps rms random
 jitter, 2 mV rms input noise over the front end's own noise bandwidth (7.6 mV rms at the slicer at
 ss_hot) and a fixed slicer offset of 12 mV. [The datasheet](doc/datasheet.rst) lists every row with
 its limit, figure, corners and source, the trained codes and the family. The lane's CPU time was
-2.1 to 2.4 s a simulated bit.
+1.8 to 2.1 s a simulated bit.
 
 Over the channel family the model trained every member at every corner, the trained code took 4 or
-5 distinct values, the smallest margin from 2 to 14 dB was 0.569 UI (ff_cold) and no member's
-trained tap fell below -0.15 of its level. The trained code never fell as the loss rose at tt,
-ss_cold and ff_cold. At ss_hot the 2 dB member trained on code 3 and the 5 dB member on code 1,
-because compression in the gain stage and the summer hides the short member's over-equalisation,
-so row family_code_falls is not met there and stands in signoff/pending with the fix that is
-planned. The transistor lane on the 2 dB member at ss_cold (lane_short) received 0 errors in 304
-bits on code 1 with an eye of 1146 mV, the model's eye within 6.3% of it and 0 replay errors.
+5 distinct values and never fell as the loss rose, the smallest margin from 2 to 14 dB was 0.569 UI
+(ff_cold) and no member's trained tap fell below -0.15 of its level. The 2 dB member reached the
+knee of the gain setting at ss_hot and ss_cold and trained at low gain there, on code 0 and code 1.
+Every other member trained at high gain. On the 14 dB channel ss_cold kept code 6, because the
+inner eye of code 7 was wider by only one level step. The transistor lane on the 2 dB member at
+ss_cold (lane_short) received 0 errors in 304 bits on code 1 at low gain with an eye of 680 mV, the
+model's eye within 9.3% of it and 0 replay errors.
 
 The two stretch rows are printed by the model bench at every corner and gate nothing. Both are met
-in the same run: training ends 460 us to 472 us after reset, within the 1 ms of the stretch row, and
+in the same run. Training ends 459 us to 467 us after reset, within the 1 ms of the stretch row, and
 the margin over the 17 dB channel is at least 0.470 UI against 0.15 UI.
 
 The logic's flow rows come from the flow bench of the same run. The routed logic has no violation,
-and its worst slack with the 5% derate is 0.351 ns (setup) and 0.245 ns (hold) at the slow corner
-and 2.103 ns (setup) and 0.115 ns (hold) at the fast corner, in 5,489 logic cells.
+and its worst slack with the 5% derate is 0.237 ns (setup) and 0.336 ns (hold) at the slow corner
+and 2.064 ns (setup) and 0.155 ns (hold) at the fast corner, in 5,580 logic cells. The flow took
+10.3 minutes on three threads.
 
 ![Summer outputs at tt](doc/images/eye_tt.png)
 
@@ -134,7 +134,7 @@ which `make flow-delays` writes from the demux bench at every corner, and they t
 In the CI run on 51e9eb4 the rx lines changed 2.715 ns (ff_cold) to 2.945 ns (ss_cold) after the
 clk100 edge before them, so ss_cold and not the slow corner sets the latest change. The bus,
 reset and code ports leave a quarter of the clk100 period outside the logic on each side. The flow
-bench (makeflat.flow) runs the flow in its run folder with eight threads and times the routed design
+bench (makeflat.flow) runs the flow in its run folder with three threads and times the routed design
 again with flow/report.tcl, one corner at a time, with the run's own final SDC, propagated clocks
 and extracted parasitics.
 
@@ -196,7 +196,7 @@ pinned there, into build/venv.
 | `make lane` | the lane bench at tt: characterise, train on the model, then the transistor lane over the 14 dB channel |
 | `make model` | the model bench at tt: characterise, train, statistical eye and link budget |
 | `make logic` | the logic bench around the model's committed tt parameters |
-| `make flow` | the flow bench: the logic through the stock OpenROAD flow on sky130hd, timed again at the slow and fast corners (about 11 minutes on 8 cores) |
+| `make flow` | the flow bench: the logic through the stock OpenROAD flow on sky130hd, timed again at the slow and fast corners (about 11 minutes on three threads) |
 | `make flow-delays` | regenerates flow/io_delays.tcl from the demux bench at every corner |
 | `make integration` | the integration model's example testbench at tt from a temporary folder, on the 14 dB channel and on a fitted user channel's pulse |
 | `make user-channel` | fits a four-port Touchstone file (TOUCHSTONE, PORTS) into build/user_channel/ |
