@@ -598,7 +598,7 @@ stands in signoff/pending at ss_hot.
 
 Model eye against the transistor eye after the new limiters
 -----------------------------------------------------------
-With every limiter of the model in the shape L sign(x) tanh(|x/L|^p)^(1/p), fitted on the sweeps
+With every limiter of the model in the shape ``L sign(x) tanh(|x/L|^p)^(1/p)``, fitted on the sweeps
 into full saturation, the model's eye on the 14 dB channel came out above the transistor eye at
 every corner, by 10.9% at tt, 6.4% at ss_hot, 3.2% at ss_cold and 16.0% at ff_cold (lane bench of
 the CI run on c71c213), against 1.6% to 8.6% with the tanh limiters of the first release. The row model_agreement (at most 20%) is still met. The exponents

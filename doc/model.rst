@@ -57,7 +57,7 @@ Blocks
        edge and valid clock_to_q later
      - codes known
 
-Each limiter is lim(x; L, p) = L sign(x) tanh(|x / L|^p)^(1/p), described under Limiters below. In
+Each limiter is ``lim(x; L, p) = L sign(x) tanh(|x / L|^p)^(1/p)``, described under Limiters below. In
 the summer, d is +1 when the other half's previous data decision (dfb) is 1 and -1 otherwise. The
 tap current shares the summer's load, so the tap step passes through the output pole as well. Once
 settled this equals the characterised form lin(x) - tap[code] d. The data slicers have no level DAC,
@@ -186,7 +186,7 @@ the CTLE input at its own corner.
 Limiters
 --------
 
-Every limiter of the model has the shape
+Every limiter of the model has the shape::
 
    lim(x; L, p) = L sign(x) tanh(|x / L|^p)^(1/p)
 
