@@ -193,7 +193,7 @@ Every limiter of the model has the shape::
 with the stage's own amplitude L and exponent p. Its slope at zero is 1, so the stage's gain is
 a0 at small signals, and it approaches L for large inputs. At p = 1 it is L tanh(x / L), and a
 larger p keeps it linear further and bends it more sharply, up to a hard clip at L. Its inverse
-is L sign(y) atanh(|y / L|^p)^(1/p). The package rnm_params holds the shape, its inverse and its
+is ``L sign(y) atanh(|y / L|^p)^(1/p)``. The package rnm_params holds the shape, its inverse and its
 slope, and logic_bench.limiters and makeflat.characterise compute the same shape in Python.
 
 Tanh cannot follow the gain stage and the summer into full saturation. With the slope fixed at the
