@@ -115,18 +115,18 @@ let tdin = 250e-12
 let k0 = 8
 let nb = 64
 
-* clk_buf delay, so that din follows the buffered clock by exactly tdin. each run reads
-* its edges on a linearize grid, and its steps may grow to twice that grid
-tran 1p 4n 0 2p
+* clk_buf delay on the first clock edge, so that din follows the buffered clock by
+* exactly tdin. later edges give the same delay within 0.1 ps
+tran 1p 1.3n 0 5p
 linearize v(ck_p) v(clk_even) v(vdd_buf)
 let dt = 1e-12
 let vh = v(vdd_buf)[0] / 2
-let i0 = floor((tstart + 2 * tck - 100e-12) / dt)
-let ix = vector(401)
-let w = v(ck_p)[i0, i0 + 400]
+let i0 = floor((tstart - 50e-12) / dt)
+let ix = vector(301)
+let w = v(ck_p)[i0, i0 + 300]
 let f = vecmin(ix + 1e9 * (w lt vh))
 let t_in = (i0 + f - 1 + (vh - w[f-1]) / (w[f] - w[f-1])) * dt
-let w = v(clk_even)[i0, i0 + 400]
+let w = v(clk_even)[i0, i0 + 300]
 let f = vecmin(ix + 1e9 * (w lt vh))
 let t_out = (i0 + f - 1 + (vh - w[f-1]) / (w[f] - w[f-1])) * dt
 let tbuf = t_out - t_in
@@ -134,14 +134,17 @@ alterparam tbuf = $&tbuf
 set tbuf = $&tbuf
 reset
 
-tran 5p 96n 0 10p
+* steps of up to 20 ps put the divider edges at most 2.5 ps later than steps of 10 ps,
+* inside the 5 ps grid that the figures are read on. the run ends about 3 ns after the
+* last compared word has been read
+tran 5p 93n 0 20p
 linearize v(ck_p) v(ck_n) v(clk_even) v(clk_odd) v(clk400) v(clk200) v(clk100) v(vdd_buf) v(din_de) v(din_do) v(din_ee) v(din_eo) v(de0) v(de1) v(de2) v(de3) v(do0) v(do1) v(do2) v(do3) v(ee0) v(ee1) v(ee2) v(ee3) v(eo0) v(eo1) v(eo2) v(eo3) v(xde.r) v(xdo.r) i(vbuf) i(vdiv) i(vdmx)
 let dt = 5e-12
 let nt = 250
 let tbuf = $tbuf
 let vh = v(vdd_buf)[0] / 2
 let t0 = tstart + 25e-12 + tbuf
-let nedge = floor((96e-9 - t0) / tck) - 4
+let nedge = floor((93e-9 - t0) / tck) - 4
 let ix = vector(101)
 
 * skew between the phases, one steady edge

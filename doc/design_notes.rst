@@ -656,3 +656,64 @@ kept code at 288% of it, which tested nothing. The forced runs of single_error a
 code 0 for the same reason. The reference's tie is now one step of the level table in volts (6.25 mV
 at tt), a known-answer test covers both units, and the bench ranks code 7 best on the 14 dB channel
 again.
+
+Run time of the whole CI
+------------------------
+The clean-clone CI run on 9a6b92a took 237.4 CPU minutes against 180. Runs of single decks and
+benches then showed where the time went and what each change saved.
+
+The characterisation's channel deck gave every channel its own receiver input, seven copies of the
+extracted CTLE with one transistor a finger, and read the deck a second time after a ``reset``
+before its 1 MHz point. On the CI run's own netlists at tt it took 72 to 80 CPU seconds on a
+lightly loaded machine and 365 s with a second copy of it running beside it, nearly all in ngspice's
+expansion of subcircuits and parameters, which grows faster than the count of instances. It runs in
+every model and lane bench, ten times a CI run. The receiver input now runs once in its own deck,
+which gives its admittance and its transfer to the pads seen from rx_p and rx_n, and a passive deck
+gives each channel's open-circuit voltage and source impedance. The pads follow from both by the
+algebra in the model document, exactly for an AC analysis. The two decks take 17.6 CPU seconds
+at tt on the same netlists, their pad voltages match the old deck's within 1.5e-8 of the peak at
+tt, ss_cold and ff_cold, and the parameter file at tt changed only in 71 of 14,336 pulse samples,
+by one unit in the seventh digit.
+
+The transistor lane on the 2 dB member needed 8.8 Newton iterations a time point where the 14 dB
+lane needs 4.1, and rejected 329 points in its first 28 ns, because the trapezoidal rule rings at
+nodes of the front end that the large signal drives into compression. A damping of xmu 0.49 took
+that window from 31,586 iterations to 6,956 and the rejected points to 2. On the 14 dB lane it
+changed nothing in the iteration count, but the ff_cold lane with it gave an eye of 365.1 mV
+against 390.1 mV in the CI run, and model agreement 25.1% against the limit of 20%, so only
+lane_short runs with xmu 0.49. Its eye at ss_cold moved from 680.3 to 682.4 mV and its agreement
+from 9.26% to 8.92%.
+
+The lane's clock run, which found the buffer delay before the lane run, was a second ngspice
+process that expanded the whole lane netlist again for 6 ns of transient. The lane deck now runs
+those 6 ns first, measures the first three even-clock edges after 2 ns, moves its bench clock and
+then runs the lane, all in one process. The bench checks the delay that the deck applied against
+buffer_delay and sampling_delay on the first run's waveform and stops on a difference above
+0.05 ps.
+
+The lane compares 256 bits, two PRBS7 periods in whole words, instead of 304. The model's eye
+comparison aligned its own first 254 decisions against the bits that the lane had sent, and with a
+shorter run too few offsets remained, so the model's stream appeared to differ from PRBS7 in 126
+bits. It is now aligned against a PRBS7 stream one period longer than the window.
+
+The demux bench measured the clock buffer's delay on the third clock edge of a 4 ns run at a 2 ps
+step and ran its 96 ns at a 10 ps step, 164 CPU seconds at tt. It now reads the delay on the first
+edge, within 0.06 ps of the third at every corner, and runs 93 ns at a 20 ps step, which ends about
+3 ns after the last compared word and moves the divider's edges by at most 2.5 ps. It takes 92 CPU
+seconds at tt. Figures read on its 5 ps grid moved by at most one step, and the logic's input
+delays written from it (flow/io_delays.tcl) changed from 2.945 to 2.940 ns at most. The flow then
+printed the same figures as before except a fast setup slack of 2.069 ns instead of 2.064.
+
+A slicer_trim sample took 65 CPU seconds in 23 transient runs. In 16 of the 23 operating points
+direct Newton failed and gmin stepping took about 420 iterations. Start values on the CTLE, gain
+stage and summer outputs and on the slicer's reference and regulation nodes bring every operating
+point to 36 to 47 iterations at tt. A run now ends once the slicer's outputs have settled to
+complementary levels, and each search interpolates between the ends of its bracket from the time at
+which the latch's sides part, doubling its step while the decision repeats and falling back to
+bisection after six runs. Both offsets are bracketed to 0.25 mV. Over the 30 samples at tt the
+trim codes are the same as before, the offsets moved by at most 0.14 mV, and a sample takes 8.1
+runs and 10.5 CPU seconds on average.
+
+The Python benches ran numpy and scipy with OpenBLAS's own thread pool beside the bench's other
+processes. The statistical eyes and budget fits of the family took 54 CPU seconds with the pool
+and 27 without, in the same wall time, so every process of the package now runs one thread.

@@ -147,17 +147,26 @@ The pulse keys are the channels that makeflat.channel writes, the training famil
 receiver input for a +1 bit of the bench transmitter. The model holds them in slots 0 to 6 of
 rnm_channel, in the order of the table, and keeps slot 7 (pulse_user) for a user's channel.
 
+The characterisation finds these pulses from two AC decks. The receiver deck drives one receiver
+input from rx_p and rx_n and gives its admittance Y_R and its transfer T_R to the pads. The
+channel deck holds every channel behind the bench transmitter and gives each one's open-circuit
+voltage V_oc and source impedance Z_S at rx_p and rx_n. The pads then follow as
+V_pad = T_R (I + Z_S Y_R)^-1 V_oc, which is exact for an AC analysis and expands the receiver's
+transistors once instead of once a channel.
+
 User's pulse file
 ~~~~~~~~~~~~~~~~~
 
 A user's channel enters as a pulse file, which the characterisation writes from a SPICE netlist
-that defines ``.subckt NAME tx_p tx_n rx_p rx_n``. The netlist runs in the channel deck between
-the bench transmitter and the receiver input, exactly like the family, at the chosen corner::
+that defines ``.subckt NAME tx_p tx_n rx_p rx_n``. The netlist runs in the channel deck behind
+the bench transmitter, exactly like the family, and meets the receiver input at the chosen
+corner::
 
    PYTHONPATH=python build/venv/bin/python -m makeflat.characterise --corner tt --pulse-only \
      --channel FILE.spice --out DIR
 
-This runs the channel deck alone, about 12 s of CPU at tt, and writes DIR/pulse_user_tt.txt.
+This runs the receiver and channel decks alone, about 7 s of CPU at tt, and writes
+DIR/pulse_user_tt.txt.
 Without ``--pulse-only`` the whole characterisation runs with the user's channel in its channel
 deck, and the pulse file is written beside the parameter file. A netlist with no subcircuit of
 those four ports, or with two, or one that takes the name of a family channel from another file,

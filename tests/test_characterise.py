@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -228,7 +230,8 @@ def test_every_deck_template_is_complete():
         characterise.fill_deck((characterise.DECKS / name).read_text(), [])
     characterise.fill_deck((characterise.DECKS / "slicer.sp").read_text(), [],
                            cases=characterise.slicer_cases())
-    characterise.channel_deck([], characterise.family_channels())
+    characterise.receiver_deck([])
+    characterise.channel_deck(characterise.family_channels())
 
 
 # channels
@@ -242,18 +245,30 @@ def test_channel_list_follows_the_generator():
 def test_channel_deck_has_one_block_a_channel():
     channels = characterise.family_channels() + [characterise.user_channel(
         characterise.ROOT / "channel" / "chan_17db.spice", characterise.family_channels())]
-    deck = characterise.channel_deck(["/header.spice"], channels)
-    lines = deck.splitlines()
-    assert lines[1] == ".include /header.spice"
-    # the user's netlist is the family's 17 dB file, so it is read once
-    assert sum(line.startswith(".include") for line in lines) == 1 + 7
+    lines = characterise.channel_deck(channels).splitlines()
+
+    # the user's netlist is the family's 17 dB file, so it is read once, and no kit file is read
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes == [f".include {path.resolve()}" for _, _, path in characterise.family_channels()]
+    suffixes = (*characterise.CHANNELS, "user")
     for suffix, subckt in [*((loss, f"chan_{loss}") for loss in characterise.CHANNELS),
                            ("user", "chan_17db")]:
         assert f"xchannel_{suffix} tx_p_{suffix} tx_n_{suffix} rx_p_{suffix} rx_n_{suffix} {subckt}" in lines
-        assert f"let pad_{suffix} = v(pad_p_{suffix}) - v(pad_n_{suffix})" in lines
-    vectors = " ".join(f"pad_{suffix}" for suffix in (*characterise.CHANNELS, "user"))
-    assert lines.count(f"write channel.raw {vectors}") == 1
-    assert lines.count(f"write channel_low.raw {vectors}") == 1
+        assert f"ginject_p_{suffix} 0 rx_p_{suffix} inject_p 0 1" in lines
+        assert f"ginject_n_{suffix} 0 rx_n_{suffix} inject_n 0 1" in lines
+    vectors = " ".join(f"v(rx_{side}_{suffix})" for suffix in suffixes for side in "pn")
+    assert lines.count(f".save {vectors}") == 1
+    assert [line.split()[1] for line in lines if line.startswith("write ")] == characterise.CHANNEL_RAWS
+    assert all(line.endswith(vectors) for line in lines if line.startswith("write "))
+
+
+def test_receiver_deck_writes_each_drive():
+    lines = characterise.receiver_deck(["/header.spice", "/cells.spice"]).splitlines()
+    assert lines[1:3] == [".include /header.spice", ".include /cells.spice"]
+    writes = [line.split()[1] for line in lines if line.startswith("write ")]
+    assert writes == ["receiver_p.raw", "receiver_n.raw", "receiver_n_low.raw", "receiver_p_low.raw"]
+    assert sorted(writes) == sorted(characterise.RECEIVER_RAWS)
+    assert "reset" not in lines
 
 
 def write_netlist(path, text):
@@ -475,6 +490,125 @@ def test_committed_parameter_set_reads():
     assert params["samples_per_ui"] == 16
 
 
+# receiver and channel
+
+CASES = Path(__file__).parent / "cases"
+
+
+def receiver_raws(frequency, admittance, transfer, band=""):
+    """Receiver raws whose column j, driven at side j, holds Y_R and T_R."""
+    raws = {}
+    for j, drive in enumerate("pn"):
+        raws[f"receiver_{drive}{band}.raw"] = {
+            "frequency": frequency + 0j,
+            **{f"i(vrx_{side})": -admittance[:, i, j] for i, side in enumerate("pn")},
+            **{f"v(pad_{side})": transfer[:, i, j] for i, side in enumerate("pn")}}
+    return raws
+
+
+def source_raws(frequency, sources, band=""):
+    """Channel raws from {suffix: (V_oc, Z_S)}."""
+    raws = {f"channel_{drive}{band}.raw": {"frequency": frequency + 0j} for drive in ("open", "p", "n")}
+    for suffix, (open_voltage, impedance) in sources.items():
+        for i, side in enumerate("pn"):
+            raws[f"channel_open{band}.raw"][f"v(rx_{side}_{suffix})"] = open_voltage[:, i]
+            for j, drive in enumerate("pn"):
+                raws[f"channel_{drive}{band}.raw"][f"v(rx_{side}_{suffix})"] = impedance[:, i, j]
+    return raws
+
+
+def channel_raws(frequency, pads, lows):
+    """Deck results that give each suffix its pad gain: a receiver that draws no current."""
+    results = {"receiver": {}, "channel": {}}
+    for band, grid, gains in (("", frequency, pads), ("_low", np.array([1e6]), lows)):
+        identity = np.broadcast_to(np.eye(2), (len(grid), 2, 2)).astype(complex)
+        results["receiver"].update(receiver_raws(grid, 0 * identity, identity, band))
+        sources = {name: (np.stack([gain / 2, -gain / 2], axis=-1), 50 * identity)
+                   for name, gain in gains.items()}
+        results["channel"].update(source_raws(grid, sources, band))
+    return results
+
+
+def test_loaded_pads_of_unequal_legs():
+    # 50 ohm sources into 50 ohm and 150 ohm loads, then a transfer with unequal crossings
+    points = 3
+    open_voltage = np.tile([1.0 + 0j, -1.0], (points, 1))
+    impedance = np.tile(np.diag([50.0 + 0j, 50.0]), (points, 1, 1))
+    admittance = np.tile(np.diag([1 / 50 + 0j, 1 / 150]), (points, 1, 1))
+    transfer = np.tile(np.array([[1.0 + 0j, 0.1], [0.2, 1.0]]), (points, 1, 1))
+    pads = characterise.loaded_pads(open_voltage, impedance, admittance, transfer)
+    assert pads[:, 0] == pytest.approx(np.full(points, 0.5 - 0.1 * 0.75))
+    assert pads[:, 1] == pytest.approx(np.full(points, 0.2 * 0.5 - 0.75))
+
+
+def test_combination_matches_the_circuit_in_one_piece(tmp_path):
+    cells = CASES / "receiver_stand_in.spice"
+    ladder = ("ladder", "ladder", CASES / "channel_ladder.spice")
+    results = {}
+    for deck in characterise.channel_decks([cells], [ladder]):
+        results[Path(deck[0]).stem], _ = characterise.run_deck(tmp_path, deck)
+    deck = characterise.fill_deck((CASES / "channel_combined.sp").read_text(), [cells, ladder[2]])
+    (tmp_path / "combined").mkdir()
+    direct, _ = ngspice.run(tmp_path / "combined", "combined.sp", deck,
+                            ["combined.raw", "combined_low.raw"])
+
+    for low, raw in ((False, "combined.raw"), (True, "combined_low.raw")):
+        frequency, pad = characterise.channel_response(results, "ladder", low)
+        reference = direct[raw]["pad"]
+        assert frequency == pytest.approx(np.real(direct[raw]["frequency"]), rel=1e-12)
+        assert np.max(np.abs(pad - reference)) < 1e-9 * np.max(np.abs(reference))
+
+    # every matrix is unequal across its diagonal, so a swapped index misses by far more than the
+    # tolerance. the coupling capacitors keep the pads close to rx, so T_R's crossings are small.
+    frequency, admittance, transfer = characterise.receiver_matrices(results["receiver"])
+    open_voltage, impedance = characterise.channel_matrices(results["channel"], "ladder", frequency)
+    _, pad = characterise.channel_response(results, "ladder")
+    swap = lambda matrix: np.swapaxes(matrix, 1, 2)
+    for wrong in (characterise.loaded_pads(open_voltage, swap(impedance), admittance, transfer),
+                  characterise.loaded_pads(open_voltage, impedance, swap(admittance), transfer),
+                  characterise.loaded_pads(open_voltage, impedance, admittance, swap(transfer))):
+        assert np.max(np.abs(wrong[:, 0] - wrong[:, 1] - pad)) > 1e-6 * np.max(np.abs(pad))
+
+
+def drop(raws, raw, vector):
+    del raws[raw][vector]
+
+
+def shorten(raws, raw, vector):
+    raws[raw][vector] = raws[raw][vector][:-1]
+
+
+def spoil(raws, raw, vector):
+    raws[raw][vector] = raws[raw][vector].copy()
+    raws[raw][vector][7] = np.nan
+
+
+def shift(raws, raw, vector):
+    raws[raw][vector] = raws[raw][vector] * 1.001
+
+
+@pytest.mark.parametrize("deck, raw, vector, change, message", [
+    ("receiver", "receiver_n.raw", "i(vrx_p)", drop, r"receiver_n.raw holds no i\(vrx_p\)"),
+    ("receiver", "receiver_p.raw", "frequency", drop, "no frequencies in receiver_p.raw"),
+    ("receiver", "receiver_p.raw", "v(pad_n)", shorten, r"v\(pad_n\) of receiver_p.raw is cut short"),
+    ("channel", "channel_p_low.raw", "v(rx_n_14db)", drop, r"channel_p_low.raw holds no v\(rx_n_14db\)"),
+    ("channel", "channel_open.raw", "v(rx_p_14db)", spoil, "not finite"),
+    ("channel", "channel_n.raw", "frequency", shift, "not on the frequencies of the receiver deck"),
+])
+def test_missing_or_garbled_deck_vector_fails(deck, raw, vector, change, message):
+    results = made_up_results()
+    change(results[deck], raw, vector)
+    with pytest.raises(characterise.CharacterisationError, match=message):
+        characterise.channel_pulse(results, "14db", {})
+
+
+def test_missing_channel_raw_fails():
+    results = made_up_results()
+    del results["channel"]["channel_n.raw"]
+    with pytest.raises(characterise.CharacterisationError, match="no channel_n.raw"):
+        characterise.channel_pulse(results, "14db", {})
+
+
 # whole step on made-up responses
 
 def made_up_results():
@@ -489,10 +623,9 @@ def made_up_results():
               "30db": 20e-9, "user": 12e-9}
     corners = {"02db": 3e9, "05db": 2e9, "08db": 1.5e9, "11db": 1.2e9, "14db": 1e9, "17db": 0.8e9,
                "30db": 0.4e9, "user": 0.8e9}
-    pad = {f"pad_{name}": rc_gain(FREQUENCY, corners[name], delay, 0.4) for name, delay in delays.items()}
+    pads = {name: rc_gain(FREQUENCY, corners[name], delay, 0.4) for name, delay in delays.items()}
     return {
-        "channel": {"channel.raw": {"frequency": FREQUENCY + 0j, **pad},
-                    "channel_low.raw": {f"pad_{name}": np.array([0.4 + 0j]) for name in delays}},
+        **channel_raws(FREQUENCY, pads, {name: np.array([0.4 + 0j]) for name in delays}),
         "frontend_ac": {"frontend_ac.raw": {
             "frequency": logf + 0j,
             **{f"ctle_{code}": -0.47 * (1 + 1j * logf / (400e6 - 30e6 * code))

@@ -20,6 +20,7 @@ CHANNEL_CELLS = ["rx_pad", "rx_term", "ctle", "gain_stage", "bias"]
 CHANNELS = tuple(name.removeprefix("chan_") for name in channel.CHANNELS)
 USER = "user"
 CHANNEL_PORTS = ("tx_p", "tx_n", "rx_p", "rx_n")
+SIDES = ("p", "n")
 CORNER_INDEX = {"tt": 0, "ss_hot": 1, "ss_cold": 2, "ff_cold": 3}
 
 UI = 625e-12
@@ -538,18 +539,24 @@ def user_channel(netlist, family=()):
     return USER, subckt, netlist
 
 
-def channel_deck(includes, channels):
-    """The channel deck with one receiver input for each (suffix, subcircuit, netlist)."""
+def receiver_deck(includes):
+    """The receiver deck: one receiver input driven at rx_p, then at rx_n."""
+    return fill_deck((DECKS / "receiver.sp").read_text(), includes)
+
+
+def channel_deck(channels):
+    """The passive deck with the bench transmitter and channel of each (suffix, subcircuit, netlist)."""
+    # the channels hold no device of the kit, so the deck leaves out the header and the cells,
+    # which each of its resets would read again
     block = (DECKS / "channel_block.sp").read_text()
     blocks = [fill_deck(block, [], name=suffix, subckt=subckt) for suffix, subckt, _ in channels]
     netlists = []
     for _, _, netlist in channels:
         if Path(netlist).resolve() not in netlists:
             netlists.append(Path(netlist).resolve())
-    differences = [f"let pad_{suffix} = v(pad_p_{suffix}) - v(pad_n_{suffix})" for suffix, _, _ in channels]
-    vectors = " ".join(f"pad_{suffix}" for suffix, _, _ in channels)
-    return fill_deck((DECKS / "channel.sp").read_text(), [*includes, *netlists],
-                     blocks="\n".join(blocks), differences="\n".join(differences), vectors=vectors)
+    vectors = " ".join(f"v(rx_{side}_{suffix})" for suffix, _, _ in channels for side in SIDES)
+    return fill_deck((DECKS / "channel.sp").read_text(), netlists, blocks="\n".join(blocks),
+                     vectors=vectors)
 
 
 def slicer_cases(trims=TRIM_CASES, levels=LEVEL_CASES):
@@ -580,29 +587,39 @@ def thresholds(waves):
     return trims, levels
 
 
-CHANNEL_RAWS = ["channel.raw", "channel_low.raw"]
+RECEIVER_RAWS = ["receiver_p.raw", "receiver_n.raw", "receiver_p_low.raw", "receiver_n_low.raw"]
+CHANNEL_RAWS = ["channel_open.raw", "channel_p.raw", "channel_n.raw",
+                "channel_open_low.raw", "channel_p_low.raw", "channel_n_low.raw"]
+
+
+def channel_decks(includes, channels):
+    """The receiver deck and the passive deck, as (name, text, raws)."""
+    return [("receiver.sp", receiver_deck(includes), RECEIVER_RAWS),
+            ("channel.sp", channel_deck(channels), CHANNEL_RAWS)]
+
+
+def run_deck(run_dir, deck):
+    """Run one (name, text, raws) in its own folder; return its raws and CPU seconds."""
+    name, text, raws = deck
+    folder = run_dir / Path(name).stem
+    folder.mkdir(parents=True, exist_ok=True)
+    return ngspice.run(folder, name, text, raws)
 
 
 def run_decks(run_dir, includes, channels, jobs):
-    """Run the four decks, at most jobs at once; return their raws and CPU seconds by deck."""
+    """Run the five decks, at most jobs at once; return their raws and CPU seconds by deck."""
     read = lambda name: (DECKS / name).read_text()
     decks = [
         ("slicer.sp", fill_deck(read("slicer.sp"), includes, cases=slicer_cases()), ["slicer.raw"]),
-        ("channel.sp", channel_deck(includes, channels), CHANNEL_RAWS),
+        *channel_decks(includes, channels),
         ("frontend_ac.sp", fill_deck(read("frontend_ac.sp"), includes), ["frontend_ac.raw"]),
         ("frontend_dc.sp", fill_deck(read("frontend_dc.sp"), includes),
          ["transfer.raw", "tap_positive.raw", "tap_negative.raw", "ctle_rest.raw",
           "gain_alone.raw", "summer_alone.raw"]),
     ]
 
-    def one(deck):
-        name, text, raws = deck
-        folder = run_dir / Path(name).stem
-        folder.mkdir(parents=True, exist_ok=True)
-        return ngspice.run(folder, name, text, raws)
-
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [(deck[0], pool.submit(one, deck)) for deck in decks]
+        futures = [(deck[0], pool.submit(run_deck, run_dir, deck)) for deck in decks]
         results, cpu, failures = {}, {}, []
         for name, future in futures:
             try:
@@ -619,14 +636,82 @@ def run_decks(run_dir, includes, channels, jobs):
 
 # characterisation
 
+def deck_vector(raws, raw, name, frequency):
+    """A vector of one raw file, whose frequencies must be those given."""
+    if raw not in raws:
+        raise CharacterisationError(f"no {raw}")
+    waves = raws[raw]
+    for key in ("frequency", name):
+        if key not in waves:
+            raise CharacterisationError(f"{raw} holds no {key}")
+    own = np.real(np.asarray(waves["frequency"]))
+    vector = np.asarray(waves[name], dtype=complex)
+    if own.shape != frequency.shape or not np.allclose(own, frequency, rtol=1e-9, atol=0):
+        raise CharacterisationError(f"{raw} is not on the frequencies of the receiver deck")
+    if vector.shape != frequency.shape or not np.all(np.isfinite(vector)):
+        raise CharacterisationError(f"{name} of {raw} is cut short or not finite")
+    return vector
+
+
+def receiver_matrices(raws, low=False):
+    """Frequencies, the admittance Y_R into rx_p and rx_n and the transfer T_R to pad_p and pad_n.
+
+    Both are (points, 2, 2), and column j holds the run driven at side j.
+    """
+    band = "_low" if low else ""
+    first = f"receiver_p{band}.raw"
+    if first not in raws or "frequency" not in raws[first]:
+        raise CharacterisationError(f"no frequencies in {first}")
+    frequency = np.real(np.asarray(raws[first]["frequency"]))
+    admittance = np.empty((len(frequency), 2, 2), dtype=complex)
+    transfer = np.empty_like(admittance)
+    for j, drive in enumerate(SIDES):
+        raw = f"receiver_{drive}{band}.raw"
+        for i, side in enumerate(SIDES):
+            # ngspice counts a source's current from its positive node through the source, so
+            # the current into the receiver is its negative
+            admittance[:, i, j] = -deck_vector(raws, raw, f"i(vrx_{side})", frequency)
+            transfer[:, i, j] = deck_vector(raws, raw, f"v(pad_{side})", frequency)
+    return frequency, admittance, transfer
+
+
+def channel_matrices(raws, suffix, frequency, low=False):
+    """The open-circuit voltage V_oc (points, 2) and source impedance Z_S (points, 2, 2) at rx."""
+    band = "_low" if low else ""
+    open_voltage = np.stack([deck_vector(raws, f"channel_open{band}.raw", f"v(rx_{side}_{suffix})",
+                                         frequency) for side in SIDES], axis=-1)
+    impedance = np.empty((len(frequency), 2, 2), dtype=complex)
+    for j, drive in enumerate(SIDES):
+        for i, side in enumerate(SIDES):
+            impedance[:, i, j] = deck_vector(raws, f"channel_{drive}{band}.raw",
+                                             f"v(rx_{side}_{suffix})", frequency)
+    return open_voltage, impedance
+
+
+def loaded_pads(open_voltage, impedance, admittance, transfer):
+    """Pad voltages (points, 2) of a source V_oc, Z_S loaded by a receiver Y_R, T_R."""
+    try:
+        rx = np.linalg.solve(np.eye(2) + impedance @ admittance, open_voltage[..., None])
+    except np.linalg.LinAlgError:
+        raise CharacterisationError("the channel and the receiver form a singular loop") from None
+    return (transfer @ rx)[..., 0]
+
+
+def channel_response(results, suffix, low=False):
+    """Frequencies and pad_{suffix}, v(pad_p) - v(pad_n), of a channel and the receiver input."""
+    frequency, admittance, transfer = receiver_matrices(results["receiver"], low)
+    open_voltage, impedance = channel_matrices(results["channel"], suffix, frequency, low)
+    pads = loaded_pads(open_voltage, impedance, admittance, transfer)
+    return frequency, pads[:, 0] - pads[:, 1]
+
+
 def channel_pulse(results, suffix, figures):
-    """One channel's pulse from the channel deck, with its peak and tail added to figures."""
+    """One channel's pulse at the pads, with its peak and tail added to figures."""
     # the zero bin takes the gain at 1 MHz, below the skin effect's lowest corner, because
     # the coupling capacitors' 10 us time constant spreads their share far beyond the period
-    waves = results["channel"]["channel.raw"]
-    low = results["channel"]["channel_low.raw"]
-    frequency = np.real(waves["frequency"])
-    pulse = pulse_response(frequency, waves[f"pad_{suffix}"], signed_dc_gain(low[f"pad_{suffix}"]))
+    frequency, gain = channel_response(results, suffix)
+    _, low = channel_response(results, suffix, low=True)
+    pulse = pulse_response(frequency, gain, signed_dc_gain(low))
     tail = tail_fraction(pulse)
     if tail >= TAIL_LIMIT:
         raise CharacterisationError(f"the {suffix} pulse has not decayed within its window "
@@ -821,15 +906,17 @@ def characterise_corner(run_dir, corner, signoff, jobs=3, netlist=None):
 
 
 def characterise_pulse(run_dir, corner, signoff, netlist):
-    """The channel deck alone on a user's netlist; return the pulse file and figures."""
+    """The receiver and channel decks alone on a user's netlist; return the pulse file and figures."""
     before = resource.getrusage(resource.RUSAGE_SELF)
     run_dir, includes, _ = prepare(run_dir, corner, signoff, CHANNEL_CELLS)
     user = user_channel(netlist)
-    folder = run_dir / "channel"
-    folder.mkdir(parents=True, exist_ok=True)
-    raws, simulation_cpu = ngspice.run(folder, "channel.sp", channel_deck(includes, [user]), CHANNEL_RAWS)
+    results, simulation_cpu = {}, 0.0
+    for deck in channel_decks(includes, [user]):
+        raws, seconds = run_deck(run_dir, deck)
+        results[Path(deck[0]).stem] = raws
+        simulation_cpu += seconds
     figures = {}
-    path = write_user_pulse({"channel": raws}, run_dir, corner, signoff, user, figures)
+    path = write_user_pulse(results, run_dir, corner, signoff, user, figures)
     after = resource.getrusage(resource.RUSAGE_SELF)
     own = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     figures["cpu_s"] = simulation_cpu + own
@@ -846,7 +933,7 @@ def main(argv=None):
     parser.add_argument("--channel", type=Path,
                         help="a user's channel netlist, whose pulse goes to pulse_user_CORNER.txt")
     parser.add_argument("--pulse-only", action="store_true",
-                        help="run the channel deck alone, on the --channel netlist")
+                        help="run the receiver and channel decks alone, on the --channel netlist")
     options = parser.parse_args(argv)
     if options.pulse_only and options.channel is None:
         parser.error("--pulse-only needs --channel")

@@ -38,6 +38,8 @@ REPLAY_LEAD = 60e-9
 SLICERS = ("d_even", "d_odd", "e_even", "e_odd")
 # three even clock edges after 2 ns, the fewest that buffer_delay takes, and a margin
 CLOCK_RUN = 6e-9
+# the deck's printout carries six digits
+CLOCK_TOLERANCE = 0.05e-12
 
 # the model's channel, CTLE, gain stage and summer each register their output once a sample
 MODEL_PIPELINE = 3
@@ -298,7 +300,10 @@ PROBES = {
 }
 
 
-def bench_deck(title, includes, vdd, levels, start, clock_delay, codes, stop, raw_name, channel):
+def bench_deck(title, includes, vdd, levels, start, clock_delay, codes, stop, raw_name, channel,
+               arrival=None, xmu=0.5):
+    """The lane deck. With an arrival, the deck first runs CLOCK_RUN with the bench clock at 0,
+    finds the buffer delay and moves the bench clock to sampling_delay(arrival, delay)."""
     includes_text = "\n".join(f".include {path}" for path in includes)
     probes = " ".join(PROBES.values())
     loads = "\n".join(f"c_logic_{net} {net} 0 5f"
@@ -339,11 +344,11 @@ r_rst rst_source rst 50
 
 * klu with floors of 1 uA and 10 uV runs the lane about twice as fast as the defaults. Device
 * bypass would be faster still, but it finds a false operating point at the cold corners.
-.option klu abstol=1e-6 vntol=1e-5
+.option klu abstol=1e-6 vntol=1e-5{f" xmu={xmu:g}" if xmu != 0.5 else ""}
 .control
 set num_threads=1
 set filetype=binary
-save {probes}
+{clock_search(vdd, arrival) if arrival is not None else ""}save {probes}
 tran 1p {stop:.6e} 0 20p
 write {raw_name} {probes}
 quit 0
@@ -411,13 +416,35 @@ def run_ngspice(run_dir, deck_name, deck_text, raw_name):
 
 
 def buffer_delay(time, clock, vdd, clock_delay):
-    """Delay from the bench clock's ideal midpoint to the even clock at the slicers."""
+    """Delay from the bench clock's ideal midpoint to the even clock at the slicers, the median
+    over the first three rising edges after 2 ns."""
     edges = eye.crossings(time, clock, vdd / 2)
-    edges = edges[edges > 2e-9]
+    edges = edges[edges > 2e-9][:3]
     if len(edges) < 3:
         raise LaneError("the even clock does not toggle")
     source = clock_delay + CLOCK_EDGE / 2
     return float(np.median((edges - source) % CLOCK_PERIOD))
+
+
+def clock_search(vdd, arrival):
+    """Control lines that set the bench clock from a first run, as buffer_delay and
+    sampling_delay do, in the same ngspice run as the lane, so the netlist is expanded once."""
+    pulse = f"{CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {UI - CLOCK_EDGE:.6e} {CLOCK_PERIOD:.6e}"
+    lines = ["save v(xlane.clk_even)", f"tran 1p {CLOCK_RUN:.6e} 0 20p",
+             "write clock.raw v(xlane.clk_even)", "let offsets = vector(3)"]
+    for index in range(3):
+        lines += [f"meas tran clock_edge{index} when v(xlane.clk_even)={vdd / 2:.6g} "
+                  f"rise={index + 1} td=2e-9",
+                  f"let offsets[{index}] = clock_edge{index} - {CLOCK_EDGE / 2:.6e}"]
+    lines += [f"let offsets = offsets - floor(offsets / {CLOCK_PERIOD:.6e}) * {CLOCK_PERIOD:.6e}",
+              "let delay = offsets[0] + offsets[1] + offsets[2] - vecmax(offsets) - vecmin(offsets)",
+              f"let clock_delay = {HOLD + arrival - CLOCK_EDGE / 2:.9e} - delay",
+              f"let clock_delay = clock_delay - floor(clock_delay / {CLOCK_PERIOD:.6e}) * {CLOCK_PERIOD:.6e}",
+              "let clock_delay_ps = clock_delay * 1e12",
+              'echo "clock_delay_ps = $&clock_delay_ps"',
+              f"alter @v_ck_p[pulse] = [ 0 {vdd:.6g} $&clock_delay {pulse} ]",
+              f"alter @v_ck_n[pulse] = [ {vdd:.6g} 0 $&clock_delay {pulse} ]"]
+    return "\n".join(lines) + "\n"
 
 
 def pulse_run(run_dir, includes, vdd, ctle_code, channel):
@@ -438,16 +465,52 @@ def pulse_run(run_dir, includes, vdd, ctle_code, channel):
     return grid, response, delay, cpu
 
 
-def lane_run(run_dir, includes, vdd, codes, clock_delay, bit_count, arrival, channel):
+def lane_run(run_dir, includes, vdd, codes, clock_delay, bit_count, arrival, channel, xmu=0.5):
+    """The lane on PRBS7. With clock_delay None the deck sets its own bench clock from a first run,
+    and the delay it applied is checked against buffer_delay and sampling_delay on that run."""
     words = -(-bit_count // 8)
     stop = HOLD + arrival + (LATENCY_WORDS + words + 1) * WORD_PERIOD
     sent_count = int((stop - HOLD) / UI) + 2
     sent = prbs.prbs7(sent_count)
     levels = [1 if bit else -1 for bit in sent]
-    deck = bench_deck("* makeflat lane prbs7", includes, vdd, levels, HOLD, clock_delay, codes,
-                      stop, "lane.raw", channel)
-    waves, cpu = run_ngspice(run_dir, "lane.sp", deck, "lane.raw")
-    return waves, sent, cpu, stop
+    search = clock_delay is None
+    deck = bench_deck("* makeflat lane prbs7", includes, vdd, levels, HOLD,
+                      0.0 if search else clock_delay, codes, stop, "lane.raw", channel,
+                      arrival if search else None, xmu)
+    raw_names = ["lane.raw", "clock.raw"] if search else ["lane.raw"]
+    try:
+        raws, cpu = ngspice.run(run_dir, "lane.sp", deck, raw_names)
+        waves = ngspice.pick(raws["lane.raw"], PROBES, Path(run_dir) / "lane.raw")
+    except ngspice.SimulationError as failure:
+        raise LaneError(str(failure)) from None
+    waves["time"] = raws["lane.raw"]["time"]
+    delay = None
+    if search:
+        clock = raws["clock.raw"]
+        try:
+            even = ngspice.pick(clock, {"clk_even": "v(xlane.clk_even)"}, Path(run_dir) / "clock.raw")
+        except ngspice.SimulationError as failure:
+            raise LaneError(str(failure)) from None
+        delay = buffer_delay(clock["time"], even["clk_even"], vdd, 0.0)
+        clock_delay = sampling_delay(arrival, delay)
+        applied = applied_clock_delay(Path(run_dir) / "lane.log")
+        difference = (applied - clock_delay + CLOCK_PERIOD / 2) % CLOCK_PERIOD - CLOCK_PERIOD / 2
+        if abs(difference) > CLOCK_TOLERANCE:
+            raise LaneError(f"the deck moved its bench clock to {applied * 1e12:.3f} ps where its "
+                            f"clock run gives {clock_delay * 1e12:.3f} ps")
+    return waves, sent, cpu, stop, clock_delay, delay
+
+
+def applied_clock_delay(log):
+    """The bench clock delay that the deck printed before its lane run, in seconds."""
+    text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
+    values = re.findall(r"^clock_delay_ps = (\S+)$", text, re.M)
+    if len(values) != 1:
+        raise LaneError(f"{log}: {len(values)} clock_delay_ps lines, one expected")
+    try:
+        return float(values[0]) * 1e-12
+    except ValueError:
+        raise LaneError(f"{log}: garbled clock_delay_ps '{values[0]}'") from None
 
 
 def analyse(waves, sent, vdd, bit_count, arrival):
@@ -496,14 +559,6 @@ def analyse(waves, sent, vdd, bit_count, arrival):
     }
 
 
-def clock_run(run_dir, includes, vdd, codes, channel):
-    """Delay of the clock buffers at the slicers, from a short run of the lane with no data."""
-    deck = bench_deck("* makeflat lane clock delay", includes, vdd, [], HOLD, 0.0, codes, CLOCK_RUN,
-                      "clock.raw", channel)
-    waves, cpu = run_ngspice(run_dir, "clock.sp", deck, "clock.raw")
-    return buffer_delay(waves["time"], waves["clk_even"], vdd, 0.0), cpu
-
-
 def model_wave_run(image, folder, params_path, codes, channel_plusargs):
     """The model's summer outputs at 16 points a UI on PRBS7 with the trained codes held."""
     trims = codes["trims"]
@@ -523,7 +578,7 @@ def model_wave_run(image, folder, params_path, codes, channel_plusargs):
     return wave, samples
 
 
-def model_eye(wave, samples, halves, sent, lane_delays):
+def model_eye(wave, samples, halves, lane_delays):
     """Inner eye of the model at the lane's own sampling instants, bit for bit.
 
     Each lane sample of sent bit j taken lane_delay after its launch is matched with the model's
@@ -533,12 +588,14 @@ def model_eye(wave, samples, halves, sent, lane_delays):
     bits = samples[:, 0].astype(int)
     decisions = samples[:, 3].astype(np.int8)
     settled = bits >= MODEL_FIRST_BIT
-    offset, inverted, errors = prbs.align(decisions[settled][:254], sent)
+    # against a whole period more than the window, so that every phase has an offset, whatever
+    # the length of the lane's own run; the stream repeats every 127 bits, as sent does
+    period = 127
+    offset, inverted, errors = prbs.align(decisions[settled][:254], prbs.prbs7(254 + period))
     if inverted or errors:
         raise LaneError(f"the model's own decisions differ from PRBS7 in {errors} bits")
-    # model bit k carries sent[k - shift]
+    # model bit k carries sent[k - shift], modulo the period
     shift = int(bits[settled][0]) - offset
-    period = 127
     sample_period = UI / MODEL_SAMPLES_PER_UI
     last = int(bits.max()) - 8
     eyes = []
@@ -629,7 +686,10 @@ def main(argv=None):
     parser.add_argument("--channel", type=Path, default=ROOT / "channel" / "chan_14db.spice",
                         help="channel netlist; the model trains on a family member's own pulse "
                         "and on any other netlist as a user channel")
-    parser.add_argument("--bits", type=int, default=304, help="bits to compare")
+    parser.add_argument("--bits", type=int, default=256,
+                        help="bits to compare, whole words of at least two PRBS7 periods")
+    parser.add_argument("--xmu", type=float, default=0.5,
+                        help="trapezoidal damping of the lane run, 0.5 for none")
     parser.add_argument("--ctle-code", type=int,
                         help="with --pulse-codes, the CTLE code (default: the budget's choice with --codes, "
                         f"else {DEFAULT_CTLE_CODE})")
@@ -670,6 +730,8 @@ def _run(options, signoff):
     run_dir.mkdir(parents=True, exist_ok=True)
     if options.bits < 254:
         raise LaneError("the compare needs two PRBS7 periods (254 bits) at least")
+    if not 0.4 <= options.xmu <= 0.5:
+        raise LaneError(f"xmu {options.xmu} is outside 0.4 to 0.5")
 
     channel = options.channel.resolve()
     if not channel.is_file():
@@ -704,13 +766,9 @@ def _run(options, signoff):
     peak_delay, _ = trained["cursors"][codes["ctle"]]
     arrival = peak_delay - MODEL_PIPELINE * UI / MODEL_SAMPLES_PER_UI
 
-    # sampling phase
-    delay, clock_cpu = clock_run(run_dir, includes, vdd, codes, channel_name)
-    clock_delay = sampling_delay(arrival, delay)
-
-    # transistor lane
-    waves, sent, lane_cpu, stop = lane_run(run_dir, includes, vdd, codes, clock_delay, options.bits,
-                                           arrival, channel_name)
+    # transistor lane, with the sampling phase found in the same run
+    waves, sent, lane_cpu, stop, clock_delay, delay = lane_run(
+        run_dir, includes, vdd, codes, None, options.bits, arrival, channel_name, options.xmu)
     result = analyse(waves, sent, vdd, options.bits, arrival)
     plot_eye(options.plot or run_dir / "eye.png", waves["time"], result["halves"],
              f"summer output at {options.corner}, {result['bits']} bits, trained codes")
@@ -720,7 +778,7 @@ def _run(options, signoff):
                    for _, _, edges, _, first in result["halves"]]
     image = train.compile_bench(model_dir / "wave")
     wave, samples = model_wave_run(image, model_dir / "wave", params_path, codes, channel_plusargs)
-    model_worst, model_halves = model_eye(wave, samples, result["halves"], sent, lane_delays)
+    model_worst, model_halves = model_eye(wave, samples, result["halves"], lane_delays)
     model_error = abs(model_worst - result["eye"]) / result["eye"] * 100 if result["eye"] > 0 else 100.0
 
     # replay of the lines through the logic
@@ -748,7 +806,7 @@ def _run(options, signoff):
         **block_gains(params, block_figures, codes["ctle"], codes["gain_low"]),
         "cpu_s_per_bit": lane_cpu / (stop / UI),
         "lane_cpu_s": lane_cpu,
-        "cpu_s": lane_cpu + clock_cpu + block_figures.get("cpu_s", 0.0) + trained["cpu_s"],
+        "cpu_s": lane_cpu + block_figures.get("cpu_s", 0.0) + trained["cpu_s"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
@@ -803,8 +861,9 @@ def _run_on_pulse_codes(options, run_dir, includes, vdd, channel, channel_name):
     else:
         clock_delay = options.phase_ps * 1e-12
 
-    waves, sent, lane_cpu, stop = lane_run(run_dir, includes, vdd, codes, clock_delay, options.bits,
-                                           found["delay"], channel_name)
+    waves, sent, lane_cpu, stop, _, _ = lane_run(run_dir, includes, vdd, codes, clock_delay,
+                                                 options.bits, found["delay"], channel_name,
+                                                 options.xmu)
     result = analyse(waves, sent, vdd, options.bits, found["delay"])
     plot_eye(options.plot or run_dir / "eye.png", waves["time"], result["halves"],
              f"summer output at {options.corner}, {result['bits']} bits, pulse-response codes")

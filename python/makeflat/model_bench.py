@@ -237,6 +237,7 @@ def _run(options, signoff):
                                                                                  member.h0)
 
     own = resource.getrusage(resource.RUSAGE_SELF)
+    figures.update({name: value for name, value in block_figures.items() if name.startswith("cpu_s_")})
     figures["train_cpu_s"] = sum(result["cpu_s"] for result in results.values())
     figures["cpu_s"] = block_figures.get("cpu_s", 0.0) + figures["train_cpu_s"] + own.ru_utime
     print_figures(figures)

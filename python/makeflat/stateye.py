@@ -223,25 +223,24 @@ def noise_at_slicer(magnitude, low, high, input_rms=INPUT_NOISE, points_per_deca
 def isi_distribution(cursors, step=VOLTAGE_STEP):
     """Values and probabilities of the sum of b h over equiprobable b = +1 or -1, on a voltage grid.
 
-    Each cursor's mass is split between the two nearest grid points, which keeps the mean.
+    Each cursor's mass is split between the two nearest grid points, which keeps the mean. The
+    array spans only the reach of the cursors taken so far, centred on zero.
     """
     cursors = np.abs(np.asarray(cursors, dtype=float))
     cursors = cursors[cursors > step * 1e-3]
-    half = int(np.ceil(cursors.sum() / step)) + len(cursors) + 1
-    pdf = np.zeros(2 * half + 1)
-    pdf[half] = 1.0
+    pdf = np.ones(1)
     reach = 0
     for cursor in cursors:
         whole = int(cursor // step)
         part = cursor / step - whole
-        block = 0.5 * pdf[half - reach:half + reach + 1]
-        pdf = np.zeros_like(pdf)
-        for shift, weight in ((whole, 1 - part), (whole + 1, part), (-whole, 1 - part), (-whole - 1, part)):
-            start = half - reach + shift
-            pdf[start:start + block.size] += weight * block
+        block = 0.5 * pdf
         reach += whole + 1
+        pdf = np.zeros(2 * reach + 1)
+        for shift, weight in ((whole, 1 - part), (whole + 1, part), (-whole, 1 - part), (-whole - 1, part)):
+            start = whole + 1 + shift
+            pdf[start:start + block.size] += weight * block
     keep = pdf > PROBABILITY_FLOOR
-    return (np.nonzero(keep)[0] - half) * step, pdf[keep]
+    return (np.nonzero(keep)[0] - reach) * step, pdf[keep]
 
 
 def _below(x, sigma):
