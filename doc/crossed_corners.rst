@@ -80,8 +80,9 @@ leaves and not the spread over seeds.
 
 ``make crossed`` runs the benches at every crossing, three at a time, and then writes
 build/crossed/crossed.md with python/makeflat/crossed.py. The table step fails when a figure is
-missing at any crossing or lies outside its limit, and the target then exits non-zero. The whole run
-costs about 50 CPU minutes, most of it in the demux bench.
+missing at any crossing or lies outside its limit, and the target then exits non-zero. On commit
+c9ca13b the whole run cost about 50 CPU minutes, most of it in the demux bench. The demux and
+slicer_trim benches have since been shortened.
 
 Results
 -------

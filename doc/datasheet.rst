@@ -497,13 +497,13 @@ cause of 3. Each time-out register counts in units of 16 clk100 cycles.
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from one run of ``.ci/run`` on commit 9a6b92a, in a clean clone
-with an empty HOME, which took 3951 s of wall time and 237.4 CPU minutes on 8 cores. In that run
-``signoff run`` ended SIGNOFF PASS on both the CTLE's own configuration and the lane's, whose spec
-check passed all 39 items, and all five planted faults were caught. What remains open is
-listed in signoff/pending, which holds findings of the design review and the CI time. The run
-column gives the commit and the bench that printed the figure. A worst figure is given with the
-corner at which it fell.
+Every figure in this section comes from one run of ``.ci/run`` on commit 6729e43, in a clean clone
+with an empty HOME, which took 2246 s of wall time and 154.2 CPU minutes on 8 cores. That is within
+the aim of 180 CPU minutes. In that run ``signoff run`` ended SIGNOFF PASS on both the CTLE's own
+configuration and the lane's, whose spec check passed all 39 items, and all five planted faults
+were caught. What remains open is listed in signoff/pending, which holds five findings of the
+design review. The run column gives the commit and the bench that printed the figure. A worst
+figure is given with the corner at which it fell.
 
 The CTLE is simulated from its layout, drawn in Magic and extracted with capacitance only, and every
 other block from its schematic netlist. Model figures come from the real-number model with its
@@ -530,157 +530,157 @@ Rows of the specification
    * - prbs_typical
      - PRBS7 bit errors at 1.6 Gb/s over the 14 dB channel, trained codes
      - at most 0 bits
-     - 0 in 304 bits
+     - 0 in 256 bits
      - tt
      - transistors, extracted CTLE, other blocks schematic
-     - 9a6b92a, lane
+     - 6729e43, lane
    * - prbs_corners
      - PRBS7 bit errors as above, every corner
      - at most 0 bits
-     - 0 in 304 bits at each corner
+     - 0 in 256 bits at each corner
      - all four
      - transistors, extracted CTLE, other blocks schematic
-     - 9a6b92a, lane
+     - 6729e43, lane
    * - prbs_bits
      - bits compared with those sent
      - at least 254
-     - 304 at each corner
+     - 256 at each corner
      - all four
      - transistors, extracted CTLE, other blocks schematic
-     - 9a6b92a, lane
+     - 6729e43, lane
    * - eye_height
      - vertical eye, differential, at the data-slicer input
      - at least 60 mV
      - 708.9 mV
      - ss_hot
      - transistors, extracted CTLE, other blocks schematic
-     - 9a6b92a, lane
+     - 6729e43, lane
    * - energy
      - receive energy, clock buffers included, logic excluded
      - at most 25 pJ/bit
      - 14.7 pJ/bit
      - tt
      - transistors, extracted CTLE, other blocks schematic
-     - 9a6b92a, lane
+     - 6729e43, lane
    * - model_agreement
      - model eye height against the transistor eye height, same codes and bits
      - at most 20%
-     - 17.07% (4.92% to 17.07%)
+     - 17.06% (4.91% to 17.06%)
      - all four, worst ff_cold
      - model against the transistor lane
-     - 9a6b92a, lane
+     - 6729e43, lane
    * - ctle_boost_lowest_code
      - CTLE gain at 800 MHz over DC, code 0
      - at most 2 dB
      - 0.68 dB
      - ss_hot
      - extracted CTLE, gain stage load schematic
-     - 9a6b92a, ctle_ac
+     - 6729e43, ctle_ac
    * - ctle_boost_highest_code
      - CTLE gain at 800 MHz over DC, code 7
      - at least 6 dB
      - 11.1 dB
      - ss_hot
      - extracted CTLE, gain stage load schematic
-     - 9a6b92a, ctle_ac
+     - 6729e43, ctle_ac
    * - return_loss
      - differential return loss at the pad, 10 MHz to 1.6 GHz, untrimmed termination
      - at least 12 dB
      - 17.8 dB (17.8 dB to 20.2 dB)
      - all four, worst ff_cold
      - extracted CTLE, pad and termination schematic
-     - 9a6b92a, rx_input
+     - 6729e43, rx_input
    * - slicer_offset_trimmed
      - slicer input-referred offset after trim, worst of the mismatch run
      - at most 12 mV
-     - 2.23 mV (samples 4 and 17 of 30)
+     - 2.16 mV (sample 4 of 30)
      - tt
      - extracted CTLE, other blocks schematic
-     - 9a6b92a, slicer_trim
+     - 6729e43, slicer_trim
    * - slicer_offset_untrimmed
      - slicer input-referred offset before trim (stretch)
      - printed, no limit
-     - 0.10 mV to 52.6 mV (worst sample 14 of 30)
+     - 0.12 mV to 52.6 mV (worst sample 14 of 30)
      - tt
      - extracted CTLE, other blocks schematic
-     - 9a6b92a, slicer_trim
+     - 6729e43, slicer_trim
    * - phase_margin
      - sampling-phase margin at an estimated BER of 1e-12
      - at least 0.25 UI
      - 0.678 UI (estimate)
      - ss_hot
      - model
-     - 9a6b92a, model
+     - 6729e43, model
    * - training_time
      - auto-train from reset to trained (stretch)
      - at most 1000 us
      - 467 us (459 us to 467 us)
      - all four, worst ss_cold
      - model
-     - 9a6b92a, model
+     - 6729e43, model
    * - margin_17db
      - sampling-phase margin at an estimated BER of 1e-12 over the 17 dB channel (stretch)
      - at least 0.15 UI
      - 0.470 UI (0.470 UI to 0.641 UI, estimate)
      - all four, worst ff_cold
      - model
-     - 9a6b92a, model
+     - 6729e43, model
    * - logic_bench
      - failed checks of the self-checking logic bench
      - at most 0
      - 0
      - no corner
      - logic around the model, committed tt parameters
-     - 9a6b92a, logic
+     - 6729e43, logic
    * - logic_cases
      - cases run by the logic bench
      - at least 6
      - 23
      - no corner
      - logic around the model, committed tt parameters
-     - 9a6b92a, logic
+     - 6729e43, logic
    * - flow_violations
      - routing and DRC violations after the stock OpenROAD flow
      - at most 0
      - 0 (DRC, antenna, slew, capacitance and fanout)
      - no corner
      - logic on sky130hd cells, routed
-     - 9a6b92a, flow
+     - 6729e43, flow
    * - setup_slack_slow
      - worst setup slack at 100 MHz with a 5% derate
      - at least 0 ns
      - 0.2370 ns
      - kit's slow corner
      - logic on sky130hd cells, routed
-     - 9a6b92a, flow
+     - 6729e43, flow
    * - hold_slack_slow
      - worst hold slack with a 5% derate
      - at least 0 ns
      - 0.3355 ns
      - kit's slow corner
      - logic on sky130hd cells, routed
-     - 9a6b92a, flow
+     - 6729e43, flow
    * - setup_slack_fast
      - worst setup slack at 100 MHz with a 5% derate
      - at least 0 ns
-     - 2.0638 ns
+     - 2.0691 ns
      - kit's fast corner
      - logic on sky130hd cells, routed
-     - 9a6b92a, flow
+     - 6729e43, flow
    * - hold_slack_fast
      - worst hold slack with a 5% derate
      - at least 0 ns
      - 0.1549 ns
      - kit's fast corner
      - logic on sky130hd cells, routed
-     - 9a6b92a, flow
+     - 6729e43, flow
    * - flow_derate
      - on-chip variation derate, early and late, in the slack figures
      - at least 5%
      - 5%
      - kit's slow and fast corners
      - logic on sky130hd cells, routed
-     - 9a6b92a, flow
+     - 6729e43, flow
 
 Three rows are stretch rows, which are printed and gate nothing. training_time and margin_17db are
 met at every corner, and slicer_offset_untrimmed has no limit. The lane draws 13.0 mA from VDD at
@@ -693,7 +693,9 @@ These rows are the project's own, held as binding rows beside those of the speci
 one belongs to the CTLE's own configuration, which also found no DRC violation, matched 54 devices
 and 12 ports in LVS, and extracted 558 fF of wiring capacitance on a block of 7385 um^2. The
 lane_short bench runs the transistor lane over the 2 dB member of the channel family at ss_cold, on
-code 1 at low gain, tap -11, level 61 and trims of +1, which training found on the model there.
+code 1 at low gain, tap -11, level 61 and trims of +1, which training found on the model there. It
+integrates with a trapezoidal damping of xmu 0.49, because the large signal on this member makes the
+plain trapezoidal rule ring in the front end. The 14 dB lane runs without it.
 
 .. list-table::
    :header-rows: 1
@@ -712,77 +714,77 @@ code 1 at low gain, tap -11, level 61 and trims of +1, which training found on t
      - 1.75 (1.75 to 2.64)
      - all four, worst ss_cold
      - model parameters from the extracted CTLE and schematics
-     - 9a6b92a, model
+     - 6729e43, model
    * - ctle_step_min
      - smallest step of boost at 800 MHz between neighbouring codes 1 to 7
      - at least 0.5 dB
      - 0.64 dB
      - all four, worst ss_hot
      - extracted CTLE
-     - 9a6b92a, ctle_block
+     - 6729e43, ctle_block
    * - ctle_step_max
      - largest step of boost at 800 MHz between neighbouring codes 1 to 7
      - at most 1.5 dB
      - 1.24 dB
      - all four, worst ss_cold
      - extracted CTLE
-     - 9a6b92a, ctle_block
+     - 6729e43, ctle_block
    * - ctle_a0_spread
      - spread of the DC gain over the eight codes, CTLE alone
      - at most 1.5 dB
      - 1.23 dB
      - all four, worst ss_cold
      - extracted CTLE
-     - 9a6b92a, ctle_block
+     - 6729e43, ctle_block
    * - ctle_bank_dc_path
      - largest DC resistance from a selected bank node to VSS
      - at most 100 kohm
      - 4.66 kohm
      - all four, worst ss_hot
      - extracted CTLE
-     - 9a6b92a, ctle_block
+     - 6729e43, ctle_block
    * - ctle_switch_ron
      - on-resistance of the code[2] bank switch, all units selected
      - at most 60 ohm
      - 22.3 ohm
      - ss_cold
      - extracted CTLE
-     - 9a6b92a, ctle_block
+     - 6729e43, ctle_block
    * - vcm_settle
      - termination centre tap within 5 mV of its final value after power-up
      - at most 300 us
      - 231 us
      - ss_cold
      - extracted CTLE, pad and termination schematic
-     - 9a6b92a, rx_input
+     - 6729e43, rx_input
    * - dfe_loop_slack
      - one UI less the DFE loop delay, skew and aperture
      - at least 0 ps
      - 103 ps (103 ps to 289 ps)
      - all four, worst ss_hot
      - schematic
-     - 9a6b92a, dfe_loop
+     - 6729e43, dfe_loop
    * - lane_baseline
      - differential pad baseline when the compare window opens
      - at most 5 mV
-     - 0.79 mV
+     - 0.76 mV
      - all four, worst ss_cold
      - transistors, extracted CTLE, other blocks schematic
-     - 9a6b92a, lane
+     - 6729e43, lane
    * - demux_order
      - bits out of place after the fixed word map
      - at most 0 bits
      - 0 in 224 bits at each corner
      - all four
      - schematic
-     - 9a6b92a, demux
+     - 6729e43, demux
    * - lane_replay
      - lane lines replayed through the logic, word bits against those sent
      - at most 0 bits
-     - 0 in 288 bits at each corner
+     - 0 in 240 bits at each corner
      - all four
      - transistor lane as for prbs_corners, then the logic
-     - 9a6b92a, lane
+     - 6729e43, lane
    * - family_untrained
      - members of the channel family (2, 5, 8, 11, 14 and 17 dB) on which auto-train did not end
        trained
@@ -790,21 +792,21 @@ code 1 at low gain, tap -11, level 61 and trims of +1, which training found on t
      - 0 at each corner
      - all four
      - model
-     - 9a6b92a, model
+     - 6729e43, model
    * - family_code_falls
      - times the trained CTLE code falls from one member of the family to the next longer one
      - at most 0
      - 0 at each corner
      - all four
      - model
-     - 9a6b92a, model
+     - 6729e43, model
    * - family_code_span
      - distinct CTLE codes trained over the family
      - at least 4
      - 4 (4 to 5)
      - all four, worst tt, ss_hot and ff_cold
      - model
-     - 9a6b92a, model
+     - 6729e43, model
    * - family_margin
      - smallest sampling-phase margin at an estimated BER of 1e-12 over the members from 2 dB to
        14 dB, trained codes
@@ -812,56 +814,56 @@ code 1 at low gain, tap -11, level 61 and trims of +1, which training found on t
      - 0.569 UI (0.569 UI to 0.685 UI, estimate)
      - all four, worst ff_cold
      - model
-     - 9a6b92a, model
+     - 6729e43, model
    * - family_overequalised
      - members whose h1 over h0 at the summer output, at the trained code, is below -0.15
      - at most 0
      - 0 at each corner
      - all four
      - model
-     - 9a6b92a, model
+     - 6729e43, model
    * - prbs_short
      - PRBS7 bit errors at 1.6 Gb/s over the 2 dB member of the family, codes trained on the model
      - at most 0 bits
-     - 0 in 304 bits
+     - 0 in 256 bits
      - ss_cold
      - transistors over the 2 dB member, extracted CTLE, other blocks schematic
-     - 9a6b92a, lane_short
+     - 6729e43, lane_short
    * - prbs_short_bits
      - bits compared with those sent in the short-channel run
      - at least 254
-     - 304
+     - 256
      - ss_cold
      - transistors over the 2 dB member, extracted CTLE, other blocks schematic
-     - 9a6b92a, lane_short
+     - 6729e43, lane_short
    * - model_agreement_short
      - model eye height against the transistor eye height over the 2 dB member, same codes and bits
      - at most 20%
-     - 9.26%
+     - 8.92%
      - ss_cold
      - model against the short-channel transistor lane
-     - 9a6b92a, lane_short
+     - 6729e43, lane_short
    * - lane_replay_short
      - short-channel lane lines replayed through the logic, word bits against those sent
      - at most 0 bits
-     - 0 in 288 bits
+     - 0 in 240 bits
      - ss_cold
      - transistor lane as for prbs_short, then the logic
-     - 9a6b92a, lane_short
+     - 6729e43, lane_short
    * - ctle_a0_spread (CTLE configuration)
      - spread of the DC gain over the eight codes, CTLE on the gain stage input
      - at most 1.5 dB
      - 1.21 dB (1.18 dB to 1.21 dB)
      - tt, ss_hot, ff_cold, worst tt
      - extracted CTLE
-     - 9a6b92a, ctle_block
+     - 6729e43, ctle_block
 
 Interface timing
 ~~~~~~~~~~~~~~~~
 
 rx_data and rx_err change once after each edge of clk100, and the logic captures them on both edges.
 The table gives the earliest and the latest change of any of the 16 lines after the clk100 edge
-before it, at the demultiplexer outputs, from the demux bench of the CI run on 9a6b92a. The flow's
+before it, at the demultiplexer outputs, from the demux bench of the CI run on 6729e43. The flow's
 constraints take the latest and the earliest of all corners, each with the 5% derate, as the input
 delays of the logic.
 
@@ -875,15 +877,15 @@ delays of the logic.
      - bits out of place
    * - tt
      - 2.770 ns
-     - 2.805 ns
+     - 2.810 ns
      - 0 of 224
    * - ss_hot
-     - 2.830 ns
-     - 2.870 ns
+     - 2.835 ns
+     - 2.865 ns
      - 0 of 224
    * - ss_cold
      - 2.870 ns
-     - 2.945 ns
+     - 2.940 ns
      - 0 of 224
    * - ff_cold
      - 2.715 ns
@@ -900,15 +902,15 @@ Rows not met
 Every row of the specification and every row of the project is met. signoff/pending still lists
 five open findings of the design review. Four of them wait for parts that are not built yet, and the
 fifth notes that the 2 dB member's linear pulse stays over-equalised at its trained code at tt,
-ss_cold and ff_cold. It also lists the CI time, which was 237.4 CPU minutes and 66 minutes of wall
-time in this run against 180 CPU minutes.
+ss_cold and ff_cold. The CI run took 154.2 CPU minutes and 37 minutes of wall time, within the aim
+of 180 CPU minutes.
 
 Validity of the figures
 -----------------------
 
-The transistor lane compares 304 bits at each corner, two PRBS7 periods and 50 bits more, once the
-pad baseline has settled within 5 mV. A run this short proves no low error rate. Zero errors in 304
-bits bound the error rate only below about 1e-2 at 95% confidence. ngspice's devices are noiseless
+The transistor lane compares 256 bits at each corner, two PRBS7 periods in whole words, once the
+pad baseline has settled within 5 mV. A run this short proves no low error rate. Zero errors in 256
+bits bound the error rate only below about 1.2e-2 at 95% confidence. ngspice's devices are noiseless
 in a transient run and the bench clock has no jitter, so the transistor eye is free of random noise
 and jitter.
 
@@ -917,7 +919,7 @@ phase range whose estimated BER is at most 1e-12 in a statistical eye of the mod
 at the data-slicer input. It assumes 8 ps rms Gaussian jitter on the sampling phase, 2 mV rms
 Gaussian noise at the receiver input, white over the front end's own noise bandwidth (6.9 mV to
 7.6 mV rms at the slicer over the four corners, the most at ss_hot), and a fixed slicer offset of
-12 mV. That offset is the specification's bound on the trimmed offset and not the 2.23 mV measured.
+12 mV. That offset is the specification's bound on the trimmed offset and not the 2.16 mV measured.
 
 The three channels (14 dB at 800 MHz, its 17 dB variant and a 30 dB channel beyond the CTLE's reach)
 are the project's own models. No compliance with any standard is claimed.
@@ -929,10 +931,10 @@ Trained codes
 -------------
 
 The codes below are those that the training logic found on the model at each corner over the 14 dB
-channel, with which the transistor lane then ran, from the lane bench of the CI run on 9a6b92a. The
+channel, with which the transistor lane then ran, from the lane bench of the CI run on 6729e43. The
 training time is that of the lane bench's own training run on the model. Trims are listed for data
 even, data odd, error even and error odd. The main cursor is the model's h0 at the summer output,
-and both eyes are the smaller of the two halves at the data-slicer input over the same 304 bits.
+and both eyes are the smaller of the two halves at the data-slicer input over the same 256 bits.
 
 .. list-table::
    :header-rows: 1
@@ -955,7 +957,7 @@ and both eyes are the smaller of the two halves at the data-slicer input over th
      - 57
      - +2, +1, +1, +1
      - 350.3 mV
-     - 534.4 mV
+     - 534.5 mV
      - 583.4 mV
      - 463.6 us
    * - ss_hot
@@ -1012,7 +1014,7 @@ family_overequalised holds above -0.15, and the linear h1 over h0 is that of the
 trained code and gain setting before any compression. The margin is the sampling-phase margin at an
 estimated BER of 1e-12 with the assumptions of the phase margin row, and the budget's code is the
 code that the link budget's fit of the member maps to. The table comes from the model bench of the
-CI run on 9a6b92a.
+CI run on 6729e43.
 
 .. list-table::
    :header-rows: 1
@@ -1356,7 +1358,7 @@ The figures below come from ``make user-channel TOUCHSTONE=channel/chan_17db.s4p
 followed by ``make user-model`` and ``make user-lane`` at tt, run on the tree committed as 069131a,
 whose circuits are those of 9a6b92a. The fit took out a bulk delay of 11.701 ns and has order 168.
 Its largest singular value before enforcement was 1.008 at 3.3 MHz, between DC and the file's first
-point above it, and 0.9995 after. make check in the CI run on 9a6b92a printed the same fit figures.
+point above it, and 0.9995 after. make check in the CI run on 6729e43 printed the same fit figures.
 
 .. list-table::
    :header-rows: 1
@@ -1407,8 +1409,8 @@ Plots
 
 .. figure:: images/eye_tt.png
 
-   Both summer outputs at tt over the 304 compared bits, plotted by the lane bench of the CI run on
-   9a6b92a.
+   Both summer outputs at tt over the 256 compared bits, plotted by the lane bench of the CI run on
+   6729e43.
 
 .. figure:: images/eye_ss_hot.png
 
@@ -1418,7 +1420,7 @@ Plots
 .. figure:: images/bathtub_ss_hot.png
 
    Estimated BER against sampling phase at ss_hot over the 14 dB channel, with the opening at 1e-12
-   shaded, plotted by the model bench of the CI run on 9a6b92a.
+   shaded, plotted by the model bench of the CI run on 6729e43.
 
 .. figure:: images/training_tt.png
 

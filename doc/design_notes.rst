@@ -717,3 +717,9 @@ runs and 10.5 CPU seconds on average.
 The Python benches ran numpy and scipy with OpenBLAS's own thread pool beside the bench's other
 processes. The statistical eyes and budget fits of the family took 54 CPU seconds with the pool
 and 27 without, in the same wall time, so every process of the package now runs one thread.
+
+The clean-clone CI run on 6729e43 then took 154.2 CPU minutes and 2246 s of wall time on 8 cores,
+with every row met and both configurations signed off. Its model benches reported 317 to 438 CPU
+seconds a corner against 453 to 617 on 9a6b92a, its lanes 691 to 960 against 999 to 1325, and
+lane_short 717 against 1662, with the same codes and, on the 14 dB channel, eyes within 0.1 mV of the
+earlier run.

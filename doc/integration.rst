@@ -281,11 +281,11 @@ makeflat_rx_tb_user.log, and ``make check`` runs the target first. The testbench
 from its CORNER parameter or from +rnm_corner=NAME, and the channel from CHANNEL or
 +rnm_channel=NAME.
 
-``make integration`` in the clean-clone CI run on commit 9a6b92a printed the lines below for the 14 dB
+``make integration`` in the clean-clone CI run on commit 6729e43 printed the lines below for the 14 dB
 channel (build/integration/makeflat_rx_tb_14db.log). The first line names the parameter file in the
 clone's own folder::
 
-   makeflat_rx_tb: /tmp/ci.2uWa/main/model/params/params_tt.txt, pulse_14db
+   makeflat_rx_tb: /tmp/ci.dZ2n/main/model/params/params_tt.txt, pulse_14db
    makeflat_rx_tb: trained 1, train_fail 0, 464.97 us after reset release
    makeflat_rx_tb: ctle_code 7, gain_low 0, dfe_tap -11, dlev 57, best inner eye 46
    makeflat_rx_tb: trims d_even 1, d_odd 1, e_even 1, e_odd 1

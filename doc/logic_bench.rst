@@ -331,7 +331,7 @@ The bench ranks the codes itself from the 64 cursors that +rnm_cursors writes fo
 the model's three limiters. Over a PRBS7 period it takes h1 at the summer output as half the
 difference of the mean ones after a one and after a zero. The tap is added after the limiters, so
 this h1 is smaller than the cursor dump's own, 38.6 against 44.6 mV at code 7 of the 14 dB channel
-in the logic bench of the CI run on 9a6b92a. The reference tap is the entry of the tap table nearest
+in the logic bench of the CI run on 6729e43. The reference tap is the entry of the tap table nearest
 to h1, so it keeps to the DAC's range and codes, and the reference eye is the lowest one over the
 period with that tap in place. A code whose h1 is below minus one eighth of its main cursor after
 the limiters is not eligible, and the ranking keeps a later code only when its eye is wider by more
@@ -399,10 +399,10 @@ points on either side of a change of a line.
 Results
 -------
 
-The figures below come from the logic bench of the CI run on commit 9a6b92a, which signoff ran as
+The figures below come from the logic bench of the CI run on commit 6729e43, which signoff ran as
 ``python -m makeflat.logic_bench --jobs 2`` with the model's committed parameters at tt. It printed
-``failures = 0`` and ``cases = 23``, and its fifteen simulations took 180 s of CPU time and
-106 s of wall time.
+``failures = 0`` and ``cases = 23``, and its fifteen simulations took 177 s of CPU time and
+104 s of wall time.
 
 .. list-table::
    :header-rows: 1

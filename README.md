@@ -53,17 +53,17 @@ the logic bench in doc/logic_bench.rst and the crossed corners in doc/crossed_co
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` on commit 9a6b92a in a clean clone with an empty
-HOME, which took 66 minutes on 8 cores and 237.4 CPU minutes in its child processes. `signoff run`
-ended SIGNOFF PASS on both signoff/ctle.toml and signoff/makeflat.toml, whose spec check met all 39
-items, and the five planted faults were each caught by the same run. signoff/pending still lists
-five open findings of the design review and the CI time, which is above its aim of 180 CPU minutes.
+Every figure here comes from one run of `.ci/run` on commit 6729e43 in a clean clone with an empty
+HOME, which took 37 minutes on 8 cores and 154.2 CPU minutes in its child processes, within the aim
+of 180 CPU minutes. `signoff run` ended SIGNOFF PASS on both signoff/ctle.toml and
+signoff/makeflat.toml, whose spec check met all 39 items, and the five planted faults were each
+caught by the same run. signoff/pending still lists five open findings of the design review.
 The CTLE is simulated from its extracted layout (capacitance only) and every other block from its
 schematic netlist. Model figures come from the real-number model with parameters characterised from
 those netlists at the same corner. The codes are those that the real logic trained on the model at
 each corner.
 
-The transistor lane received PRBS7 over the 14 dB channel with 0 errors in 304 compared bits at
+The transistor lane received PRBS7 over the 14 dB channel with 0 errors in 256 compared bits at
 every corner, which shows an open eye but proves no low error rate. Its vertical eye at the
 data-slicer input was 709 mV at ss_hot, its receive energy 14.7 pJ/bit at tt, and the model's eye
 came within 17.1% of the transistor eye at every corner (worst at ff_cold). The replay of its lines
@@ -72,7 +72,7 @@ The margin rows are estimates from the model's statistical eye, which assumes 8 
 jitter, 2 mV rms input noise over the front end's own noise bandwidth (7.6 mV rms at the slicer at
 ss_hot) and a fixed slicer offset of 12 mV. [The datasheet](doc/datasheet.rst) lists every row with
 its limit, figure, corners and source, the trained codes and the family. The lane's CPU time was
-1.8 to 2.1 s a simulated bit.
+1.6 to 2.0 s a simulated bit.
 
 Over the channel family the model trained every member at every corner, the trained code took 4 or
 5 distinct values and never fell as the loss rose, the smallest margin from 2 to 14 dB was 0.569 UI
@@ -80,8 +80,8 @@ Over the channel family the model trained every member at every corner, the trai
 knee of the gain setting at ss_hot and ss_cold and trained at low gain there, on code 0 and code 1.
 Every other member trained at high gain. On the 14 dB channel ss_cold kept code 6, because the
 inner eye of code 7 was wider by only one level step. The transistor lane on the 2 dB member at
-ss_cold (lane_short) received 0 errors in 304 bits on code 1 at low gain with an eye of 680 mV, the
-model's eye within 9.3% of it and 0 replay errors.
+ss_cold (lane_short) received 0 errors in 256 bits on code 1 at low gain with an eye of 682 mV, the
+model's eye within 8.9% of it and 0 replay errors.
 
 The two stretch rows are printed by the model bench at every corner and gate nothing. Both are met
 in the same run. Training ends 459 us to 467 us after reset, within the 1 ms of the stretch row, and
@@ -89,12 +89,12 @@ the margin over the 17 dB channel is at least 0.470 UI against 0.15 UI.
 
 The logic's flow rows come from the flow bench of the same run. The routed logic has no violation,
 and its worst slack with the 5% derate is 0.237 ns (setup) and 0.336 ns (hold) at the slow corner
-and 2.064 ns (setup) and 0.155 ns (hold) at the fast corner, in 5,580 logic cells. The flow took
-10.3 minutes on three threads.
+and 2.069 ns (setup) and 0.155 ns (hold) at the fast corner, in 5,580 logic cells. The flow took
+8.7 minutes on three threads.
 
 ![Summer outputs at tt](doc/images/eye_tt.png)
 
-The eye above shows both summer outputs at tt over the 304 compared bits of the same run, plotted by
+The eye above shows both summer outputs at tt over the 256 compared bits of the same run, plotted by
 the lane bench. The same run's model bench plotted the training trace at tt
 (doc/images/training_tt.png) and the bathtub at ss_hot (doc/images/bathtub_ss_hot.png), and its lane
 bench the eye at ss_hot (doc/images/eye_ss_hot.png). The loss of the channel family, from 2 dB to
@@ -131,7 +131,7 @@ $FLOW_HOME, from flow/config.mk and flow/constraint.sdc. The flow repairs timing
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, with a 5% early and late
 derate on cell and net delays. The input delays of rx_data and rx_err come from flow/io_delays.tcl,
 which `make flow-delays` writes from the demux bench at every corner, and they take the same derate.
-In the CI run on 51e9eb4 the rx lines changed 2.715 ns (ff_cold) to 2.945 ns (ss_cold) after the
+In the CI run on 6729e43 the rx lines changed 2.715 ns (ff_cold) to 2.940 ns (ss_cold) after the
 clk100 edge before them, so ss_cold and not the slow corner sets the latest change. The bus,
 reset and code ports leave a quarter of the clk100 period outside the logic on each side. The flow
 bench (makeflat.flow) runs the flow in its run folder with three threads and times the routed design
@@ -196,7 +196,7 @@ pinned there, into build/venv.
 | `make lane` | the lane bench at tt: characterise, train on the model, then the transistor lane over the 14 dB channel |
 | `make model` | the model bench at tt: characterise, train, statistical eye and link budget |
 | `make logic` | the logic bench around the model's committed tt parameters |
-| `make flow` | the flow bench: the logic through the stock OpenROAD flow on sky130hd, timed again at the slow and fast corners (about 11 minutes on three threads) |
+| `make flow` | the flow bench: the logic through the stock OpenROAD flow on sky130hd, timed again at the slow and fast corners (about 9 minutes on three threads) |
 | `make flow-delays` | regenerates flow/io_delays.tcl from the demux bench at every corner |
 | `make integration` | the integration model's example testbench at tt from a temporary folder, on the 14 dB channel and on a fitted user channel's pulse |
 | `make user-channel` | fits a four-port Touchstone file (TOUCHSTONE, PORTS) into build/user_channel/ |
