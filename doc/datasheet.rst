@@ -1355,8 +1355,8 @@ is renamed with the suffix .rejected and is not used. The 17 dB channel's own To
 through the fit and its pulse in make check.
 
 The figures below come from ``make user-channel TOUCHSTONE=channel/chan_17db.s4p PORTS="1 2 3 4"``
-followed by ``make user-model`` and ``make user-lane`` at tt, run on the tree committed as 069131a,
-whose circuits are those of 9a6b92a. The fit took out a bulk delay of 11.701 ns and has order 168.
+followed by ``make user-model`` and ``make user-lane`` at tt, run in a working tree of 6729e43 whose
+only edits were to documents. The fit took out a bulk delay of 11.701 ns and has order 168.
 Its largest singular value before enforcement was 1.008 at 3.3 MHz, between DC and the file's first
 point above it, and 0.9995 after. make check in the CI run on 6729e43 printed the same fit figures.
 
@@ -1392,16 +1392,16 @@ point above it, and 0.9995 after. make check in the CI run on 6729e43 printed th
      - 0.583 UI (estimate)
      - user-model
    * - PRBS7 bit errors of the transistor lane on those codes
-     - 0 in 304 bits
+     - 0 in 256 bits
      - user-lane
    * - transistor eye and model eye at the data-slicer input
-     - 414.0 mV and 428.1 mV (3.4% apart)
+     - 413.8 mV and 428.1 mV (3.4% apart)
      - user-lane
    * - lane lines replayed through the logic
-     - 0 errors in 304 bits
+     - 0 errors in 256 bits
      - user-lane
    * - CPU time of the transistor lane
-     - 1488 s (3.82 s a simulated bit)
+     - 1003 s (2.94 s a simulated bit)
      - user-lane
 
 Plots
