@@ -29,7 +29,8 @@ checker drops lock and seeds again from a later word. A change of CTRL[3] also d
 
 The errors of a word reach the count, and a full window drops lock, on the third rising edge of
 clk100 after the word is captured. The counter is cleared by reset, by a restart and at the start
-of the CHECK window.
+of the CHECK window. Each clear lasts one cycle in every mode, so after a restart written in frozen
+mode the count starts again from zero.
 
 Training sequence
 -----------------
@@ -63,7 +64,7 @@ the data slicers. The inputs are switched back in for CTLE, LMS and CHECK.
      - CTLE
      - Chooses the gain setting at code 0, measures the inner eye of codes 0 to 7 at that setting
        and keeps the widest eligible one.
-     - After a pass whose best inner eye is at least MIN_EYE.
+     - After a pass whose widest eligible inner eye is at least MIN_EYE.
    * - 4
      - OFFSET2
      - Trims each slicer again at the chosen code and gain setting.
@@ -127,8 +128,10 @@ An ineligible code is still measured, and its inner eye stands in the eye table 
 set, so a reader can see that it lost on the rule and not on its eye. The search keeps the first
 eligible code, and a later eligible code replaces it only when its inner eye is wider by more than
 one level step. The run-down ends within one step of the eye's edge, so eyes that differ by one
-step are a tie, and a tie goes to the lower code. When the best eligible inner eye of a pass is
-below MIN_EYE, or no eligible code has a result, the pass starts again at code 0.
+step are a tie, and a tie goes to the lower code. The tie only chooses the code. A pass is judged on
+its widest eligible inner eye, which can be one step over the kept code's eye, and LEVEL[14:8] reads
+that widest eye. When it is below MIN_EYE, or no eligible code has a result, the pass starts again
+at code 0.
 
 The tie of one step matters where the chain compresses. With the new gain stage and a strict
 comparison, the 5 dB member at ss_hot read inner eyes of 86, 85 and 87 at codes 1 to 3 and kept
@@ -258,8 +261,9 @@ CTRL[1:0] sets the mode, which takes effect on the word after the write.
    * - 2
      - frozen
      - The sequencer, its counters and the adaptation stop in whatever state they are in, and every
-       code and the gain setting hold. The PRBS checker keeps running. Returning to auto-train or tracking resumes from
-       the same point.
+       code, the gain setting and cal hold. A load of tap and level or a start of the offset search
+       due in the first cycle of a state waits until the freeze ends. The PRBS checker keeps
+       running. Returning to auto-train or tracking resumes from the same point.
    * - 3
      - tracking
      - As auto-train, and in DONE the vote counters keep adapting tap and level while trained stays
@@ -267,7 +271,9 @@ CTRL[1:0] sets the mode, which takes effect on the word after the write.
 
 Writing 1 to CTRL[2] moves the sequencer to WAIT from any state and clears trained, train_fail, the
 cause and the error count. The codes change only when the following passes change them. In forced
-mode the restart is ignored, and in frozen mode the sequencer waits in WAIT until the mode changes.
+mode the restart is ignored, and in frozen mode the sequencer waits in WAIT until the mode changes
+while the error count runs on from zero. A restart in frozen mode therefore starts a count of errors
+on the held codes without training.
 
 Time-outs and defaults
 ----------------------
@@ -469,8 +475,9 @@ testbenches in tests/rtl/.
      - Training on an ideal front end written in the testbench (not the real-number model), then
        tracking, holding, forced codes, frozen in LMS, a CHECK failure, a CTLE time-out,
        training without noise, in which LMS passes the dither test on holds without a step, a
-       search in which the two widest eyes need too negative a tap, and three cases of the gain
-       setting.
+       search in which the two widest eyes need too negative a tap, three cases of the gain
+       setting, a restart in frozen mode with injected errors, a freeze on the first OFFSET cycle
+       and a pass at the MIN_EYE boundary.
 
 The ideal front end of sequencer_tb sends PRBS7 through a pulse of one main cursor, a first
 post-cursor of -30 mV and a second post-cursor of 20 mV times (k - 5) at code k, adds triangular
@@ -530,3 +537,20 @@ to 50 set gain_low once, in CTLE at code 0, and trained code 4 at low gain with 
 five passes before the CTLE time-out gain_low rose five times, each time at code 0, and fell at each
 new pass. In forced
 mode GAIN[8] reached gain_low at the next word, both set and clear.
+
+The frozen cases train the first case's channel again with a wait of 100 cycles. In the first, the
+front end inverts one data bit in every fourth byte after the decision feedback, so the checker
+counts one error every second word without losing lock. Frozen in DONE, the count read 499 after
+1000 cycles. A restart written in frozen mode left the sequencer in WAIT, and the count read 500
+after 1007 cycles and 1001 after 1002 more. The second case writes frozen so that the mode changes
+on the edge that ends WAIT. For 2000 frozen cycles the offset search did not start, and cal, tap,
+level and every trim held. After the resume the search started once, OFFSET ended 893 cycles after
+the resume write, and the trims read -3, +6, -11 and +21, each within one code of its offset.
+
+The MIN_EYE case sets main cursors of 300 mV at even codes and 304 mV at odd codes 1 to 5, one level
+step apart, and 160 mV at code 7, with a first post-cursor of -20 mV. With MIN_EYE first at 127, the
+testbench reads the eye table while code 7 adapts and waits for a pass whose kept code is one step
+under the widest eligible eye. It then writes that eye to MIN_EYE before the pass ends. Inner eyes of
+69, 70, 69, 69, 69, 69 and 69 at codes 0 to 6 kept code 0, and at MIN_EYE 70 the pass was accepted
+on code 0 with LEVEL[14:8] reading 70. In a second training a pass of 69, 70, 69, 70, 69, 70 and 69
+was rejected at MIN_EYE 71.

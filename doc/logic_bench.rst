@@ -5,8 +5,9 @@ The logic bench closes the loops of the training logic (rx_logic, rtl/) around t
 (rnm_lane, model/) in Icarus Verilog and checks each behaviour that the specification and the
 design review ask of the logic. It runs at no corner. The model reads the parameter file that the
 characterisation wrote at tt (model/params/params_tt.txt), and two cases derive their own parameter
-files from it. Every case is self-checking, prints one line with its verdict and reason, and counts
-as a failure when its simulation cannot run.
+files from it. Three cases run the logic's own testbenches in tests/rtl instead of the model. Every
+case is self-checking, prints one line with its verdict and reason, and counts as a failure when its
+simulation cannot run.
 
 Training testbench
 ------------------
@@ -198,7 +199,8 @@ Running the bench
 ``PYTHONPATH=python build/venv/bin/python -m makeflat.logic_bench`` runs from the project's root and
 works in $SIGNOFF_DIR, or in --out, or in build/logic_bench. It compiles the testbench, takes the
 cursors of the 14 dB channel from a short run, and then runs the simulations, three at a time
-(--jobs). It ends with a line for each case, the CPU time of each simulation, ``train_us``,
+(--jobs). The two runs of ineligible_code follow each other, because the second takes its TAP_RATIO
+from the first. It ends with a line for each case, the CPU time of each simulation, ``train_us``,
 ``failures = N`` and ``cases = M``, and plots the auto_14db trace into train_14db.png. It exits with
 status 1 when a simulation could not run, and with status 0 otherwise, whatever the failures.
 
@@ -221,6 +223,25 @@ GAIN, well under the 2 dB member's code-0 level of 78 at tt, so that the member 
 at tt. level_no_result writes a knee of 255, because its shortened level table puts code 0 high in
 the level's range and its main cursors are worked out at high gain. The injected mismatch of
 offset2_tap_held is +20, -15, +25 and -10 mV on data even, data odd, error even and error odd.
+
+ineligible_code runs the 14 dB channel twice with a short wait, up to OFFSET2. The first run writes
+TAP_RATIO with its reset value, so that both runs make the same register writes and their first CTLE
+pass stores the same taps, levels and inner eyes. From the search log of the first run the bench
+takes the TAP_RATIO at which the rule marks at least one code and leaves at least one other code
+eligible although its tap times the ratio exceeds 32 times its inner eye plus one. Of those ratios
+it writes the one that puts such a code farthest from both limits. The one code added to the inner
+eye allows for a fall of the level in the last word of the run-down, which the registered test does
+not yet see. A logic that tests the run-down inner eye in place of the stored level marks that code
+and fails the case. The second run is checked on its own search log, so the case also fails when no
+code lies between the two tests there.
+
+min_eye_tie runs tests/rtl/sequencer_tb.sv with +min_eye_only on its ideal front end, where codes
+0 to 6 alternate between two main cursors one level step apart and code 7 has a narrow eye. MIN_EYE
+starts at 127, so every pass is rejected. While code 7 adapts, the testbench reads the eye table and
+waits for a pass whose kept code has an eye one step under the widest eligible eye of codes 0 to 6.
+It then writes that widest eye to MIN_EYE before the pass ends. In a second training it writes the
+widest eye plus one in the same way, and then 8. Both values come from the eyes of the pass that
+they judge.
 
 .. list-table::
    :header-rows: 1
@@ -263,10 +284,10 @@ offset2_tap_held is +20, -15, +25 and -10 mV on data even, data odd, error even 
    * - inner_eye_rank
      - auto_14db
      - the search log's eyes equal EYE_CODE, the kept code has the largest inner eye among the
-       eligible codes (the lower code on a tie), LEVEL[14:8] equals it, the model's reference finds
-       the kept code eligible or near the limit, its reference eye is at least 90% of the best
-       eligible code's, and every code away from the limit is judged eligible or not as the
-       reference judges it
+       eligible codes (the lower code on a tie), LEVEL[14:8] equals the widest eligible eye, the
+       model's reference from the run's own cursors finds the kept code eligible or near the
+       limit, its reference eye is at least 90% of the best eligible code's, and every code away
+       from the limit is judged eligible or not as the reference judges it
    * - level_no_result
      - 14 dB, level table scaled, knee 255, stop at OFFSET2
      - every code whose main cursor is over the level's full scale by 5% reads 127 in EYE_CODE, and
@@ -295,8 +316,9 @@ offset2_tap_held is +20, -15, +25 and -10 mV on data even, data odd, error even 
        bits. Without a file the case fails with "no transistor replay file".
    * - family_5db
      - 5 dB member, short wait
-     - trained at high gain, no train_fail, CTLE code 2 or lower. The case fails when the parameter
-       file holds no pulse_05db.
+     - trained at high gain, no train_fail, and the search ranked as in inner_eye_rank against the
+       reference from the member's own cursors. The case fails when the parameter file holds no
+       pulse_05db.
    * - tap_cancels_h1
      - auto_14db
      - the trained tap is within two codes of the reference tap of the kept code, from the run's
@@ -306,10 +328,11 @@ offset2_tap_held is +20, -15, +25 and -10 mV on data even, data odd, error even 
      - writes whose access phase starts at edges 1 to 4 after rst_n rises all read back, after 2,
        1, 0 and 0 wait states
    * - ineligible_code
-     - 14 dB, TAP_RATIO = 255, stop at OFFSET2
-     - at least one code is marked, the mark of every code equals the rule applied to its logged
-       tap and level with the written ratio, and the kept code has the largest inner eye among the
-       unmarked ones
+     - 14 dB, short wait, TAP_RATIO from a first run, stop at OFFSET2
+     - at least one code is marked, at least one unmarked code has a negative tap whose magnitude
+       times the ratio exceeds 32 times its inner eye plus one, the mark of every code equals the
+       rule applied to its logged tap and level with the written ratio, and the kept code has the
+       largest inner eye among the unmarked ones
    * - gain_high_14db
      - auto_14db
      - trained with gain_low clear
@@ -318,6 +341,11 @@ offset2_tap_held is +20, -15, +25 and -10 mV on data even, data odd, error even 
      - trained, no train_fail, gain_low set, CTLE code 1 or lower, and gain_low first rose in CTLE
        at code 0. The case fails when the parameter file holds no pulse_02db or no low-gain records
        (gain_low and gain_low_exponent).
+   * - min_eye_tie
+     - tests/rtl/sequencer_tb.sv, +min_eye_only
+     - with MIN_EYE equal to the widest eligible eye of a pass that keeps a code one step under it,
+       that pass is accepted on the kept code and LEVEL[14:8] reads the widest eye. With MIN_EYE
+       one step higher such a pass is rejected and the search starts again at code 0.
 
 The forced runs of single_error and replay_model take the eligible code with the widest reference
 eye, its reference tap, level 0 and trims 0. The first words of a run follow a history of -1 in the
@@ -328,14 +356,16 @@ Reference of the model
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The bench ranks the codes itself from the 64 cursors that +rnm_cursors writes for each code, through
-the model's three limiters. Over a PRBS7 period it takes h1 at the summer output as half the
-difference of the mean ones after a one and after a zero. The tap is added after the limiters, so
-this h1 is smaller than the cursor dump's own, 38.6 against 44.6 mV at code 7 of the 14 dB channel
-in the logic bench of the CI run on 6729e43. The reference tap is the entry of the tap table nearest
-to h1, so it keeps to the DAC's range and codes, and the reference eye is the lowest one over the
-period with that tap in place. A code whose h1 is below minus one eighth of its main cursor after
-the limiters is not eligible, and the ranking keeps a later code only when its eye is wider by more
-than one level step, the step of the level table in volts, as the search does in level codes. LMS settles within about two codes of the cancelling tap, so a code
+the model's three limiters. inner_eye_rank and tap_cancels_h1 read the cursors that auto_14db
+dumped, and family_5db those of its own run on the 5 dB member. Over a PRBS7 period it takes h1 at
+the summer output as half the difference of the mean ones after a one and after a zero. The tap is
+added after the limiters, so this h1 is smaller than the cursor dump's own, 38.6 against 44.6 mV at
+code 7 of the 14 dB channel in the logic bench of the CI run on 6729e43. The reference tap is the
+entry of the tap table nearest to h1, so it keeps to the DAC's range and codes, and the reference
+eye is the lowest one over the period with that tap in place. A code whose h1 is below minus one
+eighth of its main cursor after the limiters is not eligible, and the ranking keeps a later code
+only when its eye is wider by more than one level step, the step of the level table in volts, as the
+search does in level codes. LMS settles within about two codes of the cancelling tap, so a code
 whose h1 lies within two tap steps of that limit is marked as near it, and either verdict of the
 logic is accepted there. The reference is a ranking aid and not a figure. tests/test_rtl.py checks
 it on hand-made cursors with known taps, eyes and verdicts, and checks the reader of the search log
@@ -402,7 +432,9 @@ Results
 The figures below come from the logic bench of the CI run on commit 6729e43, which signoff ran as
 ``python -m makeflat.logic_bench --jobs 2`` with the model's committed parameters at tt. It printed
 ``failures = 0`` and ``cases = 23``, and its fifteen simulations took 177 s of CPU time and
-104 s of wall time.
+104 s of wall time. The rows of family_5db, ineligible_code and min_eye_tie come from a
+``signoff sim`` run of the logic bench on the tree of c52ee53 with the present logic and logic
+bench, with the same parameter file, which printed ``failures = 0`` and ``cases = 24``.
 
 .. list-table::
    :header-rows: 1
@@ -471,7 +503,8 @@ The figures below come from the logic bench of the CI run on commit 6729e43, whi
    * - family_5db
      - pass
      - trained at high gain, code 1, tap -16, level 79, trims +1. Codes 2 to 7 marked, with stored
-       taps of -21 to -28.
+       taps of -21 to -28. The reference from the member's own cursors marks the same codes and
+       ranks code 1 best, near the limit.
    * - tap_cancels_h1
      - pass
      - code 7, trained tap -10, h1 of -38.6 mV after the limiters (-44.6 mV before them), reference
@@ -481,8 +514,10 @@ The figures below come from the logic bench of the CI run on commit 6729e43, whi
      - every write read back, after 2, 1, 0 and 0 wait states
    * - ineligible_code
      - pass
-     - codes 6 and 7 marked (stored taps -8 and -10, levels 54 and 57), code 5 kept with an inner
-       eye of 42 against 43 and 47 for the marked codes
+     - TAP_RATIO 196 from the first run. Code 7 marked (stored tap -10, level 57). Code 6 left
+       eligible between the two tests, with 8 x 196 = 1568 against 32 x (43 + 1) = 1408 on its inner
+       eye and 32 x 54 = 1728 on its stored level. Code 5 kept with an inner eye of 42, a tie with
+       code 6's 43.
    * - gain_high_14db
      - pass
      - trained with gain_low clear, code 7, tap -10, level 57
@@ -490,6 +525,16 @@ The figures below come from the logic bench of the CI run on commit 6729e43, whi
      - pass
      - gain_low set at cycle 1796 on code 0, trained on code 0 at low gain with tap -4, level 40 and
        trims +1. Codes 1 to 7 marked, with stored taps of -13 to -17.
+   * - min_eye_tie
+     - pass
+     - the third pass (inner eyes 68, 69, 69, 69, 69, 69, 68 for codes 0 to 6) kept code 0 and was
+       accepted at MIN_EYE 69, with LEVEL[14:8] 69. In the second training the first pass (69, 70,
+       69, 70, 69, 69, 69) was rejected at MIN_EYE 71 and the search went back to code 0.
+
+A logic that reads the live level in the eligibility test, the planted fault eligible_live_level,
+fails ineligible_code (codes 6 and 7 marked where the rule marks code 7) and inner_eye_rank (the
+14 dB channel kept on code 5, whose reference eye is 87% of code 7's) in a ``signoff sim`` run on a
+copy of the same tree with the fault applied, and passes the other 22 cases.
 
 On the 17 dB channel the stored taps are 17, 11, 11, 8, 4, 2, 0 and -1, so only code 7 has a
 negative tap, far inside the limit, and no code is marked. On the 5 dB member the rule marks codes 2

@@ -90,6 +90,7 @@ module rx_sequencer (
   logic [6:0]         code_level;
   logic               best_valid;
   logic [6:0]         best_eye_running;
+  logic [6:0]         widest_running;
   logic [2:0]         best_code;
   logic signed [6:0]  best_tap;
   logic [6:0]         best_level;
@@ -114,7 +115,9 @@ module rx_sequencer (
   logic               code_measured;
   logic               code_finished;
   logic [6:0]         code_eye;
+  logic               eligible_eye;
   logic               new_best;
+  logic [6:0]         widest_eye;
   logic               pass_ends;
   logic               pass_accepted;
   logic               fail_now;
@@ -128,6 +131,7 @@ module rx_sequencer (
   logic signed [6:0]  pending_tap;
   logic [6:0]         pending_level;
   logic               search_fresh;
+  logic               search_start;
 
   logic               eq_load;
   logic signed [6:0]  eq_load_tap;
@@ -200,10 +204,14 @@ module rx_sequencer (
     code_finished = ((state == CTLE && phase != SETTLE && level_full) || code_measured)
                     && !gain_switch;
     code_eye      = code_measured ? level : NO_RESULT;
-    new_best      = code_measured && code_eligible
+    eligible_eye  = code_measured && code_eligible;
+    new_best      = eligible_eye
                     && (!best_valid || {1'b0, level} > {1'b0, best_eye_running} + TIE_STEPS);
+    widest_eye    = (eligible_eye && level > widest_running) ? level : widest_running;
     pass_ends     = code_finished && code == 3'd7;
-    pass_accepted = (new_best && level >= min_eye) || (best_valid && best_eye_running >= min_eye);
+    // the tie only chooses the code, so the pass is judged on its widest
+    // eligible eye, which can be a step over the kept one
+    pass_accepted = (eligible_eye && level >= min_eye) || (best_valid && widest_running >= min_eye);
   end
 
   // a time-out wins over a success in the same cycle, except for the end
@@ -262,15 +270,24 @@ module rx_sequencer (
       pending_tap   <= '0;
       pending_level <= '0;
       search_fresh  <= 1'b0;
-      prbs_clear    <= 1'b0;
     end else if (forced || restart || !frozen) begin
       load_pending  <= load_request;
       pending_tap   <= request_tap;
       pending_level <= request_level;
       search_fresh  <= start_request;
-      prbs_clear    <= clear_count;
     end
 
+  // the clear is never held by a freeze, because a restart written in frozen
+  // mode must clear the count once and then let it count
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      prbs_clear <= 1'b0;
+    else
+      prbs_clear <= clear_count;
+
+  // a start that waits for a freeze to end reaches the search only then, and
+  // holds cal low until tap and level have been loaded with zero
+  assign search_start  = search_fresh && !frozen;
   assign eq_load       = forced || (load_pending && !frozen);
   assign eq_load_tap   = forced ? force_tap : pending_tap;
   assign eq_load_level = forced ? force_level : pending_level;
@@ -305,7 +322,7 @@ module rx_sequencer (
   offset_search search (
     .clk         (clk),
     .rst_n       (rst_n),
-    .start       (search_fresh),
+    .start       (search_start),
     .run         (search_run),
     .force_load  (forced),
     .force_d_even(force_d_even),
@@ -344,6 +361,7 @@ module rx_sequencer (
       code_level       <= '0;
       best_valid       <= 1'b0;
       best_eye_running <= '0;
+      widest_running   <= '0;
       best_code        <= '0;
       best_tap         <= '0;
       best_level       <= '0;
@@ -409,12 +427,14 @@ module rx_sequencer (
             phase_words      <= '0;
             best_valid       <= 1'b0;
             best_eye_running <= '0;
+            widest_running   <= '0;
           end
 
         CTLE:
           if (code_finished) begin
             eye_table[code]        <= code_eye;
             ineligible_table[code] <= code_measured && !code_eligible;
+            widest_running         <= widest_eye;
             if (new_best) begin
               best_valid       <= 1'b1;
               best_eye_running <= code_eye;
@@ -429,7 +449,7 @@ module rx_sequencer (
               code      <= code + 3'd1;
               ctle_code <= code + 3'd1;
             end else begin
-              pass_best_eye <= new_best ? code_eye : best_eye_running;
+              pass_best_eye <= widest_eye;
               if (pass_accepted) begin
                 state        <= OFFSET2;
                 state_cycles <= '0;
@@ -442,6 +462,7 @@ module rx_sequencer (
                 gain_decided     <= 1'b0;
                 best_valid       <= 1'b0;
                 best_eye_running <= '0;
+                widest_running   <= '0;
               end
             end
           end else if (gain_decision) begin

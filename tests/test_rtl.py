@@ -182,3 +182,69 @@ def test_bad_search_log_fails(tmp_path, text, message):
 def test_missing_search_log_fails(tmp_path):
     with pytest.raises(logic_bench.BenchError, match="no search log"):
         logic_bench.read_search(tmp_path / "absent.txt")
+
+
+def search_rows(taps, levels, eyes):
+    return [{"pass": 1, "code": code, "tap": tap, "level": level, "eye": eye, "ineligible": 0}
+            for code, (tap, level, eye) in enumerate(zip(taps, levels, eyes))]
+
+
+# stored taps, levels and inner eyes of the 14 dB channel in a logic bench run at tt
+RATIO_ROWS = search_rows([19, 7, 5, 2, -1, -5, -8, -10], [36, 44, 45, 48, 50, 53, 54, 57],
+                         [16, 28, 29, 33, 37, 42, 43, 47])
+
+
+def test_rule_marks_on_the_stored_level():
+    assert logic_bench.marked_codes(RATIO_ROWS, 200) == [7]
+    assert logic_bench.marked_codes(RATIO_ROWS, 182) == []
+    assert logic_bench.marked_codes(RATIO_ROWS, 183) == [7]
+    assert logic_bench.marked_codes(RATIO_ROWS, 217) == [6, 7]
+
+
+def test_code_between_the_tests_keeps_a_step_of_slack_on_the_inner_eye():
+    # code 7: 10 x ratio against 32 x (47 + 1) = 1536 and 32 x 57 = 1824, code 6: 8 x ratio
+    # against 32 x (43 + 1) = 1408 and 32 x 54 = 1728
+    assert logic_bench.between_codes(RATIO_ROWS, 153) == []
+    assert logic_bench.between_codes(RATIO_ROWS, 154) == [7]
+    assert logic_bench.between_codes(RATIO_ROWS, 176) == [7]
+    assert logic_bench.between_codes(RATIO_ROWS, 177) == [6, 7]
+    assert logic_bench.between_codes(RATIO_ROWS, 183) == [6]
+    assert logic_bench.between_codes(RATIO_ROWS, 216) == [6]
+    assert logic_bench.between_codes(RATIO_ROWS, 217) == []
+
+
+def test_between_ratio_centres_the_code_between_the_tests():
+    assert logic_bench.between_ratio(RATIO_ROWS) == 196
+    # the same channel with codes 6 and 7 swapped picks the same code by its window
+    swapped = search_rows([19, 7, 5, 2, -1, -5, -10, -8], [36, 44, 45, 48, 50, 53, 57, 54],
+                          [16, 28, 29, 33, 37, 42, 47, 43])
+    assert logic_bench.between_ratio(swapped) == 196
+    assert logic_bench.between_codes(swapped, 196) == [7]
+
+
+def test_between_ratio_fails_without_a_code_to_mark_and_one_to_leave():
+    rows = search_rows([19, 7, 5, 2, 1, 5, 8, -10], [36, 44, 45, 48, 50, 53, 54, 57],
+                       [16, 28, 29, 33, 37, 42, 43, 47])
+    with pytest.raises(logic_bench.BenchError, match="no TAP_RATIO"):
+        logic_bench.between_ratio(rows)
+    no_result = search_rows([19, 7, 5, 2, -1, -5, -8, -10], [36, 44, 45, 48, 50, 53, 54, 57],
+                            [16, 28, 29, 33, 37, 42, 127, 47])
+    assert logic_bench.between_codes(no_result, 196) == []
+
+
+class OutputBench:
+    def __init__(self, output):
+        self.outputs = {} if output is None else {"sequencer_tb": output}
+        self.failures = {}
+
+
+def test_min_eye_case_needs_both_passes_and_the_closing_line():
+    good = ("      pass 1: inner eyes 69 70 69 69 69 69 69, code 0 kept with 69, widest 70\n"
+            "pass  that pass is accepted\n"
+            "      pass 2: inner eyes 69 70 69 70 69 70 69, code 0 kept with 69, widest 70\n"
+            "sequencer: every case passed\n")
+    assert logic_bench.check_min_eye_tie(OutputBench(good))[0]
+    assert not logic_bench.check_min_eye_tie(OutputBench(good.replace("pass  that", "FAIL  that")))[0]
+    assert not logic_bench.check_min_eye_tie(OutputBench(good.splitlines(True)[0]))[0]
+    with pytest.raises(logic_bench.BenchError, match="did not run"):
+        logic_bench.check_min_eye_tie(OutputBench(None))

@@ -17,6 +17,7 @@ ROOT = train.ROOT
 PARAMS = ROOT / "model" / "params" / "params_tt.txt"
 LANE_REPLAY = ROOT / "tests" / "cases" / "lane_replay_tt.txt"
 RESET_BENCH = ROOT / "tests" / "rtl" / "reset_tb.sv"
+SEQUENCER_BENCH = ROOT / "tests" / "rtl" / "sequencer_tb.sv"
 SEARCH_MONITOR = ROOT / "tests" / "rtl" / "search_monitor.sv"
 
 LIMIT = 150000
@@ -39,9 +40,12 @@ POST_LIMIT = -1 / 8
 # LMS settles within this many tap codes of the tap that cancels h1, so a code this close to the
 # limit may go either way
 TAP_MARGIN = 2
-STRICT_RATIO = 255
+# written in the probe of the ratio case as well, so that both runs take the same register writes
+RESET_RATIO = 138
+# the eligibility test sees the level of the word before the one that ends the run-down, so a test on
+# the live level can read the inner eye one code higher
+LIVE_SLACK = 1
 FAMILY_CHANNEL = "pulse_05db"
-FAMILY_CODE_MAX = 2
 SHORT_CHANNEL = "pulse_02db"
 # well under the 2 dB member's code-0 level at tt (78 with the committed parameters), so that it
 # switches to low gain there
@@ -193,6 +197,40 @@ def level_tie(table):
     return TIE_STEPS * (levels[-1] - levels[0]) / (len(levels) - 1)
 
 
+def negative_rows(rows):
+    return [row for row in rows if row["eye"] != NO_RESULT and row["tap"] < 0]
+
+
+def marked_codes(rows, ratio):
+    """Codes that the rule marks, on the tap and level stored for each code."""
+    return [row["code"] for row in negative_rows(rows) if -row["tap"] * ratio > 32 * row["level"]]
+
+
+def between_codes(rows, ratio):
+    """Codes that the rule keeps eligible but a test on the run-down inner eye would mark."""
+    return [row["code"] for row in negative_rows(rows)
+            if 32 * (row["eye"] + LIVE_SLACK) < -row["tap"] * ratio <= 32 * row["level"]]
+
+
+def between_ratio(rows):
+    """TAP_RATIO that marks at least one code and leaves another between the two tests, the one
+    whose code between them lies farthest from both."""
+    chosen, widest = None, None
+    for ratio in range(1, 256):
+        between = between_codes(rows, ratio)
+        if not between or not marked_codes(rows, ratio):
+            continue
+        margin = max(min(-row["tap"] * ratio - 32 * (row["eye"] + LIVE_SLACK),
+                         32 * row["level"] + row["tap"] * ratio)
+                     for row in rows if row["code"] in between)
+        if widest is None or margin > widest:
+            chosen, widest = ratio, margin
+    if chosen is None:
+        raise BenchError("no TAP_RATIO marks a code and leaves another between the test on the inner "
+                         "eye and the test on the stored level")
+    return chosen
+
+
 def read_search(path):
     """Rows of the search monitor, one for each code that the search finished."""
     path = Path(path)
@@ -239,6 +277,7 @@ class Bench:
         self.results = {}
         self.failures = {}
         self.notes = {}
+        self.outputs = {}
 
     def run(self, name, plusargs):
         search = self.folder / f"{name}_search.txt"
@@ -305,7 +344,6 @@ class Bench:
                                                 "+freeze2_delay=3000", "+freeze2_cycles=2000",
                                                 "+hold=10"],
             "fine_tap": self.common(params=fine_tap) + [short, "+stop_state=5", *mismatch],
-            "strict_ratio": self.common() + [short, f"+reg_0d={STRICT_RATIO}", "+stop_state=4"],
             "zero_stream": self.common() + [short, "+tx_zero", f"+reg_04={ZERO_TIMEOUT_CTLE}"],
             "inverted_stream": self.common() + [short, "+tx_invert"],
             "single_error": self.common(limit=2 * FLIP_WORD) + forced_mode + [
@@ -319,7 +357,8 @@ class Bench:
             plan["short_level"] = self.common(params=short_level) + [short, "+stop_state=4",
                                                                      f"+reg_0e={KNEE_OFF}"]
         if FAMILY_CHANNEL in self.table:
-            plan["family_5db"] = self.common(channel=FAMILY_CHANNEL) + [short]
+            plan["family_5db"] = self.common(channel=FAMILY_CHANNEL) + [short,
+                                                                         "+rnm_cursors=cursors_5db.txt"]
         if SHORT_CHANNEL in self.table and has_low_gain(self.table):
             plan["short_low_gain"] = self.common(channel=SHORT_CHANNEL) + [short, f"+reg_0e={LOW_KNEE}"]
         return plan
@@ -334,20 +373,34 @@ class Bench:
         full_scale = float(np.sqrt(low * next_low))
         return full_scale / self.table["level"][128], full_scale
 
-    def reset_test(self):
-        """Output of reset_tb, whose pass lines the reset cases look for."""
-        image = self.folder / "reset_tb.vvp"
+    def testbench(self, top, source, log, plusargs=()):
+        """Output of one of the logic's own testbenches, whose pass lines the cases look for."""
+        image = self.folder / f"{top}.vvp"
         logic = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-        compiled = subprocess.run([train.tool("iverilog"), "-g2012", "-s", "reset_tb", "-o", str(image),
-                                   *logic, str(RESET_BENCH)], capture_output=True, text=True)
+        compiled = subprocess.run([train.tool("iverilog"), "-g2012", "-s", top, "-o", str(image),
+                                   *logic, str(source)], capture_output=True, text=True)
         if compiled.returncode != 0:
             last = compiled.stderr.strip().splitlines()[-1:]
-            raise BenchError(f"reset_tb does not compile: {last}")
-        completed = subprocess.run([train.tool("vvp"), "-n", str(image)], capture_output=True,
+            raise BenchError(f"{top} does not compile: {last}")
+        completed = subprocess.run([train.tool("vvp"), "-n", str(image), *plusargs], capture_output=True,
                                    text=True, cwd=self.folder)
         output = completed.stdout + completed.stderr
-        (self.folder / "reset.log").write_text(output)
+        (self.folder / log).write_text(output)
         return output
+
+    def ratio_runs(self):
+        """The ratio case, at a TAP_RATIO chosen from a probe that is the same run at the reset value."""
+        arguments = self.common() + [f"+wait_cycles={SHORT_WAIT}", "+stop_state=4"]
+        self.run("ratio_probe", arguments + [f"+reg_0d={RESET_RATIO}"])
+        if "ratio_probe" not in self.results:
+            return
+        try:
+            rows = search_table(read_search(self.results["ratio_probe"]["search"]))
+            self.notes["ratio"] = between_ratio(rows)
+        except BenchError as failure:
+            self.failures["between_ratio"] = str(failure)
+            return
+        self.run("between_ratio", arguments + [f"+reg_0d={self.notes['ratio']}"])
 
     def replay_model(self):
         if "replay_source" not in self.results:
@@ -374,15 +427,19 @@ class Bench:
         self.probe()
         plan = self.runs()
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            futures = [pool.submit(self.run, name, plusargs) for name, plusargs in plan.items()]
-            reset = pool.submit(self.reset_test)
+            # the chained ratio runs and sequencer_tb are long, so they start first
+            futures = [pool.submit(self.ratio_runs)]
+            benches = {"sequencer_tb": pool.submit(self.testbench, "sequencer_tb", SEQUENCER_BENCH,
+                                                   "min_eye.log", ["+min_eye_only"])}
+            futures += [pool.submit(self.run, name, plusargs) for name, plusargs in plan.items()]
+            benches["reset_tb"] = pool.submit(self.testbench, "reset_tb", RESET_BENCH, "reset.log")
             for future in futures:
                 future.result()
-            try:
-                self.reset_output = reset.result()
-            except (BenchError, train.TrainError, OSError) as failure:
-                self.reset_output = None
-                self.failures["reset_tb"] = str(failure).splitlines()[0]
+            for name, future in benches.items():
+                try:
+                    self.outputs[name] = future.result()
+                except (BenchError, train.TrainError, OSError) as failure:
+                    self.failures[name] = str(failure).splitlines()[0]
 
 
 def compile_bench(folder):
@@ -506,19 +563,21 @@ def check_offset2(bench):
     return ok, f"tap {tap} at the end of CTLE, trims {first} then {second}"
 
 
-def check_inner_eye(bench):
-    result = need(bench, "auto_14db")
+def rank_against_model(bench, result, cursors_name):
+    """The search's verdicts and kept code against the model's reference from the run's own cursors."""
     eyes = result["eyes"]
     table = search_table(read_search(result["search"]))
     logged = [row["eye"] for row in table]
     if logged != eyes:
         return False, f"the search log's eyes {logged} differ from EYE_CODE {eyes}"
     flagged = [bool(row["ineligible"]) for row in table]
-    widest = best_code(eyes, [eyes[code] != NO_RESULT and not flagged[code] for code in range(8)])
+    allowed_codes = [eyes[code] != NO_RESULT and not flagged[code] for code in range(8)]
+    widest = best_code(eyes, allowed_codes)
     if widest is None:
         return False, "no eligible code has a result"
+    widest_eye = max(eyes[code] for code in range(8) if allowed_codes[code])
     kept = result["ctle_code"]
-    reference = bench.reference
+    reference = model_reference(read_cursors(bench.folder / cursors_name), bench.table)
     model_best = best_code(reference["eye"], reference["eligible"], level_tie(bench.table))
     if model_best is None:
         return False, "the model finds no eligible code"
@@ -527,13 +586,17 @@ def check_inner_eye(bench):
     disagree = [code for code in range(8) if eyes[code] != NO_RESULT and not reference["marginal"][code]
                 and flagged[code] == reference["eligible"][code]]
     allowed = reference["eligible"][kept] or reference["marginal"][kept]
-    ok = (kept == widest and result["best_eye"] == eyes[kept] and share >= MODEL_EYE_SHARE
+    ok = (kept == widest and result["best_eye"] == widest_eye and share >= MODEL_EYE_SHARE
           and allowed and not disagree)
     taps = [int(tap) for tap in reference["tap"]]
-    return ok, (f"kept code {kept}, {search_text(result)}, model ranks code {model_best} best and the "
-                f"kept code at {share * 100:.0f}% of it, model taps {taps}, not eligible in the model "
-                f"{codes_where(~reference['eligible'])}, near the limit "
-                f"{codes_where(reference['marginal'])}, judged otherwise by the logic {disagree}")
+    return ok, (f"kept code {kept}, LEVEL[14:8] {result['best_eye']}, {search_text(result)}, model "
+                f"ranks code {model_best} best and the kept code at {share * 100:.0f}% of it, model "
+                f"taps {taps}, not eligible in the model {codes_where(~reference['eligible'])}, near the "
+                f"limit {codes_where(reference['marginal'])}, judged otherwise by the logic {disagree}")
+
+
+def check_inner_eye(bench):
+    return rank_against_model(bench, need(bench, "auto_14db"), "cursors_auto_14db.txt")
 
 
 def check_level_no_result(bench):
@@ -559,27 +622,33 @@ def check_negative_tap(bench):
 
 
 def check_ineligible_code(bench):
-    result = need(bench, "strict_ratio")
+    if "between_ratio" in bench.failures:
+        raise BenchError(bench.failures["between_ratio"])
+    need(bench, "ratio_probe")
+    result = need(bench, "between_ratio")
+    ratio = bench.notes["ratio"]
     table = search_table(read_search(result["search"]))
     eyes = [row["eye"] for row in table]
     flagged = [bool(row["ineligible"]) for row in table]
-    expected = [row["eye"] != NO_RESULT and row["tap"] < 0
-                and -row["tap"] * STRICT_RATIO > 32 * row["level"] for row in table]
+    marked = marked_codes(table, ratio)
+    between = between_codes(table, ratio)
+    expected = [code in marked for code in range(8)]
     widest = best_code(eyes, [eyes[code] != NO_RESULT and not flagged[code] for code in range(8)])
     kept = result["ctle_code"]
-    ok = any(flagged) and flagged == expected and kept == widest and result["state"] == 4
-    return ok, (f"TAP_RATIO {STRICT_RATIO}, kept code {kept} in state {result['state']}, "
-                f"{search_text(result)}, marks expected at {codes_where(expected)}")
+    ok = bool(marked) and bool(between) and flagged == expected and kept == widest and result["state"] == 4
+    return ok, (f"TAP_RATIO {ratio}, kept code {kept} in state {result['state']}, {search_text(result)}, "
+                f"marks expected at {marked}, between the test on the inner eye and the rule at "
+                f"{between}")
 
 
 def check_family_5db(bench):
     if FAMILY_CHANNEL not in bench.table:
         return False, f"{bench.params.name} holds no {FAMILY_CHANNEL} pulse"
     result = need(bench, "family_5db")
-    ok = (result["trained"] == 1 and result["train_fail"] == 0
-          and result["ctle_code"] <= FAMILY_CODE_MAX and result["gain_low"] == 0)
+    ranked, ranking = rank_against_model(bench, result, "cursors_5db.txt")
+    ok = ranked and result["trained"] == 1 and result["train_fail"] == 0 and result["gain_low"] == 0
     return ok, (f"trained {result['trained']}, train_fail {result['train_fail']}, cause "
-                f"{result['fail_cause']}, codes {codes_text(result)}, {search_text(result)}")
+                f"{result['fail_cause']}, codes {codes_text(result)}, {ranking}")
 
 
 def check_gain_high_14db(bench):
@@ -621,7 +690,7 @@ def check_tap_cancels_h1(bench):
 
 
 def reset_case(bench, line):
-    output = bench.reset_output
+    output = bench.outputs.get("reset_tb")
     if output is None:
         raise BenchError(f"reset_tb did not run: {bench.failures.get('reset_tb', 'not run')}")
     found = [text for text in output.splitlines() if text.startswith(line)]
@@ -629,6 +698,18 @@ def reset_case(bench, line):
         return True, found[0][len("pass  "):]
     lines = [text for text in output.splitlines() if text.startswith("FAIL") or "FATAL" in text]
     return False, f"reset_tb: {lines[0] if lines else 'no pass line'}"
+
+
+def check_min_eye_tie(bench):
+    output = bench.outputs.get("sequencer_tb")
+    if output is None:
+        raise BenchError(f"sequencer_tb did not run: {bench.failures.get('sequencer_tb', 'not run')}")
+    lines = output.splitlines()
+    failed = [text for text in lines if text.startswith("FAIL") or "FATAL" in text]
+    ties = [text for text in lines if text.startswith("      pass ")]
+    figures = [text.strip() for text in lines if text.startswith("      ")]
+    ok = not failed and len(ties) == 2 and "sequencer: every case passed" in lines
+    return ok, "; ".join(figures + failed[:1]) or "no output from sequencer_tb"
 
 
 def check_zero_stream(bench):
@@ -697,6 +778,7 @@ CASES = [
     ("ineligible_code", check_ineligible_code),
     ("gain_high_14db", check_gain_high_14db),
     ("short_low_gain", check_short_low_gain),
+    ("min_eye_tie", check_min_eye_tie),
 ]
 
 

@@ -19,6 +19,7 @@ module sequencer_tb;
   localparam logic [5:0] TAP_RATIO    = 6'h0d;
   localparam logic [5:0] GAIN         = 6'h0e;
   localparam logic [5:0] MIN_EYE      = 6'h07;
+  localparam logic [5:0] TIMEOUT_CTLE = 6'h04;
   localparam logic [5:0] CODES        = 6'h10;
   localparam logic [5:0] LEVEL        = 6'h11;
   localparam logic [5:0] ERRORS_LOW   = 6'h14;
@@ -96,6 +97,8 @@ module sequencer_tb;
 
   logic [6:0]  source = 7'h7f;
   int          noise_seed = 5;
+  bit          inject_errors = 1'b0;
+  int          bytes_sent = 0;
   real         previous_symbol;
   real         older_symbol;
   logic        last_decision;
@@ -143,6 +146,10 @@ module sequencer_tb;
       older_symbol    = previous_symbol;
       previous_symbol = symbol;
     end
+    // one wrong data bit in every fourth byte, after the decision feedback
+    bytes_sent++;
+    if (inject_errors && bytes_sent % 4 == 0)
+      rx_data[0] = ~rx_data[0];
   endtask
 
   initial begin
@@ -178,6 +185,17 @@ module sequencer_tb;
   int         second_trims [4];
   int         cal_violations = 0;
 
+  int         ctle_passes = 0;
+  int         starts_frozen = 0;
+  int         starts_running = 0;
+  bit         watch_held = 1'b0;
+  logic [41:0] held_outputs;
+  int         held_changes = 0;
+
+  function automatic logic [41:0] outputs_now;
+    return {cal, gain_low, ctle_code, dfe_tap, dlev, trim_d_even, trim_d_odd, trim_e_even, trim_e_odd};
+  endfunction
+
   always @(posedge clk100) begin
     cycle++;
     if (cal === 1'b1 && (dfe_tap != 7'd0 || dlev != 7'd0))
@@ -186,6 +204,18 @@ module sequencer_tb;
     if (dut.sequencer.state == LMS && dut.sequencer.phase == 2'd1
         && (dfe_tap != last_tap || dlev != last_level))
       lms_moves++;
+    if (dut.sequencer.state == CTLE && dut.sequencer.code_finished && dut.sequencer.pass_ends
+        && !dut.sequencer.fail_now && !dut.sequencer.frozen && !dut.sequencer.forced
+        && !dut.sequencer.restart)
+      ctle_passes++;
+    if (dut.sequencer.search.start === 1'b1) begin
+      if (dut.sequencer.frozen)
+        starts_frozen++;
+      else
+        starts_running++;
+    end
+    if (watch_held && outputs_now() !== held_outputs)
+      held_changes++;
     if (gain_low && !last_gain) begin
       gain_rises++;
       if (dut.sequencer.state != CTLE || ctle_code != 3'd0)
@@ -282,6 +312,201 @@ module sequencer_tb;
   int          eyes [8];
   logic [7:0]  marks;
 
+  task automatic read_eyes();
+    for (int code = 0; code < 8; code++) begin
+      apb_write(EYE_CODE, code);
+      apb_read(EYE_CODE, value);
+      eyes[code]  = value[14:8];
+      marks[code] = value[15];
+    end
+  endtask
+
+  // the channel of the first case, trained again after a short wait
+  task automatic train_again();
+    for (int code = 0; code < 8; code++) begin
+      main_cursor[code]   = 320.0 - 4.0 * code;
+      second_cursor[code] = 20.0 * (code - 5);
+    end
+    set_post_cursor(-30.0);
+    noise_mv = 24.0;
+    apb_write(WAIT_CYCLES, 16'd100);
+    restart(16'h0000);
+    wait_flags(ONE_MS, cycles);
+  endtask
+
+  // a restart is the one write that clears the error count without training,
+  // which is how a count on held codes is started
+  task automatic frozen_restart_case();
+    logic [15:0] before_restart;
+    logic [15:0] first_count;
+    logic [15:0] second_count;
+    int          restart_cycle;
+    int          first_cycle;
+    int          second_cycle;
+    $display("a restart in frozen mode clears the error count once, and errors count again");
+    train_again();
+    apb_write(CTRL, 16'h0002);
+    inject_errors = 1'b1;
+    repeat (1000) @(posedge clk100);
+    apb_read(ERRORS_LOW, before_restart);
+    restart_cycle = cycle;
+    restart(16'h0002);
+    repeat (1000) @(posedge clk100);
+    apb_read(ERRORS_LOW, first_count);
+    first_cycle = cycle;
+    repeat (1000) @(posedge clk100);
+    apb_read(ERRORS_LOW, second_count);
+    second_cycle = cycle;
+    apb_read(STATUS, value);
+    inject_errors = 1'b0;
+    $display("      %0d errors frozen in DONE, then %0d after %0d cycles and %0d after %0d more",
+             before_restart, first_count, first_cycle - restart_cycle, second_count,
+             second_cycle - first_cycle);
+    expect_true(before_restart > 400 && value[6:4] == WAIT && value[2] && !value[0],
+                "the restart in frozen mode leaves the sequencer in WAIT with the checker locked");
+    expect_true(near(first_count, (first_cycle - restart_cycle) / 2, 4)
+                && near(second_count - first_count, (second_cycle - first_cycle) / 2, 2),
+                "the count restarts from zero and rises by one error every second word");
+    apb_write(CTRL, 16'h0000);
+    wait_flags(ONE_MS, cycles);
+    expect_true(trained && !train_fail, "auto-train after the frozen restart ends trained");
+  endtask
+
+  // trims from the last training are nonzero at these offsets, so a search
+  // started while frozen would show as a trim change
+  task automatic freeze_first_offset_case();
+    int wait_length;
+    int violations;
+    int resume_cycle;
+    int offset_cycles;
+    $display("a freeze on the first OFFSET cycle holds every code and cal until it ends");
+    wait_length = dut.wait_cycles;
+    violations  = cal_violations;
+    restart(16'h0000);
+    // the write lands on the edge that ends WAIT, so the mode reads frozen
+    // from the first OFFSET cycle on
+    do begin
+      @(posedge clk100);
+      #1;
+    end while (!(dut.sequencer.state == WAIT && dut.sequencer.state_cycles == 20'(wait_length - 2)));
+    starts_frozen = 0;
+    apb_write(CTRL, 16'h0002);
+    expect_true(dut.sequencer.state == OFFSET && dut.sequencer.state_cycles == 0 && dut.sequencer.frozen,
+                "the freeze lands on the first OFFSET cycle");
+    held_outputs = outputs_now();
+    held_changes = 0;
+    watch_held   = 1'b1;
+    repeat (2000) @(posedge clk100);
+    watch_held   = 1'b0;
+    expect_true(held_changes == 0 && starts_frozen == 0 && dut.sequencer.state == OFFSET && !cal,
+                "for 2000 frozen cycles the search does not start, and cal, tap, level and trims hold");
+    starts_running = 0;
+    resume_cycle   = cycle;
+    apb_write(CTRL, 16'h0000);
+    wait_state(CTLE, 2000);
+    offset_cycles = cycle - resume_cycle;
+    $display("      OFFSET ended %0d cycles after the resume write, trims %0d %0d %0d %0d", offset_cycles,
+             first_trims[0], first_trims[1], first_trims[2], first_trims[3]);
+    expect_true(dut.sequencer.state == CTLE && starts_running == 1 && offset_cycles >= 890
+                && offset_cycles <= 895,
+                "once resumed the search starts once, and the pass takes its 890 cycles");
+    expect_true(near(first_trims[0], expected_trim(offset_mv[0]), 1)
+                && near(first_trims[1], expected_trim(offset_mv[1]), 1)
+                && near(first_trims[2], expected_trim(offset_mv[2]), 1)
+                && near(first_trims[3], expected_trim(offset_mv[3]), 1),
+                "the resumed pass trims every slicer within one code of its offset");
+    wait_flags(ONE_MS, cycles);
+    expect_true(trained && !train_fail && cal_violations == violations,
+                "training ends trained, and tap and level were zero whenever cal was set");
+  endtask
+
+  // codes 0 to 6 alternate between two main cursors a level step apart and
+  // code 7 has a narrow eye, so a pass often keeps a code whose eye is a step
+  // under the widest eligible one. The eye table is read while code 7 adapts
+  // and MIN_EYE is written before the pass ends, so the boundary is set from
+  // the eyes of the pass that it judges
+  task automatic find_tie_pass(output int kept, output int widest, output int pass);
+    kept   = -1;
+    widest = -1;
+    for (int attempt = 0; attempt < 40 && widest < 0; attempt++) begin
+      while (!(dut.sequencer.state == CTLE && dut.sequencer.code == 3'd7))
+        @(posedge clk100);
+      read_eyes();
+      kept = -1;
+      for (int code = 0; code < 7; code++)
+        if (!marks[code] && eyes[code] != 127 && (kept < 0 || eyes[code] > eyes[kept] + 1))
+          kept = code;
+      widest = kept < 0 ? -1 : eyes[kept];
+      for (int code = 0; code < 7; code++)
+        if (!marks[code] && eyes[code] != 127 && eyes[code] > widest)
+          widest = eyes[code];
+      if (kept < 0 || widest != eyes[kept] + 1 || eyes[7] >= eyes[kept]) begin
+        widest = -1;
+        while (dut.sequencer.state == CTLE && dut.sequencer.code == 3'd7)
+          @(posedge clk100);
+      end
+    end
+    pass = ctle_passes + 1;
+    $display("      pass %0d: inner eyes %0d %0d %0d %0d %0d %0d %0d, marks %b,", pass, eyes[0], eyes[1],
+             eyes[2], eyes[3], eyes[4], eyes[5], eyes[6], marks[6:0], " code %0d kept with %0d, widest %0d",
+             kept, kept < 0 ? 0 : eyes[kept], widest);
+  endtask
+
+  task automatic min_eye_case();
+    int kept;
+    int widest;
+    int pass;
+    $display("a pass at the MIN_EYE boundary is judged on its widest eligible eye, not the kept one");
+    for (int code = 0; code < 8; code++) begin
+      main_cursor[code]   = code == 7 ? 160.0 : 300.0 + LEVEL_MV * (code % 2);
+      second_cursor[code] = 0.0;
+    end
+    set_post_cursor(-20.0);
+    noise_mv = 24.0;
+    apb_write(WAIT_CYCLES, 16'd100);
+    apb_write(GAIN, 16'd84);
+    apb_write(TIMEOUT_CTLE, 16'hffff);
+    apb_write(MIN_EYE, 16'd127);
+    ctle_passes = 0;
+    restart(16'h0000);
+    find_tie_pass(kept, widest, pass);
+    apb_write(MIN_EYE, 16'(widest));
+    expect_true(widest > 0 && dut.sequencer.state == CTLE && dut.sequencer.code == 3'd7,
+                "MIN_EYE is set to a widest eligible eye a step over the kept one before its pass ends");
+    wait_flags(ONE_MS, cycles);
+    apb_read(LEVEL, value);
+    $display("      MIN_EYE %0d: trained %0d after %0d passes on code %0d, LEVEL[14:8] %0d", widest, trained,
+             ctle_passes, ctle_code, value[14:8]);
+    expect_true(trained && !train_fail && ctle_passes == pass && ctle_code == 3'(kept)
+                && value[14:8] == widest,
+                "that pass is accepted on the kept code, and LEVEL[14:8] reads the widest eligible eye");
+
+    // the other side of the boundary
+    apb_write(MIN_EYE, 16'd127);
+    ctle_passes = 0;
+    restart(16'h0000);
+    find_tie_pass(kept, widest, pass);
+    apb_write(MIN_EYE, 16'(widest + 1));
+    while (dut.sequencer.state == CTLE && ctle_passes < pass)
+      @(posedge clk100);
+    repeat (2) @(posedge clk100);
+    $display("      MIN_EYE %0d: pass %0d ended, state %0d and code %0d after it", widest + 1, ctle_passes,
+             dut.sequencer.state, dut.sequencer.code);
+    expect_true(widest > 0 && dut.sequencer.state == CTLE && ctle_passes == pass,
+                "with MIN_EYE a step over the widest eligible eye the same kind of pass is rejected");
+    apb_write(MIN_EYE, 16'd8);
+    apb_write(TIMEOUT_CTLE, 16'd2600);
+    wait_flags(ONE_MS, cycles);
+    expect_true(trained && !train_fail, "the next pass at MIN_EYE 8 is accepted");
+  endtask
+
+  task automatic finish_cases();
+    if (failures != 0)
+      $fatal(1, "%0d sequencer cases failed", failures);
+    $display("sequencer: every case passed");
+    $finish;
+  endtask
+
   initial begin
     // the main cursor falls with the code while the uncancelled second
     // post-cursor grows away from code 5, so the largest level would pick
@@ -299,6 +524,14 @@ module sequencer_tb;
     #3 rst_n = 1'b1;
     cycle = 0;
     entered = 0;
+
+    // writes wait for the synchronised reset to release
+    if ($test$plusargs("min_eye_only")) begin
+      show_states = 1'b0;
+      repeat (4) @(posedge clk100);
+      min_eye_case();
+      finish_cases();
+    end
 
     $display("auto-train from reset with the default registers");
     wait_flags(2 * ONE_MS, cycles);
@@ -500,10 +733,10 @@ module sequencer_tb;
     #1;
     expect_true(!gain_low, "GAIN[8] = 0 clears it");
 
-    if (failures != 0)
-      $fatal(1, "%0d sequencer cases failed", failures);
-    $display("sequencer: every case passed");
-    $finish;
+    frozen_restart_case();
+    freeze_first_offset_case();
+    min_eye_case();
+    finish_cases();
   end
 
 endmodule
