@@ -74,14 +74,19 @@ flow-delays: all
 	PYTHONPATH=python $(VPY) -m makeflat.io_delays $(foreach corner,tt ss_hot ss_cold ff_cold,\
 	  $(corner)=build/signoff/demux_$(corner)/spec/demux/$(corner)) --out flow/io_delays.tcl
 
+# one worker a core, each test file on one worker so its compiled fixtures are built once
+TEST_JOBS ?= $(shell nproc)
 check: all rtl-check integration
-	PYTHONPATH=python $(VPY) -m pytest -q tests
+	PYTHONPATH=python $(VPY) -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 
 # example testbench of the integration model at tt, run from a fresh folder on the 14 dB channel
 # and on USER_PULSE, which may be any pulse file at tt
 INTEGRATION := build/integration
+# the fit cleans the name, and the same call gives it here
 ifdef TOUCHSTONE
-CHANNEL_NAME ?= user_$(basename $(notdir $(TOUCHSTONE)))
+ifeq ($(origin CHANNEL_NAME),undefined)
+CHANNEL_NAME := $(shell PYTHONPATH=python $(VPY) -m makeflat.user_channel --print-name '$(TOUCHSTONE)')
+endif
 USER_CHANNEL ?= build/user_channel/$(CHANNEL_NAME)/$(CHANNEL_NAME).spice
 endif
 USER_CHANNEL ?= build/user_channel/user_chan_17db/user_chan_17db.spice
@@ -132,14 +137,21 @@ crossed: all layout
 	PYTHONPATH=python $(VPY) -m makeflat.crossed benches/crossed/crossed.toml build/crossed/spec \
 	  --out build/crossed/crossed.md && exit $$status
 
+# the GDS is drawn once and kept, so that benches started together share it
+LAYOUT_GDS := build/layout/ctle.gds
+layout: $(LAYOUT_GDS) doc/images/ctle_layout.png
+
 # the script ends with quit, and a Tcl error leaves no GDS behind
-layout:
-	@mkdir -p build/layout doc/images
-	rm -f build/layout/ctle.gds
+$(LAYOUT_GDS): layout/ctle.tcl
+	@mkdir -p $(@D)
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  layout/ctle.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/ctle.gds || { tail -20 build/layout/magic.log; exit 1; }
-	klayout -zz -r layout/png.py -rd gds=build/layout/ctle.gds -rd png=doc/images/ctle_layout.png
+	@test -s $@ || { rm -f $@; tail -20 build/layout/magic.log; exit 1; }
+
+doc/images/ctle_layout.png: $(LAYOUT_GDS) layout/png.py
+	@mkdir -p $(@D)
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 clean:
 	rm -rf build
@@ -161,12 +173,24 @@ user-budget: venv
 CORNER ?= tt
 USER_RUN = build/user_channel/runs/$(notdir $(basename $(USER_CHANNEL)))_$(CORNER)
 .PHONY: user-model user-lane
-user-model: all layout
+user-model: all $(LAYOUT_GDS)
 	@test -f $(USER_CHANNEL) || { echo "no $(USER_CHANNEL): run make user-channel first"; exit 2; }
 	USER_CHANNEL=$(abspath $(USER_CHANNEL)) signoff sim benches/user/user.toml user_model --corner $(CORNER) \
 	  --samples 0 --out $(USER_RUN)/model
 
-user-lane: all layout
+user-lane: all $(LAYOUT_GDS)
 	@test -f $(USER_CHANNEL) || { echo "no $(USER_CHANNEL): run make user-channel first"; exit 2; }
 	USER_CHANNEL=$(abspath $(USER_CHANNEL)) signoff sim benches/user/user.toml user_lane --corner $(CORNER) \
 	  --samples 0 --out $(USER_RUN)/lane
+
+# the Touchstone cases of the user-channel tests, written into tests/cases
+.PHONY: touchstone-cases
+touchstone-cases: venv
+	PYTHONPATH=python $(VPY) -m makeflat.touchstone_cases --out tests/cases
+
+# the lane's integration setting at ff_cold and ss_cold on the 14 dB and 2 dB channels, outside CI
+# (hours); the table and the decision go to build/convergence/convergence.md
+JOBS ?= 4
+.PHONY: convergence
+convergence: all layout
+	PYTHONPATH=python $(VPY) -m makeflat.convergence --jobs $(JOBS) --out build/convergence

@@ -370,8 +370,9 @@ until the second rising edge of clk100 after rst_n rises.
      - LEVEL
      - ro
      -
-     - [6:0] dlev, [14:8] best inner eye of the last completed CTLE pass (0 before the first, or
-       when no code had a result).
+     - [6:0] dlev, [14:8] widest eligible inner eye of the last completed CTLE pass, the eye that
+       is compared with MIN_EYE (0 before the first pass, or when no code had a result). It can be
+       one level step wider than the kept code's eye, because a tie goes to the lower code.
    * - 0x12
      - TRIM_D
      - ro
@@ -1310,11 +1311,17 @@ Bringing your own channel
 -------------------------
 
 A measured or simulated backplane enters as a four-port Touchstone file. The fit takes the bulk
-delay out of the transfer terms only and returns it as a lossless line on each transmitter-side
-leg, so the reflection terms keep their measured timing and SDD22, which the receiver sees, is
-fitted as measured. The whole four-port is vector-fitted with scikit-rf into a SPICE subcircuit with
-the ports of the project's own channels (tx_p, tx_n, rx_p, rx_n). The file must cover 50 MHz to
-3.2 GHz at least and be referred to 50 ohm.
+delay out of the transfer terms, vector-fits the four-port with scikit-rf and writes a SPICE
+subcircuit with the ports of the project's own channels (tx_p, tx_n, rx_p, rx_n). Inside the
+subcircuit the bulk delay is a lossless line (T element) on the incident wave that drives the
+transfer terms only, so SDD11 and SDD22 keep their measured timing at both ends. A long channel
+with reflective ends carries its far end's echo in each reflection term at twice the bulk delay,
+which a rational fit of a few hundred poles cannot follow. Each reflection term is therefore cut in
+time after every round trip into a near part and echo pieces. Each piece is fitted on its own poles
+with its round trips taken out and is realised behind a line of that delay, and the residues of all
+pieces are solved together against the whole term. The transfer terms are split the same way when
+their triple transit is worth more than 3% of SDD21. A piece is kept while it exceeds 0.004 above
+two echo spacings, and the report lists the pieces and their delays.
 
 .. code-block:: sh
 
@@ -1324,11 +1331,44 @@ the ports of the project's own channels (tx_p, tx_n, rx_p, rx_n). The file must 
    make user-lane TOUCHSTONE=backplane.s4p CORNER=ss_hot
 
 PORTS gives the file's port numbers of tx_p, tx_n, rx_p and rx_n, in that order. The outputs go to
-build/user_channel/user_NAME/, where NAME is the file's stem: the subcircuit, the fitted network as
-a Touchstone file in the project's port order, the fitted pulse beside the file's own and a report.
-user-model characterises the blocks at the corner, trains the logic on the model over the fitted
-channel and prints the trained codes, the margin and the budget's code. user-lane then runs the
-transistor lane on those codes. Both run outside CI.
+build/user_channel/NAME/, where NAME is user\_ followed by the file's stem in lower case, with every
+run of other characters than letters, digits and _ turned into one _ (Backplane-A.s4p gives
+user_backplane_a). ``python -m makeflat.user_channel --print-name FILE`` prints it. The outputs are
+the subcircuit, the fitted network as a Touchstone file in the project's port order, the fitted
+pulse beside the file's own and a report. user-model characterises the blocks at the corner, trains
+the logic on the model over the fitted channel and prints the trained codes, the margin and the
+budget's code. user-lane then runs the transistor lane on those codes. Both run outside CI.
+
+The file must meet the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - property
+     - requirement
+   * - ports
+     - four, referred to 50 ohm, with the largest transfer terms pairing the ports as PORTS says
+   * - band
+     - first point at 50 MHz or below (or 0 Hz), last point at 3.2 GHz or above. The fit uses the
+       file up to 10 GHz.
+   * - frequency step
+     - at most 1/(4T) and at most 1/(T + 15 ns) up to 10 GHz, where T is the thru's delay. The
+       first keeps the thru's phase within a quarter turn a step, and the second keeps the pulse's
+       window inside the period (19 MHz for T = 13 ns).
+   * - low band
+     - at least nine points above 0 Hz, eight of them after the first point
+
+A file's own 0 Hz point is used as it is. Without one, DC comes from a trend of each leg's loss,
+a + b sqrt(f) + c f in dB with b and c not negative, fitted over the points up to 100 MHz (at
+least eight) after the first point, and never below the largest thru of those points. A VNA's
+lowest point is often its worst, so a thru term of the first point that departs from the trend by
+more than 0.5 dB is brought to the trend for the passivity test and the fit, and the point is left
+out of the checks, whose band then starts at the second point. The report prints the DC of each leg
+and the first point's departure, and make user-budget takes the same DC. Note that a lossy line
+loses more below about 10 MHz than the trend's form allows, so on a distributed line the trend puts
+DC above the true thru, by 0.15 dB on a 13 ns line with 15 ohm a leg that starts at 10 MHz and by
+1.0 dB when the same line starts at 50 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -1338,21 +1378,30 @@ transistor lane on those codes. Both run outside CI.
      - limit
    * - file passivity, largest singular value over the file's band
      - at most 1.02, which allows for measurement error; the fit is then made passive
-   * - passivity of the fit, tested before any enforcement, to 100 GHz
+   * - passivity of the realised network with its delays, tested before any enforcement on a step
+       of a 32nd of a turn of its longest delay to 15 GHz and, beyond it, as the sum of its
+       delayed parts to 100 GHz
      - at most 1, enforced only where the test fails
-   * - fitted SDD21 against the file, 10 MHz to 3.2 GHz
+   * - fitted SDD21 against the file, from its first checked point to 3.2 GHz
      - within 0.5 dB
-   * - fitted SDD22 against the file, 10 MHz to 3.2 GHz
+   * - fitted SDD22 against the file, from its first checked point to 3.2 GHz
      - within 0.02, magnitude of the complex difference
    * - pulse of the subcircuit in ngspice against an inverse FFT of the file's SDD21 (1.0 Vppd,
        50 ohm per side, 60 ps edges), peak and cursors -2 to +20
      - within 1 mV or 1% of the peak, whichever is larger
 
-A file that cannot be read, is not four-port, is not passive within the tolerance, or whose largest
-transfer terms do not pair the ports as PORTS says, is refused with one line that names the fault
-(for a wrong port order, the order that the magnitudes suggest). A fitted channel whose checks fail
-is renamed with the suffix .rejected and is not used. The 17 dB channel's own Touchstone file goes
-through the fit and its pulse in make check.
+The report also prints SDD11 of the fit against the file, which keeps its measured timing, the
+fastest pole of the fit (poles are held within 12 GHz, because faster states slow the transistor
+lane), and the transient cost: the CPU seconds of 128 bits of PRBS7 through the fitted subcircuit
+alone at the lane's 20 ps step, beside the same run of the 14 dB channel's ladder.
+
+A file that cannot be read, is not four-port, is not referred to 50 ohm, does not cover the band,
+is not passive within the tolerance, or whose largest transfer terms do not pair the ports as PORTS
+says, is refused with one line that names the fault (for a wrong port order, the order that the
+magnitudes suggest). A file whose step is too coarse is refused with the step that it needs, taken
+from the least delay that its wrapped thru phase allows. A fit that stays active after enforcement
+is refused as well. A fitted channel whose checks fail is renamed with the suffix .rejected and is
+not used. The 17 dB channel's own Touchstone file goes through the fit and its pulse in make check.
 
 The figures below come from ``make user-channel TOUCHSTONE=channel/chan_17db.s4p PORTS="1 2 3 4"``
 followed by ``make user-model`` and ``make user-lane`` at tt, run in a working tree of 6729e43 whose

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -240,3 +241,55 @@ def test_port_order(tmp_path, capsys):
     assert "CTLE code                 5 " in capsys.readouterr().out
     assert budget.main([str(path), "--ports", "1 2 3 4", "--codes", CODES]) == 2
     assert "would pair" in capsys.readouterr().err
+
+
+def dc_case(tmp_path, first_db, start=10e6, dc_point=False):
+    freq = start + 10e6 * np.arange(300)
+    if dc_point:
+        freq = np.concatenate([[0.0], freq])
+    loss = 1.2 + 2e-5 * np.sqrt(freq) + 2e-9 * freq
+    matrix = channel.thru_four_port(10 ** (-loss / 20) * np.exp(-2j * np.pi * freq * 5e-9))
+    matrix[0, 3, 1] *= 10 ** (first_db / 20)
+    path = tmp_path / "dc_case.s4p"
+    path.write_text(channel.touchstone_text(freq, matrix, ["written by a test"]))
+    return str(path)
+
+
+def printed(text, label):
+    match = re.search(rf"^  {label}\s+(-?[\d.]+) dB", text, re.M)
+    assert match, f"no {label} in the printout"
+    return float(match.group(1))
+
+
+@pytest.mark.parametrize("first_db, start", [(-2.0, 10e6), (2.0, 10e6), (-2.0, 50e6)])
+def test_dc_point_is_the_fit_trend(tmp_path, first_db, start):
+    path = dc_case(tmp_path, first_db, start)
+    _, _, text = budget.report(path, budget.read_codes(CODES))
+    assert printed(text, "channel loss at DC") == pytest.approx(1.2, abs=0.02)
+    assert "without the first point" in text
+    residual = printed(text, "residual loss at 800 MHz")
+    nyquist = printed(text, "channel loss at 800 MHz")
+    boost = float(re.search(r"boost ([\d.]+) dB\)", text).group(1))
+    assert residual == pytest.approx(nyquist - 1.2 - boost, abs=0.02)
+
+    # the same DC as the fit's
+    from makeflat import user_channel
+    freq, _, matrix = budget.read_channel(path)
+    assert budget.dc_point(path, freq, matrix).legs == user_channel.dc_point(freq, matrix).legs
+
+
+def test_dc_point_from_a_file_with_one(tmp_path):
+    path = dc_case(tmp_path, 0.0, dc_point=True)
+    _, _, text = budget.report(path)
+    assert printed(text, "channel loss at DC") == pytest.approx(1.2, abs=1e-3)
+    assert "the file's 0 Hz point" in text
+
+
+def test_dc_point_of_a_short_file(tmp_path):
+    freq = 10e6 * np.arange(1, 6)
+    path = tmp_path / "short.s4p"
+    matrix = channel.thru_four_port(np.full(5, 0.9, dtype=complex))
+    path.write_text(channel.touchstone_text(np.concatenate([freq, [2e9]]),
+                                            np.concatenate([matrix, matrix[:1]]), ["written by a test"]))
+    with pytest.raises(budget.BudgetError, match="too few for a DC trend"):
+        budget.report(str(path))

@@ -56,9 +56,10 @@ class RatioBound:
     source: str
 
 
-def read_sdd21(path, ports=None):
-    """Frequencies and SDD21 of a four-port file, whose ports are given as the file's port numbers of
-    tx_p, tx_n, rx_p and rx_n (1 2 3 4 when not given)."""
+def read_channel(path, ports=None):
+    """Frequencies, SDD21 and the matrices in the order tx_p, tx_n, rx_p, rx_n of a four-port file,
+    whose ports are given as the file's port numbers of tx_p, tx_n, rx_p and rx_n (1 2 3 4 when not
+    given)."""
     import skrf
 
     if not os.path.isfile(path):
@@ -85,10 +86,27 @@ def read_sdd21(path, ports=None):
         except user_channel.UserChannelError as error:
             raise BudgetError(f"channel file {path}: {error}") from None
         mixed.renumber([port - 1 for port in ports], list(range(4)))
+    matrix = mixed.s.copy()
 
     # ports 1 tx_p, 2 tx_n, 3 rx_p, 4 rx_n, which is the pairing that se2gmm expects
     mixed.se2gmm(p=2)
-    return freq, mixed.s[:, 1, 0]
+    return freq, mixed.s[:, 1, 0], matrix
+
+
+def read_sdd21(path, ports=None):
+    """Frequencies and SDD21 of a four-port file, ports as read_channel takes them."""
+    freq, sdd21, _ = read_channel(path, ports)
+    return freq, sdd21
+
+
+def dc_point(path, freq, matrix):
+    """The DC point that the user-channel fit takes, from the file's 0 Hz point or the low-band trend."""
+    from makeflat import user_channel
+
+    try:
+        return user_channel.dc_point(freq, matrix)
+    except user_channel.UserChannelError as error:
+        raise BudgetError(f"channel file {path}: {error}") from None
 
 
 def smooth_loss(freq, sdd21, upper=FIT_LIMIT):
@@ -232,13 +250,17 @@ def loss_at(freq, sdd21, at):
 def report(path, codes=None, bound=None, ports=None):
     """Fit, chosen code and printout of one channel. The fit is bounded by bound, else by the codes' ratio."""
     bound = bound or ratio_bound(codes)
-    freq, sdd21 = read_sdd21(path, ports)
+    freq, sdd21, matrix = read_channel(path, ports)
     fit = fit_channel(freq, sdd21, bound.value)
     chosen = choose_code(fit, codes) if codes else None
-    dc_loss = loss_at(freq, sdd21, freq[0])
+    dc = dc_point(path, freq, matrix)
+    dc_loss = -20 * np.log10(dc.sdd21)
     nyquist_loss = loss_at(freq, sdd21, NYQUIST)
     boost = chosen.boost_db if chosen else fit.boost_db()
     rows = [
+        ("channel loss at DC", f"{dc_loss:.2f} dB ("
+                               + ("the file's 0 Hz point)" if dc.source == "file" else
+                                  f"trend from {dc.band[0] / 1e6:g} to {dc.band[1] / 1e6:g} MHz without the first point)")),
         ("channel loss at 400 MHz", f"{loss_at(freq, sdd21, 400e6):.2f} dB"),
         ("channel loss at 800 MHz", f"{nyquist_loss:.2f} dB"),
         ("channel loss at 1600 MHz", f"{loss_at(freq, sdd21, 1600e6):.2f} dB"),
