@@ -45,6 +45,7 @@ Blocks
      - select known, and its slot holds a pulse
    * - rnm_ctle
      - lim(y; L_c, p_c), where y is the input through a0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2))
+       and the code's delay
      - code known, abs(in) <= ctle_range
    * - rnm_gain
      - pole(lim(a0_g x; L_g, p_g)), with the low-gain set while low is 1
@@ -79,6 +80,28 @@ frequency  worst magnitude error, 8 codes  worst phase error, 8 codes
 A single pole reads 0.13 dB low at its own frequency when that lies at 2.5 GHz. A code change swaps
 the coefficients and keeps the filter state, as a switched bank would.
 
+The CTLE's delay tau is the all-pass (1 - s tau/2) / (1 + s tau/2), discretised in the same way
+after the poles. Its magnitude is exactly 1, and its phase follows the pure delay within 0.5 degree
+at 1.6 GHz for delays up to 45 ps (tb_ctle with delays of 10 to 45 ps). Gain and noise bandwidth are
+therefore those of the biquad, and only the timing of the pulse moves.
+
+CTLE delay
+~~~~~~~~~~
+
+The biquad is fitted to the magnitude of the CTLE's AC response, so it is minimum phase. The
+transistor CTLE lags it, because of its poles beyond the fit band and its input switches, by 11 to
+15 ps on the flat code and 25 to 33 ps on the boosting codes at tt, ss_cold and ff_cold. The gain
+stage and the summer lag their single poles by about 1 ps, which the model leaves out. Without the
+delay the model's pulse peaked about 30 ps before the transistor chain's, and the lane bench, which
+takes its sampling instant from the model's peak, sampled the transistor lane before its own peak.
+At ff_cold the model's eye then stood 17.1% above the transistor eye (lane bench of the CI run on
+6729e43), and 8.1% with the delay (lane bench run with signoff sim in the working tree).
+
+The characterisation fits one delay a code. It minimises the error between the delayed biquad and
+the measured response up to 1.6 GHz, weighted by the energy density of the family's pulses at the
+receiver input (each pulse scaled to unit energy), and searches 0 to one UI. It prints
+ctle_delay_ps_code0 to 7 and the rms phase error that is left, ctle_phase_error_deg_code0 to 7.
+
 Parameters
 ----------
 
@@ -86,8 +109,8 @@ The file holds one record a line, a key followed by numbers, in any order. Lines
 are comments. The package rnm_params reads it with ``load(path)`` and stops the run with ``$fatal``
 and a message that names the key and the file when the file cannot be opened, when a key is missing,
 unknown or repeated, when a record is short, when a counted record has the wrong count, when
-samples_per_ui is not 16, or when a limiter's amplitude or exponent is not positive. Units are SI
-and voltages are differential.
+samples_per_ui is not 16, when a limiter's amplitude or exponent is not positive, or when a CTLE
+delay lies outside 0 to one UI. Units are SI and voltages are differential.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +130,9 @@ and voltages are differential.
      - rnm_channel
    * - ctle
      - 8, then a0, fz, fp1 and fp2 for codes 0 to 7
+     - rnm_ctle
+   * - ctle_delay
+     - 8, then the delay (s) of codes 0 to 7, from 0 to one UI
      - rnm_ctle
    * - ctle_limit, ctle_exponent, ctle_range
      - 1 each
@@ -497,7 +523,8 @@ tb_channel         a lone +1 bit returns the pulse, two shifted symbols superpos
                    slot fails
 tb_ctle            DC gain a0 on the flat code, the limiter, a code change while running, and
                    magnitude within 0.05 dB and phase within 1 degree of the analytic response
-                   at 100 MHz, 800 MHz and 1.6 GHz for every code
+                   at 100 MHz, 800 MHz and 1.6 GHz for every code, without a delay and (from
+                   pytest) with delays of 10 to 45 ps, one for each code
 tb_gain_summer     limiters at DC, the gain stage's pole, and the sign of the tap for both values
                    of d and both signs of the code
 tb_slicer          +10 mV offset decides 0 on +5 mV and 1 on +15 mV, trim sign, level on the

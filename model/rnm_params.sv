@@ -10,7 +10,7 @@ package rnm_params;
   localparam int CHANNELS = 8;
   localparam int USER = CHANNELS - 1;
   localparam int PULSE_MAX = 8192;
-  localparam int KEYS = 27;
+  localparam int KEYS = 28;
   localparam int PULSE_KEYS = 3;
   localparam int REPORT_LIMIT = 10;
 
@@ -32,6 +32,7 @@ package rnm_params;
   real ctle_fz [0:7];
   real ctle_fp1 [0:7];
   real ctle_fp2 [0:7];
+  real ctle_delay [0:7];
   real ctle_limit, ctle_exponent, ctle_range;
   real gain_a0, gain_fp, gain_limit, gain_exponent, gain_range;
   real gain_low_a0, gain_low_fp, gain_low_limit, gain_low_exponent;
@@ -97,6 +98,7 @@ package rnm_params;
       24: return "summer_exponent";
       25: return "gain_low";
       26: return "gain_low_exponent";
+      27: return "ctle_delay";
       default: return "";
     endcase
   endfunction
@@ -124,6 +126,22 @@ package rnm_params;
     b0 = (1.0 + zero_ratio) / (1.0 + pole_ratio);
     b1 = (1.0 - zero_ratio) / (1.0 + pole_ratio);
     a1 = (1.0 - pole_ratio) / (1.0 + pole_ratio);
+  endtask
+
+  // a delay as the all-pass (1 - s tau/2) / (1 + s tau/2), in the same form, which passes a zero
+  // delay unchanged
+  task automatic delay_section(input real delay, output real b0, output real b1, output real a1);
+    real pole_ratio;
+    if (delay == 0.0) begin
+      b0 = 1.0;
+      b1 = 0.0;
+      a1 = 0.0;
+    end else begin
+      pole_ratio = PREWARP / $tan(PI * PREWARP * SAMPLE_PERIOD) * PI * delay;
+      b0 = (1.0 - pole_ratio) / (1.0 + pole_ratio);
+      b1 = 1.0;
+      a1 = b0;
+    end
   endtask
 
   // the gain stage's parameters at one setting, low = 1 for low gain
@@ -309,6 +327,10 @@ package rnm_params;
           ctle_fp1[code] = record[4 * code + 2];
           ctle_fp2[code] = record[4 * code + 3];
         end
+      end else if (key == "ctle_delay") begin
+        read_count(fd, path, key, 8, count);
+        read_numbers(fd, path, key, 8);
+        for (int code = 0; code < 8; code++) ctle_delay[code] = record[code];
       end else if (key == "gain" || key == "gain_low" || key == "summer") begin
         read_numbers(fd, path, key, 3);
         if (key == "gain") begin
@@ -363,6 +385,10 @@ package rnm_params;
     if (ctle_exponent <= 0.0 || gain_exponent <= 0.0 || gain_low_exponent <= 0.0
         || summer_exponent <= 0.0)
       $fatal(1, "rnm_params: a limiter exponent in %s is not positive", path);
+    for (int code = 0; code < 8; code++)
+      if (ctle_delay[code] < 0.0 || ctle_delay[code] >= UI)
+        $fatal(1, "rnm_params: ctle_delay of code %0d in %s is %g s, outside 0 to one UI", code, path,
+               ctle_delay[code]);
 
     source = path;
     loaded = 1;

@@ -119,6 +119,88 @@ def test_limiter_fit_refuses_a_garbled_sweep():
         characterise.limiter_fit(x, x)
 
 
+# ctle delay
+
+DELAY_FREQUENCY = np.logspace(6, np.log10(40e9), 93)
+BIQUAD = -0.47 * (1 + 1j * DELAY_FREQUENCY / 300e6) / ((1 + 1j * DELAY_FREQUENCY / 1.2e9)
+                                                       * (1 + 1j * DELAY_FREQUENCY / 3e9))
+
+
+def delayed(response, delay, frequency=DELAY_FREQUENCY):
+    return response * np.exp(-2j * np.pi * frequency * delay)
+
+
+@pytest.mark.parametrize("delay", [0.0, 11.5e-12, 31e-12, 250e-12])
+def test_ctle_delay_recovers_a_known_delay(delay):
+    found, spread = characterise.ctle_delay(DELAY_FREQUENCY, delayed(BIQUAD, delay), BIQUAD,
+                                            np.ones(len(DELAY_FREQUENCY)))
+    assert found == pytest.approx(delay, abs=0.02e-12)
+    assert spread < 0.01
+
+
+def test_ctle_delay_ahead_of_its_fit_stops_at_zero():
+    found, spread = characterise.ctle_delay(DELAY_FREQUENCY, delayed(BIQUAD, -10e-12), BIQUAD,
+                                            np.ones(len(DELAY_FREQUENCY)))
+    assert found == 0.0
+    assert spread > 1.0
+
+
+@pytest.mark.parametrize("low, high", [(12e-12, 35e-12), (35e-12, 12e-12)])
+def test_ctle_delay_follows_its_weight(low, high):
+    split = DELAY_FREQUENCY < 400e6
+    response = np.where(split, delayed(BIQUAD, low), delayed(BIQUAD, high))
+    weights = {"low": np.where(split, 1.0, 1e-6), "high": np.where(split, 1e-6, 1.0)}
+    found = {band: characterise.ctle_delay(DELAY_FREQUENCY, response, BIQUAD, weight)[0]
+             for band, weight in weights.items()}
+    assert found["low"] == pytest.approx(low, abs=1e-12)
+    assert found["high"] == pytest.approx(high, abs=1e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda f, g, w: (f, np.where(f > 1e8, np.nan, g), w), "not finite"),
+    (lambda f, g, w: (f, g[:-1], w), "one gain, fit and weight"),
+    (lambda f, g, w: (f[::-1], g, w), "do not rise"),
+    (lambda f, g, w: (f, g, -w), "negative weight"),
+    (lambda f, g, w: (f, g, np.zeros(len(w))), "fewer than 10 weighted points"),
+    (lambda f, g, w: (f, delayed(g, 700e-12), w), "a UI or more"),
+])
+def test_ctle_delay_refuses_a_garbled_response(change, message):
+    frequency, gain, weight = change(DELAY_FREQUENCY, BIQUAD, np.ones(len(DELAY_FREQUENCY)))
+    fitted = BIQUAD[:len(gain)] if len(gain) == len(BIQUAD) else BIQUAD
+    with pytest.raises(characterise.CharacterisationError, match=message):
+        characterise.ctle_delay(frequency, gain, fitted, weight)
+
+
+def test_family_weight_of_an_impulse_is_flat_and_scale_free():
+    impulse = np.zeros(256)
+    impulse[0] = 1.0
+    frequency = np.array([1e6, 1e8, 1e9, 5e9])
+    weight = characterise.family_weight(frequency, [impulse, 10 * impulse])
+    assert weight == pytest.approx(np.full(4, 2 / 129), rel=1e-9)
+    # a one-sample step in time leaves the energy where it was
+    assert characterise.family_weight(frequency, [np.roll(impulse, 3)]) == pytest.approx(weight / 2)
+
+
+def test_family_weight_favours_where_a_pulse_lies():
+    time = np.arange(2048) * SAMPLE
+    slow = rc_pulse(time, 1 / (2 * np.pi * 0.2e9), 5e-9)
+    fast = rc_pulse(time, 1 / (2 * np.pi * 2e9), 5e-9)
+    frequency = np.array([50e6, 800e6])
+    slow_weight = characterise.family_weight(frequency, [slow])
+    fast_weight = characterise.family_weight(frequency, [fast])
+    assert slow_weight[1] / slow_weight[0] < fast_weight[1] / fast_weight[0] / 10
+
+
+@pytest.mark.parametrize("pulses, message", [
+    ([], "at least one pulse"),
+    ([np.ones(8)], "short"),
+    ([np.where(np.arange(64) == 3, np.inf, 0.0)], "not finite"),
+])
+def test_family_weight_refuses_garbled_pulses(pulses, message):
+    with pytest.raises(characterise.CharacterisationError, match=message):
+        characterise.family_weight(np.array([1e8, 1e9]), pulses)
+
+
 def test_single_pole_at_the_3db_point():
     frequency = np.logspace(6, np.log10(40e9), 93)
     a0, pole = characterise.single_pole(frequency, -2.2 / (1 + 1j * frequency / 5.6e9))
@@ -334,6 +416,7 @@ def example_params():
            for loss in characterise.CHANNELS},
         "ctle": np.column_stack([np.full(8, -0.47), np.linspace(2e8, 1.4e8, 8),
                                  np.linspace(8e8, 6e8, 8), np.full(8, 3e9)]),
+        "ctle_delay": np.linspace(11e-12, 32e-12, 8),
         "ctle_limit": 0.69, "ctle_exponent": 3.1, "ctle_range": 0.8, "gain": [2.18, 5.65e9, 0.72],
         "gain_exponent": 1.63, "gain_range": 0.8, "gain_low": [1.09, 1.1e10, 0.36],
         "gain_low_exponent": 1.41, "summer": [1.0, 1.05e10, 0.63],
@@ -374,6 +457,7 @@ def test_missing_key_fails(tmp_path):
     ("gain_low", lambda fields: fields[:-1]),
     ("gain_low_exponent", lambda fields: fields + ["2.0"]),
     ("ctle", lambda fields: fields[:-4]),
+    ("ctle_delay", lambda fields: fields[:-1]),
     ("level", lambda fields: fields[:5] + ["0.1x"] + fields[6:]),
     ("vdd", lambda fields: fields + fields[1:]),
     ("trim", lambda fields: [fields[0], "65"] + fields[2:]),
@@ -611,6 +695,9 @@ def test_missing_channel_raw_fails():
 
 # whole step on made-up responses
 
+MADE_UP_DELAYS = 12e-12 + 3e-12 * np.arange(8)
+
+
 def made_up_results():
     logf = np.logspace(6, np.log10(40e9), 93)
     sweep = np.linspace(-0.8, 0.8, 41)
@@ -630,6 +717,7 @@ def made_up_results():
             "frequency": logf + 0j,
             **{f"ctle_{code}": -0.47 * (1 + 1j * logf / (400e6 - 30e6 * code))
                / ((1 + 1j * logf / (1.6e9 - 120e6 * code)) * (1 + 1j * logf / 3e9))
+               * np.exp(-2j * np.pi * logf * MADE_UP_DELAYS[code])
                for code in range(8)},
             "gain_code4": 2.2 / (1 + 1j * logf / 5.6e9),
             "gain_low_code4": 1.1 / (1 + 1j * logf / 11e9),
@@ -660,6 +748,8 @@ def test_whole_step_on_made_up_responses(tmp_path):
     assert back["summer"][2] == pytest.approx(0.6, rel=0.02)
     assert back["ctle"][0, 0] == pytest.approx(-0.47, rel=0.01)
     assert back["ctle"][0, 1] == pytest.approx(400e6, rel=0.02)
+    assert back["ctle_delay"] == pytest.approx(MADE_UP_DELAYS, abs=0.1e-12)
+    assert figures["ctle_delay_ps_code7"] == pytest.approx(33.0, abs=0.1)
     assert back["tap"][63] == pytest.approx(0.0035 * 63)
     assert back["tap"][64 + 10] == pytest.approx(-0.035)
     assert back["slicer_offset"] == pytest.approx(-0.002)

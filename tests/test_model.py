@@ -69,6 +69,22 @@ def test_ctle_accuracy_table(compiled):
     assert max(abs(float(row[4])) for row in rows) < 0.05
 
 
+def test_ctle_delay_follows_the_parameter_file(compiled, tmp_path):
+    # 10 to 45 ps in steps of 5 ps, so a delay taken from the next code misses the exact phase by
+    # 2.9 degrees at 1.6 GHz, and one of the wrong sign or twice too large by far more
+    delays = 10e-12 + 5e-12 * np.arange(8)
+    path = tmp_path / "params.txt"
+    path.write_text(garble(PARAMS.read_text(), "ctle_delay",
+                           "ctle_delay 8 " + " ".join(f"{delay:.6e}" for delay in delays)))
+    result = run(compiled, "tb_ctle", f"+rnm_params={path}")
+    passes(result, "tb_ctle")
+    rows = [line.split() for line in result.stdout.splitlines() if line[:4].strip().isdigit()]
+    assert len(rows) == 24
+    for row in rows:
+        assert float(row[6]) == pytest.approx(delays[int(row[0])] * 1e12, abs=0.01)
+        assert abs(float(row[4])) < 0.05 and abs(float(row[5])) < 1.0
+
+
 def garble(text, key, replacement):
     lines = text.splitlines()
     index = next(number for number, line in enumerate(lines) if line.split()[:1] == [key])
@@ -87,6 +103,10 @@ def garble(text, key, replacement):
     ("pulse_05db", None, "key 'pulse_05db' missing"),
     ("pulse_30db", "pulse_30db 16 0.1", "short record 'pulse_30db'"),
     ("vdd", "vdd 1.8\npulse_user 16 " + " ".join(["0.1"] * 16), "unknown key 'pulse_user'"),
+    ("ctle_delay", None, "key 'ctle_delay' missing"),
+    ("ctle_delay", "ctle_delay 8 0 0 0", "short record 'ctle_delay'"),
+    ("ctle_delay", "ctle_delay 8 0 0 0 -1e-12 0 0 0 0", "ctle_delay of code 3"),
+    ("ctle_delay", "ctle_delay 8 0 0 0 0 0 0 0 625e-12", "ctle_delay of code 7"),
 ])
 def test_garbled_parameter_file_fails(compiled, tmp_path, key, replacement, message):
     path = tmp_path / "params.txt"

@@ -18,6 +18,7 @@ DECKS = ROOT / "benches" / "model"
 CELLS = ["rx_pad", "rx_term", "ctle", "gain_stage", "summer", "slicer", "bias"]
 CHANNEL_CELLS = ["rx_pad", "rx_term", "ctle", "gain_stage", "bias"]
 CHANNELS = tuple(name.removeprefix("chan_") for name in channel.CHANNELS)
+FAMILY = tuple(name.removeprefix("chan_") for name in channel.FAMILY)
 USER = "user"
 CHANNEL_PORTS = ("tx_p", "tx_n", "rx_p", "rx_n")
 SIDES = ("p", "n")
@@ -47,7 +48,8 @@ MIRROR_TOLERANCE = 0.2e-3
 RECORDS = {
     "corner_index": 1, "vdd": 1, "samples_per_ui": 1,
     **{f"pulse_{loss}": ("count", None) for loss in CHANNELS},
-    "ctle": ("count", CTLE_CODES), "ctle_limit": 1, "ctle_exponent": 1, "ctle_range": 1,
+    "ctle": ("count", CTLE_CODES), "ctle_delay": ("count", CTLE_CODES), "ctle_limit": 1,
+    "ctle_exponent": 1, "ctle_range": 1,
     "gain": 3, "gain_exponent": 1, "gain_range": 1, "gain_low": 3, "gain_low_exponent": 1,
     "summer": 3, "summer_exponent": 1, "summer_range": 1,
     "tap": ("count", TAP_CODES), "slicer_offset": 1, "trim": ("count", TRIM_CODES),
@@ -324,6 +326,72 @@ def ctle_parameters(frequency, gain):
     if fit["fz"] is None:
         return a0, fit["fp2"], fit["fp2"], fit["fp2"], fit["error_db"]
     return a0, fit["fz"], fit["fp1"], fit["fp2"], fit["error_db"]
+
+
+# the magnitude fit is minimum phase, while the ctle's higher poles and its input network
+# delay its response by tens of ps beyond it, which moves the pulse peak by as much
+DELAY_STEP = 0.5e-12
+
+
+def family_weight(frequency, pulses, sample=UI / SAMPLES_PER_UI):
+    """Energy density of the pulses at each frequency, every pulse scaled to unit energy."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not pulses:
+        raise CharacterisationError("the delay fit needs at least one pulse")
+    weight = np.zeros(len(frequency))
+    for pulse in pulses:
+        pulse = np.asarray(pulse, dtype=float)
+        if pulse.ndim != 1 or len(pulse) < 16 or not np.all(np.isfinite(pulse)):
+            raise CharacterisationError("a pulse for the delay fit is short or not finite")
+        energy = np.abs(np.fft.rfft(pulse)) ** 2
+        grid = np.fft.rfftfreq(len(pulse), sample)
+        weight += np.interp(frequency, grid, energy, right=0.0) / np.sum(energy)
+    return weight
+
+
+def ctle_delay(frequency, gain, fitted, weight, highest=ctle_fit.FIT_MAX_HZ):
+    """Delay (s) that brings the fitted response closest to the measured one, and the rms phase
+    error (degrees) that remains.
+
+    The error is weighted by the signal's energy density up to the highest frequency, on the
+    frequencies given, and the delay is searched from 0 to one UI.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain, fitted, weight = (np.asarray(value) for value in (gain, fitted, weight))
+    if not len(frequency) == len(gain) == len(fitted) == len(weight):
+        raise CharacterisationError("the delay fit needs one gain, fit and weight a frequency")
+    if not all(np.all(np.isfinite(value)) for value in (frequency, gain, fitted, weight)):
+        raise CharacterisationError("the delay fit holds values that are not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise CharacterisationError("the delay fit's frequencies do not rise from above zero")
+    if np.any(weight < 0):
+        raise CharacterisationError("the delay fit has a negative weight")
+    keep = frequency <= highest
+    if np.count_nonzero(keep) < 10 or not np.any(weight[keep] > 0):
+        raise CharacterisationError(f"the delay fit has fewer than 10 weighted points below {highest:g} Hz")
+    frequency, gain, fitted, weight = frequency[keep], gain[keep], fitted[keep], weight[keep]
+
+    # the ac points are log spaced, so each one counts for the band around it
+    weight = weight * np.gradient(frequency)
+    cross = weight * fitted * np.conj(gain)
+
+    def error(delay):
+        return float(np.sum(weight * np.abs(fitted * np.exp(-2j * np.pi * frequency * delay) - gain) ** 2))
+
+    grid = np.arange(0.0, UI + DELAY_STEP, DELAY_STEP)
+    scores = np.real(np.exp(-2j * np.pi * np.outer(grid, frequency)) @ cross)
+    best = int(np.argmax(scores))
+    if best == len(grid) - 1:
+        raise CharacterisationError("the ctle's response lags its fit by a UI or more")
+    if best == 0 and error(DELAY_STEP) >= error(0.0):
+        delay = 0.0
+    else:
+        bounds = (grid[max(best - 1, 0)], grid[best + 1])
+        delay = float(minimize_scalar(error, bounds=bounds, method="bounded",
+                                      options={"xatol": 1e-16}).x)
+    residual = np.angle(fitted * np.exp(-2j * np.pi * frequency * delay) / gain)
+    spread = float(np.degrees(np.sqrt(np.sum(weight * residual ** 2) / np.sum(weight))))
+    return delay, spread
 
 
 # tables
@@ -731,19 +799,26 @@ def characterise(results, corner, vdd):
     for loss in CHANNELS:
         params[f"pulse_{loss}"] = channel_pulse(results, loss, figures)
 
-    # ctle codes
+    # ctle codes, each delayed to its measured phase under the family's spectrum
     waves = results["frontend_ac"]["frontend_ac.raw"]
     frequency = np.real(waves["frequency"])
-    table = []
+    weight = family_weight(frequency, [params[f"pulse_{loss}"] for loss in FAMILY])
+    table, delays = [], []
     for code in range(CTLE_CODES):
         gain = waves[f"ctle_{code}"]
         a0, fz, fp1, fp2, error = ctle_parameters(frequency, gain)
+        delay, spread = ctle_delay(frequency, gain, ctle_fit.response(frequency, a0, fz, fp1, fp2),
+                                   weight)
         table.append((a0, fz, fp1, fp2))
+        delays.append(delay)
         figures[f"ctle_a0_db_code{code}"] = 20 * np.log10(abs(a0))
         figures[f"ctle_boost_db_code{code}"] = ctle_fit.boost_db(frequency, gain)
         figures[f"ctle_fz_mhz_code{code}"] = fz / 1e6
         figures[f"ctle_fit_error_db_code{code}"] = error
+        figures[f"ctle_delay_ps_code{code}"] = delay * 1e12
+        figures[f"ctle_phase_error_deg_code{code}"] = spread
     params["ctle"] = np.array(table)
+    params["ctle_delay"] = np.array(delays)
 
     # gain stage and summer, small signal
     gain_a0, gain_pole = single_pole(frequency, waves["gain_code4"])

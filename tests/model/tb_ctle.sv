@@ -38,7 +38,14 @@ module tb_ctle;
 
   function automatic real analytic_degrees(input int which, input real freq);
     return ($atan(freq / ctle_fz[which]) - $atan(freq / ctle_fp1[which]) - $atan(freq / ctle_fp2[which]))
-           * 180.0 / PI + (ctle_a0[which] < 0.0 ? 180.0 : 0.0);
+           * 180.0 / PI + (ctle_a0[which] < 0.0 ? 180.0 : 0.0) - 360.0 * freq * ctle_delay[which];
+  endfunction
+
+  function automatic real wrapped(input real degrees);
+    real value = degrees;
+    while (value > 180.0) value -= 360.0;
+    while (value <= -180.0) value += 360.0;
+    return value;
   endfunction
 
   // amplitude and phase by correlation over a whole number of periods
@@ -61,7 +68,9 @@ module tb_ctle;
 
   initial begin
     real gain_db, degrees, error_db, error_degrees, worst_db, worst_degrees, settled;
-    load("tests/cases/model_params.txt");
+    string path;
+    if (!$value$plusargs("rnm_params=%s", path)) path = "tests/cases/model_params.txt";
+    load(path);
 
     // flat code passes dc with gain a0, and the limiter follows L tanh(x / L)
     code = 3'd0;
@@ -79,14 +88,15 @@ module tb_ctle;
     // bilinear with prewarped corners against the analytic response
     worst_db = 0.0;
     worst_degrees = 0.0;
-    $display("code  freq_hz    model_db analytic_db  error_db  error_deg");
+    $display("code  freq_hz    model_db analytic_db  error_db  error_deg  delay_ps");
     for (int which = 0; which < 8; which++)
       for (int point = 0; point < 3; point++) begin
         measure(which, frequencies[point], gain_db, degrees);
         error_db = gain_db - analytic_db(which, frequencies[point]);
-        error_degrees = degrees - analytic_degrees(which, frequencies[point]);
-        $display("%4d  %8.3g  %9.4f  %9.4f  %8.4f  %8.3f", which, frequencies[point], gain_db,
-                 analytic_db(which, frequencies[point]), error_db, error_degrees);
+        error_degrees = wrapped(degrees - analytic_degrees(which, frequencies[point]));
+        $display("%4d  %8.3g  %9.4f  %9.4f  %8.4f  %8.3f  %8.2f", which, frequencies[point], gain_db,
+                 analytic_db(which, frequencies[point]), error_db, error_degrees,
+                 ctle_delay[which] * 1e12);
         if (error_db ** 2 > worst_db ** 2) worst_db = error_db;
         if (error_degrees ** 2 > worst_degrees ** 2) worst_degrees = error_degrees;
         check(error_db ** 2 < 0.05 ** 2, $sformatf("code %0d at %g Hz off by %.3f dB", which,
