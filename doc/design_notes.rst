@@ -601,11 +601,60 @@ Model eye against the transistor eye after the new limiters
 With every limiter of the model in the shape ``L sign(x) tanh(|x/L|^p)^(1/p)``, fitted on the sweeps
 into full saturation, the model's eye on the 14 dB channel came out above the transistor eye at
 every corner, by 10.9% at tt, 6.4% at ss_hot, 3.2% at ss_cold and 16.0% at ff_cold (lane bench of
-the CI run on c71c213), against 1.6% to 8.6% with the tanh limiters of the first release. The row model_agreement (at most 20%) is still met. The exponents
-above 1 keep the chain more linear than tanh up to the knee, and the slope at zero is held at the
-small-signal a0 of the AC response rather than the DC transfer's slope, so compression at the 14 dB
-channel's levels is smaller in the model than in the circuit. Fitting the exponent on the region
-that the trained channels use, or taking the slope from the transfer itself, was not tried.
+the CI run on c71c213), against 1.6% to 8.6% with the tanh limiters of the first release. The row
+model_agreement (at most 20%) was still met. The exponents above 1 keep the chain more linear than
+tanh up to the knee, so weaker compression in the model was taken for the cause at first, but most
+of the difference came from the timing of the CTLE.
+
+The model's CTLE was a biquad fitted to the magnitude of the CTLE's AC response, which is minimum
+phase, while the transistor CTLE lags it by 11 to 15 ps on the flat code and by 25 to 33 ps on the
+boosting codes (delays fitted by the characterisation at tt, ss_cold and ff_cold). The gain stage
+and the summer lag their single poles by about 1 ps only. The model's pulse therefore peaked about
+30 ps early, and the lane bench, which takes its sampling instant from that peak, sampled the
+transistor lane before its own peak. At ff_cold the model's eye stood 17.1% above the transistor eye
+(lane bench of the CI run on 6729e43). The transistor lane's summer output there followed the
+model's chain, driven by the lane's own pad, within 6 mV rms of about 250 mV once delayed by 35 ps,
+and the transistor eye was 390 mV at the clock edge and 434 mV 40 ps later. The characterisation now
+fits a delay for each code, weighted by the energy density of the family's pulses, and rnm_ctle
+applies it as a first-order all-pass (ctle_delay, described in the model document).
+
+With the delay the model trains the same codes at tt and ff_cold, and code 7 with tap -11 and level
+75 in place of code 6 at ss_cold. The model's eye on the 14 dB channel is then 6.38% above the
+transistor eye at tt, 5.17% at ss_hot, 6.15% at ss_cold and 8.13% at ff_cold, against 9.16%, 5.58%,
+4.91% (on code 6) and 17.06% in the CI run on 6729e43 (lane bench run with signoff sim in the
+working tree before 3b09249, at the 20 ps trapezoidal step). On the 2 dB member at ss_cold the new
+model trains the same code, trims and sampling delay as the undamped 20 ps lane run of that member,
+so the transistor deck is unchanged, and the model's eye on the bits and instants of that run is
+9.47% above the transistor eye, against 9.26% before. The lane_short bench itself was not run with
+the new model. The model benches at all four corners met every row with the delay, and the
+regenerated parameter sets differ from the earlier ones only by the ctle_delay record (make
+model-params in the same working tree). Note that these lane runs used the 20 ps step, which had not
+settled on the 14 dB channel at ff_cold (see "Integration setting of the lane").
+
+Limiter fits that were not applied
+----------------------------------
+After the CTLE's delay two differences remain at the sampling instant. The slicers' clock edge pulls
+the summer outputs towards zero from about 20 ps before the clock crossing, where the lane bench
+reads the eye, for about 100 ps, and the model has no such kickback (about 22 mV, 5% of the eye, at
+ff_cold). The circuit also compresses 1.5% to 3.5% more than the model at the 14 dB channel's
+levels. Driven block by block with the transistor lane's own signals at ff_cold, the model's CTLE
+follows the circuit at a scale of 0.998 with 1.7 mV rms left, while the gain stage and the summer
+come out at 0.989 and 0.987, because their limiters, fitted by minimax out to full saturation, read
+3 to 5 mV high at these levels (probe run of the ff_cold lane deck in the working tree before
+3b09249, with the CTLE and gain-stage outputs saved).
+
+Fitting L and p of the gain stage and the summer inside the pad's reach instead of over the whole
+sweep was estimated with the model's chain on the pads of the same lane runs. The chain's excess
+over the transistor eye would fall from 3.37% to 1.87% at tt, from 4.28% to 3.93% at ss_cold and
+from 8.68% to 7.57% at ff_cold (at tt L and p of the gain stage would become 791 mV and 1.35 against
+723 mV and 1.63). It raises the saturated output of both stages by 50 to 70 mV, so the short
+members, which train in compression, would train on a chain that saturates later than the circuit,
+and it was not applied. Taking the slope at zero from the DC transfer instead of the AC a0 does
+nothing for the gain stage and the summer, whose DC slopes equal their a0 within 0.1% at tt, ss_cold
+and ff_cold. The CTLE's DC transfer expands (slope 0.485 at zero and 0.645 at 0.8 V at the pad at
+ss_cold), so its DC slope at code 4 is 0.507 against an a0 of 0.484, and taking it would raise the
+model's CTLE gain by 4.7% and widen the difference. It was not applied either (characterisation at
+the same corners).
 
 Setup of the eligibility test
 -----------------------------
@@ -723,3 +772,226 @@ with every row met and both configurations signed off. Its model benches reporte
 seconds a corner against 453 to 617 on 9a6b92a, its lanes 691 to 960 against 999 to 1325, and
 lane_short 717 against 1662, with the same codes and, on the 14 dB channel, eyes within 0.1 mV of the
 earlier run.
+
+Error count held by a frozen restart
+------------------------------------
+The PRBS checker's clear, prbs_clear, was registered in the block that holds its values during a
+freeze. A restart written in frozen mode set it, and the freeze then held it, so the checker's count
+was cleared in every cycle. With one inverted data bit in every fourth byte, the sequencer testbench
+read 499 errors frozen in DONE on the logic of c52ee53 and, after a restart written there, 0 after
+1007 cycles and 0 after 1002 more. prbs_clear now has its own register, loaded in every cycle, and
+the same case reads 500 and 1001 (sequencer testbench in the working tree before ec045ae).
+
+Search start during a freeze
+----------------------------
+The offset search's start request, search_fresh, was held by the freeze in the same way. A freeze
+that landed on the first OFFSET cycle started the search in every frozen cycle, and the first start
+zeroed trim_d_even while frozen. Registering search_fresh in every cycle, like prbs_clear, was tried
+first and rejected. The start then reached the search in the frozen cycle, and cal (cal_set and not
+search_fresh) rose during the freeze while the tap and level of the previous training were still
+applied, because their load of zero waits for the freeze to end. The sequencer testbench failed
+three checks with it: that cal, tap, level and trims hold while frozen, that the search starts once,
+and that tap and level are zero whenever cal is set.
+
+search_fresh now stays a pending request through the freeze, as the code load does, and the search
+starts on search_fresh and not frozen. The start and the load then both come in the first cycle
+after the freeze, and cal stays low until then. Over 2000 frozen cycles nothing starts and cal, tap,
+level and trims hold, and the search starts once after the resume, where the logic of c52ee53 failed
+the hold check (sequencer testbench in the working tree before ec045ae).
+
+MIN_EYE on the kept eye
+-----------------------
+A CTLE pass was accepted when the kept code's inner eye reached MIN_EYE. With the tie of one level
+step the kept eye can lie one step below a later eligible code, so a pass with inner eyes of 69, 70,
+69, 69, 69, 69 and 69 at codes 0 to 6 was rejected at MIN_EYE 70 by the logic of c52ee53. A register
+now follows the widest eligible eye of the pass, the pass is accepted when that eye reaches MIN_EYE,
+and LEVEL[14:8] reads it. The same pass is now accepted with LEVEL[14:8] at 70, and a pass of 69,
+70, 69, 70, 69, 70 and 69 is rejected at MIN_EYE 71 (sequencer testbench in the working tree before
+ec045ae).
+
+Logic bench cases between the two eligibility tests
+---------------------------------------------------
+A logic that compared the tap with the live run-down level instead of the stored level passed 22 of
+the 23 logic bench cases (design review, R6-3), because no case held a code that the two tests judge
+differently. ineligible_code now runs twice. The first run, at the reset value of TAP_RATIO (138),
+logs the search, and the second runs at a ratio chosen from that log so that one code is marked and
+another lies between the rule on the stored level and the same test on the inner eye plus one step.
+On the committed tt parameters the ratio is 196, code 7 is marked (tap -10, level 57) and code 6
+lies between (8 x 196 = 1568 against 1408 on its inner eye and 1728 on its stored level). family_5db
+is now ranked against the model's reference from its own run's cursors, as inner_eye_rank is. With
+the planted fault eligible_live_level the bench fails ineligible_code and inner_eye_rank and passes
+the other 22 cases, and without it all 24 pass. The bench took 359 CPU seconds against 286 before
+(logic bench with signoff sim on the tree of c52ee53 with the logic and logic bench of ec045ae).
+
+Far-end echo of a long channel
+------------------------------
+A long channel with reflective ends carries its far end's echo in each reflection term at twice the
+bulk delay. The first split cut each reflection term in time after every round trip and fitted each
+piece on its own. On a reflective test channel of 20.6 dB at 800 MHz (the project's line between
+sections of 70 ohm and 34 ohm) the fit missed SDD21 by 0.830 dB at 3.11 GHz and SDD22 by 0.033 at
+20 MHz. The slow low-band tail of a reflection reaches past every cut (the lossy line reflects about
+0.17 at DC and a few hundredths at 10 MHz), so each piece held a truncated tail that a rational fit
+cannot follow. The poles are still relocated for each piece, but the residues of all pieces of a
+term are now solved together against the whole term, which gave 0.162 dB and 0.0134 on the same
+channel.
+
+The same tail made every piece look large over the whole band, so the matched 17 dB ladder got three
+echo pieces a reflection, an order of 676 and a pulse run of 60 CPU seconds against 6. A piece is
+now judged only above two echo spacings, which leaves one piece a reflection and an order of 280.
+Splitting the transfer terms at a triple transit of 1% of SDD21 left 0.228 dB at 10 MHz against
+0.162 dB without the split, so they are split only above 3%. An unweighted residue solve left 0.56
+to 0.74 dB at 3.15 GHz, where the 20.6 dB channel is 55 dB down, so the transfer rows are weighted
+by ``sqrt(max|SDD21| / |SDD21|)``, floored at the band edge's value. Passivity enforcement first
+gave the points without excess a tenth of the weight over the whole band, which left 0.224 dB at
+2.61 GHz on the 17 dB channel. The tenth now applies only beyond 3.2 GHz, with up to 60 rounds, for
+0.211 dB at 3.20 GHz (fit runs in the working tree before 78863be).
+
+Low band of a low-loss cable
+----------------------------
+On the low-loss cable case tests/cases/ts_cable.s4p (3 dB at 800 MHz) the fit missed SDD22 by 0.0200
+at 10 MHz. Its SDD21 falls below -10 dB nowhere in the band, so the fit's linear complex poles
+started near 200 MHz and the reflection missed the first point. Four complex poles log-spaced from
+twice the first point now cover the low band, and SDD22 is within 0.0086 with every check met (fit
+runs in the working tree before 78863be).
+
+DC and the first point
+----------------------
+Without a 0 Hz point, DC comes from a trend a + b sqrt(f) + c f of each leg's loss. Over 20 to
+100 MHz with the first point left out, the trend missed the true DC loss of the family's channels by
+at most 0.39 dB and that of the 20.6 dB reflective test channel by 0.54 dB, while bands up to
+200 MHz, 500 MHz and 1 GHz missed by up to 1.23 dB, so the trend takes the 100 MHz after the first
+point. A lossy line loses more below about 10 MHz than the trend's form allows, so the reflective
+cases get 0.8833 a leg against 0.8686, 0.15 dB high (DC study on the channel files in the working
+tree before 78863be).
+
+Straight-line points between DC and the first point held the fit's singular value below 1, but put
+SDD22 0.021 to 0.0235 off at 10 MHz on the 17 dB channel and on ts_reflective, because the
+reflection turns by about 90 degrees between DC and 10 MHz, and they were removed. A first point
+2 dB high on one leg (ts_high_first) gave the file a singular value of 1.10 at 10 MHz and was
+refused as not passive, so the first point is now judged against the trend of the others. Leaving an
+off-trend first point out of the fit then left SDD22 0.0304 off at 20 MHz on ts_low_first and
+ts_high_first, because the echo split's even grid filled 10 MHz by linear interpolation across that
+turn. The thru terms of such a point are now brought to the trend for the passivity test and the
+fit, its reflections stay as measured, and it is left out of the checks only. Both cases then fit
+within 0.111 dB and 0.0044, with cursors within 0.442 mV (fit runs in the working tree before
+78863be).
+
+Start at 50 MHz
+---------------
+ts_start_50mhz is the reflective case from 50 MHz. Its trend over 60 to 130 MHz gives a DC of 0.9732
+a leg against 0.8686 (1.0 dB high), and its bulk delay comes out at 7.62 ns against 10.82 ns on the
+other reflective cases. The fit's pulse peak reads 189.30 mV against 187.29 mV from the file and its
+cursors differ by up to 2.274 mV at cursor +20, against a limit of 1.87 mV for both, while SDD21
+(0.323 dB) and SDD22 (0.0058) pass. No band of the trend's form recovers this line's DC from 60 MHz
+up, since band tops from 100 MHz to five ripple periods give 0.36 to 1.22 dB too much. The case
+stays in the tests as a listed miss. A low-band model of the line itself, with a DC resistance and a
+skin term on a line of the measured delay, would be the next step (tests/test_user_cases.py with the
+fit of 78863be).
+
+Coarse grid
+-----------
+On a 50 MHz grid the thru phase of the reflective case turns 2 pi x 50 MHz x 12.94 ns = 4.07 rad a
+step, against 0.81 rad on its 10 MHz grid, and the unwrapped phase then gives a slope of -6.97 ns in
+place of the delay (generator of the Touchstone cases). A file whose step exceeds 1/(4T), a quarter
+turn of the thru's phase at its least delay T, or 1/(T + 15 ns) is now refused with the step that it
+needs, and ts_coarse_grid, every fifth point of ts_reflective, is refused with 19.1 MHz
+(tests/test_user_cases.py with the fit of 78863be).
+
+SDD11 of the fit
+----------------
+The bulk delay went back into the fit as lossless lines on the transmitter-side legs, which delayed
+that side's own reflection by twice the bulk delay. On a measured cable pair SDD11's impulse peaked
+at 28.0 ns against 0.78 ns in the file, and the fit differed from the file by up to 0.193 in band
+(design review, R6-8). The delay is now a line on the incident wave that drives the transfer terms
+only, so SDD11 and SDD22 keep their measured timing. The report prints SDD11 against the file, which
+gave 0.0082 at 3.08 GHz on ts_reflective (make user-channel in the working tree before 78863be) and
+0.0147 at 10 MHz on the 17 dB channel's own file (fit run in the same tree).
+
+Time step of the pulse run
+--------------------------
+On ts_cable the fit's pulse run read a peak of 418.7 mV at a 5 ps step, 421.3 mV at 2 ps and
+421.7 mV at 1 ps, against 422.0 mV from the model's own FFT to 80 GHz, so the 5 ps step failed the
+peak check, whose limit is 4.23 mV there. The error scales with the square of the step. The pulse
+run now takes 2 ps, within 0.4 mV of 1 ps, and a rel of 1 or 10 on the T lines gave the same peak
+within 1e-9 V (pulse runs in the working tree before 78863be). The characterisation's own pulse run
+of a user's channel (--pulse-only) may carry the same error on a low-loss cable, and it was not
+checked.
+
+Reflective cases that show the echo
+-----------------------------------
+The generated reflective case ts_reflective (the 14 dB construction between a 65 ohm, 1.5 ns section
+on the transmitter side and a 40 ohm, 1.1 ns section on the receiver side) does not show the echo
+failure. The line's round trip loses 28 dB at 800 MHz, so the far-end echo stays below about
+500 MHz, where the fit of c71c213 already placed poles at the echo spacing, and that fit passed the
+case with SDD22 within 0.0185 at 10 MHz, SDD21 within 0.210 dB and an order of 338. A second
+reflective case on a low-loss cable, ts_cable (3 dB at 800 MHz, 13.12 ns, connector sections of
+57 ohm and 44 ohm), keeps 0.0475 of late SDD22 over 1 to 3.2 GHz. The fit of c71c213 fails it as it
+failed the measured cable pair, with SDD22 0.0898 off at 0.59 GHz (0.091 on the measured pair) and
+cursors 4.41 mV off against a limit of 4.23 mV (fit runs of c71c213 on the generated files). The fit
+of 78863be passes both.
+
+The cable's reference pulse, an inverse FFT of the file's SDD21 to 10 GHz, peaks at 423.05 mV,
+5.6 mV above the 417.47 mV of the exact model taken to 40 GHz, because the file ends where SDD21 is
+still at -9.8 dB and the band edge adds an overshoot. The fit's 421.48 mV passes against that
+reference, but a low-loss file that ends this high is checked against a reference with a band-edge
+overshoot (generator of the Touchstone cases).
+
+Cost of a fitted channel inside the lane
+----------------------------------------
+make user-lane on the fit of ts_reflective at ss_hot ran past its 40-minute limit. The lane's
+ngspice had run for 32 minutes of wall time (about 27 CPU minutes on a loaded machine) after
+8 minutes of characterisation and training, and had not finished. Over the first 6 ns of the same
+lane deck the fitted channel took 12050 Newton iterations, 686 time points and 99 rejected points,
+against 1423, 373 and 0 for the 14 dB ladder, and 168.6 CPU seconds against 25.8. The fit of c71c213
+on the 17 dB channel costs about as much (10968 iterations, 89 rejected points), and so does
+ts_reflective with a rel of 1 on its T lines, while the poles of every fit lie within 12 GHz. Alone,
+the fitted channel takes about the time points of the ladder (5963 against 5801 over 128 bits of
+PRBS7), so the cost comes from its coupling with the lane's front end (clock runs of the lane deck
+at ss_hot in the working tree before 78863be). The report's transient cost row runs the channel
+alone and does not show it. The cause is under study.
+
+Integration setting of the lane
+-------------------------------
+Every lane bench runs with one integration setting, chosen by a convergence run on the 14 dB channel
+and the 2 dB member at ff_cold and ss_cold, which make convergence runs outside CI: trapezoidal at a
+10 ps maximum step, with reltol 1e-3, abstol 1e-6, vntol 1e-5 and KLU. Damping is no longer an
+option of the lane bench. A setting settles when, on each of the four cases, its eye is within 2% of
+the eye at half its maximum step and its model agreement within 2 percentage points of it. The
+agreement is read in points because it is already a share of the eye and the model's eye does not
+move with the lane's setting. The cheapest settled setting by CPU seconds a bit, summed over the
+four cases, is used.
+
+The 20 ps step of the earlier lane runs did not settle. On the 14 dB lane at ff_cold halving it
+moved the eye by 4.20% (390.1 mV to 407.2 mV) and the agreement by 4.91 points (17.06% to 12.15%).
+At 10 ps against 5 ps the eye moved by at most 0.58% and the agreement by at most 0.59 points. Every
+run reused its case's codes and trims (the 14 dB codes of the CI run on 6729e43, and for the 2 dB
+member code 1 at high gain, tap -15, level 79 at ff_cold and code 1 at low gain, tap -11, level 61
+at ss_cold) and received 256 bits without error and 240 replayed bits without error. The runs used
+the model of c52ee53, without the CTLE's delay (lane bench runs outside signoff on the tree of
+c52ee53 with the present lane bench, each on the deck, codes and trims of a signoff sim run at
+20 ps).
+
+=====  ========  ========  =========  ===========  =======
+step   case      eye (mV)  agreement  CPU s a bit  settled
+=====  ========  ========  =========  ===========  =======
+20 ps  14 dB ff  390.1     17.06%     2.69         no
+20 ps  14 dB ss  740.1     4.91%      2.33         yes
+20 ps  2 dB ff   842.6     5.55%      2.87         yes
+20 ps  2 dB ss   680.3     9.26%      4.56         yes
+10 ps  14 dB ff  407.2     12.15%     3.91         yes
+10 ps  14 dB ss  752.3     3.21%      3.75         yes
+10 ps  2 dB ff   856.9     3.78%      3.60         yes
+10 ps  2 dB ss   672.9     10.46%     3.38         yes
+5 ps   14 dB ff  408.7     11.74%     6.37
+5 ps   14 dB ss  754.7     2.89%      6.23
+5 ps   2 dB ff   852.0     4.37%      5.81
+5 ps   2 dB ss   675.0     10.12%     5.62
+=====  ========  ========  =========  ===========  =======
+
+The cases are the 14 dB channel and the 2 dB member at ff_cold (ff) and ss_cold (ss), each with the
+present tolerances, and settled compares a step with half of it. The 10 ps transients ran to their
+end, but the bench stopped after ngspice, so their figures come from the lane bench's own analysis
+of each run's waveforms, and their CPU time was not recorded. Their column gives ngspice's wall
+time, which bounds it from above. On the 2 dB member at ss_cold the 20 ps step costs more than
+10 ps, because the trapezoidal rule rings there and rejects points at the longer step. Tighter
+tolerances and Gear integration were not run.

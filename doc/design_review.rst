@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation. A second reading of the
-plan and the specification added two cases (R2-1 and R2-2), a review of the first lane added
-R3-1 to R3-5, a review of the changed plan added R4-1 to R4-6, a review of the first release added
-R5-1 to R5-8, and a review of the plan for the channel family added C1 to C3. Each finding is listed with its failing
-case, its severity, the fix taken into the plan and the test or run that covers it. Where the part
-that covers a finding is not built yet, the finding says so and the part stands in signoff/pending.
+plan and the specification added two cases (R2-1 and R2-2), a review of the first lane added R3-1 to
+R3-5, a review of the changed plan added R4-1 to R4-6, a review of the first release added R5-1 to
+R5-8, a review of the plan for the channel family added C1 to C3, a review of the channel-family
+release added R6-1 to R6-11, and a review of the plan for the repairs and the analog slice added D1
+to D5. Each finding is listed with its failing case, its severity, the fix taken into the plan and
+the test or run that covers it. Where the part that covers a finding is not built yet, the finding
+says so and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -287,3 +289,110 @@ that covers a finding is not built yet, the finding says so and the part stands 
        as SDD21.
      - tests/test_user_channel.py in make check, which fits the 17 dB channel's own Touchstone file
        and compares its pulse with the ladder's.
+   * - R6-1
+     - A restart in frozen mode set the PRBS count's clear, and the freeze then held it high, so the
+       count stayed at zero while errors arrived.
+     - serious
+     - The clear is registered every cycle outside the freeze hold, and so is the search's start.
+     - The sequencer testbench restarts while frozen with errors injected and requires a count that
+       rises, and a freeze on the first OFFSET cycle must not hold the search's start.
+   * - R6-2
+     - A pass was judged on the kept code's inner eye, which the one-step tie can leave one level
+       step below a later eligible code, so eyes of 63 63 64 63 64 63 with MIN_EYE 64 failed.
+     - minor
+     - A pass is judged on the best eligible inner eye, and the tie applies to the choice of code
+       only.
+     - A logic testbench case at the MIN_EYE boundary with the kept eye one step below the best.
+   * - R6-3
+     - An eligibility test that reads the live run-down level instead of the stored trained level
+       passed 22 of the 23 logic bench cases.
+     - moderate
+     - ineligible_code places a code between the two tests, and the 5 dB member is ranked against
+       the reference from its own cursors.
+     - The planted logic fault eligible_live_level, caught by the logic bench in ``signoff run``.
+   * - R6-4
+     - A measured cable pair with reflective ends failed SDD22 (0.091 against 0.02), because its
+       far end's echo at twice the bulk delay is beyond a rational fit of a few hundred poles.
+     - serious
+     - The reflection terms are split into a near part and a remainder with the round trip taken
+       out, realised behind a matched delay, and the realisation's passivity is tested on a dense
+       sweep.
+     - The reflective-end case written here (the 14 dB construction between mismatched sections,
+       no point below 10 MHz) through every check of the fit in make check.
+   * - R6-5
+     - DC taken as a line through the first two points put DC below every point of a measured file
+       whose first point was low on one leg, and every check of the fit failed.
+     - serious
+     - DC comes from a trend of each leg's loss over the low band with the first point
+       down-weighted, and the budget takes the same DC.
+     - Cases with a first point 2 dB low (non-reciprocal) and 2 dB high, and one starting at
+       50 MHz, in make check.
+   * - R6-6
+     - On a 50 MHz grid the thru's phase turned 4.48 rad a step, and the bulk delay came out at
+       93.7 ns against 13.6 ns.
+     - serious
+     - A file whose thru phase moves by more than about pi/2 between points, or whose step does not
+       resolve the delay and the cursor window, is refused with the step that it needs.
+     - The reflective-end case decimated to a 50 MHz grid, refused in make check.
+   * - R6-7
+     - make user-channel refused a file name with capitals and a dash.
+     - minor
+     - One cleaned name serves the fit, the Makefile and USER_CHANNEL.
+     - A case whose file name has capitals and a dash, in make check.
+   * - R6-8
+     - The delay lines on the transmitter-side legs delay SDD11 by twice the bulk delay, which the
+       datasheet denied.
+     - minor
+     - The fit's report prints SDD11 against the file, and the datasheet states its timing.
+     - The fit's report in make check.
+   * - R6-9
+     - The lane's time step was not converged, and damping alone moved the ff_cold eye by 6%.
+       lane_short alone ran damped, a choice made on its outcome.
+     - serious
+     - One integration setting for every lane bench, chosen by a convergence run at ff_cold and
+       ss_cold on the 14 dB and 2 dB members.
+     - make convergence, whose table stands in the design notes, and the lane benches on that
+       setting.
+   * - R6-10
+     - The low-gain setting is a shunt across the gain stage's load, so its input pair still
+       compresses at 247 to 275 mV while the 2 dB member drives up to 0.87 V into it.
+     - serious
+     - Not fixed here. The low setting is to widen the input range by switched degeneration.
+     - Not covered yet. It waits for the chain that stays linear, and stands in signoff/pending as
+       review_short_channel_compression.
+   * - R6-11
+     - lane_short runs at ss_cold, where the 2 dB member trains at low gain with the second
+       smallest level.
+     - moderate
+     - Not fixed here. The corner is to be chosen from the trained main cursor once the low setting
+       is rebuilt.
+     - Not covered yet. It waits for the chain that stays linear.
+   * - D1
+     - Members that train at high gain put more than the gain stage's 1 dB input into it (5 dB at
+       ss_hot 427 mV against 290 mV), with linear h1 over h0 of -0.15 to -0.24.
+     - serious
+     - Not fixed here. The chain is to be linear at every member's trained setting.
+     - Not covered yet. It waits for the chain that stays linear, with the row
+       family_linear_overequalised.
+   * - D2
+     - A converged time step may cost 63 to 110 CPU minutes more than the CI budget allows.
+     - serious
+     - The convergence run records the CPU seconds a bit of each setting, the cheapest converged
+       setting is used, and the test suite runs in parallel.
+     - The convergence table in the design notes and the time that .ci/run prints.
+   * - D3
+     - Energy of 10 pJ/bit needs current from the gain stage that the DFE loop and linearity need.
+     - moderate
+     - Not fixed here. The aim is 11 pJ/bit from the centre-tap divider and the idle tap units.
+     - Not covered yet. It waits for the energy step.
+   * - D4
+     - A start-up path tied to WAIT never runs in forced mode, and a freeze in WAIT holds it on.
+     - moderate
+     - Not fixed here. The path is to run for a fixed count from reset release in every mode.
+     - Not covered yet. It waits for the centre-tap start-up path.
+   * - D5
+     - A least-squares DC trend below 100 MHz still weights the first point by up to 21.
+     - moderate
+     - The first point is down-weighted, the trend is fitted over a wider band with the loss rising
+       with frequency.
+     - The low, high and 50 MHz-start cases in make check.

@@ -95,7 +95,8 @@ stage and the summer lag their single poles by about 1 ps, which the model leave
 delay the model's pulse peaked about 30 ps before the transistor chain's, and the lane bench, which
 takes its sampling instant from the model's peak, sampled the transistor lane before its own peak.
 At ff_cold the model's eye then stood 17.1% above the transistor eye (lane bench of the CI run on
-6729e43), and 8.1% with the delay (lane bench run with signoff sim in the working tree).
+6729e43), and 8.1% with the delay (lane bench run with signoff sim in the working tree before
+3b09249, at the 20 ps trapezoidal step).
 
 The characterisation fits one delay a code. It minimises the error between the delayed biquad and
 the measured response up to 1.6 GHz, weighted by the energy density of the family's pulses at the
@@ -597,3 +598,6 @@ the tail past h62 is dropped (1 mV in sum on the 14 dB test channel). The noise 
 independent from bit to bit, the jitter is random only, and the model has no slicer metastability.
 Its sampling phase follows the pulse peak of each code, where the transistor lane's clock phase is
 fixed by its bench.
+The model has no kickback of the slicers. In the transistor lane the clock edge pulls the summer
+outputs towards zero from about 20 ps before the clock crossing for about 100 ps, which took about
+5% off the transistor eye at ff_cold (design notes, "Limiter fits that were not applied").

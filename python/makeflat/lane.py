@@ -1,6 +1,7 @@
 """Transistor lane bench: PRBS7 through a channel into rx_lane, compared with what was sent."""
 
 import argparse
+import dataclasses
 import os
 import re
 import sys
@@ -52,6 +53,56 @@ CORNERS = ngspice.CORNERS
 
 class LaneError(RuntimeError):
     pass
+
+
+# integration
+
+METHODS = ("trap", "gear")
+MAX_STEP_RANGE = (1e-12, CLOCK_EDGE)
+RELTOL_RANGE = (1e-6, 1e-2)
+ABSTOL_RANGE = (1e-15, 1e-5)
+VNTOL_RANGE = (1e-9, 1e-3)
+
+
+@dataclasses.dataclass(frozen=True)
+class Integration:
+    """Method, maximum step and tolerances of every lane deck, its clock run included.
+
+    The defaults are the cheapest setting whose eye held within 2% and whose model agreement
+    held within 2 points at half the step, at ff_cold and ss_cold on the 14 dB and 2 dB channels
+    (make convergence).
+    """
+    method: str = "trap"
+    max_step: float = 10e-12
+    reltol: float = 1e-3
+    abstol: float = 1e-6
+    vntol: float = 1e-5
+
+    def check(self):
+        if self.method not in METHODS:
+            raise LaneError(f"integration method {self.method!r} is not one of {', '.join(METHODS)}")
+        for name, value, (low, high) in (("maximum step", self.max_step, MAX_STEP_RANGE),
+                                          ("reltol", self.reltol, RELTOL_RANGE),
+                                          ("abstol", self.abstol, ABSTOL_RANGE),
+                                          ("vntol", self.vntol, VNTOL_RANGE)):
+            if not low <= value <= high:
+                raise LaneError(f"{name} {value:g} is outside {low:g} to {high:g}")
+        return self
+
+    def options(self):
+        order = " maxord=2" if self.method == "gear" else ""
+        return (f".option klu method={self.method}{order} reltol={self.reltol:g} "
+                f"abstol={self.abstol:g} vntol={self.vntol:g}")
+
+    def tran(self, stop):
+        return f"tran 1p {stop:.6e} 0 {self.max_step * 1e12:g}p"
+
+    def label(self):
+        return (f"{self.method} {self.max_step * 1e12:g} ps, reltol {self.reltol:g}, "
+                f"abstol {self.abstol:g}, vntol {self.vntol:g}")
+
+
+DEFAULT_INTEGRATION = Integration()
 
 
 # codes
@@ -301,7 +352,7 @@ PROBES = {
 
 
 def bench_deck(title, includes, vdd, levels, start, clock_delay, codes, stop, raw_name, channel,
-               arrival=None, xmu=0.5):
+               arrival=None, setting=DEFAULT_INTEGRATION):
     """The lane deck. With an arrival, the deck first runs CLOCK_RUN with the bench clock at 0,
     finds the buffer delay and moves the bench clock to sampling_delay(arrival, delay)."""
     includes_text = "\n".join(f".include {path}" for path in includes)
@@ -342,14 +393,13 @@ r_rst rst_source rst 50
 * logic input estimates
 {loads}
 
-* klu with floors of 1 uA and 10 uV runs the lane about twice as fast as the defaults. Device
-* bypass would be faster still, but it finds a false operating point at the cold corners.
-.option klu abstol=1e-6 vntol=1e-5{f" xmu={xmu:g}" if xmu != 0.5 else ""}
+* device bypass would be faster, but it finds a false operating point at the cold corners
+{setting.options()}
 .control
 set num_threads=1
 set filetype=binary
-{clock_search(vdd, arrival) if arrival is not None else ""}save {probes}
-tran 1p {stop:.6e} 0 20p
+{clock_search(vdd, arrival, setting) if arrival is not None else ""}save {probes}
+{setting.tran(stop)}
 write {raw_name} {probes}
 quit 0
 .endc
@@ -426,11 +476,11 @@ def buffer_delay(time, clock, vdd, clock_delay):
     return float(np.median((edges - source) % CLOCK_PERIOD))
 
 
-def clock_search(vdd, arrival):
+def clock_search(vdd, arrival, setting=DEFAULT_INTEGRATION):
     """Control lines that set the bench clock from a first run, as buffer_delay and
     sampling_delay do, in the same ngspice run as the lane, so the netlist is expanded once."""
     pulse = f"{CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {UI - CLOCK_EDGE:.6e} {CLOCK_PERIOD:.6e}"
-    lines = ["save v(xlane.clk_even)", f"tran 1p {CLOCK_RUN:.6e} 0 20p",
+    lines = ["save v(xlane.clk_even)", setting.tran(CLOCK_RUN),
              "write clock.raw v(xlane.clk_even)", "let offsets = vector(3)"]
     for index in range(3):
         lines += [f"meas tran clock_edge{index} when v(xlane.clk_even)={vdd / 2:.6g} "
@@ -447,10 +497,10 @@ def clock_search(vdd, arrival):
     return "\n".join(lines) + "\n"
 
 
-def pulse_run(run_dir, includes, vdd, ctle_code, channel):
+def pulse_run(run_dir, includes, vdd, ctle_code, channel, setting=DEFAULT_INTEGRATION):
     codes = {"ctle": ctle_code, "tap": 0, "level": 0}
     deck = bench_deck("* makeflat lane pulse response", includes, vdd, [1, 0], PULSE_START, 0.0,
-                      codes, PULSE_START + PULSE_WINDOW, "pulse.raw", channel)
+                      codes, PULSE_START + PULSE_WINDOW, "pulse.raw", channel, setting=setting)
     waves, cpu = run_ngspice(run_dir, "pulse.sp", deck, "pulse.raw")
     time = waves["time"]
     summed = waves["sum_even_p"] - waves["sum_even_n"]
@@ -465,7 +515,8 @@ def pulse_run(run_dir, includes, vdd, ctle_code, channel):
     return grid, response, delay, cpu
 
 
-def lane_run(run_dir, includes, vdd, codes, clock_delay, bit_count, arrival, channel, xmu=0.5):
+def lane_run(run_dir, includes, vdd, codes, clock_delay, bit_count, arrival, channel,
+             setting=DEFAULT_INTEGRATION):
     """The lane on PRBS7. With clock_delay None the deck sets its own bench clock from a first run,
     and the delay it applied is checked against buffer_delay and sampling_delay on that run."""
     words = -(-bit_count // 8)
@@ -476,7 +527,7 @@ def lane_run(run_dir, includes, vdd, codes, clock_delay, bit_count, arrival, cha
     search = clock_delay is None
     deck = bench_deck("* makeflat lane prbs7", includes, vdd, levels, HOLD,
                       0.0 if search else clock_delay, codes, stop, "lane.raw", channel,
-                      arrival if search else None, xmu)
+                      arrival if search else None, setting)
     raw_names = ["lane.raw", "clock.raw"] if search else ["lane.raw"]
     try:
         raws, cpu = ngspice.run(run_dir, "lane.sp", deck, raw_names)
@@ -676,6 +727,70 @@ def plot_eye(path, time, halves, title):
     plt.close(figure)
 
 
+# settings and reuse
+
+def integration_from(options):
+    return Integration(options.method, options.maxstep_ps * 1e-12, options.reltol,
+                       options.abstol, options.vntol).check()
+
+
+def reused_training(folder, corner, channel):
+    """Deck includes, supply, parameters, training result and model plusargs of an earlier lane
+    run at the same corner and channel.
+
+    The includes are those of the earlier lane deck, so the transistors are the netlists that
+    were characterised, whether that run was under signoff or not.
+    """
+    folder = Path(folder).resolve()
+    model_dir = folder / "model"
+    params_path = model_dir / "characterise" / f"params_{corner}.txt"
+    if not params_path.is_file():
+        raise LaneError(f"{folder} holds no characterisation at {corner}")
+    deck = folder / "lane.sp"
+    if not deck.is_file():
+        raise LaneError(f"{folder} holds no lane deck, so its netlists are unknown")
+    includes = [Path(line.split(None, 1)[1].strip())
+                for line in deck.read_text().splitlines() if line.startswith(".include ")]
+    if channel not in includes:
+        raise LaneError(f"{folder} ran on another channel than {channel}")
+    absent = [str(path) for path in includes if not path.is_file()]
+    if absent:
+        raise LaneError(f"{folder}: the lane deck's includes are gone: {' '.join(absent)}")
+    vdd = header_supply(includes[0], corner)
+
+    member = family_member(channel)
+    name = member if member is not None else characterise.USER
+    result_path = model_dir / f"train_{name}_result.txt"
+    if not result_path.is_file():
+        raise LaneError(f"{folder} holds no training on {name}")
+    params = characterise.read_params(params_path)
+    trained = train.parse_result(result_path)
+    trained["cursors"] = model_bench.read_cursors(model_dir / f"cursors_{name}.txt")
+    if member is not None:
+        plusargs = [f"+rnm_channel=pulse_{member}"]
+    else:
+        pulse = characterise.user_pulse_path(params_path.parent, corner)
+        if not pulse.is_file():
+            raise LaneError(f"{folder} holds no user pulse at {corner}")
+        plusargs = [f"+rnm_pulse={pulse}"]
+    return includes, vdd, params_path, params, trained, plusargs
+
+
+def header_supply(header, corner):
+    """The supply that a deck header sets, checked against the corner's."""
+    text = Path(header).read_text(errors="replace")
+    values = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.M | re.I)
+    if len(values) != 1:
+        raise LaneError(f"{header}: {len(values)} vdd parameters, one expected")
+    try:
+        vdd = float(values[0])
+    except ValueError:
+        raise LaneError(f"{header}: garbled vdd '{values[0]}'") from None
+    if abs(vdd - CORNERS[corner][1]) > 1e-9:
+        raise LaneError(f"{header} sets vdd {vdd:g}, {corner} has {CORNERS[corner][1]:g}")
+    return vdd
+
+
 # command line
 
 def main(argv=None):
@@ -688,8 +803,18 @@ def main(argv=None):
                         "and on any other netlist as a user channel")
     parser.add_argument("--bits", type=int, default=256,
                         help="bits to compare, whole words of at least two PRBS7 periods")
-    parser.add_argument("--xmu", type=float, default=0.5,
-                        help="trapezoidal damping of the lane run, 0.5 for none")
+    parser.add_argument("--method", choices=METHODS, default=DEFAULT_INTEGRATION.method,
+                        help="integration method of every run in the deck (gear at order 2)")
+    parser.add_argument("--maxstep-ps", type=float, default=DEFAULT_INTEGRATION.max_step * 1e12,
+                        help="maximum time step")
+    parser.add_argument("--reltol", type=float, default=DEFAULT_INTEGRATION.reltol)
+    parser.add_argument("--abstol", type=float, default=DEFAULT_INTEGRATION.abstol,
+                        help="current tolerance in A")
+    parser.add_argument("--vntol", type=float, default=DEFAULT_INTEGRATION.vntol,
+                        help="voltage tolerance in V")
+    parser.add_argument("--trained-from", type=Path, metavar="RUN_FOLDER",
+                        help="convergence runs outside signoff: the characterisation, trained codes "
+                        "and netlists of an earlier lane run at the same corner and channel")
     parser.add_argument("--ctle-code", type=int,
                         help="with --pulse-codes, the CTLE code (default: the budget's choice with --codes, "
                         f"else {DEFAULT_CTLE_CODE})")
@@ -723,39 +848,54 @@ def main(argv=None):
 
 
 def _run(options, signoff):
+    if options.bits < 254:
+        raise LaneError("the compare needs two PRBS7 periods (254 bits) at least")
+    setting = integration_from(options)
+    if options.trained_from is not None:
+        if signoff:
+            raise LaneError("--trained-from reuses an earlier run's training and is refused "
+                            "under signoff")
+        if options.pulse_codes:
+            raise LaneError("--trained-from and --pulse-codes exclude each other")
     run_dir = Path(os.environ["SIGNOFF_DIR"]) if signoff else options.out
     if run_dir is None:
         run_dir = ROOT / "build" / "lane" / options.corner
     run_dir = run_dir.resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    if options.bits < 254:
-        raise LaneError("the compare needs two PRBS7 periods (254 bits) at least")
-    if not 0.4 <= options.xmu <= 0.5:
-        raise LaneError(f"xmu {options.xmu} is outside 0.4 to 0.5")
+    print(f"integration: {setting.label()}")
 
     channel = options.channel.resolve()
     if not channel.is_file():
-        if signoff:
+        if signoff or options.trained_from is not None:
             raise LaneError(f"no channel netlist {channel}")
         print(f"note: {channel} is missing, the placeholder ladder stands in", file=sys.stderr)
         channel = PLACEHOLDER_CHANNEL
-    includes, vdd, standins = prepare_netlists(run_dir, signoff, set(options.standin),
-                                               options.allow_standins or (not signoff),
-                                               options.corner)
-    includes.append(channel)
     channel_name = characterise.channel_subckt(channel)
+    corner = os.environ["SIGNOFF_CORNER"] if signoff else options.corner
+
+    if options.trained_from is not None:
+        includes, vdd, params_path, params, trained, channel_plusargs = reused_training(
+            options.trained_from, corner, channel)
+        block_figures = None
+        standins = [path.name for path in includes if path.name == "standins.spice"]
+        print(f"trained from: {options.trained_from.resolve()}")
+    else:
+        includes, vdd, standins = prepare_netlists(run_dir, signoff, set(options.standin),
+                                                   options.allow_standins or (not signoff),
+                                                   options.corner)
+        includes.append(channel)
     print("stand-ins: " + (" ".join(standins) if standins else "none"))
 
     if options.pulse_codes:
         if signoff:
             raise LaneError("pulse-response codes are a design aid and are refused under signoff")
-        return _run_on_pulse_codes(options, run_dir, includes, vdd, channel, channel_name)
+        return _run_on_pulse_codes(options, run_dir, includes, vdd, channel, channel_name, setting)
 
     # training on the model at this corner, over the same channel
     model_dir = run_dir / "model"
-    corner = os.environ["SIGNOFF_CORNER"] if signoff else options.corner
-    params_path, params, block_figures, trained, channel_plusargs = train_on_channel(
-        model_dir, corner, signoff, channel)
+    if options.trained_from is None:
+        params_path, params, block_figures, trained, channel_plusargs = train_on_channel(
+            model_dir, corner, signoff, channel)
     print(f"model channel: {' '.join(channel_plusargs)}")
     if not trained["trained"]:
         raise LaneError(f"training on the model failed (cause {trained['fail_cause']}), "
@@ -768,7 +908,7 @@ def _run(options, signoff):
 
     # transistor lane, with the sampling phase found in the same run
     waves, sent, lane_cpu, stop, clock_delay, delay = lane_run(
-        run_dir, includes, vdd, codes, None, options.bits, arrival, channel_name, options.xmu)
+        run_dir, includes, vdd, codes, None, options.bits, arrival, channel_name, setting)
     result = analyse(waves, sent, vdd, options.bits, arrival)
     plot_eye(options.plot or run_dir / "eye.png", waves["time"], result["halves"],
              f"summer output at {options.corner}, {result['bits']} bits, trained codes")
@@ -803,10 +943,12 @@ def _run(options, signoff):
         "energy_pj_per_bit": result["energy"] * 1e12,
         "supply_ma": result["current"] * 1e3,
         "baseline_mv": result["baseline"] * 1e3,
-        **block_gains(params, block_figures, codes["ctle"], codes["gain_low"]),
+        **(block_gains(params, block_figures, codes["ctle"], codes["gain_low"])
+           if block_figures is not None else {}),
         "cpu_s_per_bit": lane_cpu / (stop / UI),
         "lane_cpu_s": lane_cpu,
-        "cpu_s": lane_cpu + block_figures.get("cpu_s", 0.0) + trained["cpu_s"],
+        "cpu_s": lane_cpu + (block_figures.get("cpu_s", 0.0) + trained["cpu_s"]
+                             if block_figures is not None else 0.0),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
@@ -838,7 +980,7 @@ def block_gains(params, block_figures, code, gain_low=0):
     }
 
 
-def _run_on_pulse_codes(options, run_dir, includes, vdd, channel, channel_name):
+def _run_on_pulse_codes(options, run_dir, includes, vdd, channel, channel_name, setting):
     ctle_code = options.ctle_code
     if ctle_code is None and options.codes is not None:
         ctle_code = ctle_code_from_budget(channel, options.codes)
@@ -846,7 +988,8 @@ def _run_on_pulse_codes(options, run_dir, includes, vdd, channel, channel_name):
         ctle_code = DEFAULT_CTLE_CODE
         print(f"note: no CTLE code table, code {ctle_code} is assumed", file=sys.stderr)
 
-    grid, response, delay, pulse_cpu = pulse_run(run_dir, includes, vdd, ctle_code, channel_name)
+    grid, response, delay, pulse_cpu = pulse_run(run_dir, includes, vdd, ctle_code, channel_name,
+                                                 setting)
     np.savetxt(run_dir / "pulse.txt", np.column_stack([grid, response]),
                header="time response_at_summer")
     found = codes_from_pulse(grid, response, PULSE_START, options.tap_lsb_mv * 1e-3,
@@ -863,7 +1006,7 @@ def _run_on_pulse_codes(options, run_dir, includes, vdd, channel, channel_name):
 
     waves, sent, lane_cpu, stop, _, _ = lane_run(run_dir, includes, vdd, codes, clock_delay,
                                                  options.bits, found["delay"], channel_name,
-                                                 options.xmu)
+                                                 setting)
     result = analyse(waves, sent, vdd, options.bits, found["delay"])
     plot_eye(options.plot or run_dir / "eye.png", waves["time"], result["halves"],
              f"summer output at {options.corner}, {result['bits']} bits, pulse-response codes")

@@ -17,6 +17,15 @@ ck_p, ck_n 800 MHz -> clk_buf -> slicers, demux4      clk_div -> clk400, clk200,
 ibias 100 uA -> bias -> tails and DACs
 ```
 
+Two commands set up the project and run it, on a machine with the tools listed under Tools:
+
+| command | what it does |
+|---|---|
+| `make lane` | installs the Python packages into build/venv, netlists the cells, draws the CTLE, characterises the blocks at tt, trains the logic on the model and runs the transistor lane over the 14 dB channel (about 20 CPU minutes) |
+| `make check` | the tests of the project in parallel, with the synthesis check of the logic and the integration model's example |
+
+`make signoff` then runs the sign-off command on both configurations, every bench at every corner.
+
 The equaliser's code bank tracks channel loss at a nearly constant DC gain. Each code moves the zero
 with a switched MIM bank, and two trim paths across Rs open at the upper codes so that the ratio of
 the first pole to the zero rises with the code. The code then stands for one length of a family of
@@ -171,15 +180,32 @@ own Touchstone file fitted by the user-channel path, and checks 8192 words free 
 
 ## A user's channel
 
-A chip team's own backplane comes in as a four-port Touchstone file. `make user-channel
-TOUCHSTONE=FILE PORTS="a b c d"` vector-fits it with scikit-rf into a SPICE subcircuit with the ports
-of the project's channels, with the bulk delay taken out of the transfer terms only and put back as
-lossless lines on the transmitter-side legs, and prints its checks (SDD21 within 0.5 dB and SDD22
-within 0.02 of the file to 3.2 GHz, the pulse against an inverse FFT of the file's SDD21). A
-garbled file, a non-passive one and a port order whose thru terms are not the largest are refused
-with a plain message. `make user-budget`, `make user-model` and `make user-lane` then run the
-budget, the model bench and the lane bench at CORNER on the fitted channel. The datasheet's section
-on bringing your own channel gives the tolerances.
+A chip team's own backplane comes in as a four-port Touchstone file referred to 50 ohm, from 0 Hz
+or at most 50 MHz up to at least 3.2 GHz. `make user-channel TOUCHSTONE=FILE PORTS="a b c d"`
+vector-fits it with scikit-rf into a SPICE subcircuit with the ports of the project's channels, named
+user_ and the file's stem in lower case with other characters turned into _. The bulk delay is taken
+out of the transfer terms only and put back as a lossless line on the incident wave that drives
+them, so SDD11 and SDD22 keep their measured timing. The far end's echo in the reflection terms of a
+long channel is fitted in pieces, each behind a line of its round-trip delay. Without a 0 Hz point,
+DC comes from a trend of each leg's loss over the 100 MHz after the first point, and a first point
+more than 0.5 dB off that trend is brought to it for the fit and left out of the checks. The fit
+prints its checks (SDD21 within 0.5 dB and SDD22 within 0.02 of the file to 3.2 GHz, the pulse in
+ngspice against an inverse FFT of the file's SDD21) and, without a limit, SDD11 against the file,
+each leg's DC, the fastest pole and the transient cost of the channel alone.
+
+A garbled or non-passive file, a band that starts above 50 MHz or ends below 3.2 GHz, a step too
+coarse for the thru's delay (with the step that it needs), a port order whose thru terms are not the
+largest and a fit that stays active after enforcement are refused with a plain message. `make
+user-budget`, `make user-model` and `make user-lane` then run the budget, the model bench and the
+lane bench at CORNER on the fitted channel. The datasheet's section on bringing your own channel
+gives the tolerances. The generated cases of the tests (tests/cases/ts_*.s4p, written by `make
+touchstone-cases`) pass every check, or are refused where they are meant to be, except
+ts_start_50mhz, a listed miss. It starts at 50 MHz, its DC comes out 1.0 dB high, and its pulse peak
+(189.30 mV against 187.29 mV) and cursors miss the limit of 1.87 mV (tests/test_user_cases.py with
+the fit of 78863be), so a start at 10 MHz or below is to be preferred. A fitted channel also costs
+the transistor lane about eight times the Newton iterations of the ladder, for a cause not yet
+found, and make user-lane on the reflective case at ss_hot ran past its 40-minute limit (working
+tree before 78863be).
 
 ## Tools
 
@@ -187,8 +213,10 @@ The sign-off command `signoff` is a tool that this project needs. Its last line 
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 signoff/pending. Besides it the build uses ngspice 45, xschem, Magic, KLayout, Icarus Verilog 13
 (iverilog and vvp), Yosys with its built-in read_slang, OpenROAD with the OpenROAD flow scripts in
-$FLOW_HOME, the SKY130 PDK under $PDK_ROOT and Python 3.11 with venv. The Makefile installs the Python packages named in requirements.txt, at the versions
-pinned there, into build/venv.
+$FLOW_HOME, the SKY130 PDK under $PDK_ROOT and Python 3.11 with venv. The Makefile installs the
+Python packages named in requirements.txt, at the versions pinned there, into build/venv. `make
+check` runs pytest with pytest-xdist on TEST_JOBS workers (one a core by default), each test file on
+one worker.
 
 | command | what it does |
 |---|---|
@@ -202,12 +230,14 @@ pinned there, into build/venv.
 | `make user-channel` | fits a four-port Touchstone file (TOUCHSTONE, PORTS) into build/user_channel/ |
 | `make user-budget` | the link budget of the same file |
 | `make user-model`, `make user-lane` | the model bench and the lane bench at CORNER on the fitted channel, outside CI |
+| `make touchstone-cases` | regenerates the four-port Touchstone cases of the user-channel tests in tests/cases/ |
 | `make check` | the tests as CI runs them, with the synthesis check of the logic and the integration example |
 | `make rtl-check` | Yosys reads the logic with read_slang and fails on a latch, a multiple driver or an unknown port |
 | `make model-params` | regenerates model/params/params_CORNER.txt from the model bench at each corner (the tt set is the logic bench's) |
 | `make ctle-codes` | regenerates the budget's CTLE code table tests/cases/ctle_codes_tt.csv from ctle_ac at tt |
 | `make channels` | regenerates the channel netlists and Touchstone files in channel/ |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI |
+| `make convergence` | the convergence run of the lane's integration setting, at ff_cold and ss_cold on the 14 dB and 2 dB channels, into build/convergence/ (hours, outside CI, JOBS processes at once) |
 | `make signoff` | `signoff run` on signoff/ctle.toml and signoff/makeflat.toml, every bench at every corner |
 
 CI runs `.ci/run`, which builds everything, draws the layout, runs `make check`, runs `signoff run`
