@@ -215,7 +215,7 @@ r_load ck_n 0 1k
 .control
 set num_threads=1
 {lane.clock_search(1.8, arrival)}save v(xlane.clk_even)
-tran 1p 10n 0 20p
+{lane.DEFAULT_INTEGRATION.tran(10e-9)}
 write lane.raw v(xlane.clk_even)
 quit 0
 .endc
