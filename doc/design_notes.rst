@@ -730,8 +730,10 @@ nodes of the front end that the large signal drives into compression. A damping 
 that window from 31,586 iterations to 6,956 and the rejected points to 2. On the 14 dB lane it
 changed nothing in the iteration count, but the ff_cold lane with it gave an eye of 365.1 mV
 against 390.1 mV in the CI run, and model agreement 25.1% against the limit of 20%, so only
-lane_short runs with xmu 0.49. Its eye at ss_cold moved from 680.3 to 682.4 mV and its agreement
-from 9.26% to 8.92%.
+lane_short ran with xmu 0.49. Its eye at ss_cold moved from 680.3 to 682.4 mV and its agreement
+from 9.26% to 8.92%. A damping chosen by its outcome for one bench left the numerical error unknown,
+and the converged setting described under "Integration setting of the lane" has since replaced it
+for every lane bench.
 
 The lane's clock run, which found the buffer delay before the lane run, was a second ngspice
 process that expanded the whole lane netlist again for 6 ns of transient. The lane deck now runs
@@ -948,7 +950,28 @@ ts_reflective with a rel of 1 on its T lines, while the poles of every fit lie w
 the fitted channel takes about the time points of the ladder (5963 against 5801 over 128 bits of
 PRBS7), so the cost comes from its coupling with the lane's front end (clock runs of the lane deck
 at ss_hot in the working tree before 78863be). The report's transient cost row runs the channel
-alone and does not show it. The cause is under study.
+alone and does not show it.
+
+The cost came from the subcircuit's port frame. The incident wave was formed by a zero-volt sensing
+source, a current-controlled and a voltage-controlled source, and every reflection term closed an
+instantaneous loop from the port current back into the port. The same frame with the reflection
+terms left out cost what four 50 ohm resistors cost. The ports are now built of voltage-controlled
+sources only, with the reflected wave summed on a node of its own and the incident wave formed as
+twice the port voltage less the reflected one. Over the 6 ns clock run at ss_hot and the 10 ps step
+the fit of ts_reflective then took 3408 Newton iterations and 11 rejected points (55.6 CPU s)
+against 10116 and 73 (147.2 CPU s) before and 2210 and 0 (40.5 CPU s) for the 14 dB ladder, and the
+fit of the 17 dB channel took the ladder's 2210 and 0 (33.8 CPU s). Neither the Sparse solver
+(22137 iterations) nor Gear integration (35821) was a cure in the lane deck. The report gains a row,
+lane front-end cost, with the iterations, rejected points and CPU seconds of 18 bits of PRBS7
+through the fit into the receiver's input cells at ss_hot, beside the same run of the 14 dB ladder.
+
+The fit of ts_stripline is still slow in that row (16865 iterations and 134 rejected points against
+2670 and 0). Its reflection constants are 0.40, so above the fitted band each port looks like
+about 117 ohm, and four plain 117 ohm resistors in place of the channel are as slow (10714
+iterations, 77 rejected). Bounding the constant term of the reflections has not been tried. make
+user-lane was not run again on the new frame. These runs are clock runs and front-end decks in the
+working tree after 9c8a78a, taken while another run loaded the machine, so their CPU seconds moved
+by up to 40% between identical runs.
 
 Integration setting of the lane
 -------------------------------
@@ -993,5 +1016,9 @@ present tolerances, and settled compares a step with half of it. The 10 ps trans
 end, but the bench stopped after ngspice, so their figures come from the lane bench's own analysis
 of each run's waveforms, and their CPU time was not recorded. Their column gives ngspice's wall
 time, which bounds it from above. On the 2 dB member at ss_cold the 20 ps step costs more than
-10 ps, because the trapezoidal rule rings there and rejects points at the longer step. Tighter
-tolerances and Gear integration were not run.
+10 ps, because the trapezoidal rule rings there and rejects points at the longer step. At 10 ps
+with tighter tolerances (reltol 1e-4, abstol 1e-9, vntol 1e-6) the eye moved by about 0.05% and the
+agreement by less than 0.1 point on both cases at ss_cold (752.7 mV and 3.17% on the 14 dB channel,
+672.5 mV and 10.53% on the 2 dB member) at 2.5 to 3 times the CPU time. The same pair at ff_cold was
+stopped unfinished, so the tolerances are shown settled at ss_cold only. Gear integration and
+tighter tolerances at 20 ps were not run.

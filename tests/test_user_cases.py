@@ -93,6 +93,13 @@ def test_case_meets_every_check(fits, name):
     print(f"{FITTED[name]}: transient cost {fitted_cpu:.1f} CPU s, 14 dB ladder {ladder_cpu:.1f} CPU s, "
           f"ratio {fitted_cpu / ladder_cpu:.2f}")
 
+    # the same with the receiver's input cells behind the channel, where the lane's cost shows
+    front_end = row(report, "lane front-end cost")
+    fitted_iterations = number(front_end, r"^(\d+) Newton iterations")
+    ladder_iterations = number(front_end, r"against (\d+) Newton iterations")
+    assert fitted_iterations > 0 and ladder_iterations > 0
+    print(f"{FITTED[name]}: lane front end {front_end}, iteration ratio {fitted_iterations / ladder_iterations:.2f}")
+
 
 def test_low_first_point_left_out(fits):
     # S31 2 dB low at 10 MHz with S13 as the line gives, as on a measured pair, leaves DC alone

@@ -80,6 +80,9 @@ def test_17db_channel_through_the_whole_path(fitted):
     assert float(re.search(r"^  dc point +tx_p-rx_p ([\d.]+)", report, re.M).group(1)) == pytest.approx(0.8288, abs=1e-3)
     assert re.search(r"^  dc point .*from the file's 0 Hz point$", report, re.M)
     assert re.search(r"^  transient cost +[\d.]+ CPU s against [\d.]+ CPU s for chan_14db.spice", report, re.M)
+    assert re.search(r"^  lane front-end cost +\d+ Newton iterations, \d+ of \d+ time points rejected, [\d.]+ CPU s "
+                     r"against \d+ Newton iterations, \d+ of \d+ time points rejected, [\d.]+ CPU s for chan_14db.spice",
+                     report, re.M)
     assert figure(report, "fastest pole") <= user_channel.POLE_LIMIT / 1e9 + 1e-9
 
     fitted_network = skrf.Network(str(out / f"{NAME}.s4p"))
@@ -454,3 +457,20 @@ def test_passivity_sees_the_echo_add_in_phase():
         assert user_channel.largest_singular_value(part).max() < 1.0
     assert user_channel.enforce(model)
     assert user_channel.passivity(model)[0] <= 1.0
+
+
+def test_front_end_counts_read_the_rusage_lines():
+    log = ("Transient iterations = 9326\nTransient timepoints = 1489\nAccepted timepoints = 1425\n"
+           "Rejected timepoints = 64\nTransient iterations for the last time point = 0\n")
+    cost = user_channel.front_end_counts(log, "chan", 50.0)
+    assert (cost.iterations, cost.timepoints, cost.rejected) == (9326, 1489, 64)
+    assert cost.text() == "9326 Newton iterations, 64 of 1489 time points rejected, 50.0 CPU s"
+
+
+@pytest.mark.parametrize("log", ["", "Transient iterations = 12\nTransient timepoints = 7\n",
+                                 "Transient iterations = 12\nTransient timepoints = 7\nRejected timepoints = x\n",
+                                 "Transient iterations = 12\nTransient iterations = 13\nTransient timepoints = 7\n"
+                                 "Rejected timepoints = 0\n"])
+def test_front_end_counts_refuse_a_missing_or_garbled_log(log):
+    with pytest.raises(user_channel.UserChannelError):
+        user_channel.front_end_counts(log, "chan", 1.0)

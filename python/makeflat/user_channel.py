@@ -93,10 +93,16 @@ PULSE_TAIL = 8
 PULSE_TOLERANCE = 1e-3
 PULSE_TOLERANCE_FRACTION = 0.01
 
-# transient cost, PRBS7 through the channel alone at the lane's own step and options
+# transient cost, PRBS7 through the channel alone at the lane's own integration setting
 COST_BITS = 128
-COST_STEP = 20e-12
 COST_LADDER = ROOT / "channel" / "chan_14db.spice"
+
+# a fitted channel alone runs as fast as the ladder, but the lane behind it took several times the
+# ladder's Newton iterations at ss_hot, so the cost is also measured with the receiver's input cells
+# behind the channel
+FRONT_END_CELLS = ("rx_pad", "rx_term", "ctle", "gain_stage", "bias")
+FRONT_END_CORNER = "ss_hot"
+FRONT_END_BITS = 18
 
 LAYOUT = (("transfer", RECEIVER, TRANSMITTER), ("tx reflection", TRANSMITTER, TRANSMITTER),
           ("rx reflection", RECEIVER, RECEIVER))
@@ -777,24 +783,34 @@ def _number(value):
 def subcircuit(model, name, comments):
     """SPICE subcircuit of the model.
 
-    Each port is a 50 ohm Norton source whose current carries the reflected wave, and the incident
-    wave appears as u = v + 50 i on the port's wave node. A block behind a delay takes its port's
-    wave through a matched line of that delay, so the transfer terms carry the bulk delay while each
-    port's own reflection keeps its measured timing. Every pole has a state for each port whose
-    column uses it, scaled to the size of u so that no node sits far below a microvolt.
+    Each port is a 50 ohm Norton source whose current carries the reflected wave w, summed on the
+    port's reflection node, and the incident wave u = v + 50 i = 2 v - w appears on its wave node.
+    A block behind a delay takes its port's wave through a matched line of that delay, so the
+    transfer terms carry the bulk delay while each port's own reflection keeps its measured timing.
+    Every pole has a state for each port whose column uses it, scaled to the size of u so that no
+    node sits far below a microvolt.
     """
     lines = [f"* {comment}" for comment in comments]
     lines.append(f".subckt {name} {' '.join(PORT_NAMES)}")
-
-    # ports
-    for port in PORT_NAMES:
-        lines += [f"vsense_{port} {port} norton_{port} 0",
-                  f"rport_{port} norton_{port} 0 {PORT_IMPEDANCE:g}",
-                  f"ewave_{port} wave_{port} drop_{port} {port} 0 1",
-                  f"hwave_{port} drop_{port} 0 vsense_{port} {PORT_IMPEDANCE:g}"]
-
-    # delayed waves
     delays = {delay: index for index, delay in enumerate(model.delays, 1)}
+    lines_from = {column: set() for column in range(len(PORT_NAMES))}
+    for _, column, number, _, _ in model.entries():
+        if model.blocks[number].delay > 0:
+            lines_from[column].add(model.blocks[number].delay)
+
+    # ports of voltage-controlled sources only, because the same waves formed through a sensing
+    # source and a current-controlled source put every reflection in an instantaneous loop that
+    # cost the lane about four times the ladder's Newton iterations
+    for column, port in enumerate(PORT_NAMES):
+        load = (1 + len(lines_from[column])) / PORT_IMPEDANCE
+        lines += [f"rport_{port} {port} 0 {PORT_IMPEDANCE:g}",
+                  f"gport_{port} 0 {port} refl_{port} 0 {_number(1 / PORT_IMPEDANCE)}",
+                  f"rrefl_{port} refl_{port} 0 {PORT_IMPEDANCE:g}",
+                  f"rwave_{port} wave_{port} 0 {PORT_IMPEDANCE:g}",
+                  f"gwave_{port} 0 wave_{port} {port} 0 {_number(2 * load)}",
+                  f"gwaveback_{port} wave_{port} 0 refl_{port} 0 {_number(load)}"]
+
+    # delayed waves, each line a matched load on its wave node
     waves = {}
     for _, column, number, _, _ in model.entries():
         delay = model.blocks[number].delay
@@ -838,10 +854,10 @@ def subcircuit(model, name, comments):
     # reflected waves
     for row, column, number, residues, constant in model.entries():
         target, source = PORT_NAMES[row], PORT_NAMES[column]
-        norton = f"norton_{target}"
+        reflection = f"refl_{target}"
         if constant:
             wave = waves[(column, model.blocks[number].delay)]
-            lines.append(f"gd{number}_{target}_{source} 0 {norton} {wave} 0 "
+            lines.append(f"gd{number}_{target}_{source} 0 {reflection} {wave} 0 "
                          f"{_number(constant / PORT_IMPEDANCE)}")
         for k in np.flatnonzero(residues):
             pole, residue = model.blocks[number].poles[k], residues[k]
@@ -849,10 +865,10 @@ def subcircuit(model, name, comments):
             state = f"x{number}_{k}_{source}"
             tag = f"{number}_{k}_{target}_{source}"
             if pole.imag == 0:
-                lines.append(f"g{tag} 0 {norton} {state} 0 {_number(gain.real)}")
+                lines.append(f"g{tag} 0 {reflection} {state} 0 {_number(gain.real)}")
                 continue
-            lines.append(f"g{tag}r 0 {norton} {state}r 0 {_number(2 * gain.real)}")
-            lines.append(f"g{tag}i 0 {norton} {state}i 0 {_number(-2 * gain.imag)}")
+            lines.append(f"g{tag}r 0 {reflection} {state}r 0 {_number(2 * gain.real)}")
+            lines.append(f"g{tag}i 0 {reflection} {state}i 0 {_number(-2 * gain.imag)}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -911,6 +927,9 @@ def simulate_pulse(run_dir, netlist, name, stop=WINDOW):
 
 
 def cost_deck(netlist, name):
+    from makeflat import lane
+
+    setting = lane.DEFAULT_INTEGRATION
     levels = (prbs.prbs7(COST_BITS) * 2 - 1) * TX_SWING / 4
     points = [(0.0, levels[0])]
     for index in range(1, COST_BITS):
@@ -928,12 +947,12 @@ rsource_n source_n tx_n {PORT_IMPEDANCE:g}
 xchannel tx_p tx_n rx_p rx_n {name}
 rload_p rx_p 0 {PORT_IMPEDANCE:g}
 rload_n rx_n 0 {PORT_IMPEDANCE:g}
-.option klu abstol=1e-6 vntol=1e-5
+{setting.options()}
 .control
 set num_threads=1
 set filetype=binary
 save v(rx_p) v(rx_n)
-tran 1p {stop:.6e} 0 {COST_STEP:g}
+{setting.tran(stop)}
 write cost.raw v(rx_p) v(rx_n)
 quit 0
 .endc
@@ -950,6 +969,106 @@ def transient_cost(run_dir, netlist, name):
     except (ngspice.SimulationError, OSError, ValueError) as error:
         raise UserChannelError(f"the transient cost run of {name} failed: {error}") from None
     return cpu
+
+
+def front_end_deck(includes, vdd, netlist, name):
+    from makeflat import lane
+
+    levels = prbs.prbs7(FRONT_END_BITS) * 2 - 1
+    sides = []
+    for sign in (1, -1):
+        points = [(0.0, lane.TX_COMMON)]
+        for index in range(FRONT_END_BITS):
+            before = levels[index - 1] if index else 0
+            edge = LAUNCH + index * UI
+            points += [(edge, lane.TX_COMMON + sign * TX_SWING / 2 * before),
+                       (edge + TX_EDGE, lane.TX_COMMON + sign * TX_SWING / 2 * levels[index])]
+        sides.append(" ".join(f"{moment:.6g} {value:.6g}" for moment, value in points))
+    stop = LAUNCH + FRONT_END_BITS * UI
+    setting = lane.DEFAULT_INTEGRATION
+    cells = "\n".join(f".include {Path(path).resolve()}" for path in includes)
+    return f"""* lane front end behind {name}
+{cells}
+.include {Path(netlist).resolve()}
+v_vdd vdd 0 {vdd:g}
+i_bias vdd ibias_in 100u
+v_tx_p tx_source_p 0 pwl({sides[0]})
+v_tx_n tx_source_n 0 pwl({sides[1]})
+r_tx_p tx_source_p tx_p {PORT_IMPEDANCE:g}
+r_tx_n tx_source_n tx_n {PORT_IMPEDANCE:g}
+c_tx_pad_p tx_p 0 200f
+c_tx_pad_n tx_n 0 200f
+xchannel tx_p tx_n rx_p rx_n {name}
+c_couple_p rx_p pad_p 100n
+c_couple_n rx_n pad_n 100n
+v_code2 code2 0 {vdd:g}
+v_code1 code1 0 {vdd:g}
+v_code0 code0 0 {vdd:g}
+v_cal cal 0 0
+v_gain_low gain_low 0 0
+xpad pad_p pad_n vdd 0 rx_pad
+xterm pad_p pad_n vcm vdd 0 rx_term
+xctle pad_p pad_n vcm cal code2 code1 code0 ctle_p ctle_n ib_ctle vdd 0 ctle
+xgain ctle_p ctle_n gain_p gain_n ib_gain gain_low vdd 0 gain_stage
+xbias ibias_in ib_ctle ib_gain vdd vdd vdd vdd vdd vdd vdd 0 bias
+c_wire_pad_p pad_p 0 10f
+c_wire_pad_n pad_n 0 10f
+c_wire_ctle_p ctle_p 0 10f
+c_wire_ctle_n ctle_n 0 10f
+c_summers_p gain_p 0 80f
+c_summers_n gain_n 0 80f
+{setting.options()}
+.control
+set num_threads=1
+set filetype=binary
+save v(gain_p) v(gain_n)
+{setting.tran(stop)}
+rusage all
+write front_end.raw v(gain_p) v(gain_n)
+quit 0
+.endc
+.end
+"""
+
+
+@dataclass
+class FrontEndCost:
+    iterations: int
+    timepoints: int
+    rejected: int
+    cpu: float
+
+    def text(self):
+        return (f"{self.iterations} Newton iterations, {self.rejected} of {self.timepoints} time points rejected, "
+                f"{self.cpu:.1f} CPU s")
+
+
+def front_end_cost(run_dir, netlist, name):
+    """Newton iterations, time points and CPU seconds of the lane's front end behind one channel."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        includes, vdd, missing = ngspice.netlist_includes(run_dir, FRONT_END_CELLS, FRONT_END_CORNER, False)
+        if missing:
+            raise ngspice.SimulationError(f"no netlist of {' '.join(missing)} in build/xschem")
+        deck = f"front_end_{name}.sp"
+        _, cpu = ngspice.run(run_dir, deck, front_end_deck(includes, vdd, netlist, name), ["front_end.raw"])
+        log = (run_dir / f"front_end_{name}.log").read_text(errors="replace")
+    except (ngspice.SimulationError, OSError, ValueError) as error:
+        raise UserChannelError(f"the front-end cost run of {name} failed: {error}") from None
+    return front_end_counts(log, name, cpu)
+
+
+def front_end_counts(log, name, cpu):
+    """The transient's counts from the rusage lines of an ngspice log."""
+    counts = []
+    for label in ("Transient iterations", "Transient timepoints", "Rejected timepoints"):
+        found = re.findall(rf"^{label} = (\d+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise UserChannelError(f"the front-end cost run of {name} printed {len(found)} '{label}' lines, "
+                                   f"not one")
+        counts.append(int(found[0]))
+    return FrontEndCost(*counts, cpu)
 
 
 @dataclass
@@ -1092,6 +1211,8 @@ def build(path, ports, name=None, out=None):
     (out / f"{name}_pulse.txt").write_text(pulse_text(name, path.name, (time, simulated), reference))
     fitted_cost = transient_cost(out, netlist, name)
     ladder_cost = transient_cost(out, COST_LADDER, COST_LADDER.stem)
+    fitted_front_end = front_end_cost(out / "front_end", netlist, name)
+    ladder_front_end = front_end_cost(out / "front_end", COST_LADDER, COST_LADDER.stem)
 
     checks = [
         ("sdd21 error", error21.max() <= SDD21_TOLERANCE_DB,
@@ -1158,7 +1279,10 @@ def build(path, ports, name=None, out=None):
         ("subcircuit", f"{netlist}, {len(netlist.read_text().splitlines())} lines"),
         ("transient", f"{cpu:.1f} CPU s for {stop * 1e9:.1f} ns at {TIME_STEP * 1e12:g} ps steps"),
         ("transient cost", f"{fitted_cost:.1f} CPU s against {ladder_cost:.1f} CPU s for {COST_LADDER.name}, "
-                           f"{COST_BITS} bits of PRBS7 alone at the lane's {COST_STEP * 1e12:g} ps step, one thread"),
+                           f"{COST_BITS} bits of PRBS7 alone at the lane's integration setting, one thread"),
+        ("lane front-end cost", f"{fitted_front_end.text()} against {ladder_front_end.text()} for "
+                                f"{COST_LADDER.name}, {FRONT_END_BITS} bits of PRBS7 into the receiver's input "
+                                f"cells at {FRONT_END_CORNER} and the lane's integration setting, one thread"),
     ]
     failures = [label for label, passed, _ in checks if not passed]
     if failures:
