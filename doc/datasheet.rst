@@ -498,13 +498,14 @@ cause of 3. Each time-out register counts in units of 16 clk100 cycles.
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from one run of ``.ci/run`` on commit 6729e43, in a clean clone
-with an empty HOME, which took 2246 s of wall time and 154.2 CPU minutes on 8 cores. That is within
-the aim of 180 CPU minutes. In that run ``signoff run`` ended SIGNOFF PASS on both the CTLE's own
-configuration and the lane's, whose spec check passed all 39 items, and all five planted faults
-were caught. What remains open is listed in signoff/pending, which holds five findings of the
-design review. The run column gives the commit and the bench that printed the figure. A worst
-figure is given with the corner at which it fell.
+Every figure in this section comes from one run of ``.ci/run`` on commit 9c8a78a, in a clean clone
+with an empty HOME, which took 3973 s of wall time and 289.8 CPU minutes on 8 cores. That is over
+the aim of 180 CPU minutes by 110 minutes, and the five transistor-lane runs took 131 CPU minutes of
+it. In that run ``signoff run`` ended SIGNOFF PASS on both the CTLE's own configuration and the
+lane's, whose spec check passed all 39 items, and all six planted faults were caught. What remains
+open is listed in signoff/pending, which held seven findings of the design review in that run. It now also holds four items found by that run and the work around it: the CI time, the model's agreement on the 2 dB member against the project's aim of 10%, the fitted channel's cost in make user-lane, and the Touchstone case that starts at 50 MHz. The
+run column gives the commit and the bench that printed the figure. A worst figure is given with
+the corner at which it fell.
 
 The CTLE is simulated from its layout, drawn in Magic and extracted with capacitance only, and every
 other block from its schematic netlist. Model figures come from the real-number model with its
@@ -512,7 +513,9 @@ parameters characterised from those netlists at the same corner, and the codes a
 training logic found on the model at that corner. Note that the sign-off report of the lane's
 configuration marks its rows as met on the schematic, because a configuration of kind models
 extracts nothing itself. The cell netlists in the run folders show the extracted CTLE in every bench
-that contains the CTLE.
+that contains the CTLE. The transistor lane integrates with the trapezoidal rule at a 10 ps maximum
+step, which a convergence run chose, and halving that step moved its eye by at most 0.6% and its
+model agreement by at most 0.6 points (design notes, Integration setting of the lane).
 
 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -534,157 +537,157 @@ Rows of the specification
      - 0 in 256 bits
      - tt
      - transistors, extracted CTLE, other blocks schematic
-     - 6729e43, lane
+     - 9c8a78a, lane
    * - prbs_corners
      - PRBS7 bit errors as above, every corner
      - at most 0 bits
      - 0 in 256 bits at each corner
      - all four
      - transistors, extracted CTLE, other blocks schematic
-     - 6729e43, lane
+     - 9c8a78a, lane
    * - prbs_bits
      - bits compared with those sent
      - at least 254
      - 256 at each corner
      - all four
      - transistors, extracted CTLE, other blocks schematic
-     - 6729e43, lane
+     - 9c8a78a, lane
    * - eye_height
      - vertical eye, differential, at the data-slicer input
      - at least 60 mV
-     - 708.9 mV
+     - 729.4 mV
      - ss_hot
      - transistors, extracted CTLE, other blocks schematic
-     - 6729e43, lane
+     - 9c8a78a, lane
    * - energy
      - receive energy, clock buffers included, logic excluded
      - at most 25 pJ/bit
      - 14.7 pJ/bit
      - tt
      - transistors, extracted CTLE, other blocks schematic
-     - 6729e43, lane
+     - 9c8a78a, lane
    * - model_agreement
      - model eye height against the transistor eye height, same codes and bits
      - at most 20%
-     - 17.06% (4.91% to 17.06%)
+     - 8.34% (2.74% to 8.34%)
      - all four, worst ff_cold
      - model against the transistor lane
-     - 6729e43, lane
+     - 9c8a78a, lane
    * - ctle_boost_lowest_code
      - CTLE gain at 800 MHz over DC, code 0
      - at most 2 dB
      - 0.68 dB
      - ss_hot
      - extracted CTLE, gain stage load schematic
-     - 6729e43, ctle_ac
+     - 9c8a78a, ctle_ac
    * - ctle_boost_highest_code
      - CTLE gain at 800 MHz over DC, code 7
      - at least 6 dB
      - 11.1 dB
      - ss_hot
      - extracted CTLE, gain stage load schematic
-     - 6729e43, ctle_ac
+     - 9c8a78a, ctle_ac
    * - return_loss
      - differential return loss at the pad, 10 MHz to 1.6 GHz, untrimmed termination
      - at least 12 dB
      - 17.8 dB (17.8 dB to 20.2 dB)
      - all four, worst ff_cold
      - extracted CTLE, pad and termination schematic
-     - 6729e43, rx_input
+     - 9c8a78a, rx_input
    * - slicer_offset_trimmed
      - slicer input-referred offset after trim, worst of the mismatch run
      - at most 12 mV
      - 2.16 mV (sample 4 of 30)
      - tt
      - extracted CTLE, other blocks schematic
-     - 6729e43, slicer_trim
+     - 9c8a78a, slicer_trim
    * - slicer_offset_untrimmed
      - slicer input-referred offset before trim (stretch)
      - printed, no limit
      - 0.12 mV to 52.6 mV (worst sample 14 of 30)
      - tt
      - extracted CTLE, other blocks schematic
-     - 6729e43, slicer_trim
+     - 9c8a78a, slicer_trim
    * - phase_margin
      - sampling-phase margin at an estimated BER of 1e-12
      - at least 0.25 UI
-     - 0.678 UI (estimate)
+     - 0.673 UI (estimate)
      - ss_hot
      - model
-     - 6729e43, model
+     - 9c8a78a, model
    * - training_time
      - auto-train from reset to trained (stretch)
      - at most 1000 us
-     - 467 us (459 us to 467 us)
+     - 469 us (466 us to 469 us)
      - all four, worst ss_cold
      - model
-     - 6729e43, model
+     - 9c8a78a, model
    * - margin_17db
      - sampling-phase margin at an estimated BER of 1e-12 over the 17 dB channel (stretch)
      - at least 0.15 UI
-     - 0.470 UI (0.470 UI to 0.641 UI, estimate)
+     - 0.470 UI (0.470 UI to 0.642 UI, estimate)
      - all four, worst ff_cold
      - model
-     - 6729e43, model
+     - 9c8a78a, model
    * - logic_bench
      - failed checks of the self-checking logic bench
      - at most 0
      - 0
      - no corner
      - logic around the model, committed tt parameters
-     - 6729e43, logic
+     - 9c8a78a, logic
    * - logic_cases
      - cases run by the logic bench
      - at least 6
-     - 23
+     - 24
      - no corner
      - logic around the model, committed tt parameters
-     - 6729e43, logic
+     - 9c8a78a, logic
    * - flow_violations
      - routing and DRC violations after the stock OpenROAD flow
      - at most 0
      - 0 (DRC, antenna, slew, capacitance and fanout)
      - no corner
      - logic on sky130hd cells, routed
-     - 6729e43, flow
+     - 9c8a78a, flow
    * - setup_slack_slow
      - worst setup slack at 100 MHz with a 5% derate
      - at least 0 ns
-     - 0.2370 ns
+     - 0.2390 ns
      - kit's slow corner
      - logic on sky130hd cells, routed
-     - 6729e43, flow
+     - 9c8a78a, flow
    * - hold_slack_slow
      - worst hold slack with a 5% derate
      - at least 0 ns
-     - 0.3355 ns
+     - 0.3154 ns
      - kit's slow corner
      - logic on sky130hd cells, routed
-     - 6729e43, flow
+     - 9c8a78a, flow
    * - setup_slack_fast
      - worst setup slack at 100 MHz with a 5% derate
      - at least 0 ns
-     - 2.0691 ns
+     - 2.0852 ns
      - kit's fast corner
      - logic on sky130hd cells, routed
-     - 6729e43, flow
+     - 9c8a78a, flow
    * - hold_slack_fast
      - worst hold slack with a 5% derate
      - at least 0 ns
-     - 0.1549 ns
+     - 0.1319 ns
      - kit's fast corner
      - logic on sky130hd cells, routed
-     - 6729e43, flow
+     - 9c8a78a, flow
    * - flow_derate
      - on-chip variation derate, early and late, in the slack figures
      - at least 5%
      - 5%
      - kit's slow and fast corners
      - logic on sky130hd cells, routed
-     - 6729e43, flow
+     - 9c8a78a, flow
 
 Three rows are stretch rows, which are printed and gate nothing. training_time and margin_17db are
-met at every corner, and slicer_offset_untrimmed has no limit. The lane draws 13.0 mA from VDD at
+met at every corner, and slicer_offset_untrimmed has no limit. The lane draws 13.1 mA from VDD at
 tt, clock buffers included.
 
 Rows of the project
@@ -695,8 +698,8 @@ one belongs to the CTLE's own configuration, which also found no DRC violation, 
 and 12 ports in LVS, and extracted 558 fF of wiring capacitance on a block of 7385 um^2. The
 lane_short bench runs the transistor lane over the 2 dB member of the channel family at ss_cold, on
 code 1 at low gain, tap -11, level 61 and trims of +1, which training found on the model there. It
-integrates with a trapezoidal damping of xmu 0.49, because the large signal on this member makes the
-plain trapezoidal rule ring in the front end. The 14 dB lane runs without it.
+integrates with the same setting as the 14 dB lane (trapezoidal, 10 ps maximum step), which a
+convergence run chose for every lane bench.
 
 .. list-table::
    :header-rows: 1
@@ -712,80 +715,80 @@ plain trapezoidal rule ring in the front end. The 14 dB lane runs without it.
    * - level_headroom
      - error-slicer level full scale over the main cursor at the summer output, trained code
      - at least 1.3
-     - 1.75 (1.75 to 2.64)
+     - 1.65 (1.65 to 2.64)
      - all four, worst ss_cold
      - model parameters from the extracted CTLE and schematics
-     - 6729e43, model
+     - 9c8a78a, model
    * - ctle_step_min
      - smallest step of boost at 800 MHz between neighbouring codes 1 to 7
      - at least 0.5 dB
      - 0.64 dB
      - all four, worst ss_hot
      - extracted CTLE
-     - 6729e43, ctle_block
+     - 9c8a78a, ctle_block
    * - ctle_step_max
      - largest step of boost at 800 MHz between neighbouring codes 1 to 7
      - at most 1.5 dB
      - 1.24 dB
      - all four, worst ss_cold
      - extracted CTLE
-     - 6729e43, ctle_block
+     - 9c8a78a, ctle_block
    * - ctle_a0_spread
      - spread of the DC gain over the eight codes, CTLE alone
      - at most 1.5 dB
      - 1.23 dB
      - all four, worst ss_cold
      - extracted CTLE
-     - 6729e43, ctle_block
+     - 9c8a78a, ctle_block
    * - ctle_bank_dc_path
      - largest DC resistance from a selected bank node to VSS
      - at most 100 kohm
      - 4.66 kohm
      - all four, worst ss_hot
      - extracted CTLE
-     - 6729e43, ctle_block
+     - 9c8a78a, ctle_block
    * - ctle_switch_ron
      - on-resistance of the code[2] bank switch, all units selected
      - at most 60 ohm
      - 22.3 ohm
      - ss_cold
      - extracted CTLE
-     - 6729e43, ctle_block
+     - 9c8a78a, ctle_block
    * - vcm_settle
      - termination centre tap within 5 mV of its final value after power-up
      - at most 300 us
      - 231 us
      - ss_cold
      - extracted CTLE, pad and termination schematic
-     - 6729e43, rx_input
+     - 9c8a78a, rx_input
    * - dfe_loop_slack
      - one UI less the DFE loop delay, skew and aperture
      - at least 0 ps
      - 103 ps (103 ps to 289 ps)
      - all four, worst ss_hot
      - schematic
-     - 6729e43, dfe_loop
+     - 9c8a78a, dfe_loop
    * - lane_baseline
      - differential pad baseline when the compare window opens
      - at most 5 mV
-     - 0.76 mV
-     - all four, worst ss_cold
+     - 0.48 mV (0.44 mV to 0.48 mV)
+     - all four, worst tt
      - transistors, extracted CTLE, other blocks schematic
-     - 6729e43, lane
+     - 9c8a78a, lane
    * - demux_order
      - bits out of place after the fixed word map
      - at most 0 bits
      - 0 in 224 bits at each corner
      - all four
      - schematic
-     - 6729e43, demux
+     - 9c8a78a, demux
    * - lane_replay
      - lane lines replayed through the logic, word bits against those sent
      - at most 0 bits
      - 0 in 240 bits at each corner
      - all four
      - transistor lane as for prbs_corners, then the logic
-     - 6729e43, lane
+     - 9c8a78a, lane
    * - family_untrained
      - members of the channel family (2, 5, 8, 11, 14 and 17 dB) on which auto-train did not end
        trained
@@ -793,21 +796,21 @@ plain trapezoidal rule ring in the front end. The 14 dB lane runs without it.
      - 0 at each corner
      - all four
      - model
-     - 6729e43, model
+     - 9c8a78a, model
    * - family_code_falls
      - times the trained CTLE code falls from one member of the family to the next longer one
      - at most 0
      - 0 at each corner
      - all four
      - model
-     - 6729e43, model
+     - 9c8a78a, model
    * - family_code_span
      - distinct CTLE codes trained over the family
      - at least 4
      - 4 (4 to 5)
-     - all four, worst tt, ss_hot and ff_cold
+     - all four, worst tt, ss_cold and ff_cold
      - model
-     - 6729e43, model
+     - 9c8a78a, model
    * - family_margin
      - smallest sampling-phase margin at an estimated BER of 1e-12 over the members from 2 dB to
        14 dB, trained codes
@@ -815,56 +818,56 @@ plain trapezoidal rule ring in the front end. The 14 dB lane runs without it.
      - 0.569 UI (0.569 UI to 0.685 UI, estimate)
      - all four, worst ff_cold
      - model
-     - 6729e43, model
+     - 9c8a78a, model
    * - family_overequalised
      - members whose h1 over h0 at the summer output, at the trained code, is below -0.15
      - at most 0
      - 0 at each corner
      - all four
      - model
-     - 6729e43, model
+     - 9c8a78a, model
    * - prbs_short
      - PRBS7 bit errors at 1.6 Gb/s over the 2 dB member of the family, codes trained on the model
      - at most 0 bits
      - 0 in 256 bits
      - ss_cold
      - transistors over the 2 dB member, extracted CTLE, other blocks schematic
-     - 6729e43, lane_short
+     - 9c8a78a, lane_short
    * - prbs_short_bits
      - bits compared with those sent in the short-channel run
      - at least 254
      - 256
      - ss_cold
      - transistors over the 2 dB member, extracted CTLE, other blocks schematic
-     - 6729e43, lane_short
+     - 9c8a78a, lane_short
    * - model_agreement_short
      - model eye height against the transistor eye height over the 2 dB member, same codes and bits
      - at most 20%
-     - 8.92%
+     - 10.68%
      - ss_cold
      - model against the short-channel transistor lane
-     - 6729e43, lane_short
+     - 9c8a78a, lane_short
    * - lane_replay_short
      - short-channel lane lines replayed through the logic, word bits against those sent
      - at most 0 bits
      - 0 in 240 bits
      - ss_cold
      - transistor lane as for prbs_short, then the logic
-     - 6729e43, lane_short
+     - 9c8a78a, lane_short
    * - ctle_a0_spread (CTLE configuration)
      - spread of the DC gain over the eight codes, CTLE on the gain stage input
      - at most 1.5 dB
      - 1.21 dB (1.18 dB to 1.21 dB)
      - tt, ss_hot, ff_cold, worst tt
      - extracted CTLE
-     - 6729e43, ctle_block
+     - 9c8a78a, ctle_block
 
 Interface timing
 ~~~~~~~~~~~~~~~~
 
 rx_data and rx_err change once after each edge of clk100, and the logic captures them on both edges.
 The table gives the earliest and the latest change of any of the 16 lines after the clk100 edge
-before it, at the demultiplexer outputs, from the demux bench of the CI run on 6729e43. The flow's
+before it, at the demultiplexer outputs, from the demux bench of the CI run on 9c8a78a. The flow's
 constraints take the latest and the earliest of all corners, each with the 5% derate, as the input
 delays of the logic.
 
@@ -893,18 +896,22 @@ delays of the logic.
      - 2.745 ns
      - 0 of 224
 
-The routed logic has 5,580 cells (57,612 um2 without fill, taps and diodes) on sky130hd. Its worst
+The routed logic has 5,693 cells (58,032 um2 without fill, taps and diodes) on sky130hd. Its worst
 setup path at the slow corner is the combinational APB read from paddr to prdata, which the
 constraints give half the clk100 period, with a quarter of it outside the logic on each side.
 
 Rows not met
 ~~~~~~~~~~~~
 
-Every row of the specification and every row of the project is met. signoff/pending still lists
-five open findings of the design review. Four of them wait for parts that are not built yet, and the
-fifth notes that the 2 dB member's linear pulse stays over-equalised at its trained code at tt,
-ss_cold and ff_cold. The CI run took 154.2 CPU minutes and 37 minutes of wall time, within the aim
-of 180 CPU minutes.
+Every row of the specification and every row of the project is met. In the CI run on 9c8a78a
+signoff/pending listed seven open findings of the design review. Four of them wait for parts that
+are not built yet. The other three note that the 2 dB member's linear pulse stays over-equalised at
+its trained code at tt, ss_cold and ff_cold, that the corner of lane_short is to be chosen again
+once the low-gain setting widens the input range, and that the centre-tap divider and the idle
+tap-DAC units still draw current that the energy aim of 11 pJ/bit at tt removes. The list now also
+holds the CI time, the model's agreement on the 2 dB member against the project's aim of 10%, the
+fitted channel's cost in make user-lane and the Touchstone case that starts at 50 MHz. The CI run took
+289.8 CPU minutes and 66 minutes of wall time, over the aim of 180 CPU minutes.
 
 Validity of the figures
 -----------------------
@@ -919,8 +926,9 @@ A rate or a margin from the model is an estimate. The sampling-phase margin is t
 phase range whose estimated BER is at most 1e-12 in a statistical eye of the model's pulse response
 at the data-slicer input. It assumes 8 ps rms Gaussian jitter on the sampling phase, 2 mV rms
 Gaussian noise at the receiver input, white over the front end's own noise bandwidth (6.9 mV to
-7.6 mV rms at the slicer over the four corners, the most at ss_hot), and a fixed slicer offset of
-12 mV. That offset is the specification's bound on the trimmed offset and not the 2.16 mV measured.
+7.8 mV rms at the slicer over the four corners, the most at ss_cold, in the model bench of the CI
+run on 9c8a78a), and a fixed slicer offset of 12 mV. That offset is the specification's bound on
+the trimmed offset and not the 2.16 mV measured.
 
 The three channels (14 dB at 800 MHz, its 17 dB variant and a 30 dB channel beyond the CTLE's reach)
 are the project's own models. No compliance with any standard is claimed.
@@ -932,7 +940,7 @@ Trained codes
 -------------
 
 The codes below are those that the training logic found on the model at each corner over the 14 dB
-channel, with which the transistor lane then ran, from the lane bench of the CI run on 6729e43. The
+channel, with which the transistor lane then ran, from the lane bench of the CI run on 9c8a78a. The
 training time is that of the lane bench's own training run on the model. Trims are listed for data
 even, data odd, error even and error odd. The main cursor is the model's h0 at the summer output,
 and both eyes are the smaller of the two halves at the data-slicer input over the same 256 bits.
@@ -954,53 +962,50 @@ and both eyes are the smaller of the two halves at the data-slicer input over th
    * - tt
      - 7
      - high
-     - -10
-     - 57
+     - -11
+     - 56
      - +2, +1, +1, +1
-     - 350.3 mV
-     - 534.5 mV
-     - 583.4 mV
-     - 463.6 us
+     - 350.6 mV
+     - 549.6 mV
+     - 584.7 mV
+     - 467.1 us
    * - ss_hot
      - 7
      - high
-     - -13
+     - -14
      - 71
      - +1, +1, +1, +1
-     - 469.1 mV
-     - 708.9 mV
-     - 748.5 mV
-     - 464.0 us
+     - 469.4 mV
+     - 729.4 mV
+     - 749.4 mV
+     - 467.3 us
    * - ss_cold
-     - 6
+     - 7
      - high
-     - -8
-     - 72
+     - -11
+     - 75
      - +1, +1, +1, +1
-     - 483.5 mV
-     - 740.1 mV
-     - 776.5 mV
-     - 467.4 us
+     - 514.2 mV
+     - 767.1 mV
+     - 802.2 mV
+     - 469.2 us
    * - ff_cold
      - 7
      - high
      - -5
      - 48
-     - +1, +1, +2, +1
-     - 282.7 mV
-     - 390.1 mV
-     - 456.6 mV
-     - 459.1 us
+     - +2, +2, +1, +2
+     - 283.2 mV
+     - 416.4 mV
+     - 451.2 mV
+     - 466.4 us
 
 The budget's fit maps the 14 dB channel to code 7 at every corner in the model bench of the same
-run. Training agrees at tt, ss_hot and ff_cold, and keeps code 6 at ss_cold. There the logic
-measured inner eyes of 61 and 62 level codes at codes 6 and 7, and a later code must be wider by
-more than one level step to be kept, so the tie went to code 6. The model bench puts the inner eye
-of code 6 at ss_cold 6.3 mV below that of code 7 (376.3 mV against 382.7 mV). Over the 17 dB
-channel training ends on code 7 at high gain at every corner, with taps of -2, -2, 0 and +2 at tt,
-ss_hot, ss_cold and ff_cold. On the 14 dB channel the inner eye by which the logic ranks the codes
-still grows up to code 7 (logic bench, tt), and the negative tap shows that code 7 over-equalises
-the first post-cursor (an h1 of -44.6 mV at tt).
+run, and training agrees at every corner. Over the 17 dB channel training ends on code 7 at high
+gain at every corner, with taps of -2, -4, 0 and +2 at tt, ss_hot, ss_cold and ff_cold. On the
+14 dB channel the inner eye by which the logic ranks the codes still grows up to code 7 (logic
+bench, tt), and the negative tap shows that code 7 over-equalises the first post-cursor (an h1 of
+-46.6 mV at tt).
 
 Training over the channel family
 --------------------------------
@@ -1015,7 +1020,7 @@ family_overequalised holds above -0.15, and the linear h1 over h0 is that of the
 trained code and gain setting before any compression. The margin is the sampling-phase margin at an
 estimated BER of 1e-12 with the assumptions of the phase margin row, and the budget's code is the
 code that the link budget's fit of the member maps to. The table comes from the model bench of the
-CI run on 6729e43.
+CI run on 9c8a78a.
 
 .. list-table::
    :header-rows: 1
@@ -1037,12 +1042,12 @@ CI run on 6729e43.
      - 1
      - high
      - 1
-     - -20
-     - 86
-     - -0.134
-     - -0.365
-     - 0.764 UI
-     - 465.6 us
+     - -18
+     - 85
+     - -0.122
+     - -0.345
+     - 0.768 UI
+     - 473.6 us
    * - 2 dB
      - ss_hot
      - 0
@@ -1051,9 +1056,9 @@ CI run on 6729e43.
      - -5
      - 47
      - -0.067
-     - -0.094
-     - 0.773 UI
-     - 466.4 us
+     - -0.095
+     - 0.772 UI
+     - 479.3 us
    * - 2 dB
      - ss_cold
      - 1
@@ -1062,20 +1067,20 @@ CI run on 6729e43.
      - -11
      - 61
      - -0.103
-     - -0.296
+     - -0.300
      - 0.786 UI
-     - 473.5 us
+     - 466.1 us
    * - 2 dB
      - ff_cold
      - 1
      - high
      - 1
-     - -15
-     - 79
-     - -0.106
-     - -0.317
-     - 0.762 UI
-     - 463.8 us
+     - -16
+     - 80
+     - -0.111
+     - -0.325
+     - 0.760 UI
+     - 461.8 us
    * - 5 dB
      - tt
      - 1
@@ -1084,31 +1089,31 @@ CI run on 6729e43.
      - -16
      - 79
      - -0.117
-     - -0.202
-     - 0.740 UI
-     - 467.6 us
+     - -0.195
+     - 0.739 UI
+     - 470.7 us
    * - 5 dB
      - ss_hot
      - 1
      - high
      - 1
-     - -16
+     - -17
      - 90
-     - -0.107
-     - -0.231
-     - 0.758 UI
-     - 466.0 us
+     - -0.114
+     - -0.242
+     - 0.755 UI
+     - 483.8 us
    * - 5 dB
      - ss_cold
-     - 1
+     - 3
      - high
      - 1
-     - -9
-     - 91
-     - -0.054
-     - -0.155
-     - 0.784 UI
-     - 466.6 us
+     - -12
+     - 93
+     - -0.070
+     - -0.270
+     - 0.776 UI
+     - 467.2 us
    * - 5 dB
      - ff_cold
      - 1
@@ -1117,42 +1122,42 @@ CI run on 6729e43.
      - -11
      - 73
      - -0.084
-     - -0.156
+     - -0.149
      - 0.756 UI
-     - 462.5 us
+     - 462.4 us
    * - 8 dB
      - tt
      - 2
      - high
      - 3
-     - -14
+     - -13
      - 68
-     - -0.120
-     - -0.149
-     - 0.634 UI
+     - -0.112
+     - -0.146
+     - 0.640 UI
      - 468.1 us
    * - 8 dB
      - ss_hot
-     - 1
+     - 2
      - high
      - 2
-     - -12
-     - 80
-     - -0.091
-     - -0.126
-     - 0.688 UI
-     - 472.4 us
+     - -16
+     - 81
+     - -0.120
+     - -0.185
+     - 0.691 UI
+     - 468.2 us
    * - 8 dB
      - ss_cold
-     - 3
+     - 5
      - high
      - 3
-     - -13
-     - 87
-     - -0.082
-     - -0.167
-     - 0.743 UI
-     - 467.4 us
+     - -16
+     - 89
+     - -0.099
+     - -0.250
+     - 0.746 UI
+     - 466.1 us
    * - 8 dB
      - ff_cold
      - 3
@@ -1161,8 +1166,8 @@ CI run on 6729e43.
      - -14
      - 64
      - -0.122
-     - -0.153
-     - 0.600 UI
+     - -0.151
+     - 0.599 UI
      - 463.5 us
    * - 11 dB
      - tt
@@ -1172,9 +1177,9 @@ CI run on 6729e43.
      - -12
      - 62
      - -0.113
-     - -0.130
+     - -0.134
      - 0.610 UI
-     - 470.8 us
+     - 461.8 us
    * - 11 dB
      - ss_hot
      - 4
@@ -1183,64 +1188,64 @@ CI run on 6729e43.
      - -16
      - 75
      - -0.130
-     - -0.170
+     - -0.174
      - 0.663 UI
-     - 468.9 us
+     - 465.1 us
    * - 11 dB
      - ss_cold
      - 5
      - high
      - 6
-     - -13
-     - 83
-     - -0.086
-     - -0.152
-     - 0.713 UI
-     - 464.9 us
+     - -14
+     - 82
+     - -0.094
+     - -0.156
+     - 0.709 UI
+     - 470.6 us
    * - 11 dB
      - ff_cold
      - 5
      - high
      - 7
-     - -11
+     - -9
      - 56
-     - -0.111
-     - -0.122
-     - 0.569 UI
+     - -0.091
+     - -0.104
+     - 0.581 UI
      - 468.4 us
    * - 14 dB
      - tt
      - 7
      - high
      - 7
-     - -10
-     - 57
-     - -0.103
-     - -0.127
-     - 0.644 UI
-     - 463.6 us
+     - -11
+     - 56
+     - -0.116
+     - -0.133
+     - 0.637 UI
+     - 467.1 us
    * - 14 dB
      - ss_hot
      - 7
      - high
      - 7
-     - -13
+     - -14
      - 71
-     - -0.112
-     - -0.151
-     - 0.678 UI
-     - 464.0 us
+     - -0.120
+     - -0.157
+     - 0.673 UI
+     - 467.3 us
    * - 14 dB
      - ss_cold
-     - 6
+     - 7
      - high
      - 7
-     - -8
-     - 72
-     - -0.062
-     - -0.092
+     - -11
+     - 75
+     - -0.082
+     - -0.117
      - 0.685 UI
-     - 467.4 us
+     - 469.2 us
    * - 14 dB
      - ff_cold
      - 7
@@ -1249,9 +1254,9 @@ CI run on 6729e43.
      - -5
      - 48
      - -0.059
-     - -0.058
+     - -0.065
      - 0.569 UI
-     - 459.1 us
+     - 466.4 us
    * - 17 dB
      - tt
      - 7
@@ -1260,49 +1265,49 @@ CI run on 6729e43.
      - -2
      - 46
      - -0.026
-     - -0.029
+     - -0.034
      - 0.579 UI
-     - 464.9 us
+     - 465.8 us
    * - 17 dB
      - ss_hot
      - 7
      - high
      - 7
-     - -2
+     - -4
      - 58
-     - -0.022
-     - -0.056
-     - 0.641 UI
-     - 467.7 us
+     - -0.043
+     - -0.062
+     - 0.642 UI
+     - 464.6 us
    * - 17 dB
      - ss_cold
      - 7
      - high
      - 7
      - 0
-     - 62
+     - 63
      - 0.000
-     - -0.018
+     - 0.009
      - 0.639 UI
-     - 464.4 us
+     - 467.8 us
    * - 17 dB
      - ff_cold
      - 7
      - high
      - 7
      - 2
-     - 39
+     - 38
      - 0.030
-     - 0.043
+     - 0.038
      - 0.470 UI
-     - 467.1 us
+     - 469.5 us
 
 On the shortest members the gain stage and the summer compress at high gain at every code above 0,
 which shrinks the first post-cursor that the DFE sees. At ss_hot and ss_cold the level of code 0 on
 the 2 dB member reaches the knee, so its search runs at low gain. It then trains on code 0 at
-ss_hot, where its linear h1 over h0 is -0.094, and on code 1 at ss_cold. At tt and ff_cold the
+ss_hot, where its linear h1 over h0 is -0.095, and on code 1 at ss_cold. At tt and ff_cold the
 member stays at high gain and trains on code 1. At tt, ss_cold and ff_cold the linear pulse at the
-trained code is over-equalised (h1 over h0 of -0.365, -0.296 and -0.317) while the compressed tap
+trained code is over-equalised (h1 over h0 of -0.345, -0.300 and -0.325) while the compressed tap
 stays within an eighth of the level. This stands in signoff/pending as an open finding of the design
 review. The transistor lane on the 2 dB member at ss_cold, where the front end's gain is highest, is
 the lane_short bench.
@@ -1392,8 +1397,12 @@ DC above the true thru, by 0.15 dB on a 13 ns line with 15 ohm a leg that starts
 
 The report also prints SDD11 of the fit against the file, which keeps its measured timing, the
 fastest pole of the fit (poles are held within 12 GHz, because faster states slow the transistor
-lane), and the transient cost: the CPU seconds of 128 bits of PRBS7 through the fitted subcircuit
-alone at the lane's 20 ps step, beside the same run of the 14 dB channel's ladder.
+lane) and two costs, each beside the same run of the 14 dB channel's ladder. The transient cost is
+the CPU seconds of 128 bits of PRBS7 through the fitted subcircuit alone at the lane's own
+integration setting (trapezoidal, 10 ps maximum step). The lane front-end cost gives the Newton
+iterations, the rejected time points and the CPU seconds of 18 bits of PRBS7 through the fit into
+the receiver's input cells (rx_pad, rx_term, the CTLE at code 7, gain_stage and bias, from their
+schematic netlists) at ss_hot.
 
 A file that cannot be read, is not four-port, is not referred to 50 ohm, does not cover the band,
 is not passive within the tolerance, or whose largest transfer terms do not pair the ports as PORTS
@@ -1404,10 +1413,10 @@ is refused as well. A fitted channel whose checks fail is renamed with the suffi
 not used. The 17 dB channel's own Touchstone file goes through the fit and its pulse in make check.
 
 The figures below come from ``make user-channel TOUCHSTONE=channel/chan_17db.s4p PORTS="1 2 3 4"``
-followed by ``make user-model`` and ``make user-lane`` at tt, run in a working tree of 6729e43 whose
-only edits were to documents. The fit took out a bulk delay of 11.701 ns and has order 168.
-Its largest singular value before enforcement was 1.008 at 3.3 MHz, between DC and the file's first
-point above it, and 0.9995 after. make check in the CI run on 6729e43 printed the same fit figures.
+on the tree of 78863be. The fit took out a bulk delay of 11.701 ns, fitted each reflection term as a
+near part and one echo piece behind 23.40 ns, and has order 280. Its largest singular value before
+enforcement was 1.028 at 1.8 MHz, between DC and the file's first point above it, and 0.9996 after.
+make check in the CI run on 9c8a78a printed the same fit figures.
 
 .. list-table::
    :header-rows: 1
@@ -1417,41 +1426,32 @@ point above it, and 0.9995 after. make check in the CI run on 6729e43 printed th
      - value
      - make target
    * - fitted SDD21 against the file, largest error
-     - 0.073 dB at 3.12 GHz
+     - 0.211 dB at 3.20 GHz
      - user-channel
    * - fitted SDD22 against the file, largest error
-     - 0.0057 at 10 MHz
+     - 0.0145 at 10 MHz
+     - user-channel
+   * - fitted SDD11 against the file, largest error (no limit)
+     - 0.0147 at 10 MHz
      - user-channel
    * - pulse peak, subcircuit against the file
-     - 158.43 mV against 158.57 mV
+     - 158.34 mV against 158.57 mV
      - user-channel
    * - cursors -2 to +20, largest difference
-     - 0.138 mV at cursor +4
+     - 0.232 mV at cursor -1
      - user-channel
-   * - trained codes on the model
-     - code 7 at high gain, tap -2, level 45, trims +2, +1, +1, +2
-     - user-model
-   * - budget's code
-     - 7
-     - user-model
-   * - training time from reset release
-     - 463.7 us
-     - user-model
-   * - sampling-phase margin at an estimated BER of 1e-12
-     - 0.583 UI (estimate)
-     - user-model
-   * - PRBS7 bit errors of the transistor lane on those codes
-     - 0 in 256 bits
-     - user-lane
-   * - transistor eye and model eye at the data-slicer input
-     - 413.8 mV and 428.1 mV (3.4% apart)
-     - user-lane
-   * - lane lines replayed through the logic
-     - 0 errors in 256 bits
-     - user-lane
-   * - CPU time of the transistor lane
-     - 1003 s (2.94 s a simulated bit)
-     - user-lane
+
+make user-model and make user-lane were not run on this fit. On the fit of the reflective case of
+the tests (tests/cases/ts_reflective.s4p), made by make user-channel in a working tree before
+78863be, make user-model at ss_hot trained code 7 at high gain with tap -14, level 66 and trims of
++1, on the budget's code, and estimated a sampling-phase margin of 0.627 UI. make user-lane at
+ss_hot on the same fit ran past its 40-minute limit and gave no figures. Most of that cost came
+from the fitted subcircuit's port frame, which is now built of voltage-controlled sources only. Over
+the first 6 ns of the lane deck at ss_hot the fit of ts_reflective then took 3408 Newton iterations
+against 2210 for the 14 dB ladder (clock runs of the lane deck in the working tree after 9c8a78a),
+and make user-lane has not been run again on it. The fit of the stripline case
+(tests/cases/ts_stripline.s4p) is still slow in the report's lane front-end cost, with 16865 Newton
+iterations against 2670 for the ladder (make user-channel in the same working tree).
 
 Plots
 -----
@@ -1459,7 +1459,7 @@ Plots
 .. figure:: images/eye_tt.png
 
    Both summer outputs at tt over the 256 compared bits, plotted by the lane bench of the CI run on
-   6729e43.
+   9c8a78a.
 
 .. figure:: images/eye_ss_hot.png
 
@@ -1469,7 +1469,7 @@ Plots
 .. figure:: images/bathtub_ss_hot.png
 
    Estimated BER against sampling phase at ss_hot over the 14 dB channel, with the opening at 1e-12
-   shaded, plotted by the model bench of the CI run on 6729e43.
+   shaded, plotted by the model bench of the CI run on 9c8a78a.
 
 .. figure:: images/training_tt.png
 

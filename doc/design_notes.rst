@@ -631,6 +631,14 @@ regenerated parameter sets differ from the earlier ones only by the ctle_delay r
 model-params in the same working tree). Note that these lane runs used the 20 ps step, which had not
 settled on the 14 dB channel at ff_cold (see "Integration setting of the lane").
 
+On the converged 10 ps step the CI run on 9c8a78a gave 6.37% at tt, 2.74% at ss_hot, 4.58% at
+ss_cold and 8.34% at ff_cold on the 14 dB channel, within the project's aim of 10% at every corner,
+and 10.68% on the 2 dB member at ss_cold (lane_short), just over it. The step halving alone moved
+that member's transistor eye from 680.3 to 672.9 mV. The three attempts recorded here are the delay
+(applied), the limiters fitted over the pad's reach and the slope from the DC transfer (the last two
+estimated and not applied, below), so 10.68% is the best figure on the short channel. It stands in
+signoff/pending, and the row model_agreement_short (at most 20%) is met.
+
 Limiter fits that were not applied
 ----------------------------------
 After the CTLE's delay two differences remain at the sampling instant. The slicers' clock edge pulls
@@ -774,6 +782,12 @@ with every row met and both configurations signed off. Its model benches reporte
 seconds a corner against 453 to 617 on 9a6b92a, its lanes 691 to 960 against 999 to 1325, and
 lane_short 717 against 1662, with the same codes and, on the 14 dB channel, eyes within 0.1 mV of the
 earlier run.
+
+At the converged 10 ps step (see "Integration setting of the lane") the clean-clone CI run on
+9c8a78a took 289.8 CPU minutes and 3973 s of wall time, with two other simulations sharing the
+machine. Its four 14 dB lanes took 1466 to 1843 CPU seconds each, lane_short 1400, the model benches
+530 to 767 and the flow 36.8 CPU minutes, and the planted faults 685 s of wall time. The aim of 180
+CPU minutes is not met, and signoff/pending holds it.
 
 Error count held by a frozen restart
 ------------------------------------

@@ -281,20 +281,20 @@ makeflat_rx_tb_user.log, and ``make check`` runs the target first. The testbench
 from its CORNER parameter or from +rnm_corner=NAME, and the channel from CHANNEL or
 +rnm_channel=NAME.
 
-``make integration`` in the clean-clone CI run on commit 6729e43 printed the lines below for the 14 dB
+``make integration`` in the clean-clone CI run on commit 9c8a78a printed the lines below for the 14 dB
 channel (build/integration/makeflat_rx_tb_14db.log). The first line names the parameter file in the
 clone's own folder::
 
-   makeflat_rx_tb: /tmp/ci.dZ2n/main/model/params/params_tt.txt, pulse_14db
-   makeflat_rx_tb: trained 1, train_fail 0, 464.97 us after reset release
+   makeflat_rx_tb: /tmp/ci.L5LL/main/model/params/params_tt.txt, pulse_14db
+   makeflat_rx_tb: trained 1, train_fail 0, 464.88 us after reset release
    makeflat_rx_tb: ctle_code 7, gain_low 0, dfe_tap -11, dlev 57, best inner eye 46
    makeflat_rx_tb: trims d_even 1, d_odd 1, e_even 1, e_odd 1
    makeflat_rx_tb: 0 PRBS7 errors at the end of training, 0 after 8192 more words (131072 bits)
    makeflat_rx_tb: PASS
 
-On the 17 dB channel's fitted pulse the same run trained 462.88 us after reset release on code 7
-at high gain, with tap -2, level 46, a best inner eye of 33 and trims of +2, +1, +1 and +1, and
-counted no error at either read. The logs give no wall time.
+On the 17 dB channel's fitted pulse the same run trained 458.69 us after reset release on code 7
+at high gain, with tap -2, level 46, a best inner eye of 34 and trims of +1, and counted no error at
+either read. The logs give no wall time.
 
 The runs in the table below were made on commit 023b0b5, before the model added noise and jitter
 and before the gain stage had its low-gain setting. ``make integration`` took 33 s of wall time

@@ -359,8 +359,8 @@ The bench ranks the codes itself from the 64 cursors that +rnm_cursors writes fo
 the model's three limiters. inner_eye_rank and tap_cancels_h1 read the cursors that auto_14db
 dumped, and family_5db those of its own run on the 5 dB member. Over a PRBS7 period it takes h1 at
 the summer output as half the difference of the mean ones after a one and after a zero. The tap is
-added after the limiters, so this h1 is smaller than the cursor dump's own, 38.6 against 44.6 mV at
-code 7 of the 14 dB channel in the logic bench of the CI run on 6729e43. The reference tap is the
+added after the limiters, so this h1 is smaller than the cursor dump's own, 40.3 against 46.6 mV at
+code 7 of the 14 dB channel in the logic bench of the CI run on 9c8a78a. The reference tap is the
 entry of the tap table nearest to h1, so it keeps to the DAC's range and codes, and the reference
 eye is the lowest one over the period with that tap in place. A code whose h1 is below minus one
 eighth of its main cursor after the limiters is not eligible, and the ranking keeps a later code
@@ -429,12 +429,10 @@ points on either side of a change of a line.
 Results
 -------
 
-The figures below come from the logic bench of the CI run on commit 6729e43, which signoff ran as
+The figures below come from the logic bench of the CI run on commit 9c8a78a, which signoff ran as
 ``python -m makeflat.logic_bench --jobs 2`` with the model's committed parameters at tt. It printed
-``failures = 0`` and ``cases = 23``, and its fifteen simulations took 177 s of CPU time and
-104 s of wall time. The rows of family_5db, ineligible_code and min_eye_tie come from a
-``signoff sim`` run of the logic bench on the tree of c52ee53 with the present logic and logic
-bench, with the same parameter file, which printed ``failures = 0`` and ``cases = 24``.
+``failures = 0`` and ``cases = 24``, and its sixteen simulations took 336 s of CPU time and 247 s of
+wall time on a machine that the run's other benches loaded.
 
 .. list-table::
    :header-rows: 1
@@ -445,12 +443,12 @@ bench, with the same parameter file, which printed ``failures = 0`` and ``cases 
      - figures
    * - auto_14db
      - pass
-     - trained 463.61 us after reset release (WAIT 300 us), code 7 at high gain, tap -10, level 57,
+     - trained 467.06 us after reset release (WAIT 300 us), code 7 at high gain, tap -11, level 56,
        trims +2, +1, +1 and +1, zero errors after CHECK
    * - auto_17db
      - pass
-     - trained, code 7 at high gain, tap -1, level 45, LMS ended after 518 cycles. Inner eyes 8, 16,
-       19, 23, 25, 27, 30, 33 for codes 0 to 7, none marked.
+     - trained, code 7 at high gain, tap -2, level 45, LMS ended after 518 cycles. Inner eyes 8, 15,
+       19, 22, 25, 27, 30, 34 for codes 0 to 7, none marked.
    * - beyond_30db
      - pass
      - cause 3 after 41,602 cycles in CTLE (time-out 41,600), 5 passes, no code change afterwards
@@ -462,26 +460,26 @@ bench, with the same parameter file, which printed ``failures = 0`` and ``cases 
      - no change in 2000 cycles frozen in LMS, nor in 2000 cycles frozen from tracking
    * - tracking
      - pass
-     - level 57 to 52 after the 30 mV step (52 expected), tap within -11 to -10 with 4 tap and 5
+     - level 56 to 51 after the 30 mV step (51 expected), tap within -11 to -10 with 2 tap and 14
        level moves, trained stayed set
    * - lms_dither
      - pass
      - LMS ended on its dither test after 518 of 8192 cycles
    * - offset2_tap_held
      - pass
-     - tap -22 at the end of CTLE, trims -7, +8, -9, +6 in the first pass and -7, +7, -9, +5 in the
+     - tap -20 at the end of CTLE, trims -7, +8, -9, +6 in the first pass and -7, +8, -9, +5 in the
        second
    * - inner_eye_rank
      - pass
-     - inner eyes 17, 28, 29, 34, 36, 42, 43, 47 for codes 0 to 7, none marked, code 7 kept. The
+     - inner eyes 16, 27, 30, 35, 38, 40, 44, 46 for codes 0 to 7, none marked, code 7 kept. The
        model's reference ranks code 7 best as well (the kept code at 100% of it). Code 7 is near the
        limit, and no code is judged otherwise than by the reference.
    * - level_no_result
      - pass
-     - full scale 237 mV, codes 1 to 7 read 127 and code 0 reads 56
+     - full scale 237 mV, codes 1 to 7 read 127 and code 0 reads 58
    * - negative_tap
      - pass
-     - h1 of code 7 is -44.6 mV, trained tap -10
+     - h1 of code 7 is -46.6 mV, trained tap -11
    * - zero_stream
      - pass
      - no lock, cause 3
@@ -502,28 +500,28 @@ bench, with the same parameter file, which printed ``failures = 0`` and ``cases 
      - 0 errors in 288 bits of tests/cases/lane_replay_tt.txt
    * - family_5db
      - pass
-     - trained at high gain, code 1, tap -16, level 79, trims +1. Codes 2 to 7 marked, with stored
-       taps of -21 to -28. The reference from the member's own cursors marks the same codes and
-       ranks code 1 best, near the limit.
+     - trained at high gain, code 1, tap -16, level 79, trims +2, +2, +1 and +1. Codes 2 to 7
+       marked, with stored taps of -21 to -29. The reference from the member's own cursors marks the
+       same codes and ranks code 1 best.
    * - tap_cancels_h1
      - pass
-     - code 7, trained tap -10, h1 of -38.6 mV after the limiters (-44.6 mV before them), reference
+     - code 7, trained tap -11, h1 of -40.3 mV after the limiters (-46.6 mV before them), reference
        tap -11
    * - reset_write
      - pass
      - every write read back, after 2, 1, 0 and 0 wait states
    * - ineligible_code
      - pass
-     - TAP_RATIO 196 from the first run. Code 7 marked (stored tap -10, level 57). Code 6 left
+     - TAP_RATIO 196 from the first run. Code 7 marked (stored tap -11, level 57). Code 6 left
        eligible between the two tests, with 8 x 196 = 1568 against 32 x (43 + 1) = 1408 on its inner
-       eye and 32 x 54 = 1728 on its stored level. Code 5 kept with an inner eye of 42, a tie with
-       code 6's 43.
+       eye and 32 x 54 = 1728 on its stored level. Code 6 kept with an inner eye of 43 against
+       code 5's 41.
    * - gain_high_14db
      - pass
-     - trained with gain_low clear, code 7, tap -10, level 57
+     - trained with gain_low clear, code 7, tap -11, level 56
    * - short_low_gain
      - pass
-     - gain_low set at cycle 1796 on code 0, trained on code 0 at low gain with tap -4, level 40 and
+     - gain_low set at cycle 1802 on code 0, trained on code 0 at low gain with tap -4, level 39 and
        trims +1. Codes 1 to 7 marked, with stored taps of -13 to -17.
    * - min_eye_tie
      - pass
@@ -532,11 +530,11 @@ bench, with the same parameter file, which printed ``failures = 0`` and ``cases 
        69, 70, 69, 69, 69) was rejected at MIN_EYE 71 and the search went back to code 0.
 
 A logic that reads the live level in the eligibility test, the planted fault eligible_live_level,
-fails ineligible_code (codes 6 and 7 marked where the rule marks code 7) and inner_eye_rank (the
-14 dB channel kept on code 5, whose reference eye is 87% of code 7's) in a ``signoff sim`` run on a
-copy of the same tree with the fault applied, and passes the other 22 cases.
+fails ineligible_code (codes 6 and 7 marked where the rule marks code 7, and code 5 kept) and passes
+the other 23 cases in the fault run of the same CI run, which applies the fault to a copy of the
+tree.
 
-On the 17 dB channel the stored taps are 17, 11, 11, 8, 4, 2, 0 and -1, so only code 7 has a
+On the 17 dB channel the stored taps are 19, 13, 10, 7, 5, 2, 0 and -2, so only code 7 has a
 negative tap, far inside the limit, and no code is marked. On the 5 dB member the rule marks codes 2
 to 7 and training keeps code 1, so the present parameter set exercises the rule in family_5db as
 well as in ineligible_code. The reference marks code 7 of the 14 dB channel as near the limit.

@@ -62,44 +62,95 @@ the logic bench in doc/logic_bench.rst and the crossed corners in doc/crossed_co
 
 ## Results
 
-Every figure here comes from one run of `.ci/run` on commit 6729e43 in a clean clone with an empty
-HOME, which took 37 minutes on 8 cores and 154.2 CPU minutes in its child processes, within the aim
-of 180 CPU minutes. `signoff run` ended SIGNOFF PASS on both signoff/ctle.toml and
-signoff/makeflat.toml, whose spec check met all 39 items, and the five planted faults were each
-caught by the same run. signoff/pending still lists five open findings of the design review.
-The CTLE is simulated from its extracted layout (capacitance only) and every other block from its
-schematic netlist. Model figures come from the real-number model with parameters characterised from
-those netlists at the same corner. The codes are those that the real logic trained on the model at
-each corner.
+Every figure here comes from one run of `.ci/run` on commit 9c8a78a in a clean clone with an empty
+HOME, which took 66 minutes (3973 s) on 8 cores and 289.8 CPU minutes in its child processes. That
+is over the aim of 180 CPU minutes by 110 minutes, and the five transistor-lane runs at their 10 ps
+step took 131 CPU minutes of it. `signoff run` ended SIGNOFF PASS on both signoff/ctle.toml and
+signoff/makeflat.toml, whose spec check met all 39 items, and the six planted faults were each
+caught by the same run. signoff/pending listed seven open findings of the design review in that
+run. It now also holds four items found by that run and the work around it: the CI time, the model's agreement on the 2 dB member against the project's aim of 10%, the fitted channel's cost in make user-lane, and the Touchstone case that starts at 50 MHz. The CTLE is simulated from its extracted layout (capacitance only) and every other block from
+its schematic netlist. Model figures come from the real-number model with parameters characterised
+from those netlists at the same corner. The codes are those that the real logic trained on the
+model at each corner. In the source column, transistors stands for the transistor lane, extracted
+CTLE for a block bench that contains the extracted CTLE, and schematic for one without it.
+
+| row | limit | figure | corners | source | run |
+|---|---|---|---|---|---|
+| prbs_typical | at most 0 bits | 0 in 256 bits | tt | transistors | 9c8a78a, lane |
+| prbs_corners | at most 0 bits | 0 in 256 bits at each corner | all four | transistors | 9c8a78a, lane |
+| prbs_bits | at least 254 | 256 at each corner | all four | transistors | 9c8a78a, lane |
+| eye_height | at least 60 mV | 729.4 mV | ss_hot | transistors | 9c8a78a, lane |
+| energy | at most 25 pJ/bit | 14.7 pJ/bit | tt | transistors | 9c8a78a, lane |
+| model_agreement | at most 20% | 8.34% (2.74% to 8.34%) | all four, worst ff_cold | model against transistors | 9c8a78a, lane |
+| ctle_boost_lowest_code | at most 2 dB | 0.68 dB | ss_hot | extracted CTLE | 9c8a78a, ctle_ac |
+| ctle_boost_highest_code | at least 6 dB | 11.1 dB | ss_hot | extracted CTLE | 9c8a78a, ctle_ac |
+| return_loss | at least 12 dB | 17.8 dB (17.8 dB to 20.2 dB) | all four, worst ff_cold | extracted CTLE | 9c8a78a, rx_input |
+| slicer_offset_trimmed | at most 12 mV | 2.16 mV (sample 4 of 30) | tt | extracted CTLE | 9c8a78a, slicer_trim |
+| slicer_offset_untrimmed (stretch) | printed, no limit | 0.12 mV to 52.6 mV (worst sample 14 of 30) | tt | extracted CTLE | 9c8a78a, slicer_trim |
+| phase_margin | at least 0.25 UI | 0.673 UI (estimate) | ss_hot | model | 9c8a78a, model |
+| training_time (stretch) | at most 1000 us | 469 us (466 us to 469 us) | all four, worst ss_cold | model | 9c8a78a, model |
+| margin_17db (stretch) | at least 0.15 UI | 0.470 UI (0.470 UI to 0.642 UI, estimate) | all four, worst ff_cold | model | 9c8a78a, model |
+| family_untrained | at most 0 | 0 at each corner | all four | model | 9c8a78a, model |
+| family_code_falls | at most 0 | 0 at each corner | all four | model | 9c8a78a, model |
+| family_code_span | at least 4 | 4 (4 to 5) | all four, worst tt, ss_cold and ff_cold | model | 9c8a78a, model |
+| family_margin | at least 0.25 UI | 0.569 UI (0.569 UI to 0.685 UI, estimate) | all four, worst ff_cold | model | 9c8a78a, model |
+| family_overequalised | at most 0 | 0 at each corner | all four | model | 9c8a78a, model |
+| logic_bench | at most 0 | 0 | no corner | logic | 9c8a78a, logic |
+| logic_cases | at least 6 | 24 | no corner | logic | 9c8a78a, logic |
+| flow_violations | at most 0 | 0 | kit's slow and fast corners | logic | 9c8a78a, flow |
+| setup_slack_slow | at least 0 ns | 0.239 ns | kit's slow corner | logic | 9c8a78a, flow |
+| hold_slack_slow | at least 0 ns | 0.315 ns | kit's slow corner | logic | 9c8a78a, flow |
+| setup_slack_fast | at least 0 ns | 2.085 ns | kit's fast corner | logic | 9c8a78a, flow |
+| hold_slack_fast | at least 0 ns | 0.132 ns | kit's fast corner | logic | 9c8a78a, flow |
+| flow_derate | at least 5% | 5% | kit's slow and fast corners | logic | 9c8a78a, flow |
+| level_headroom | at least 1.3 | 1.65 (1.65 to 2.64) | all four, worst ss_cold | model | 9c8a78a, model |
+| prbs_short | at most 0 bits | 0 in 256 bits | ss_cold | transistors | 9c8a78a, lane_short |
+| prbs_short_bits | at least 254 | 256 | ss_cold | transistors | 9c8a78a, lane_short |
+| model_agreement_short | at most 20% | 10.68% | ss_cold | model against transistors | 9c8a78a, lane_short |
+| lane_replay_short | at most 0 bits | 0 in 240 bits | ss_cold | transistors, then logic | 9c8a78a, lane_short |
+| ctle_step_min | at least 0.5 dB | 0.64 dB | all four, worst ss_hot | extracted CTLE | 9c8a78a, ctle_block |
+| ctle_step_max | at most 1.5 dB | 1.24 dB | all four, worst ss_cold | extracted CTLE | 9c8a78a, ctle_block |
+| ctle_a0_spread | at most 1.5 dB | 1.23 dB | all four, worst ss_cold | extracted CTLE | 9c8a78a, ctle_block |
+| ctle_bank_dc_path | at most 100 kohm | 4.66 kohm | all four, worst ss_hot | extracted CTLE | 9c8a78a, ctle_block |
+| ctle_switch_ron | at most 60 ohm | 22.3 ohm | ss_cold | extracted CTLE | 9c8a78a, ctle_block |
+| vcm_settle | at most 300 us | 231 us | ss_cold | extracted CTLE | 9c8a78a, rx_input |
+| dfe_loop_slack | at least 0 ps | 103 ps (103 ps to 289 ps) | all four, worst ss_hot | schematic | 9c8a78a, dfe_loop |
+| lane_baseline | at most 5 mV | 0.48 mV (0.44 mV to 0.48 mV) | all four, worst tt | transistors | 9c8a78a, lane |
+| demux_order | at most 0 bits | 0 in 224 bits at each corner | all four | schematic | 9c8a78a, demux |
+| lane_replay | at most 0 bits | 0 in 240 bits at each corner | all four | transistors, then logic | 9c8a78a, lane |
+| ctle_a0_spread (signoff/ctle.toml) | at most 1.5 dB | 1.21 dB (1.18 dB to 1.21 dB) | tt, ss_hot, ff_cold, worst tt | extracted CTLE | 9c8a78a, ctle_block |
 
 The transistor lane received PRBS7 over the 14 dB channel with 0 errors in 256 compared bits at
-every corner, which shows an open eye but proves no low error rate. Its vertical eye at the
-data-slicer input was 709 mV at ss_hot, its receive energy 14.7 pJ/bit at tt, and the model's eye
-came within 17.1% of the transistor eye at every corner (worst at ff_cold). The replay of its lines
-through the logic gave 0 errors at every corner. The sampling-phase margin at ss_hot is 0.678 UI.
-The margin rows are estimates from the model's statistical eye, which assumes 8 ps rms random
-jitter, 2 mV rms input noise over the front end's own noise bandwidth (7.6 mV rms at the slicer at
-ss_hot) and a fixed slicer offset of 12 mV. [The datasheet](doc/datasheet.rst) lists every row with
-its limit, figure, corners and source, the trained codes and the family. The lane's CPU time was
-1.6 to 2.0 s a simulated bit.
+every corner, which shows an open eye but proves no low error rate. It integrates with the
+trapezoidal rule at a 10 ps maximum step, the setting that a convergence run chose (design notes,
+Integration setting of the lane). Halving that step moved the eye by at most 0.6% and the model
+agreement by at most 0.6 points, which is the numerical spread of the lane's figures. The vertical
+eye at the data-slicer input was 729.4 mV at ss_hot, the receive energy 14.7 pJ/bit at tt, and the
+model's eye came within 8.34% of the transistor eye at every corner (worst at ff_cold). The replay of
+the lane's lines through the logic gave 0 errors at every corner. The sampling-phase margin at
+ss_hot is 0.673 UI. The margin rows are estimates from the model's statistical eye, which assumes
+8 ps rms random jitter, 2 mV rms input noise over the front end's own noise bandwidth (7.6 mV rms at
+the slicer at ss_hot) and a fixed slicer offset of 12 mV. [The datasheet](doc/datasheet.rst) lists
+every row with its quantity, the trained codes and the family. The lane's CPU time was 3.5 to 3.9 s
+a simulated bit.
 
 Over the channel family the model trained every member at every corner, the trained code took 4 or
 5 distinct values and never fell as the loss rose, the smallest margin from 2 to 14 dB was 0.569 UI
-(ff_cold) and no member's trained tap fell below -0.15 of its level. The 2 dB member reached the
-knee of the gain setting at ss_hot and ss_cold and trained at low gain there, on code 0 and code 1.
-Every other member trained at high gain. On the 14 dB channel ss_cold kept code 6, because the
-inner eye of code 7 was wider by only one level step. The transistor lane on the 2 dB member at
-ss_cold (lane_short) received 0 errors in 256 bits on code 1 at low gain with an eye of 682 mV, the
-model's eye within 8.9% of it and 0 replay errors.
+(ff_cold) and no member's trained tap fell below -0.15 of its level (the lowest was -0.130, 11 dB at
+ss_hot). The 2 dB member reached the knee of the gain setting at ss_hot and ss_cold and trained at
+low gain there, on code 0 and code 1. Every other member trained at high gain. The 14 dB channel
+trained on code 7, the budget's code, at every corner. The transistor lane on the 2 dB member at
+ss_cold (lane_short) received 0 errors in 256 bits on code 1 at low gain with an eye of 672.9 mV,
+the model's eye within 10.7% of it and 0 replay errors, at the same integration setting.
 
 The two stretch rows are printed by the model bench at every corner and gate nothing. Both are met
-in the same run. Training ends 459 us to 467 us after reset, within the 1 ms of the stretch row, and
-the margin over the 17 dB channel is at least 0.470 UI against 0.15 UI.
+in the same run. On the 14 dB channel training ends 466 us to 469 us after reset, within the 1 ms of
+the stretch row, and the margin over the 17 dB channel is at least 0.470 UI against 0.15 UI.
 
 The logic's flow rows come from the flow bench of the same run. The routed logic has no violation,
-and its worst slack with the 5% derate is 0.237 ns (setup) and 0.336 ns (hold) at the slow corner
-and 2.069 ns (setup) and 0.155 ns (hold) at the fast corner, in 5,580 logic cells. The flow took
-8.7 minutes on three threads.
+and its worst slack with the 5% derate is 0.239 ns (setup) and 0.315 ns (hold) at the slow corner
+and 2.085 ns (setup) and 0.132 ns (hold) at the fast corner, in 5,693 logic cells. The flow took
+21.9 minutes of wall time and 36.8 CPU minutes on three threads, beside the run's other benches.
 
 ![Summer outputs at tt](doc/images/eye_tt.png)
 
@@ -140,7 +191,7 @@ $FLOW_HOME, from flow/config.mk and flow/constraint.sdc. The flow repairs timing
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, with a 5% early and late
 derate on cell and net delays. The input delays of rx_data and rx_err come from flow/io_delays.tcl,
 which `make flow-delays` writes from the demux bench at every corner, and they take the same derate.
-In the CI run on 6729e43 the rx lines changed 2.715 ns (ff_cold) to 2.940 ns (ss_cold) after the
+In the CI run on 9c8a78a the rx lines changed 2.715 ns (ff_cold) to 2.940 ns (ss_cold) after the
 clk100 edge before them, so ss_cold and not the slow corner sets the latest change. The bus,
 reset and code ports leave a quarter of the clk100 period outside the logic on each side. The flow
 bench (makeflat.flow) runs the flow in its run folder with three threads and times the routed design
@@ -191,7 +242,8 @@ DC comes from a trend of each leg's loss over the 100 MHz after the first point,
 more than 0.5 dB off that trend is brought to it for the fit and left out of the checks. The fit
 prints its checks (SDD21 within 0.5 dB and SDD22 within 0.02 of the file to 3.2 GHz, the pulse in
 ngspice against an inverse FFT of the file's SDD21) and, without a limit, SDD11 against the file,
-each leg's DC, the fastest pole and the transient cost of the channel alone.
+each leg's DC, the fastest pole, the transient cost of the channel alone and its cost behind the
+receiver's input cells.
 
 A garbled or non-passive file, a band that starts above 50 MHz or ends below 3.2 GHz, a step too
 coarse for the thru's delay (with the step that it needs), a port order whose thru terms are not the
@@ -202,10 +254,10 @@ gives the tolerances. The generated cases of the tests (tests/cases/ts_*.s4p, wr
 touchstone-cases`) pass every check, or are refused where they are meant to be, except
 ts_start_50mhz, a listed miss. It starts at 50 MHz, its DC comes out 1.0 dB high, and its pulse peak
 (189.30 mV against 187.29 mV) and cursors miss the limit of 1.87 mV (tests/test_user_cases.py with
-the fit of 78863be), so a start at 10 MHz or below is to be preferred. A fitted channel also costs
-the transistor lane about eight times the Newton iterations of the ladder, for a cause not yet
-found, and make user-lane on the reflective case at ss_hot ran past its 40-minute limit (working
-tree before 78863be).
+the fit of 78863be), so a start at 10 MHz or below is to be preferred. make user-lane on the
+reflective case at ss_hot ran past its 40-minute limit (working tree before 78863be). Most of that
+cost came from the fitted subcircuit's port frame, which is now built of voltage-controlled sources
+only, and make user-lane has not been run again since.
 
 ## Tools
 
