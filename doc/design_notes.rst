@@ -987,6 +987,14 @@ user-lane was not run again on the new frame. These runs are clock runs and fron
 working tree after 9c8a78a, taken while another run loaded the machine, so their CPU seconds moved
 by up to 40% between identical runs.
 
+Clock search test on the old step
+---------------------------------
+When the lane's maximum step went from 20 ps to 10 ps, the clock search test still ran its second
+run at a hard-coded 20 ps while the search's first run took the lane's new step, so the two runs
+placed the even clock 0.40 ps apart against the test's 0.1 ps, and make check failed in a
+clean-clone CI run on df7dd9c. The test now takes its second run's step from the lane's own
+setting, and the CI run on 9c8a78a passed it.
+
 Integration setting of the lane
 -------------------------------
 Every lane bench runs with one integration setting, chosen by a convergence run on the 14 dB channel
